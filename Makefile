@@ -1,0 +1,33 @@
+PYTHON ?= python3
+VENV := .venv
+CORNER := tt
+JOBS ?= $(shell nproc)
+
+# The venv comes first on PATH so that signoff's bench commands find its python,
+# and PYTHONPATH=src so that a fault's copy of the project runs its own source.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PYTHONPATH := src
+POLAR := python -m polar
+
+.PHONY: setup lib check clean
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+lib: setup
+	$(POLAR) characterise --corner $(CORNER) --view extracted -j $(JOBS)
+	$(POLAR) lib --corner $(CORNER)
+	$(POLAR) report --corner $(CORNER)
+
+check: lib
+	python -m pytest -q tests
+	$(POLAR) check --corner $(CORNER)
+	signoff run signoff/polar.toml; status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,95 @@
+import math
+import os
+from pathlib import Path
+
+from . import cbcm, corners, liberty, netlist, ngspice
+from .characterise import all_instances, label, short
+
+LIBRARY = "build/lib/{corner}/polar_hd__{liberty_corner}.lib"
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; this command runs under signoff's [[bench]]")
+    return value
+
+
+def written_figures(library: Path, cell: str, cache: Path) -> dict[str, dict[str, float]]:
+    header = liberty.read_header(library, cells=(cell,), cache_dir=cache)
+    reference = header.cells.get(cell)
+    if reference is None:
+        raise BenchError(f"{library}: no cell {cell}")
+    scale = header.capacitance_scale
+    figures = {}
+    for name, pin in reference.pins.items():
+        if pin.direction not in ("input", "inout"):
+            continue
+        if pin.rise_capacitance is None or pin.fall_capacitance is None:
+            raise BenchError(f"{library}: {cell} pin {name} has no rise_capacitance or fall_capacitance")
+        figures[name] = {"rise": pin.rise_capacitance * scale, "fall": pin.fall_capacitance * scale}
+    return figures
+
+
+def direct_ratios(measured: dict[str, dict[str, dict]], written: dict[str, dict[str, float]]) -> dict[str, float]:
+    """Written figure against the greatest direct figure over states, per pin and edge."""
+    ratios = {}
+    for pin, states in measured.items():
+        if pin not in written:
+            raise BenchError(f"pin {pin} is not in the written library")
+        if not states:
+            raise BenchError(f"pin {pin} has no measured states")
+        for edge in ("rise", "fall"):
+            values = [figures[f"{edge}_edge"] for figures in states.values()]
+            if not all(math.isfinite(value) for value in values):
+                ratios[f"{pin}_{edge}"] = math.inf
+                continue
+            ratios[f"{pin}_{edge}"] = cbcm.error_ratio(written[pin][edge], max(values))
+    missing = set(written) - set(measured)
+    if missing:
+        raise BenchError(f"written pin {sorted(missing)[0]} has no measured states")
+    return ratios
+
+
+def a5(cell: str) -> dict[str, float]:
+    header_file = Path(environment("SIGNOFF_HEADER"))
+    netlist_file = Path(environment("SIGNOFF_NETLIST"))
+    folder = Path(environment("SIGNOFF_DIR"))
+    corner_name = environment("SIGNOFF_CORNER")
+    vdd = float(environment("SIGNOFF_VDD"))
+    corner = corners.corner(corner_name)
+    library = Path(LIBRARY.format(corner=corner_name, liberty_corner=corner.liberty_corner))
+
+    header = liberty.read_header(library, cells=(cell,), cache_dir=folder / "liberty")
+    if abs(header.nom_voltage - vdd) > 1e-9:
+        raise BenchError(f"{library}: nom_voltage {header.nom_voltage} V, signoff's corner runs at {vdd} V")
+    written = written_figures(library, cell, folder / "liberty")
+
+    subcircuit = netlist.read_subcircuit(netlist_file, cell)
+    states = cbcm.cell_states(cell)
+    cbcm.check_states(states, subcircuit)
+    edge = cbcm.reference_edge(header, corner.reference_slew)
+    sweep = cbcm.Sweep(vdd=vdd, edge=edge, settled_window=corner.settled_window)
+    setup = cbcm.Setup(corner_name, "signoff", f'.include "{header_file.resolve()}"',
+                       netlist_file.resolve(), vdd, sweep)
+
+    instances = all_instances(states)
+    deck = cbcm.direct_deck(label("bench", corner_name, short(cell)), f"{cell} direct charge, signoff netlist",
+                            setup, subcircuit, states.outputs, instances)
+    result = ngspice.run(deck, folder / "runs")
+    cbcm.confirm_state(result, instances, vdd, deck.name)
+
+    measured = {}
+    for instance in instances:
+        measured.setdefault(instance.pin, {})[instance.state.name] = cbcm.direct_figures(result, instance, vdd)
+    ratios = direct_ratios(measured, written)
+    finite = all(math.isfinite(value) for value in ratios.values())
+    ratios["worst_ratio"] = max(ratios.values()) if finite else math.inf
+    return ratios
+
+
+BENCHES = {"a5": a5}

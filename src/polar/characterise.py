@@ -1,0 +1,299 @@
+import json
+import os
+import time
+from concurrent.futures import Executor, ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
+from datetime import datetime, timezone
+from pathlib import Path
+
+from . import cbcm, corners, kit, liberty, netlist, ngspice
+from .libwrite import PinFigures
+
+RESULTS = Path("build/results")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Job:
+    corner: str
+    view: str
+    cells: list[str]
+    workers: int
+    root: Path = Path("build")
+    processes: list[dict] = field(default_factory=list)
+
+
+def built_cells(states: Path = cbcm.STATES) -> list[str]:
+    described = cbcm.load_states(states)
+    return [cell for cell in kit.CELLS if cell in described]
+
+
+def short(cell: str) -> str:
+    return cell.split("__", 1)[-1]
+
+
+def label(*parts: str) -> str:
+    return "_".join(parts).lower()
+
+
+def results_folder(corner: str, view: str, root: Path = Path("build")) -> Path:
+    return root / "results" / corner / view
+
+
+# DECK HEADER
+
+def header_lines(corner_name: str, header: liberty.LibraryHeader) -> str:
+    corner = corners.corner(corner_name)
+    return "\n".join([
+        f".lib \"{kit.models_path()}\" {corner.models_section}",
+        f".temp {header.nom_temperature:g}",
+        f".param vdd={header.nom_voltage:g}",
+        ".option seed=1",
+    ])
+
+
+def make_setup(corner_name: str, view: str, cell: str, header: liberty.LibraryHeader,
+               header_text: str, netlist_file: Path) -> cbcm.Setup:
+    corner = corners.corner(corner_name)
+    edge = cbcm.reference_edge(header, corner.reference_slew)
+    sweep = cbcm.Sweep(vdd=header.nom_voltage, edge=edge, settled_window=corner.settled_window)
+    return cbcm.Setup(corner_name, view, header_text, netlist_file, header.nom_voltage, sweep)
+
+
+# INSTANCES
+
+def clean_instances(states: cbcm.CellStates, pin: str) -> list[cbcm.Instance]:
+    return [cbcm.Instance(label(pin, state.name), pin, state) for state in states.pins[pin]]
+
+
+def all_instances(states: cbcm.CellStates) -> list[cbcm.Instance]:
+    return [instance for pin in states.pins for instance in clean_instances(states, pin)]
+
+
+def leakage_instances(states: cbcm.CellStates, pin: str, plans: dict[str, cbcm.LeakagePlan],
+                      chosen: dict[str, str]) -> list[cbcm.Instance]:
+    by_name = {state.name: state for state in states.pins[pin]}
+    return [cbcm.Instance(label(pin, chosen[branch], "leak", branch), pin, by_name[chosen[branch]],
+                          plan.rail, plan.resistance)
+            for branch, plan in plans.items()]
+
+
+# FIGURES
+
+def full_charge(figures: dict, branch: str) -> float:
+    """Charge of the full swing, at the level where the branch crosses all of it."""
+    charge = figures[branch]["charge"]
+    return abs(charge[-1] if branch.startswith("fall") else charge[0])
+
+
+def plan_leakage(summary: cbcm.PinSummary, figures: dict[str, dict], vdd: float,
+                 edge_window: float) -> tuple[dict[str, cbcm.LeakagePlan], dict[str, str]]:
+    plans, chosen = {}, {}
+    for branch, edge in cbcm.EDGE_OF.items():
+        state = getattr(summary, f"{edge}_state")
+        clean = figures[state][branch]
+        plans[branch] = cbcm.leakage_plan(branch, full_charge(figures[state], branch),
+                                          clean["capacitance"], vdd, edge_window, edge_window)
+        chosen[branch] = state
+    return plans, chosen
+
+
+def compare_direct(sweep: dict, direct: dict) -> dict:
+    return {branch: {"capacitance": sweep[branch]["capacitance"],
+                     "direct": direct[branch],
+                     "ratio": cbcm.error_ratio(sweep[branch]["capacitance"], direct[branch])}
+            for branch in cbcm.BRANCHES}
+
+
+# RUNS
+
+def _record(job: Job, result: ngspice.Result, kind: str, cell: str, pin: str | None) -> dict:
+    entry = {"deck": result.name, "kind": kind, "cell": cell, "pin": pin,
+             "seconds": round(result.seconds, 2), "points": result.points}
+    job.processes.append(entry)
+    return entry
+
+
+def run_pin(job: Job, setup: cbcm.Setup, cell: str, subcircuit: netlist.Subcircuit,
+            states: cbcm.CellStates, pin: str, runs: Path) -> dict:
+    levels = setup.sweep.levels
+    stem = label(job.corner, job.view, short(cell), pin)
+
+    instances = clean_instances(states, pin)
+    deck = cbcm.sweep_deck(f"{stem}_sweep", f"{cell} {pin}, {job.corner}, {job.view}", setup,
+                           subcircuit, states.outputs, instances)
+    result = ngspice.run(deck, runs)
+    cbcm.confirm_state(result, instances, setup.vdd, deck.name)
+    sweep_run = _record(job, result, "sweep", cell, pin)
+    figures = {instance.state.name: cbcm.sweep_figures(result, instance, levels) for instance in instances}
+
+    summary = cbcm.summarise(figures)
+    plans, chosen = plan_leakage(summary, figures, setup.vdd, setup.sweep.edge_window)
+    leaky = leakage_instances(states, pin, plans, chosen)
+    deck = cbcm.sweep_deck(f"{stem}_leakage", f"{cell} {pin} with leakage, {job.corner}, {job.view}",
+                           setup, subcircuit, states.outputs, leaky)
+    result = ngspice.run(deck, runs)
+    cbcm.confirm_state(result, leaky, setup.vdd, deck.name)
+    leakage_run = _record(job, result, "leakage", cell, pin)
+
+    leakage = {}
+    for instance, (branch, plan) in zip(leaky, plans.items()):
+        leaky_figures = cbcm.sweep_figures(result, instance, levels)
+        margins = cbcm.leakage_margins(plan, figures[chosen[branch]], leaky_figures,
+                                       setup.vdd, setup.sweep.edge_window)
+        leakage[branch] = {"state": chosen[branch], "rail": plan.rail, **margins}
+
+    return {"figures": figures, "summary": asdict(summary), "leakage": leakage,
+            "runs": {"sweep": sweep_run, "leakage": leakage_run}}
+
+
+def run_direct(job: Job, setup: cbcm.Setup, cell: str, subcircuit: netlist.Subcircuit,
+               states: cbcm.CellStates, runs: Path) -> dict:
+    instances = all_instances(states)
+    deck = cbcm.direct_deck(label(job.corner, job.view, short(cell), "direct"),
+                            f"{cell}, {job.corner}, {job.view}", setup, subcircuit, states.outputs,
+                            instances)
+    result = ngspice.run(deck, runs)
+    cbcm.confirm_state(result, instances, setup.vdd, deck.name)
+    run = _record(job, result, "direct", cell, None)
+    figures = {}
+    for instance in instances:
+        figures.setdefault(instance.pin, {})[instance.state.name] = cbcm.direct_figures(
+            result, instance, setup.vdd)
+    return {"figures": figures, "run": run}
+
+
+# CELL RESULTS
+
+def cell_result(job: Job, cell: str, setup: cbcm.Setup, pins: dict[str, dict], direct: dict) -> dict:
+    shipped = liberty_reference(job, cell)
+    result = {
+        "cell": cell, "corner": job.corner, "view": job.view, "vdd": setup.vdd,
+        "edge_window": setup.sweep.edge_window, "settled_window": setup.sweep.settled_window,
+        "levels": len(setup.sweep.levels), "direct_run": direct["run"], "pins": {},
+    }
+    for pin, measured in pins.items():
+        states = {state: compare_direct(figures, direct["figures"][pin][state])
+                  for state, figures in measured["figures"].items()}
+        curves = {state: {branch: {"charge": figures[branch]["charge"], "curve": figures[branch]["curve"]}
+                          for branch in cbcm.BRANCHES}
+                  for state, figures in measured["figures"].items()}
+        result["pins"][pin] = {
+            "states": states,
+            "summary": measured["summary"],
+            "leakage": measured["leakage"],
+            "shipped": shipped.get(pin),
+            "runs": measured["runs"],
+            "curves": curves,
+        }
+    return result
+
+
+def liberty_reference(job: Job, cell: str) -> dict:
+    header = liberty.load(kit.KIT, job.corner)
+    reference = header.cells.get(cell)
+    if reference is None:
+        raise CharacteriseError(f"{header.path}: no cell {cell}")
+    scale = header.capacitance_scale
+    shipped = {}
+    for name, pin in reference.pins.items():
+        if pin.rise_capacitance is None or pin.fall_capacitance is None:
+            continue
+        shipped[name] = {"rise": pin.rise_capacitance * scale, "fall": pin.fall_capacitance * scale}
+    return shipped
+
+
+def write_json(path: Path, data: dict) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps(data, indent=1))
+    os.replace(partial, path)
+
+
+def read_results(corner: str, view: str, cells, root: Path = Path("build")) -> dict[str, dict]:
+    folder = results_folder(corner, view, root)
+    results = {}
+    for cell in cells:
+        path = folder / f"{cell}.json"
+        if not path.is_file():
+            raise CharacteriseError(f"{path}: no results for {cell}; run polar characterise")
+        try:
+            results[cell] = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise CharacteriseError(f"{path}: garbled results: {error}") from None
+    return results
+
+
+def read_run(corner: str, view: str, root: Path = Path("build")) -> dict:
+    path = results_folder(corner, view, root) / "run.json"
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no run summary; run polar characterise")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CharacteriseError(f"{path}: garbled run summary: {error}") from None
+
+
+# ENTRY POINT
+
+def characterise(corner: str, view: str, cells, workers: int | None = None, root: Path = Path("build"),
+                 executor: Executor | None = None, command: str = "") -> dict:
+    cells = list(cells)
+    job = Job(corner, view, cells, workers or os.cpu_count() or 1, root)
+    started = time.monotonic()
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+    header = liberty.load(kit.KIT, corner)
+    header_text = header_lines(corner, header)
+    paths = netlist.build_view(view, cells, root)
+    folder = results_folder(corner, view, root)
+    for cell in cells:
+        (folder / f"{cell}.json").unlink(missing_ok=True)
+    (folder / "run.json").unlink(missing_ok=True)
+    runs = root / "runs" / label(corner, view)
+
+    prepared = {}
+    for cell in cells:
+        subcircuit = netlist.read_subcircuit(paths[cell], cell)
+        states = cbcm.cell_states(cell)
+        cbcm.check_states(states, subcircuit)
+        setup = make_setup(corner, view, cell, header, header_text, paths[cell].resolve())
+        prepared[cell] = (subcircuit, states, setup)
+
+    own_pool = executor is None
+    pool = executor or ThreadPoolExecutor(max_workers=job.workers)
+    try:
+        pending = {}
+        for cell, (subcircuit, states, setup) in prepared.items():
+            for pin in states.pins:
+                pending[(cell, pin)] = pool.submit(run_pin, job, setup, cell, subcircuit, states, pin, runs)
+            pending[(cell, None)] = pool.submit(run_direct, job, setup, cell, subcircuit, states, runs)
+        done = {key: future.result() for key, future in pending.items()}
+    finally:
+        if own_pool:
+            pool.shutdown(cancel_futures=True)
+
+    for cell, (subcircuit, states, setup) in prepared.items():
+        pins = {pin: done[(cell, pin)] for pin in states.pins}
+        write_json(folder / f"{cell}.json", cell_result(job, cell, setup, pins, done[(cell, None)]))
+
+    summary = {
+        "command": command, "started": stamp, "corner": corner, "view": view, "cells": cells,
+        "workers": job.workers, "wall_seconds": round(time.monotonic() - started, 1),
+        "processes": len(job.processes), "model_loads": len(job.processes),
+        "runs": sorted(job.processes, key=lambda entry: entry["deck"]),
+    }
+    write_json(folder / "run.json", summary)
+    return summary
+
+
+def pin_figures(result: dict) -> dict[str, PinFigures]:
+    figures = {}
+    for pin, data in result["pins"].items():
+        summary = data["summary"]
+        figures[pin] = PinFigures(summary["rise"], summary["fall"], tuple(summary["rise_range"]),
+                                  tuple(summary["fall_range"]))
+    return figures

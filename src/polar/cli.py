@@ -1,0 +1,122 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import bench, cbcm, characterise, compare, corners, kit, liberty, libwrite, netlist, ngspice
+
+ERRORS = (bench.BenchError, cbcm.MethodError, cbcm.StateError, characterise.CharacteriseError,
+          compare.CompareError, kit.KitError, liberty.LibertyError, libwrite.LibraryWriteError,
+          netlist.NetlistError, ngspice.SimulationError, KeyError)
+WRITTEN_VIEW = "extracted"
+
+
+def library_path(corner: str, root: Path = Path("build")) -> Path:
+    return root / "lib" / corner / f"{libwrite.LIBRARY_PREFIX}{corners.corner(corner).liberty_corner}.lib"
+
+
+def command_line() -> str:
+    return " ".join(["polar", *sys.argv[1:]])
+
+
+# COMMANDS
+
+def do_characterise(arguments) -> int:
+    cells = arguments.cells or characterise.built_cells()
+    summary = characterise.characterise(arguments.corner, arguments.view, cells, arguments.jobs,
+                                        command=command_line())
+    print(f"processes = {summary['processes']}")
+    print(f"wall_seconds = {summary['wall_seconds']}")
+    return 0
+
+
+def do_lib(arguments) -> int:
+    cells = characterise.built_cells()
+    results = characterise.read_results(arguments.corner, WRITTEN_VIEW, cells)
+    figures, left_out = {}, []
+    for cell, result in results.items():
+        misses = compare.cell_misses(result)
+        if misses:
+            left_out.append(cell)
+            for miss in misses:
+                print(f"left out {cell}: {miss}")
+            continue
+        figures[cell] = characterise.pin_figures(result)
+
+    header = liberty.load(kit.KIT, arguments.corner)
+    path = library_path(arguments.corner)
+    name = path.stem
+    libwrite.write_library(header, figures, cells, path, library_name=name)
+    print(f"wrote {path} with {len(figures)} cells")
+    return 1 if left_out else 0
+
+
+def do_check(arguments) -> int:
+    cells = characterise.built_cells()
+    results = characterise.read_results(arguments.corner, WRITTEN_VIEW, cells)
+    run = characterise.read_run(arguments.corner, WRITTEN_VIEW)
+    pins = {cell: len(cbcm.cell_states(cell).pins) for cell in cells}
+    failed = 0
+    for gate in [*compare.gates(results), compare.process_count(run, pins)]:
+        print(gate.line())
+        failed += not gate.passed
+    print(f"POLAR CHECK {'FAIL' if failed else 'PASS'}")
+    return 1 if failed else 0
+
+
+def do_report(arguments) -> int:
+    cells = characterise.built_cells()
+    results = characterise.read_results(arguments.corner, WRITTEN_VIEW, cells)
+    run = characterise.read_run(arguments.corner, WRITTEN_VIEW)
+    text = compare.report(results, run, arguments.corner, WRITTEN_VIEW, command_line())
+    path = Path("reports") / arguments.corner / "receivers.md"
+    compare.write_report(text, path)
+    print(f"wrote {path}")
+    return 0
+
+
+def do_bench(arguments) -> int:
+    figures = bench.BENCHES[arguments.bench](arguments.cell)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+# PARSER
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="polar", description="Clock-net delay calculator for sky130_fd_sc_hd")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    step = commands.add_parser("characterise", help="CBCM, direct and leakage runs of the receiver pins")
+    step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
+    step.add_argument("--view", default=WRITTEN_VIEW, choices=netlist.VIEWS)
+    step.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
+    step.add_argument("cells", nargs="*", help="full cell names (default: every cell with states)")
+    step.set_defaults(handler=do_characterise)
+
+    for name, handler, text in (("lib", do_lib, "write our Liberty from the results"),
+                                ("check", do_check, "run our own gates on the results"),
+                                ("report", do_report, "write reports/CORNER/receivers.md")):
+        step = commands.add_parser(name, help=text)
+        step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
+        step.set_defaults(handler=handler)
+
+    step = commands.add_parser("bench", help="a signoff [[bench]] command")
+    step.add_argument("bench", choices=sorted(bench.BENCHES))
+    step.add_argument("cell")
+    step.set_defaults(handler=do_bench)
+    return top
+
+
+def main(argv=None) -> int:
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except ERRORS as error:
+        print(f"polar {arguments.command}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

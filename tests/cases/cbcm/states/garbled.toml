@@ -1,0 +1,2 @@
+[small_flop]
+outputs = ["Q"

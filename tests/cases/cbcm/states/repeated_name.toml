@@ -1,0 +1,17 @@
+[small_flop]
+outputs = ["Q"]
+
+[[small_flop.pin]]
+name = "CLK"
+
+[[small_flop.pin.state]]
+name = "d0_q0"
+inputs = { D = 0, RESET_B = 1 }
+nodes = {}
+confirm = {}
+
+[[small_flop.pin.state]]
+name = "d0_q0"
+inputs = { D = 1, RESET_B = 1 }
+nodes = {}
+confirm = {}

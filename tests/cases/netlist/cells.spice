@@ -1,0 +1,16 @@
+.subckt small_inv A VGND VNB VPB VPWR Y
+* inverter
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt passive_only A VGND VNB VPB VPWR
+R0 A VGND 1k
+C0 A VGND 1f
+.ends
+
+.subckt garbled_line A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X1 Y
+.ends

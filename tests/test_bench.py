@@ -1,0 +1,99 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from polar.bench import BenchError, a5, direct_ratios, written_figures
+
+FEMTO = 1e-15
+WRITTEN = Path(__file__).parent / "cases" / "compare" / "written.lib"
+CELL = "sky130_fd_sc_hd__dfrtp_4"
+
+
+def direct(rise: float, fall: float) -> dict:
+    return {"rise_edge": rise * FEMTO, "fall_edge": fall * FEMTO, "fall_settled": 9.0 * FEMTO}
+
+
+# DIRECT RATIOS
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_direct_ratios_take_greatest_state(order):
+    states = dict([("d0_q0", direct(2.0, 1.5)), ("d1_q1", direct(1.8, 1.7))][::order])
+    written = {"CLK": {"rise": 2.0 * FEMTO, "fall": 1.7 * FEMTO}}
+    ratios = direct_ratios({"CLK": states}, written)
+    assert ratios == pytest.approx({"CLK_rise": 0.0, "CLK_fall": 0.0}, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_direct_ratios_count_nan_state_as_worst(order):
+    states = dict([("d0_q0", direct(math.nan, 1.5)), ("d1_q1", direct(2.0, 1.7))][::order])
+    written = {"CLK": {"rise": 2.0 * FEMTO, "fall": 1.7 * FEMTO}}
+    ratios = direct_ratios({"CLK": states}, written)
+    assert not math.isfinite(ratios["CLK_rise"])
+    assert ratios["CLK_fall"] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("greatest, written, outside", [
+    (0.5, 0.5501, True),
+    (0.5, 0.5499, False),
+    (2.0, 2.1002, True),
+    (2.0, 2.0998, False),
+    (2.0, 1.9002, False),
+    (2.0, 1.8998, True),
+])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_direct_ratio_at_bound(greatest, written, outside, edge):
+    states = {"d0_q0": direct(greatest, greatest), "d1_q1": direct(greatest - 0.3, greatest - 0.3)}
+    figures = {"rise": greatest * FEMTO, "fall": greatest * FEMTO, edge: written * FEMTO}
+    ratios = direct_ratios({"CLK": states}, {"CLK": figures})
+    ratio = ratios[f"CLK_{edge}"]
+    assert ratio == pytest.approx(abs(written - greatest) / max(0.05, 0.05 * greatest))
+    assert (ratio > 1) == outside
+
+
+def test_direct_ratios_refuse_pin_not_written():
+    measured = {"CLK": {"d0_q0": direct(2.0, 1.5)}, "D": {"clk0": direct(1.0, 1.0)}}
+    with pytest.raises(BenchError, match="pin D"):
+        direct_ratios(measured, {"CLK": {"rise": 2.0 * FEMTO, "fall": 1.5 * FEMTO}})
+
+
+def test_direct_ratios_refuse_written_pin_not_measured():
+    written = {"CLK": {"rise": 2.0 * FEMTO, "fall": 1.5 * FEMTO}, "D": {"rise": FEMTO, "fall": FEMTO}}
+    with pytest.raises(BenchError, match="pin D"):
+        direct_ratios({"CLK": {"d0_q0": direct(2.0, 1.5)}}, written)
+
+
+def test_direct_ratios_refuse_pin_with_empty_states():
+    written = {"CLK": {"rise": 2.0 * FEMTO, "fall": 1.5 * FEMTO}}
+    with pytest.raises(BenchError, match="CLK"):
+        direct_ratios({"CLK": {}}, written)
+
+
+# WRITTEN LIBRARY
+
+def test_written_figures_of_input_pins(tmp_path):
+    figures = written_figures(WRITTEN, "cell_pair", tmp_path)
+    assert set(figures) == {"A", "B"}
+    assert figures["A"] == pytest.approx({"rise": 2.1 * FEMTO, "fall": 1.9 * FEMTO})
+    assert figures["B"] == pytest.approx({"rise": 1.4 * FEMTO, "fall": 1.7 * FEMTO})
+
+
+def test_written_figures_refuse_pin_without_rise_capacitance(tmp_path):
+    with pytest.raises(BenchError, match="cell_unwritten pin B"):
+        written_figures(WRITTEN, "cell_unwritten", tmp_path)
+
+
+# SIGNOFF ENVIRONMENT
+
+@pytest.mark.parametrize("value", [None, ""])
+def test_a5_names_missing_header_variable(monkeypatch, tmp_path, value):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_HEADER", value)
+    with pytest.raises(BenchError, match="SIGNOFF_HEADER is not set"):
+        a5(CELL)

@@ -1,0 +1,211 @@
+import math
+
+import pytest
+
+from polar.cbcm import BRANCHES, EDGE_OF
+from polar.compare import (CompareError, cell_misses, direct_gate, gates, leakage_gates, report,
+                           worst)
+
+FEMTO = 1e-15
+CELL = "sky130_fd_sc_hd__dfrtp_4"
+PREDICTED = 1.5e-16
+
+
+# HAND-MADE RESULTS
+
+def branch(capacitance: float = 2 * FEMTO, direct: float = 2 * FEMTO) -> dict:
+    return {"capacitance": capacitance, "direct": direct}
+
+
+def margins(measured: float = PREDICTED, clean: float = 2 * FEMTO, leaky: float = 2 * FEMTO) -> dict:
+    return {"state": "d0_q0", "rail": "vpwr", "resistance": 1.1e6, "window": [4.7e5, 2.4e6],
+            "predicted_shift": PREDICTED, "measured_shift": measured, "shift_ratio": 0.04,
+            "clean": clean, "leaky": leaky, "capacitance_ratio": 0.2}
+
+
+def pin(states=("d0_q0", "d1_q1")) -> dict:
+    return {
+        "states": {state: {name: branch() for name in BRANCHES} for state in states},
+        "leakage": {name: margins() for name in EDGE_OF},
+        "summary": {"rise": 2.1 * FEMTO, "fall": 1.9 * FEMTO, "rise_range": [2.0 * FEMTO, 2.1 * FEMTO],
+                    "fall_range": [1.8 * FEMTO, 1.9 * FEMTO]},
+        "shipped": {"rise": 2.2 * FEMTO, "fall": 2.0 * FEMTO},
+    }
+
+
+def result(**pins) -> dict:
+    return {"cell": CELL, "edge_window": 83.3e-12, "settled_window": 1e-9,
+            "pins": pins or {"CLK": pin(), "D": pin(("clk0",))}}
+
+
+RUN = {"command": "polar characterise -j 6", "started": "2026-12-22 16:10 UTC", "wall_seconds": 115.8,
+       "workers": 6, "processes": 10, "model_loads": 10}
+
+
+# A5 GATE
+
+@pytest.mark.parametrize("direct, capacitance, passed", [
+    (0.5 * FEMTO, 0.5501 * FEMTO, False),
+    (0.5 * FEMTO, 0.5499 * FEMTO, True),
+    (2.0 * FEMTO, 2.1002 * FEMTO, False),
+    (2.0 * FEMTO, 2.0998 * FEMTO, True),
+])
+def test_direct_gate_at_bound(direct, capacitance, passed):
+    results = {CELL: result()}
+    results[CELL]["pins"]["D"]["states"]["clk0"]["fall_settled"] = branch(capacitance, direct)
+    gate = direct_gate(results)
+    assert gate.value == pytest.approx(abs(capacitance - direct) / max(0.05 * FEMTO, 0.05 * direct))
+    assert (gate.value > 1) != passed
+    assert gate.passed == passed
+    assert gate.where == f"{CELL} D clk0 fall_settled"
+
+
+def test_direct_gate_fails_on_nan():
+    results = {CELL: result()}
+    results[CELL]["pins"]["CLK"]["states"]["d1_q1"]["rise_edge"] = branch(math.nan)
+    gate = direct_gate(results)
+    assert not gate.passed
+    assert gate.where == f"{CELL} CLK d1_q1 rise_edge"
+
+
+# WORST ITEM
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_greatest(order):
+    assert worst([(0.3, "low"), (0.7, "high")][::order]) == (0.7, "high")
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_counts_non_finite_as_worst(bad, order):
+    value, where = worst([(0.3, "low"), (bad, "bad"), (5.0, "high")][::order])
+    assert (value, where) == (math.inf, "bad")
+
+
+def test_worst_refuses_nothing():
+    with pytest.raises(CompareError):
+        worst([])
+
+
+# A6 GATES
+
+@pytest.mark.parametrize("factor, passed", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
+def test_shift_gate_at_tolerance(factor, passed):
+    results = {CELL: result()}
+    results[CELL]["pins"]["CLK"]["leakage"]["rise_edge"] = margins(measured=factor * PREDICTED)
+    shift, capacitance = leakage_gates(results)
+    assert shift.value == pytest.approx(abs(factor - 1) / 0.10)
+    assert shift.passed == passed
+    assert shift.where == f"{CELL} CLK rise_edge"
+    assert capacitance.passed
+
+
+@pytest.mark.parametrize("leaky, passed", [(2.0998 * FEMTO, True), (2.1002 * FEMTO, False),
+                                           (1.9002 * FEMTO, True), (1.8998 * FEMTO, False)])
+def test_capacitance_gate_at_bound(leaky, passed):
+    results = {CELL: result()}
+    results[CELL]["pins"]["D"]["leakage"]["fall_edge"] = margins(leaky=leaky)
+    shift, capacitance = leakage_gates(results)
+    assert capacitance.value == pytest.approx(abs(leaky - 2 * FEMTO) / (0.1 * FEMTO))
+    assert capacitance.passed == passed
+    assert capacitance.where == f"{CELL} D fall_edge"
+    assert shift.passed
+
+
+# MISSING OR GARBLED RESULTS
+
+def no_pins(data):
+    data["pins"] = {}
+
+
+def no_pins_key(data):
+    del data["pins"]
+
+
+def no_branch(data):
+    del data["pins"]["D"]["states"]["clk0"]["rise_edge"]
+
+
+def no_states(data):
+    data["pins"]["D"]["states"] = {}
+
+
+def no_predicted_shift(data):
+    del data["pins"]["CLK"]["leakage"]["fall_edge"]["predicted_shift"]
+
+
+def no_leakage_branch(data):
+    del data["pins"]["CLK"]["leakage"]["rise_edge"]
+
+
+def text_figure(data):
+    data["pins"]["CLK"]["states"]["d0_q0"]["fall_edge"]["direct"] = "2e-15"
+
+
+def none_figure(data):
+    data["pins"]["D"]["leakage"]["rise_edge"]["measured_shift"] = None
+
+
+def bool_figure(data):
+    data["pins"]["D"]["leakage"]["fall_edge"]["leaky"] = True
+
+
+def zero_predicted_shift(data):
+    data["pins"]["D"]["leakage"]["fall_edge"]["predicted_shift"] = 0.0
+
+
+@pytest.mark.parametrize("edit", [no_pins, no_pins_key, no_branch, no_states, no_predicted_shift,
+                                  no_leakage_branch, text_figure, none_figure, bool_figure,
+                                  zero_predicted_shift])
+def test_garbled_result_refused(edit):
+    data = result()
+    edit(data)
+    with pytest.raises(CompareError, match=CELL):
+        gates({CELL: data})
+
+
+def test_no_results_refused():
+    with pytest.raises(CompareError):
+        gates({})
+
+
+# CELL MISSES
+
+@pytest.mark.parametrize("edit, missed", [
+    (lambda data: data["pins"]["D"]["states"]["clk0"]["rise_edge"].update(capacitance=2.2 * FEMTO),
+     "a5_worst_ratio"),
+    (lambda data: data["pins"]["CLK"]["leakage"]["fall_edge"].update(measured_shift=1.2 * PREDICTED),
+     "a6_worst_shift_ratio"),
+    (lambda data: data["pins"]["CLK"]["leakage"]["rise_edge"].update(leaky=1.8 * FEMTO),
+     "a6_worst_capacitance_ratio"),
+])
+def test_cell_misses_names_the_gate(edit, missed):
+    data = result()
+    assert cell_misses(data) == []
+    edit(data)
+    misses = cell_misses(data)
+    assert len(misses) == 1
+    assert misses[0].startswith(f"{missed} = ")
+    assert "FAIL" in misses[0]
+
+
+# REPORT
+
+def test_report_rows_and_sources():
+    text = report({CELL: result()}, RUN, "tt", "extracted", "polar compare tt extracted")
+    lines = text.splitlines()
+    assert "Generated by `polar compare tt extracted` from the results of `polar characterise -j 6`, " \
+           "started 2026-12-22 16:10 UTC." in lines
+
+    for pin_name, states in (("CLK", ("d0_q0", "d1_q1")), ("D", ("clk0",))):
+        for state in states:
+            for name in BRANCHES:
+                rows = [line for line in lines if line.startswith(f"| dfrtp_4 | {pin_name} | {state} | {name} |")]
+                assert len(rows) == 1
+                assert rows[0].endswith("| 2.000 | 2.000 | 0.000 |")
+        for name in EDGE_OF:
+            rows = [line for line in lines if line.startswith(f"| dfrtp_4 | {pin_name} | {name} | d0_q0 |")]
+            assert len(rows) == 1
+        written = [line for line in lines if line.startswith(f"| dfrtp_4 | {pin_name} | 2.100 | 2.200 |")]
+        assert len(written) == 1
+    assert sum(line.startswith("| dfrtp_4 |") for line in lines) == 3 * 3 + 2 * 2 + 2

@@ -1,0 +1,422 @@
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from polar.liberty import THRESHOLDS, DriverWaveform, LibraryHeader, Table
+from polar.libwrite import (DEFAULT_NAME, LibraryWriteError, PinFigures, read_descriptions,
+                            render_library, write_library)
+
+BUFFER = "sky130_fd_sc_hd__clkbuf_8"
+FLOP = "sky130_fd_sc_hd__dfrtp_4"
+LATCH = "sky130_fd_sc_hd__dlxtn_1"
+
+
+# INVENTED INPUTS
+
+def make_header(**changes) -> LibraryHeader:
+    thresholds = {name: 50.0 for name in THRESHOLDS if "put_threshold" in name}
+    thresholds |= {name: 20.0 for name in THRESHOLDS if "lower" in name}
+    thresholds |= {name: 80.0 for name in THRESHOLDS if "upper" in name}
+    header = LibraryHeader(
+        path="invented.lib",
+        name="invented",
+        delay_model="table_lookup",
+        time_unit="1ns",
+        voltage_unit="1V",
+        current_unit="1mA",
+        leakage_power_unit="1nW",
+        pulling_resistance_unit="1kohm",
+        capacitive_load_unit=(1.0, "pf"),
+        thresholds=thresholds,
+        slew_derate_from_library=1.0,
+        nom_process=1.0,
+        nom_temperature=25.0,
+        nom_voltage=1.8,
+        default_operating_conditions="tt_025C_1v80",
+        operating_conditions={"tt_025C_1v80": {"voltage": 1.8, "process": 1.0, "temperature": 25.0,
+                                               "tree_type": "balanced_tree"}},
+        voltage_map={"VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8},
+        driver_waveform=DriverWaveform(
+            template="driver_waveform_template",
+            variable_1="input_net_transition",
+            variable_2="normalized_voltage",
+            name="ramp",
+            table=Table([0.02, 0.1, 0.6], [0.0, 0.5, 1.0],
+                        [[0.0, 0.0125, 0.025], [0.0, 0.0625, 0.125], [0.0, 0.375, 0.75]]),
+        ),
+        cells={},
+    )
+    return replace(header, **changes)
+
+
+def pin(rise, fall, rise_least=None, fall_least=None) -> PinFigures:
+    return PinFigures(rise, fall, (rise_least or 0.9 * rise, rise), (fall_least or 0.8 * fall, fall))
+
+
+def make_figures() -> dict:
+    return {
+        BUFFER: {"A": pin(2.1e-15, 2.0e-15)},
+        FLOP: {"CLK": pin(1.8e-15, 1.7e-15), "D": pin(1.9e-15, 1.85e-15), "RESET_B": pin(3.2e-15, 3.1e-15)},
+    }
+
+
+def pin_text(text: str, cell: str, name: str) -> str:
+    body = text[text.index(f'cell ("{cell}")'):]
+    match = re.search(rf'pin \("{name}"\) \{{(.*?)\}}', body, re.S)
+    assert match, f"no pin {name} of {cell}"
+    return match.group(1)
+
+
+def attribute(text: str, name: str) -> str:
+    match = re.search(rf"^\s*{name} : (\S+);", text, re.M)
+    assert match, f"no {name}"
+    return match.group(1)
+
+
+def one_pin(figures: PinFigures, header=None) -> str:
+    text = render_library(header or make_header(), {BUFFER: {"A": figures}}, [BUFFER])
+    return pin_text(text, BUFFER, "A")
+
+
+# UNITS
+
+def test_femtofarad_is_written_as_thousandth_of_picofarad():
+    assert attribute(one_pin(pin(1e-15, 1e-15)), "rise_capacitance") == "0.001"
+
+
+def test_just_past_one_femtofarad_is_not_written_as_thousandth():
+    assert attribute(one_pin(pin(1.001e-15, 1e-15)), "rise_capacitance") == "0.001001"
+
+
+def test_femtofarad_unit():
+    text = render_library(make_header(capacitive_load_unit=(1.0, "ff")), {BUFFER: {"A": pin(1e-15, 2e-15)}}, [BUFFER])
+    assert "capacitive_load_unit (1, ff);" in text
+    assert attribute(pin_text(text, BUFFER, "A"), "rise_capacitance") == "1"
+
+
+def test_unit_multiplier_applies():
+    body = one_pin(pin(1e-15, 1e-15), make_header(capacitive_load_unit=(10.0, "ff")))
+    assert attribute(body, "rise_capacitance") == "0.1"
+
+
+@pytest.mark.parametrize("unit", [(1.0, "nokit"), (1.0, "nf"), (0.0, "pf"), (-1.0, "pf"), ("1", "pf"), ("pf",)])
+def test_unknown_or_garbled_unit_raises(unit):
+    with pytest.raises(LibraryWriteError, match="capacitive_load_unit"):
+        render_library(make_header(capacitive_load_unit=unit), {BUFFER: {"A": pin(1e-15, 1e-15)}}, [BUFFER])
+
+
+# PIN FIGURES
+
+def test_capacitance_is_mean_of_rise_and_fall():
+    assert attribute(one_pin(pin(2e-15, 3e-15)), "capacitance") == "0.0025"
+    assert attribute(one_pin(pin(3e-15, 2e-15)), "capacitance") == "0.0025"
+
+
+def test_rise_and_fall_are_not_swapped():
+    body = one_pin(pin(2e-15, 3e-15))
+    assert attribute(body, "rise_capacitance") == "0.002"
+    assert attribute(body, "fall_capacitance") == "0.003"
+
+
+def test_ranges_are_written_least_first():
+    body = one_pin(PinFigures(2e-15, 3e-15, (1.5e-15, 2e-15), (2.5e-15, 3e-15)))
+    assert "rise_capacitance_range (0.0015, 0.002);" in body
+    assert "fall_capacitance_range (0.0025, 0.003);" in body
+
+
+def test_range_of_equal_ends_is_written():
+    body = one_pin(PinFigures(2e-15, 3e-15, (2e-15, 2e-15), (3e-15, 3e-15)))
+    assert "rise_capacitance_range (0.002, 0.002);" in body
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_range_least_above_greatest_raises(edge):
+    ranges = {"rise_range": (1.5e-15, 2e-15), "fall_range": (2.5e-15, 3e-15)}
+    ranges[f"{edge}_range"] = tuple(reversed(ranges[f"{edge}_range"]))
+    with pytest.raises(LibraryWriteError, match=f"A {edge}_range least .* exceeds"):
+        one_pin(PinFigures(2e-15, 3e-15, **ranges))
+
+
+def test_range_least_just_past_greatest_raises():
+    with pytest.raises(LibraryWriteError, match="exceeds"):
+        one_pin(PinFigures(2e-15, 3e-15, (2.000001e-15, 2e-15), (3e-15, 3e-15)))
+
+
+@pytest.mark.parametrize("rise", [1.9e-15, 2.1e-15])
+def test_edge_figure_must_be_its_range_greatest(rise):
+    with pytest.raises(LibraryWriteError, match="not its range's greatest"):
+        one_pin(PinFigures(rise, 3e-15, (1.5e-15, 2e-15), (2.5e-15, 3e-15)))
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-15, float("nan"), float("inf"), None, "1e-15"])
+def test_non_physical_figure_raises(value):
+    with pytest.raises(LibraryWriteError, match=f"{BUFFER} pin A"):
+        one_pin(PinFigures(2e-15, 3e-15, (value, 2e-15), (2.5e-15, 3e-15)))
+
+
+def test_garbled_range_raises():
+    with pytest.raises(LibraryWriteError, match="rise_range is not"):
+        one_pin(PinFigures(2e-15, 3e-15, (2e-15,), (2.5e-15, 3e-15)))
+
+
+def test_missing_pin_figure_raises_naming_the_pin(tmp_path):
+    figures = make_figures()
+    del figures[FLOP]["RESET_B"]
+    target = tmp_path / "partial.lib"
+    with pytest.raises(LibraryWriteError, match=f"{FLOP}: no figures for input pin RESET_B"):
+        write_library(make_header(), figures, [BUFFER, FLOP], target)
+    assert not target.exists()
+
+
+def test_figure_for_an_output_pin_raises():
+    figures = make_figures()
+    figures[BUFFER]["X"] = pin(1e-15, 1e-15)
+    with pytest.raises(LibraryWriteError, match="figures given for X"):
+        render_library(make_header(), figures, [BUFFER])
+
+
+def test_figure_for_an_unknown_pin_raises():
+    figures = make_figures()
+    figures[BUFFER]["B"] = pin(1e-15, 1e-15)
+    with pytest.raises(LibraryWriteError, match="figures given for B"):
+        render_library(make_header(), figures, [BUFFER])
+
+
+# CELLS
+
+def test_cell_without_figures_is_left_out_and_listed(tmp_path):
+    target = tmp_path / "polar.lib"
+    left_out = write_library(make_header(), {FLOP: make_figures()[FLOP]}, [BUFFER, FLOP], target)
+    assert left_out == [BUFFER]
+    text = target.read_text()
+    assert f'cell ("{FLOP}")' in text
+    assert f'cell ("{BUFFER}")' not in text
+
+
+def test_no_cell_with_figures_raises():
+    with pytest.raises(LibraryWriteError, match="has figures"):
+        render_library(make_header(), {}, [BUFFER, FLOP])
+
+
+def test_cell_named_twice_raises():
+    with pytest.raises(LibraryWriteError, match="twice"):
+        render_library(make_header(), make_figures(), [BUFFER, FLOP, BUFFER])
+
+
+def test_missing_description_raises_naming_the_cell():
+    figures = make_figures() | {LATCH: {"D": pin(1e-15, 1e-15), "GATE_N": pin(1e-15, 1e-15)}}
+    with pytest.raises(LibraryWriteError, match=f"{LATCH}: no entry in"):
+        render_library(make_header(), figures, [BUFFER, FLOP, LATCH])
+
+
+def test_functions_of_both_cells():
+    text = render_library(make_header(), make_figures(), [BUFFER, FLOP])
+    assert attribute(pin_text(text, BUFFER, "X"), "function") == '"A"'
+    assert attribute(pin_text(text, BUFFER, "X"), "direction") == '"output"'
+    assert attribute(pin_text(text, FLOP, "CLK"), "clock") == "true"
+    for name in ("D", "RESET_B"):
+        assert "clock" not in pin_text(text, FLOP, name)
+    assert attribute(pin_text(text, FLOP, "Q"), "function") == '"IQ"'
+    flop = text[text.index(f'cell ("{FLOP}")'):]
+    group = re.search(r'ff \("IQ", "IQ_N"\) \{(.*?)\}', flop, re.S)
+    assert group
+    assert attribute(group.group(1), "clocked_on") == '"CLK"'
+    assert attribute(group.group(1), "next_state") == '"D"'
+    assert attribute(group.group(1), "clear") == '"!RESET_B"'
+    assert "timing" not in text
+
+
+def test_supply_pins_and_related_pins():
+    text = render_library(make_header(), make_figures(), [BUFFER, FLOP])
+    flop = text[text.index(f'cell ("{FLOP}")'):]
+    for supply, kind in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")):
+        group = re.search(rf'pg_pin \("{supply}"\) \{{(.*?)\}}', flop, re.S).group(1)
+        assert attribute(group, "pg_type") == f'"{kind}"'
+        assert attribute(group, "voltage_name") == f'"{supply}"'
+    for name in ("CLK", "D", "RESET_B", "Q"):
+        body = pin_text(text, FLOP, name)
+        assert attribute(body, "related_power_pin") == '"VPWR"'
+        assert attribute(body, "related_ground_pin") == '"VGND"'
+
+
+def test_area_is_lef_width_times_height():
+    lef = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+    text = render_library(make_header(), make_figures(), [BUFFER, FLOP])
+    for cell in (BUFFER, FLOP):
+        macro = re.search(rf"MACRO {cell}\n(.*?)END {cell}\n", lef.read_text(), re.S).group(1)
+        width, height = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", macro).groups()
+        body = text[text.index(f'cell ("{cell}")'):]
+        assert float(attribute(body, "area")) == pytest.approx(float(width) * float(height), rel=1e-9)
+
+
+# HEADER
+
+def test_header_values_appear_as_given():
+    thresholds = dict(zip(THRESHOLDS, (47.0, 53.0, 48.5, 51.5, 18.0, 22.0, 79.0, 81.0)))
+    waveform = DriverWaveform("waveform_nokit", "input_net_transition", "normalized_voltage", "ramp_nokit",
+                              Table([0.015, 0.25], [0.0, 0.4, 1.0], [[0.0, 0.006, 0.015], [0.0, 0.1, 0.25]]))
+    header = make_header(
+        time_unit="1ps", voltage_unit="1mV", current_unit="1uA", leakage_power_unit="1pW",
+        pulling_resistance_unit="1ohm", delay_model="table_lookup", thresholds=thresholds,
+        slew_derate_from_library=0.6, nom_process=1.5, nom_temperature=-40.0, nom_voltage=1.95,
+        operating_conditions={"slow_nokit": {"voltage": 1.6, "process": 1.25, "temperature": 100.0},
+                              "fast_nokit": {"voltage": 1.95, "process": 0.75, "temperature": -40.0}},
+        default_operating_conditions="fast_nokit",
+        voltage_map={"VGND": 0.0, "VNB": 0.05, "VPB": 1.95, "VPWR": 1.9},
+        driver_waveform=waveform,
+    )
+    text = render_library(header, make_figures(), [BUFFER], library_name="nokit_library")
+    assert text.startswith('library ("nokit_library") {')
+    for name, value in (("time_unit", '"1ps"'), ("voltage_unit", '"1mV"'), ("current_unit", '"1uA"'),
+                        ("leakage_power_unit", '"1pW"'), ("pulling_resistance_unit", '"1ohm"'),
+                        ("delay_model", '"table_lookup"'), ("slew_derate_from_library", "0.6"),
+                        ("nom_process", "1.5"), ("nom_temperature", "-40"), ("nom_voltage", "1.95"),
+                        ("default_operating_conditions", '"fast_nokit"')):
+        assert attribute(text, name) == value
+    for name, value in thresholds.items():
+        assert float(attribute(text, name)) == value
+    slow = re.search(r'operating_conditions \("slow_nokit"\) \{(.*?)\}', text, re.S).group(1)
+    assert (attribute(slow, "voltage"), attribute(slow, "process"), attribute(slow, "temperature")) == \
+        ("1.6", "1.25", "100")
+    fast = re.search(r'operating_conditions \("fast_nokit"\) \{(.*?)\}', text, re.S).group(1)
+    assert attribute(fast, "temperature") == "-40"
+    for line in ('voltage_map ("VNB", 0.05);', 'voltage_map ("VPWR", 1.9);', 'voltage_map ("VPB", 1.95);'):
+        assert line in text
+    template = re.search(r'lu_table_template \("waveform_nokit"\) \{(.*?)\}', text, re.S).group(1)
+    assert attribute(template, "variable_1") == '"input_net_transition"'
+    assert attribute(template, "variable_2") == '"normalized_voltage"'
+    assert 'index_1 ("0.015, 0.25");' in template
+    assert 'index_2 ("0, 0.4, 1");' in template
+    driver = re.search(r'normalized_driver_waveform \("waveform_nokit"\) \{(.*?)\n    \}', text, re.S).group(1)
+    assert attribute(driver, "driver_waveform_name") == '"ramp_nokit"'
+    assert 'values ("0, 0.006, 0.015", \\\n            "0, 0.1, 0.25");' in driver
+
+
+def test_default_library_name():
+    assert render_library(make_header(), make_figures(), [BUFFER]).startswith(f'library ("{DEFAULT_NAME}") {{')
+
+
+def test_missing_threshold_raises_naming_it():
+    header = make_header()
+    del header.thresholds["slew_upper_threshold_pct_fall"]
+    with pytest.raises(LibraryWriteError, match="slew_upper_threshold_pct_fall"):
+        render_library(header, make_figures(), [BUFFER])
+
+
+def test_missing_header_number_raises_naming_it():
+    with pytest.raises(LibraryWriteError, match="nom_voltage"):
+        render_library(make_header(nom_voltage=None), make_figures(), [BUFFER])
+
+
+def test_unknown_default_operating_conditions_raises():
+    with pytest.raises(LibraryWriteError, match="default_operating_conditions 'nokit'"):
+        render_library(make_header(default_operating_conditions="nokit"), make_figures(), [BUFFER])
+
+
+def test_voltage_map_without_a_supply_raises():
+    with pytest.raises(LibraryWriteError, match="voltage_map has no VPB"):
+        render_library(make_header(voltage_map={"VGND": 0.0, "VNB": 0.0, "VPWR": 1.8}), make_figures(), [BUFFER])
+
+
+# DESCRIPTIONS
+
+def test_default_descriptions_hold_both_cells():
+    assert {BUFFER, FLOP} <= set(read_descriptions())
+
+
+def test_garbled_descriptions_raise_naming_the_file(tmp_path):
+    garbled = tmp_path / "cells.toml"
+    garbled.write_text(f"[{BUFFER}.pins.A\ndirection = \"input\"\n")
+    with pytest.raises(LibraryWriteError, match=re.escape(str(garbled))):
+        render_library(make_header(), make_figures(), [BUFFER], descriptions=garbled)
+
+
+def test_missing_descriptions_raise_naming_the_file(tmp_path):
+    with pytest.raises(LibraryWriteError, match=re.escape(str(tmp_path / "none.toml"))):
+        render_library(make_header(), make_figures(), [BUFFER], descriptions=tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("body", [
+    '[CELL.pins.A]\nfunction = "B"\n',
+    '[CELL.pins.A]\ndirection = "sideways"\n',
+    '[CELL]\narea = 1.0\n[CELL.pins.A]\ndirection = "input"\n',
+    '[CELL.pins.A]\ndirection = "input"\ncapacitance = 0.002\n',
+    '[CELL.pins.A]\ndirection = "input"\nfunction = ["A"]\n',
+    '[CELL.pins.A]\ndirection = "input"\n[[CELL.groups]]\nnames = ["IQ"]\n',
+    '[CELL.pins.A]\ndirection = "input"\n[[CELL.groups]]\ngroup = "ff"\nnames = ["I Q"]\n',
+    '[CELL]\ninputs = "A"\n',
+])
+def test_malformed_description_raises_naming_the_file(tmp_path, body):
+    path = tmp_path / "cells.toml"
+    path.write_text(body.replace("CELL", BUFFER))
+    with pytest.raises(LibraryWriteError, match=re.escape(f"{path}: {BUFFER}")):
+        read_descriptions(path)
+
+
+def test_latch_description_renders(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text(f"""
+[{LATCH}.pins.D]
+direction = "input"
+
+[{LATCH}.pins.GATE_N]
+direction = "input"
+
+[{LATCH}.pins.Q]
+direction = "output"
+function = "IQ"
+
+[[{LATCH}.groups]]
+group = "latch"
+names = ["IQ", "IQ_N"]
+enable = "!GATE_N"
+data_in = "D"
+""")
+    text = render_library(make_header(), {LATCH: {"D": pin(1e-15, 1e-15), "GATE_N": pin(2e-15, 2e-15)}},
+                          [LATCH], descriptions=path)
+    group = re.search(r'latch \("IQ", "IQ_N"\) \{(.*?)\}', text, re.S).group(1)
+    assert attribute(group, "enable") == '"!GATE_N"'
+    assert attribute(group, "data_in") == '"D"'
+
+
+# TOOLS
+
+def tool(name: str) -> str:
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH"
+    return path
+
+
+def test_opensta_reads_library(tmp_path):
+    library = tmp_path / "polar.lib"
+    write_library(make_header(), make_figures(), [BUFFER, FLOP], library)
+    script = tmp_path / "read.tcl"
+    script.write_text(
+        f"read_liberty {library}\n"
+        f"puts \"cells [llength [get_lib_cells {DEFAULT_NAME}/*]]\"\n"
+        f"puts \"clock [get_property [get_lib_pins {DEFAULT_NAME}/{FLOP}/CLK] capacitance]\"\n"
+        "puts finished\n")
+    result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert "cells 2" in output, output
+    assert "clock 0.0018" in output, output
+    assert output.rstrip().endswith("finished"), output
+
+
+def test_yosys_reads_library(tmp_path):
+    library = tmp_path / "polar.lib"
+    write_library(make_header(), make_figures(), [BUFFER, FLOP], library)
+    commands = (f"read_liberty -lib {library}; select -assert-mod-count 1 ={FLOP}; select -assert-count 4 ={FLOP}/*; "
+                f"select -assert-mod-count 1 ={BUFFER}; select -assert-count 2 ={BUFFER}/*")
+    result = subprocess.run([tool("yosys"), "-q", "-p", commands], capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "ERROR" not in output.upper() and "WARNING" not in output.upper(), output

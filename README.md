@@ -1,0 +1,84 @@
+# POLAR
+
+POLAR (pin-capacitance, order-reduced load, arrival reckoner) is a clock-net delay calculator for the sky130_fd_sc_hd clock driver `clkbuf_8` and six sequential sinks (`dfrtp_4`, `edfxtp_1`, `sdfbbp_1`, `dlxtn_1`, `sdlclkp_2`, `dlclkp_4`). We characterise the driver and the sinks' pins ourselves in ngspice and write them as Liberty. Each clock net's RC tree is then reduced to a pi model at the driver and a two-pole response per sink, and every sink gets its delay and slew. Every number in a written model comes from our own ngspice runs. The kit's Liberty is read for its header and grids, and its tables serve only as the reference that our figures are compared against.
+
+## What is built
+
+The first slice measures receiver pin capacitance by charge-based capacitance measurement (CBCM) and carries it through sign-off in CI.
+
+- `clkbuf_8` A and `dfrtp_4` CLK, D and RESET_B, at the tt corner, on the extracted netlist view.
+- The Liberty header front end, the ngspice runner, the CBCM bench, the direct reference deck, the leakage test and the Liberty writer.
+- One signoff bench per written cell.
+
+The other five cells, the ss corner, the SPEF front end, the wire models, the effective-capacitance loop, the STA layer and playback are not built yet. Each stands as a row on `signoff/pending`.
+
+## Data flow
+
+1. `polar.liberty` reads the kit Liberty of the corner (units, thresholds, slew derate, operating conditions, driver waveform, grids) and caches it as JSON under `build/liberty/`.
+2. `polar.netlist` builds the netlist views. `extracted` holds copies of what `signoff extract` writes, and `plain` holds each cell cut from the kit's cell SPICE. The written library is characterised on the extracted view, the netlist that signoff simulates.
+3. `polar.cbcm` fills `spice/cbcm.sp` for a pin, and `polar.ngspice` runs it in a fresh folder under `build/runs/`. One ngspice process carries all states, branches and windows of a pin. The pin level steps across the swing, and the charge of each edge is integrated in the circuit.
+4. C(V) is the Savitzky-Golay derivative of Q(V). The pin capacitance of an edge is the integral of C(V) over the swing divided by VDD. `rise_capacitance` and `fall_capacitance` take the greatest over the side states, and the ranges take the least and greatest.
+5. `spice/direct.sp` drives the pin with one ramp and integrates its current over the same window, as the reference for gate A5. A copy of the edge-window deck with a leakage resistor is gate A6.
+6. `polar.libwrite` writes `build/lib/tt/polar_hd__tt_025C_1v80.lib`, and `polar report` writes `reports/tt/receivers.md`.
+
+## Fresh machine
+
+Set `PDK_ROOT` to the folder that holds `sky130A`, then run
+
+    make lib
+    make check
+
+`make lib` creates `.venv`, installs the package with `pip install -e '.[test]'`, and runs `polar characterise --corner tt --view extracted`, `polar lib --corner tt` and `polar report --corner tt`. It writes the Liberty and the report above.
+
+`make check` does the same, then runs pytest, `polar check --corner tt` and `signoff run signoff/polar.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which runs `make check` on a clean clone.
+
+## Tools and packages
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 | every simulation |
+| `signoff` | `signoff extract` for the extracted view, and the sign-off run |
+| OpenSTA (`sta`) | reading the written Liberty within the sign-off run |
+| Yosys | reading the written Liberty within the sign-off run |
+| sky130A kit under `$PDK_ROOT` | Liberty, cell SPICE, LEF and the combined device models |
+
+The package needs Python 3.11 or later with numpy, scipy, liberty-parser and matplotlib, and pytest for the tests. All of them are served from PyPI, so no substitute is needed.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `src/polar/` | the package (distribution polar-dcalc, import name polar), one module per stage |
+| `src/polar/data/` | cell descriptions for the writer and side states for the bench |
+| `spice/` | deck templates with named fields |
+| `signoff/` | `polar.toml`, the locked `polar.limits.toml`, and `pending` |
+| `lib/` | committed copy of the written Liberty |
+| `reports/` | reports per corner, each naming the run that made it |
+| `doc/` | engineering notes and the design review table |
+| `tests/` | pytest, with the inputs we write in `tests/cases/` |
+| `Makefile`, `.ci/run` | the build and the CI entry |
+| `build/` | everything a run makes, not committed |
+
+## Sign-off
+
+`signoff run signoff/polar.toml` judges the written Liberty. It reads the library with OpenSTA and Yosys and simulates the cells again on its own extraction. We write no check of our own for what it checks. `signoff/polar.limits.toml` is a locked copy of the specification's part (kind, kit, corner, extracted view, the seven cells). `signoff/polar.toml` adds the written library and a `[[bench]]` per written cell.
+
+Each bench, `a5_CELL`, runs `python -m polar bench a5 CELL`. The Makefile puts the venv first on `PATH` and sets `PYTHONPATH=src`, so that signoff's benches, and a fault's copy of the project, run the copy's own source. It runs the A5 comparison on signoff's own netlist of the cell (`$SIGNOFF_NETLIST`, with `$SIGNOFF_HEADER` for models, temperature and VDD) against the pin capacitances in the written Liberty. A netlist copy or a written value that differs from the signed-off netlist therefore fails on that pin's own value.
+
+The last line of a run is its verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, and it is not a sign-off.
+
+`signoff/pending` holds one row per item not met yet, with its reason.
+
+- Rows under the configuration's name are signoff's own keys, such as `polar:liberty:CELL/tt/present` for each cell not yet written. signoff prints them in its run.
+- Rows `brief:ID` are the project's keys, one per part of the requirements not built yet. signoff does not print them, so `make check` prints the file.
+
+A part that lands removes its row in the same change.
+
+Our own gates run in `polar check --corner tt` on what the build has just made. It fails on a miss or a missing result of A5 (CBCM against the direct charge integral) or A6 (the leakage test), and when the build ran more ngspice processes than it plans (a sweep and a leakage copy per pin, and a direct deck per cell).
+
+## Reports
+
+- `reports/tt/receivers.md` gives the pin capacitances, the A5 comparison, each pin's leakage resistor with both A6 margins, and a build summary with the ngspice process count and wall time. It names the run that made it.
+- `build/runs/` holds one folder per ngspice run, with its deck, `.spiceinit` and output.
+- `build/signoff/polar/` holds signoff's `report.json` and each tool's script and log. Every sign-off run empties it first.
+- `doc/design_review.rst` lists the failing cases of the design review, each with the test that covers it or its pending row.
