@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from polar.bench import BenchError, a5, direct_ratios, written_figures
+from polar.liberty import LibertyError
 
 FEMTO = 1e-15
 WRITTEN = Path(__file__).parent / "cases" / "compare" / "written.lib"
@@ -79,7 +80,7 @@ def test_written_figures_of_input_pins(tmp_path):
 
 
 def test_written_figures_refuse_pin_without_rise_capacitance(tmp_path):
-    with pytest.raises(BenchError, match="cell_unwritten pin B"):
+    with pytest.raises(LibertyError, match="cell_unwritten pin B"):
         written_figures(WRITTEN, "cell_unwritten", tmp_path)
 
 

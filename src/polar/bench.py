@@ -20,19 +20,7 @@ def environment(name: str) -> str:
 
 
 def written_figures(library: Path, cell: str, cache: Path) -> dict[str, dict[str, float]]:
-    header = liberty.read_header(library, cells=(cell,), cache_dir=cache)
-    reference = header.cells.get(cell)
-    if reference is None:
-        raise BenchError(f"{library}: no cell {cell}")
-    scale = header.capacitance_scale
-    figures = {}
-    for name, pin in reference.pins.items():
-        if pin.direction not in ("input", "inout"):
-            continue
-        if pin.rise_capacitance is None or pin.fall_capacitance is None:
-            raise BenchError(f"{library}: {cell} pin {name} has no rise_capacitance or fall_capacitance")
-        figures[name] = {"rise": pin.rise_capacitance * scale, "fall": pin.fall_capacitance * scale}
-    return figures
+    return liberty.input_capacitances(liberty.read_header(library, cells=(cell,), cache_dir=cache), cell)
 
 
 def direct_ratios(measured: dict[str, dict[str, dict]], written: dict[str, dict[str, float]]) -> dict[str, float]:

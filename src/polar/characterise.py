@@ -193,17 +193,7 @@ def cell_result(job: Job, cell: str, setup: cbcm.Setup, pins: dict[str, dict], d
 
 
 def liberty_reference(job: Job, cell: str) -> dict:
-    header = liberty.load(kit.KIT, job.corner)
-    reference = header.cells.get(cell)
-    if reference is None:
-        raise CharacteriseError(f"{header.path}: no cell {cell}")
-    scale = header.capacitance_scale
-    shipped = {}
-    for name, pin in reference.pins.items():
-        if pin.rise_capacitance is None or pin.fall_capacitance is None:
-            continue
-        shipped[name] = {"rise": pin.rise_capacitance * scale, "fall": pin.fall_capacitance * scale}
-    return shipped
+    return liberty.input_capacitances(liberty.load(kit.KIT, job.corner), cell)
 
 
 def write_json(path: Path, data: dict) -> None:

@@ -582,6 +582,24 @@ def _write_cache(cache_file: Path, key: dict, header: LibraryHeader):
     os.replace(partial, cache_file)
 
 
+# PIN CAPACITANCE
+
+def input_capacitances(header: LibraryHeader, cell: str) -> dict[str, dict[str, float]]:
+    """rise_capacitance and fall_capacitance of each input pin, in farads."""
+    reference = header.cells.get(cell)
+    if reference is None:
+        raise LibertyError(f"{header.path}: no cell {cell}")
+    scale = header.capacitance_scale
+    figures = {}
+    for name, pin in reference.pins.items():
+        if pin.direction not in ("input", "inout"):
+            continue
+        if pin.rise_capacitance is None or pin.fall_capacitance is None:
+            raise LibertyError(f"{header.path}: {cell} pin {name} has no rise_capacitance or fall_capacitance")
+        figures[name] = {"rise": pin.rise_capacitance * scale, "fall": pin.fall_capacitance * scale}
+    return figures
+
+
 # ENTRY POINTS
 
 def read_header(path, cells=CELLS, cache_dir=Path("build/liberty")) -> LibraryHeader:
