@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -56,3 +58,21 @@ def test_reference_edge_slew_between_kit_thresholds(kit_header, direction, start
     # The kit's driver waveform is a linear ramp
     assert edge.duration == pytest.approx(slew / (upper - lower), rel=1e-3)
     assert points[-1][0] == pytest.approx(edge.duration, rel=1e-12)
+
+
+# LIBRARY TRANSITION UNDER A DERATE
+
+def test_reference_edge_looks_up_slew_over_derate(kit_header):
+    # A header whose waveform is consistent with a derate of one half: a library
+    # transition T gives a ramp whose 20 to 80% time is T / 2.
+    derate = 0.5
+    transitions = [0.05, 0.2]
+    table = liberty.Table(transitions, [0.0, 0.5, 1.0],
+                          [[0.0, t * derate / 0.6 / 2, t * derate / 0.6] for t in transitions])
+    waveform = replace(kit_header.driver_waveform, table=table)
+    header = replace(kit_header, slew_derate_from_library=derate, driver_waveform=waveform)
+
+    edge = reference_edge(header, 50 * PICO)
+
+    # Library transition 0.1 ns, so 0 to 100% is 0.1 ns * 0.5 / 0.6
+    assert edge.duration == pytest.approx(0.1e-9 * derate / 0.6, rel=1e-9)
