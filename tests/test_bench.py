@@ -79,6 +79,11 @@ def test_written_figures_of_input_pins(tmp_path):
     assert figures["B"] == pytest.approx({"rise": 1.4 * FEMTO, "fall": 1.7 * FEMTO})
 
 
+def test_written_figures_refuse_cell_not_written(tmp_path):
+    with pytest.raises(LibertyError, match="cell_absent"):
+        written_figures(WRITTEN, "cell_absent", tmp_path)
+
+
 def test_written_figures_refuse_pin_without_rise_capacitance(tmp_path):
     with pytest.raises(LibertyError, match="cell_unwritten pin B"):
         written_figures(WRITTEN, "cell_unwritten", tmp_path)

@@ -2,7 +2,7 @@ import math
 import os
 from pathlib import Path
 
-from . import cbcm, corners, liberty, netlist, ngspice
+from . import cbcm, compare, corners, liberty, netlist, ngspice
 from .characterise import all_instances, label, short
 
 LIBRARY = "build/lib/{corner}/polar_hd__{liberty_corner}.lib"
@@ -75,8 +75,7 @@ def a5(cell: str) -> dict[str, float]:
     for instance in instances:
         measured.setdefault(instance.pin, {})[instance.state.name] = cbcm.direct_figures(result, instance, vdd)
     ratios = direct_ratios(measured, written)
-    finite = all(math.isfinite(value) for value in ratios.values())
-    ratios["worst_ratio"] = max(ratios.values()) if finite else math.inf
+    ratios["worst_ratio"] = compare.worst([(value, name) for name, value in ratios.items()])[0]
     return ratios
 
 

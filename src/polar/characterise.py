@@ -169,7 +169,7 @@ def run_direct(job: Job, setup: cbcm.Setup, cell: str, subcircuit: netlist.Subci
 # CELL RESULTS
 
 def cell_result(job: Job, cell: str, setup: cbcm.Setup, pins: dict[str, dict], direct: dict) -> dict:
-    shipped = liberty_reference(job, cell)
+    shipped = liberty.input_capacitances(liberty.load(kit.KIT, job.corner), cell)
     result = {
         "cell": cell, "corner": job.corner, "view": job.view, "vdd": setup.vdd,
         "edge_window": setup.sweep.edge_window, "settled_window": setup.sweep.settled_window,
@@ -190,10 +190,6 @@ def cell_result(job: Job, cell: str, setup: cbcm.Setup, pins: dict[str, dict], d
             "curves": curves,
         }
     return result
-
-
-def liberty_reference(job: Job, cell: str) -> dict:
-    return liberty.input_capacitances(liberty.load(kit.KIT, job.corner), cell)
 
 
 def write_json(path: Path, data: dict) -> None:
