@@ -14,6 +14,12 @@ from polar.libwrite import (DEFAULT_NAME, LibraryWriteError, PinFigures, read_de
 BUFFER = "sky130_fd_sc_hd__clkbuf_8"
 FLOP = "sky130_fd_sc_hd__dfrtp_4"
 LATCH = "sky130_fd_sc_hd__dlxtn_1"
+ENABLE_FLOP = "sky130_fd_sc_hd__edfxtp_1"
+SCAN_FLOP = "sky130_fd_sc_hd__sdfbbp_1"
+GATE = "sky130_fd_sc_hd__dlclkp_4"
+TEST_GATE = "sky130_fd_sc_hd__sdlclkp_2"
+UNDESCRIBED = "sky130_fd_sc_hd__inv_1"
+ALL_CELLS = [BUFFER, FLOP, ENABLE_FLOP, SCAN_FLOP, LATCH, TEST_GATE, GATE]
 
 
 # INVENTED INPUTS
@@ -65,9 +71,23 @@ def make_figures() -> dict:
     }
 
 
+def make_all_figures() -> dict:
+    descriptions = read_descriptions()
+    return {cell: {name: pin(1.5e-15 + 0.1e-15 * index, 1.4e-15 + 0.1e-15 * index)
+                   for index, (name, attributes) in enumerate(descriptions[cell]["pins"].items())
+                   if attributes["direction"] == "input"}
+            for cell in ALL_CELLS}
+
+
+def cell_text(text: str, cell: str) -> str:
+    start = text.index(f'cell ("{cell}")')
+    end = text.find("\n    cell (", start + 1)
+    return text[start:] if end < 0 else text[start:end]
+
+
 def pin_text(text: str, cell: str, name: str) -> str:
     body = text[text.index(f'cell ("{cell}")'):]
-    match = re.search(rf'pin \("{name}"\) \{{(.*?)\}}', body, re.S)
+    match = re.search(rf'^        pin \("{name}"\) \{{(.*?)\}}', body, re.S | re.M)
     assert match, f"no pin {name} of {cell}"
     return match.group(1)
 
@@ -209,9 +229,9 @@ def test_cell_named_twice_raises():
 
 
 def test_missing_description_raises_naming_the_cell():
-    figures = make_figures() | {LATCH: {"D": pin(1e-15, 1e-15), "GATE_N": pin(1e-15, 1e-15)}}
-    with pytest.raises(LibraryWriteError, match=f"{LATCH}: no entry in"):
-        render_library(make_header(), figures, [BUFFER, FLOP, LATCH])
+    figures = make_figures() | {UNDESCRIBED: {"A": pin(1e-15, 1e-15)}}
+    with pytest.raises(LibraryWriteError, match=f"{UNDESCRIBED}: no entry in"):
+        render_library(make_header(), figures, [BUFFER, FLOP, UNDESCRIBED])
 
 
 def test_functions_of_both_cells():
@@ -325,8 +345,8 @@ def test_voltage_map_without_a_supply_raises():
 
 # DESCRIPTIONS
 
-def test_default_descriptions_hold_both_cells():
-    assert {BUFFER, FLOP} <= set(read_descriptions())
+def test_default_descriptions_hold_all_seven_cells():
+    assert set(read_descriptions()) == set(ALL_CELLS)
 
 
 def test_garbled_descriptions_raise_naming_the_file(tmp_path):
@@ -384,6 +404,156 @@ data_in = "D"
     assert attribute(group, "data_in") == '"D"'
 
 
+# SINK FUNCTIONS
+
+def test_enable_flop_holds_its_state_without_enable():
+    text = render_library(make_header(), make_all_figures(), [ENABLE_FLOP])
+    group = re.search(r'ff \("IQ", "IQ_N"\) \{(.*?)\}', cell_text(text, ENABLE_FLOP), re.S).group(1)
+    assert attribute(group, "clocked_on") == '"CLK"'
+    assert re.search(r'next_state : "\(D&DE\) \| \(IQ&!DE\)";', group)
+    assert attribute(pin_text(text, ENABLE_FLOP, "CLK"), "clock") == "true"
+
+
+def test_scan_flop_with_set_and_reset():
+    text = render_library(make_header(), make_all_figures(), [SCAN_FLOP])
+    body = cell_text(text, SCAN_FLOP)
+    groups = re.findall(r'ff \("IQ", "IQ_N"\) \{(.*?)\}', body, re.S)
+    assert len(groups) == 2
+    for group in groups:
+        assert attribute(group, "clear") == '"!RESET_B"'
+        assert attribute(group, "preset") == '"!SET_B"'
+        assert attribute(group, "clear_preset_var1") == '"H"'
+        assert attribute(group, "clear_preset_var2") == '"L"'
+    assert re.search(r'next_state : "\(D&!SCE\) \| \(SCD&SCE\)";', groups[0])
+    assert attribute(groups[1], "next_state") == '"D"'
+    assert attribute(pin_text(text, SCAN_FLOP, "Q_N"), "function") == '"IQ_N"'
+    for name, kind in (("D", "data"), ("SCD", "scan_in"), ("SCE", "scan_enable")):
+        assert attribute(pin_text(text, SCAN_FLOP, name), "nextstate_type") == f'"{kind}"'
+
+
+def test_test_cell_pins_carry_signal_types_and_no_figures():
+    text = render_library(make_header(), make_all_figures(), [SCAN_FLOP])
+    body = cell_text(text, SCAN_FLOP)
+    test_cell = body[body.index("test_cell () {"):body.index('\n        pin ("CLK")')]
+    for name, kind in (("SCD", "test_scan_in"), ("SCE", "test_scan_enable"), ("Q", "test_scan_out"),
+                       ("Q_N", "test_scan_out_inverted")):
+        match = re.search(rf'pin \("{name}"\) \{{(.*?)\}}', test_cell, re.S)
+        assert attribute(match.group(1), "signal_type") == f'"{kind}"'
+    assert "capacitance" not in test_cell and "related_" not in test_cell
+    assert attribute(pin_text(text, SCAN_FLOP, "SCD"), "rise_capacitance") == "0.0018"
+
+
+@pytest.mark.parametrize("cell, kind, inputs, table", [
+    (GATE, "latch_posedge", "CLK GATE", "L L : - : L, L H : - : H, H - : - : N"),
+    (TEST_GATE, "latch_posedge_precontrol", "CLK GATE SCE",
+     "L L L : - : L, L L H : - : H, L H - : - : H, H - - : - : N"),
+])
+def test_clock_gate_statetable(cell, kind, inputs, table):
+    text = render_library(make_header(), make_all_figures(), [cell])
+    body = cell_text(text, cell)
+    assert attribute(body, "clock_gating_integrated_cell") == f'"{kind}"'
+    group = re.search(rf'statetable \("{inputs}", "IQ"\) \{{(.*?)\}}', body, re.S).group(1)
+    assert f'table : "{table}";' in group
+    assert attribute(pin_text(text, cell, "CLK"), "clock_gate_clock_pin") == "true"
+    assert attribute(pin_text(text, cell, "GATE"), "clock_gate_enable_pin") == "true"
+    output = pin_text(text, cell, "GCLK")
+    assert attribute(output, "clock_gate_out_pin") == "true"
+    assert attribute(output, "state_function") == '"CLK&IQ"'
+    internal = pin_text(text, cell, "IQ")
+    assert attribute(internal, "direction") == '"internal"'
+    assert "capacitance" not in internal and "related_" not in internal
+
+
+def test_test_pin_only_on_the_scan_clock_gate():
+    text = render_library(make_header(), make_all_figures(), [GATE, TEST_GATE])
+    assert attribute(pin_text(text, TEST_GATE, "SCE"), "clock_gate_test_pin") == "true"
+    assert "clock_gate_test_pin" not in cell_text(text, GATE)
+
+
+CLOCK_GATE = """
+[CELL.pins.CLK]
+direction = "input"
+
+[CELL.pins.GATE]
+direction = "input"
+
+[CELL.pins.GCLK]
+direction = "output"
+state_function = "CLK&IQ"
+
+[CELL.pins.IQ]
+direction = "internal"
+internal_node = "IQ"
+
+[[CELL.groups]]
+group = "statetable"
+"""
+
+
+@pytest.mark.parametrize("statetable, message", [
+    ('names = ["CLK GATE IQ"]\ntable = "L L : - : L"\n', "input nodes and the internal nodes"),
+    ('names = ["CLK GATE", "IQ", "IQ_N"]\ntable = "L L : - : L"\n', "input nodes and the internal nodes"),
+    ('names = ["CLK G-ATE", "IQ"]\ntable = "L L : - : L"\n', "names are garbled"),
+    ('names = ["CLK CLK", "IQ"]\ntable = "L L : - : L"\n', "names are garbled"),
+    ('names = ["CLK GATE", ""]\ntable = "L L : - : L"\n', "names are garbled"),
+    ('names = ["CLK GATE", "IQ"]\n', "no table"),
+    ('names = ["CLK GATE", "IQ"]\ntable = "L L : - : L, H - : N"\n', "not inputs : current : next"),
+    ('names = ["CLK GATE", "IQ"]\ntable = "L L : - : L, H : - : N"\n', "does not fit 2 inputs"),
+    ('names = ["CLK GATE", "IQ"]\ntable = "L L : - : L H"\n', "does not fit 2 inputs"),
+    ('names = ["CLK GATE", "IQ"]\ntable = "L Z : - : L"\n', "holds 'Z'"),
+    ('names = ["CLK GATE", "IQ"]\ntable = "L L : N : L"\n', "holds 'N'"),
+    ('names = ["CLK GATE", "IQ"]\ntable = "L L : - : R"\n', "holds 'R'"),
+    ('names = ["CLK TEST", "IQ"]\ntable = "L L : - : L"\n', "input TEST is not a pin"),
+    ('names = ["CLK GATE", "GCLK"]\ntable = "L L : - : L"\n', "internal node GCLK has no internal pin"),
+])
+def test_garbled_statetable_raises(tmp_path, statetable, message):
+    path = tmp_path / "cells.toml"
+    path.write_text((CLOCK_GATE + statetable).replace("CELL", GATE))
+    with pytest.raises(LibraryWriteError, match=re.escape(f"{path}: {GATE} group statetable") + ".*" + message):
+        read_descriptions(path)
+
+
+def test_statetable_just_within_its_symbols_is_read(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text((CLOCK_GATE + 'names = ["CLK GATE", "IQ"]\ntable = "~R H/L : L/H : X, F - : - : N"\n')
+                    .replace("CELL", GATE))
+    assert read_descriptions(path)[GATE]["groups"][0]["names"] == ["CLK GATE", "IQ"]
+
+
+SCAN = """
+[CELL.pins.CLK]
+direction = "input"
+
+[CELL.pins.D]
+direction = "input"
+
+[CELL.pins.Q]
+direction = "output"
+function = "IQ"
+
+[[CELL.groups]]
+group = "test_cell"
+"""
+
+
+@pytest.mark.parametrize("test_cell, message", [
+    ('names = ["IQ"]\n', "takes no names"),
+    ('[CELL.groups.pins.CLK]\ndirection = "input"\n[CELL.groups.pins.D]\ndirection = "input"\n',
+     "are not the cell's"),
+    ('[CELL.groups.pins.CLK]\ndirection = "input"\n[CELL.groups.pins.D]\ndirection = "input"\n'
+     '[CELL.groups.pins.Q]\ndirection = "output"\n[CELL.groups.pins.SCD]\ndirection = "input"\n',
+     "are not the cell's"),
+    ('[CELL.groups.pins.CLK]\ndirection = "input"\n[CELL.groups.pins.D]\ndirection = "output"\n'
+     '[CELL.groups.pins.Q]\ndirection = "output"\n', "pin D is output, not input"),
+    ('[CELL.groups.pins.CLK]\ndirection = "input"\ncapacitance = 0.002\n', "written from our figures"),
+])
+def test_garbled_test_cell_raises(tmp_path, test_cell, message):
+    path = tmp_path / "cells.toml"
+    path.write_text((SCAN + test_cell).replace("CELL", SCAN_FLOP))
+    with pytest.raises(LibraryWriteError, match=re.escape(f"{path}: {SCAN_FLOP} group test_cell") + ".*" + message):
+        read_descriptions(path)
+
+
 # TOOLS
 
 def tool(name: str) -> str:
@@ -416,6 +586,29 @@ def test_yosys_reads_library(tmp_path):
     write_library(make_header(), make_figures(), [BUFFER, FLOP], library)
     commands = (f"read_liberty -lib {library}; select -assert-mod-count 1 ={FLOP}; select -assert-count 4 ={FLOP}/*; "
                 f"select -assert-mod-count 1 ={BUFFER}; select -assert-count 2 ={BUFFER}/*")
+    result = subprocess.run([tool("yosys"), "-q", "-p", commands], capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "ERROR" not in output.upper() and "WARNING" not in output.upper(), output
+
+
+def test_tools_read_all_seven_cells(tmp_path):
+    library = tmp_path / "polar.lib"
+    write_library(make_header(), make_all_figures(), ALL_CELLS, library)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {library}\n"
+                      f"puts \"cells [llength [get_lib_cells {DEFAULT_NAME}/*]]\"\n"
+                      "puts finished\n")
+    result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert "cells 7" in output, output
+
+    ports = {BUFFER: 2, FLOP: 4, ENABLE_FLOP: 4, SCAN_FLOP: 8, LATCH: 3, TEST_GATE: 4, GATE: 3}
+    commands = f"read_liberty -lib {library}; " + "; ".join(
+        f"select -assert-count {count} ={cell}/*" for cell, count in ports.items())
     result = subprocess.run([tool("yosys"), "-q", "-p", commands], capture_output=True, text=True, timeout=120)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output

@@ -36,6 +36,11 @@ WRITTEN = {
 
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
+# Statetable symbols, by column
+TABLE_INPUTS = {"L", "H", "-", "L/H", "H/L", "R", "F", "~R", "~F"}
+TABLE_STATES = {"L", "H", "-", "L/H", "H/L"}
+TABLE_NEXT = TABLE_STATES | {"N", "X"}
+
 
 class LibraryWriteError(Exception):
     pass
@@ -100,13 +105,73 @@ def _check_body(where: str, body: dict) -> None:
                 if not isinstance(group, dict) or not NAME.match(str(group.get("group", ""))):
                     raise LibraryWriteError(f"{where}: a group has no valid kind")
                 names = group.get("names", [])
-                if not isinstance(names, list) or not all(isinstance(n, str) and NAME.match(n)
-                                                          for n in names):
+                if group["group"] == "statetable":
+                    _check_statetable(f"{where} group statetable", group)
+                elif not isinstance(names, list) or not all(isinstance(n, str) and NAME.match(n)
+                                                            for n in names):
                     raise LibraryWriteError(f"{where} group {group['group']}: names are garbled")
+                if group["group"] == "test_cell" and names:
+                    raise LibraryWriteError(f"{where} group test_cell: takes no names, found {names}")
                 rest = {k: v for k, v in group.items() if k not in ("group", "names")}
                 _check_body(f"{where} group {group['group']}", rest)
         else:
             _check_attribute(where, key, value)
+
+
+def _statetable_nodes(group: dict) -> tuple[list[str], list[str]]:
+    inputs, internal = (names.split() for names in group["names"])
+    return inputs, internal
+
+
+def _check_statetable(where: str, group: dict) -> None:
+    names = group.get("names")
+    if not isinstance(names, list) or len(names) != 2 or not all(isinstance(n, str) for n in names):
+        raise LibraryWriteError(f"{where}: names must be the input nodes and the internal nodes")
+    for nodes in _statetable_nodes(group):
+        if not nodes or not all(NAME.match(node) for node in nodes) or len(set(nodes)) != len(nodes):
+            raise LibraryWriteError(f"{where}: names are garbled: {names}")
+    inputs, internal = _statetable_nodes(group)
+
+    table = group.get("table")
+    if not isinstance(table, str) or not table.strip():
+        raise LibraryWriteError(f"{where}: no table")
+    for row in table.split(","):
+        columns = row.split(":")
+        if len(columns) != 3:
+            raise LibraryWriteError(f"{where}: row {row.strip()!r} is not inputs : current : next")
+        given, current, following = (column.split() for column in columns)
+        if (len(given), len(current), len(following)) != (len(inputs), len(internal), len(internal)):
+            raise LibraryWriteError(f"{where}: row {row.strip()!r} does not fit {len(inputs)} inputs "
+                                    f"and {len(internal)} internal nodes")
+        for symbols, allowed in ((given, TABLE_INPUTS), (current, TABLE_STATES), (following, TABLE_NEXT)):
+            for symbol in symbols:
+                if symbol not in allowed:
+                    raise LibraryWriteError(f"{where}: row {row.strip()!r} holds {symbol!r}")
+
+
+def _check_nodes(where: str, entry: dict) -> None:
+    pins = entry["pins"]
+    ports = {pin for pin, attributes in pins.items() if attributes["direction"] != "internal"}
+    for group in entry.get("groups", []):
+        if group["group"] == "statetable":
+            inputs, internal = _statetable_nodes(group)
+            for node in inputs:
+                if node not in pins:
+                    raise LibraryWriteError(f"{where} group statetable: input {node} is not a pin")
+            for node in internal:
+                attributes = pins.get(node, {})
+                if attributes.get("direction") != "internal" or attributes.get("internal_node") != node:
+                    raise LibraryWriteError(f"{where} group statetable: internal node {node} "
+                                            f"has no internal pin of that internal_node")
+        if group["group"] == "test_cell":
+            tested = group.get("pins", {})
+            if set(tested) != ports:
+                raise LibraryWriteError(f"{where} group test_cell: pins {sorted(tested)} "
+                                        f"are not the cell's {sorted(ports)}")
+            for pin, attributes in tested.items():
+                if attributes["direction"] != pins[pin]["direction"]:
+                    raise LibraryWriteError(f"{where} group test_cell: pin {pin} is "
+                                            f"{attributes['direction']}, not {pins[pin]['direction']}")
 
 
 def read_descriptions(path: Path = DESCRIPTIONS) -> dict[str, dict]:
@@ -121,6 +186,7 @@ def read_descriptions(path: Path = DESCRIPTIONS) -> dict[str, dict]:
         if not isinstance(entry, dict) or "pins" not in entry:
             raise LibraryWriteError(f"{path}: {cell} has no pins")
         _check_body(f"{path}: {cell}", entry)
+        _check_nodes(f"{path}: {cell}", entry)
     return descriptions
 
 
