@@ -19,7 +19,8 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 lib: setup
-	$(POLAR) characterise --corner $(CORNER) --view extracted -j $(JOBS)
+	$(POLAR) netlists
+	$(POLAR) characterise --corner $(CORNER) --view extracted --view plain -j $(JOBS)
 	$(POLAR) lib --corner $(CORNER)
 	$(POLAR) report --corner $(CORNER)
 

@@ -40,7 +40,7 @@ When a part lands, the last column of its rows changes from the pending key to t
      - CI on two cores. With one ngspice process per sweep, the receivers alone run past the CI time limit.
      - high
      - One ngspice process per pin carries all its states, branches and windows. States follow the requirement, the settled window runs on the fall branch only, the plain view runs at tt only, and faults rebuild only what they touch.
-     - Each pin runs in one ngspice sweep process and one leakage copy, and each cell in one direct deck. ``polar check`` fails when the build's run summary lists more processes or model loads than that plan, and ``reports/tt/receivers.md`` gives the count and wall time of the run. CI's own wall time on two cores is recorded in the closing note of each landing.
+     - Each pin runs in one ngspice sweep process per view and one leakage copy in the extracted view, and each cell in one direct deck and one AC deck. ``polar check`` fails when the build's run summary lists more processes or model loads than that plan (``tests/test_process_count.py`` holds the plan), and ``reports/tt/receivers.md`` gives the count and wall time of the run. CI's own wall time on two cores is recorded in the closing note of each landing.
    * - R6
      - Leakage test on ``dfrtp_4`` CLK in the edge window. No single resistor met both the raw-shift rule and the capacitance-error rule of the first plan.
      - medium
@@ -50,7 +50,7 @@ When a part lands, the last column of its rows changes from the pending key to t
      - Plain view through signoff. A plain Liberty would be re-simulated on the extracted netlist and miss, and a second configuration has no locked limits.
      - medium
      - No plain Liberty is written. The plain view is a study at tt, compared with the shipped figures and reported beside the extracted one. The written library is gated at the extracted bound.
-     - Pending as ``brief:C1-plain`` (the plain-view report with its histogram and median).
+     - The plain-view columns, histogram and median in ``reports/tt/receivers.md``, printed by ``polar check`` as a study and not gated. Its median misses the plain bound and stands on ``signoff/pending`` as ``brief:A4-plain``.
    * - R8
      - ss corner. A reference edge taken from a grid point means a different edge at each corner, and no fixed case sits in the last interval at both corners.
      - medium
@@ -60,4 +60,9 @@ When a part lands, the last column of its rows changes from the pending key to t
      - CBCM against direct compared only the total charge, so the filtered C(V) curve was never tested, and the ``dfrtp_4`` CLK inverter fault would pass signoff's pin capacitance check.
      - medium
      - The written figure is the integral of the filtered C(V). The settled C(V) is compared with ngspice's AC small-signal capacitance. The CBCM-against-direct comparison is also a signoff bench on ``$SIGNOFF_NETLIST`` against the written Liberty.
-     - In part. The written figure is the integral of the filtered C(V) (``polar.cbcm.pin_capacitance``). The CBCM of a plain 2 fF capacitor gives 2 fF within the A5 bound at every level of C(V), in the tests of ``polar.cbcm``. The signoff bench ``a5_CELL`` runs on ``$SIGNOFF_NETLIST`` against the written Liberty. The AC comparison is pending as ``brief:C1-ac`` and the inverter fault as ``brief:X5``.
+     - In part. The written figure is the integral of the filtered C(V) (``polar.cbcm.pin_capacitance``). The CBCM of a plain 2 fF capacitor gives 2 fF within the A5 bound at every level of C(V), in the tests of ``polar.cbcm``. The signoff bench ``a5_CELL`` runs on ``$SIGNOFF_NETLIST`` against the written Liberty. The AC comparison is pending as ``brief:C1-ac``. The inverter fault is the ``[[fault]]`` entry ``x5_clk_inverter_length_doubled``, caught by the bench ``a5_dfrtp_4``.
+   * - R10
+     - Step behind 300 ohm into a pi of 50 fF, 500 ohm and 150 fF. With a bare ramp at the driver pin the pi cannot slow the pin, so the far node is predicted 40% fast. Found by reading, in "Cases from a second review of the plan".
+     - high
+     - The driver is a saturated ramp behind a resistance, and each sink sees that source's response into the pi model, tail included. Our own transistor-level decks come with the loop.
+     - Pending as ``brief:R10``, with the loop in ``brief:E1`` and ``brief:E2``.

@@ -38,21 +38,23 @@ def test_read_results_refuses_garbled_file(tmp_path, text):
 
 
 def test_read_run(tmp_path):
-    (results_folder(tmp_path) / "run.json").write_text('{"command": "polar characterise"}')
-    assert read_run("tt", "extracted", tmp_path) == {"command": "polar characterise"}
+    results_folder(tmp_path)
+    (tmp_path / "results" / "tt" / "run.json").write_text('{"command": "polar characterise"}')
+    assert read_run("tt", tmp_path) == {"command": "polar characterise"}
 
 
 def test_read_run_refuses_missing_file(tmp_path):
     results_folder(tmp_path)
     with pytest.raises(CharacteriseError, match="no run summary"):
-        read_run("tt", "extracted", tmp_path)
+        read_run("tt", tmp_path)
 
 
 @pytest.mark.parametrize("text", ['{"command": ', "", "not json"])
 def test_read_run_refuses_garbled_file(tmp_path, text):
-    (results_folder(tmp_path) / "run.json").write_text(text)
+    results_folder(tmp_path)
+    (tmp_path / "results" / "tt" / "run.json").write_text(text)
     with pytest.raises(CharacteriseError, match="garbled run summary"):
-        read_run("tt", "extracted", tmp_path)
+        read_run("tt", tmp_path)
 
 
 # FIGURES

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from polar import kit
-from polar.cbcm import STATES, StateError, cell_states, check_states, load_states
+from polar.cbcm import (STATES, Instance, StateError, cell_states, check_states, confirm_lines,
+                        instance_lines, load_states)
 from polar.netlist import Subcircuit, read_subcircuit
 
 CASES = Path(__file__).parent / "cases" / "cbcm" / "states"
@@ -48,15 +49,50 @@ def test_unknown_cell():
     ("held_absent", "held_absent.CLK.q0: SET_B is not an input"),
     ("floating_input", "floating_input.CLK.q0: input RESET_B has no level"),
     ("swept_held", "swept_held.CLK.q0: the swept pin is also held"),
+    ("confirm_unknown", "confirm_unknown.CLK.gate1: confirms other, neither an output nor one of its storage nodes"),
 ])
 def test_check_refuses_bad_state(cell, message):
     with pytest.raises(StateError, match=f"^{re.escape(message)}$"):
         check_states(cell_states(cell, CHECKS), FLOP)
 
 
+def test_check_accepts_confirmed_storage_node():
+    check_states(cell_states("confirm_storage", CHECKS), FLOP)
+
+
+def test_confirmed_storage_node_is_probed_inside_the_cell():
+    states = cell_states("confirm_storage", CHECKS)
+    instance = Instance("clk_gate1", "CLK", states.pins["CLK"][0])
+    lines, names = confirm_lines([instance], 1.8)
+    assert lines == ["meas tran confirm_clk_gate1_latch_min min v(xclk_gate1.latch)",
+                     "meas tran confirm_clk_gate1_latch_max max v(xclk_gate1.latch)"]
+    body = instance_lines(instance, FLOP, ["Q"], 1.8)
+    assert ".ic v(xclk_gate1.latch)=1.8" in body
+    assert not any(line.startswith(".ic v(out_") for line in body)
+
+
 # SHIPPED TABLE
 
-@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__dfrtp_4"])
+@pytest.mark.parametrize("cell", kit.CELLS)
 def test_shipped_states_match_kit_ports(cell):
     assert cell in load_states(STATES)
     check_states(cell_states(cell), read_subcircuit(kit.spice_path(kit.KIT), cell))
+
+
+def _level_words(levels: dict) -> str:
+    words = {1.0: "high", 0.0: "low"}
+    return ", ".join(f"{name} {words.get(value, value)}" for name, value in levels.items()) or "none"
+
+
+def test_note_lists_every_state_as_the_table_holds_it():
+    note = Path(__file__).parents[1] / "doc" / "receivers.md"
+    rows = {line for line in note.read_text().splitlines() if line.startswith("| ") and line.count("|") == 7}
+    expected = set()
+    for cell, states in load_states(STATES).items():
+        for pin, pin_states in states.pins.items():
+            for state in pin_states:
+                expected.add(f"| {cell.split('__', 1)[1]} | {pin} | {state.name} | {_level_words(state.inputs)} "
+                             f"| {_level_words(state.nodes)} | {_level_words(state.confirm)} |")
+    assert expected <= rows
+    listed = {row for row in rows if not row.startswith(("| Cell ", "|---"))}
+    assert listed - expected == set()

@@ -2,7 +2,7 @@ import json
 import os
 import time
 from concurrent.futures import Executor, ThreadPoolExecutor
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -10,6 +10,7 @@ from . import cbcm, corners, kit, liberty, netlist, ngspice
 from .libwrite import PinFigures
 
 RESULTS = Path("build/results")
+WRITTEN_VIEW = "extracted"
 
 
 class CharacteriseError(Exception):
@@ -111,7 +112,7 @@ def compare_direct(sweep: dict, direct: dict) -> dict:
 # RUNS
 
 def _record(job: Job, result: ngspice.Result, kind: str, cell: str, pin: str | None) -> dict:
-    entry = {"deck": result.name, "kind": kind, "cell": cell, "pin": pin,
+    entry = {"deck": result.name, "view": job.view, "kind": kind, "cell": cell, "pin": pin,
              "seconds": round(result.seconds, 2), "points": result.points}
     job.processes.append(entry)
     return entry
@@ -131,6 +132,9 @@ def run_pin(job: Job, setup: cbcm.Setup, cell: str, subcircuit: netlist.Subcircu
     figures = {instance.state.name: cbcm.sweep_figures(result, instance, levels) for instance in instances}
 
     summary = cbcm.summarise(figures)
+    if job.view != WRITTEN_VIEW:
+        return {"figures": figures, "summary": asdict(summary), "runs": {"sweep": sweep_run}}
+
     plans, chosen = plan_leakage(summary, figures, setup.vdd, setup.sweep.edge_window)
     leaky = leakage_instances(states, pin, plans, chosen)
     deck = cbcm.sweep_deck(f"{stem}_leakage", f"{cell} {pin} with leakage, {job.corner}, {job.view}",
@@ -168,27 +172,35 @@ def run_direct(job: Job, setup: cbcm.Setup, cell: str, subcircuit: netlist.Subci
 
 # CELL RESULTS
 
-def cell_result(job: Job, cell: str, setup: cbcm.Setup, pins: dict[str, dict], direct: dict) -> dict:
+def cell_result(job: Job, cell: str, setup: cbcm.Setup, pins: dict[str, dict], direct: dict | None) -> dict:
     shipped = liberty.input_capacitances(liberty.load(kit.KIT, job.corner), cell)
     result = {
         "cell": cell, "corner": job.corner, "view": job.view, "vdd": setup.vdd,
         "edge_window": setup.sweep.edge_window, "settled_window": setup.sweep.settled_window,
-        "levels": len(setup.sweep.levels), "direct_run": direct["run"], "pins": {},
+        "levels": len(setup.sweep.levels), "pins": {},
     }
+    if direct:
+        result["direct_run"] = direct["run"]
     for pin, measured in pins.items():
-        states = {state: compare_direct(figures, direct["figures"][pin][state])
-                  for state, figures in measured["figures"].items()}
+        if direct:
+            states = {state: compare_direct(figures, direct["figures"][pin][state])
+                      for state, figures in measured["figures"].items()}
+        else:
+            states = {state: {branch: {"capacitance": figures[branch]["capacitance"]}
+                              for branch in cbcm.BRANCHES}
+                      for state, figures in measured["figures"].items()}
         curves = {state: {branch: {"charge": figures[branch]["charge"], "curve": figures[branch]["curve"]}
                           for branch in cbcm.BRANCHES}
                   for state, figures in measured["figures"].items()}
         result["pins"][pin] = {
             "states": states,
             "summary": measured["summary"],
-            "leakage": measured["leakage"],
             "shipped": shipped.get(pin),
             "runs": measured["runs"],
             "curves": curves,
         }
+        if "leakage" in measured:
+            result["pins"][pin]["leakage"] = measured["leakage"]
     return result
 
 
@@ -213,8 +225,12 @@ def read_results(corner: str, view: str, cells, root: Path = Path("build")) -> d
     return results
 
 
-def read_run(corner: str, view: str, root: Path = Path("build")) -> dict:
-    path = results_folder(corner, view, root) / "run.json"
+def run_path(corner: str, root: Path = Path("build")) -> Path:
+    return root / "results" / corner / "run.json"
+
+
+def read_run(corner: str, root: Path = Path("build")) -> dict:
+    path = run_path(corner, root)
     if not path.is_file():
         raise CharacteriseError(f"{path}: no run summary; run polar characterise")
     try:
@@ -225,54 +241,72 @@ def read_run(corner: str, view: str, root: Path = Path("build")) -> dict:
 
 # ENTRY POINT
 
-def characterise(corner: str, view: str, cells, workers: int | None = None, root: Path = Path("build"),
+def _cost(prepared: dict, key: tuple) -> int:
+    """Transistors times states, so that the longest sweeps start first."""
+    view, cell, pin = key
+    subcircuit, states, _ = prepared[(view, cell)]
+    count = sum(line[0] in "XxMm" for line in subcircuit.lines)
+    return count * (len(states.pins[pin]) if pin else 1)
+
+
+def characterise(corner: str, views, cells, workers: int | None = None, root: Path = Path("build"),
                  executor: Executor | None = None, command: str = "") -> dict:
-    cells = list(cells)
-    job = Job(corner, view, cells, workers or os.cpu_count() or 1, root)
+    cells, views = list(cells), list(views)
+    unknown = [view for view in views if view not in netlist.VIEWS]
+    if unknown or not views:
+        raise CharacteriseError(f"views {views} are not among {', '.join(netlist.VIEWS)}")
+    job = Job(corner, ",".join(views), cells, workers or os.cpu_count() or 1, root)
     started = time.monotonic()
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
     header = liberty.load(kit.KIT, corner)
     header_text = header_lines(corner, header)
-    paths = netlist.build_view(view, cells, root)
-    folder = results_folder(corner, view, root)
-    for cell in cells:
-        (folder / f"{cell}.json").unlink(missing_ok=True)
-    (folder / "run.json").unlink(missing_ok=True)
-    runs = root / "runs" / label(corner, view)
+    run_path(corner, root).unlink(missing_ok=True)
 
     prepared = {}
-    for cell in cells:
-        subcircuit = netlist.read_subcircuit(paths[cell], cell)
-        states = cbcm.cell_states(cell)
-        cbcm.check_states(states, subcircuit)
-        setup = make_setup(corner, view, cell, header, header_text, paths[cell].resolve())
-        prepared[cell] = (subcircuit, states, setup)
+    for view in views:
+        folder = results_folder(corner, view, root)
+        for cell in cells:
+            (folder / f"{cell}.json").unlink(missing_ok=True)
+            path = netlist.netlist_path(view, cell, root)
+            subcircuit = netlist.read_subcircuit(path, cell)
+            states = cbcm.cell_states(cell)
+            cbcm.check_states(states, subcircuit)
+            setup = make_setup(corner, view, cell, header, header_text, path.resolve())
+            prepared[(view, cell)] = (subcircuit, states, setup)
+
+    tasks = []
+    for (view, cell), (subcircuit, states, setup) in prepared.items():
+        viewed = replace(job, view=view)
+        runs = root / "runs" / label(corner, view)
+        for pin in states.pins:
+            tasks.append(((view, cell, pin), run_pin, (viewed, setup, cell, subcircuit, states, pin, runs)))
+        if view == WRITTEN_VIEW:
+            tasks.append(((view, cell, None), run_direct, (viewed, setup, cell, subcircuit, states, runs)))
+    tasks.sort(key=lambda task: -_cost(prepared, task[0]))
 
     own_pool = executor is None
     pool = executor or ThreadPoolExecutor(max_workers=job.workers)
     try:
-        pending = {}
-        for cell, (subcircuit, states, setup) in prepared.items():
-            for pin in states.pins:
-                pending[(cell, pin)] = pool.submit(run_pin, job, setup, cell, subcircuit, states, pin, runs)
-            pending[(cell, None)] = pool.submit(run_direct, job, setup, cell, subcircuit, states, runs)
+        pending = {key: pool.submit(function, *arguments) for key, function, arguments in tasks}
         done = {key: future.result() for key, future in pending.items()}
     finally:
         if own_pool:
             pool.shutdown(cancel_futures=True)
 
-    for cell, (subcircuit, states, setup) in prepared.items():
-        pins = {pin: done[(cell, pin)] for pin in states.pins}
-        write_json(folder / f"{cell}.json", cell_result(job, cell, setup, pins, done[(cell, None)]))
+    for (view, cell), (subcircuit, states, setup) in prepared.items():
+        pins = {pin: done[(view, cell, pin)] for pin in states.pins}
+        direct = done.get((view, cell, None))
+        write_json(results_folder(corner, view, root) / f"{cell}.json",
+                   cell_result(replace(job, view=view), cell, setup, pins, direct))
 
     summary = {
-        "command": command, "started": stamp, "corner": corner, "view": view, "cells": cells,
+        "command": command, "started": stamp, "corner": corner, "views": views, "cells": cells,
         "workers": job.workers, "wall_seconds": round(time.monotonic() - started, 1),
         "processes": len(job.processes), "model_loads": len(job.processes),
         "runs": sorted(job.processes, key=lambda entry: entry["deck"]),
     }
-    write_json(folder / "run.json", summary)
+    write_json(run_path(corner, root), summary)
     return summary
 
 

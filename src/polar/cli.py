@@ -8,7 +8,8 @@ from . import bench, cbcm, characterise, compare, corners, kit, liberty, libwrit
 ERRORS = (bench.BenchError, cbcm.MethodError, cbcm.StateError, characterise.CharacteriseError,
           compare.CompareError, kit.KitError, liberty.LibertyError, libwrite.LibraryWriteError,
           netlist.NetlistError, ngspice.SimulationError, KeyError)
-WRITTEN_VIEW = "extracted"
+WRITTEN_VIEW = characterise.WRITTEN_VIEW
+STUDY_VIEWS = ("plain",)
 
 
 def library_path(corner: str, root: Path = Path("build")) -> Path:
@@ -21,9 +22,18 @@ def command_line() -> str:
 
 # COMMANDS
 
+def do_netlists(arguments) -> int:
+    cells = characterise.built_cells()
+    for view in netlist.VIEWS:
+        written = netlist.build_view(view, cells)
+        print(f"wrote {len(written)} netlists to {netlist.view_folder(view)}")
+    return 0
+
+
 def do_characterise(arguments) -> int:
     cells = arguments.cells or characterise.built_cells()
-    summary = characterise.characterise(arguments.corner, arguments.view, cells, arguments.jobs,
+    views = arguments.view or [WRITTEN_VIEW]
+    summary = characterise.characterise(arguments.corner, views, cells, arguments.jobs,
                                         command=command_line())
     print(f"processes = {summary['processes']}")
     print(f"wall_seconds = {summary['wall_seconds']}")
@@ -53,12 +63,19 @@ def do_lib(arguments) -> int:
 def do_check(arguments) -> int:
     cells = characterise.built_cells()
     results = characterise.read_results(arguments.corner, WRITTEN_VIEW, cells)
-    run = characterise.read_run(arguments.corner, WRITTEN_VIEW)
+    study = {view: characterise.read_results(arguments.corner, view, cells) for view in STUDY_VIEWS}
+    run = characterise.read_run(arguments.corner)
     pins = {cell: len(cbcm.cell_states(cell).pins) for cell in cells}
     failed = 0
-    for gate in [*compare.gates(results), compare.process_count(run, pins)]:
+    gates = [*compare.gates(results), compare.shipped_gate(results, WRITTEN_VIEW),
+             compare.process_count(run, pins, (WRITTEN_VIEW, *STUDY_VIEWS))]
+    for gate in gates:
         print(gate.line())
         failed += not gate.passed
+
+    # The plain view is a study with no model written, so its median is printed and not gated
+    for view, view_results in study.items():
+        print(compare.shipped_gate(view_results, view).study_line())
     print(f"POLAR CHECK {'FAIL' if failed else 'PASS'}")
     return 1 if failed else 0
 
@@ -66,9 +83,11 @@ def do_check(arguments) -> int:
 def do_report(arguments) -> int:
     cells = characterise.built_cells()
     results = characterise.read_results(arguments.corner, WRITTEN_VIEW, cells)
-    run = characterise.read_run(arguments.corner, WRITTEN_VIEW)
-    text = compare.report(results, run, arguments.corner, WRITTEN_VIEW, command_line())
-    path = Path("reports") / arguments.corner / "receivers.md"
+    study = {view: characterise.read_results(arguments.corner, view, cells) for view in STUDY_VIEWS}
+    run = characterise.read_run(arguments.corner)
+    folder = Path("reports") / arguments.corner
+    text = compare.report(results, study, run, arguments.corner, command_line(), folder)
+    path = folder / "receivers.md"
     compare.write_report(text, path)
     print(f"wrote {path}")
     return 0
@@ -87,9 +106,13 @@ def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="polar", description="Clock-net delay calculator for sky130_fd_sc_hd")
     commands = top.add_subparsers(dest="command", required=True)
 
+    step = commands.add_parser("netlists", help="copy the extracted view and cut the plain view")
+    step.set_defaults(handler=do_netlists)
+
     step = commands.add_parser("characterise", help="CBCM, direct and leakage runs of the receiver pins")
     step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
-    step.add_argument("--view", default=WRITTEN_VIEW, choices=netlist.VIEWS)
+    step.add_argument("--view", action="append", choices=netlist.VIEWS,
+                      help="netlist view, repeated for more than one (default: extracted)")
     step.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
     step.add_argument("cells", nargs="*", help="full cell names (default: every cell with states)")
     step.set_defaults(handler=do_characterise)

@@ -26,6 +26,10 @@ class Gate:
         verdict = "pass" if self.passed else "FAIL"
         return f"{self.name} = {self.value:.4g}  ({verdict}, limit {self.limit:g}, worst at {self.where})"
 
+    def study_line(self) -> str:
+        side = "within" if self.passed else "over"
+        return f"{self.name} = {self.value:.4g}  (study, not gated, {side} {self.limit:g}, {self.where})"
+
 
 def worst(items: list[tuple[float, str]]) -> tuple[float, str]:
     """Greatest ratio of the items; a non-finite ratio counts as the worst."""
@@ -111,17 +115,110 @@ def leakage_gates(results: dict[str, dict]) -> list[Gate]:
     return [Gate("a6_worst_shift_ratio", *shift, 1.0), Gate("a6_worst_capacitance_ratio", *capacitance, 1.0)]
 
 
+# A4
+
+A4_BOUND = {"extracted": 0.10, "plain": 0.25}
+HISTOGRAM_WIDTH = 0.05
+
+
+def shipped_items(results: dict[str, dict]) -> list[tuple[float, str]]:
+    """Signed error of each written figure against the kit's, per pin and edge."""
+    items = []
+    for cell, pin, data in _pins(results):
+        summary = _get(data, ["summary"], f"{cell} {pin}")
+        shipped = _get(data, ["shipped"], f"{cell} {pin}")
+        if not isinstance(shipped, dict):
+            raise CompareError(f"{cell} {pin}: the kit's Liberty gives no capacitance for this pin")
+        for edge in ("rise", "fall"):
+            where = f"{cell} {pin} {edge}"
+            ours = _number(_get(summary, [edge], where), where)
+            kit = _number(_get(shipped, [edge], where), where)
+            if not kit > 0:
+                raise CompareError(f"{where}: kit figure {kit!r} is not positive")
+            items.append((ours / kit - 1, where))
+    return items
+
+
+def median_error(items: list[tuple[float, str]]) -> float:
+    if not items:
+        raise CompareError("no figures for a median")
+    values = sorted(abs(_number(value, where)) for value, where in items)
+    middle = len(values) // 2
+    if len(values) % 2:
+        return values[middle]
+    return (values[middle - 1] + values[middle]) / 2
+
+
+def largest_error(items: list[tuple[float, str]]) -> tuple[float, str]:
+    value, where = worst([(abs(value), where) for value, where in items])
+    return value, where
+
+
+def shipped_gate(results: dict[str, dict], view: str) -> Gate:
+    items = shipped_items(results)
+    largest, where = largest_error(items)
+    return Gate(f"a4_median_error_{view}", median_error(items),
+                f"median of {len(items)}, largest {100 * largest:.1f}% at {where}", A4_BOUND[view])
+
+
+def histogram(items: list[tuple[float, str]], width: float = HISTOGRAM_WIDTH) -> tuple[list[float], list[int]]:
+    """Bin edges on whole multiples of the width, and the count in each bin."""
+    if not items:
+        raise CompareError("no figures for a histogram")
+    values = [_number(value, where) for value, where in items]
+    low = math.floor(min(values) / width)
+    high = math.floor(max(values) / width) + 1
+    edges = [round(index * width, 12) for index in range(low, high + 1)]
+    counts = [0] * (len(edges) - 1)
+    for value in values:
+        counts[min(int(math.floor(value / width)) - low, len(counts) - 1)] += 1
+    return edges, counts
+
+
+def histogram_figure(views: dict[str, list[tuple[float, str]]], path: Path, title: str) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for view, items in views.items():
+        edges, counts = histogram(items)
+        axes.stairs(counts, [100 * edge for edge in edges],
+                    label=f"{view}, median {100 * median_error(items):.1f}%")
+    for view, bound in A4_BOUND.items():
+        if view in views:
+            for sign in (-1, 1):
+                axes.axvline(sign * 100 * bound, linestyle=":", color="grey")
+    axes.set_xlabel("error against the kit's figure (%)")
+    axes.set_ylabel("pin edges")
+    axes.set_title(title)
+    axes.legend()
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=80, metadata={"Software": None})
+    plt.close(figure)
+
+
 # PROCESS COUNT
 
-def planned_processes(pins: dict[str, int]) -> int:
-    """A sweep and a leakage copy per pin, and one direct deck per cell."""
-    return sum(2 * count + 1 for count in pins.values())
+def planned_processes(pins: dict[str, int], views=("extracted",)) -> int:
+    """Per pin a sweep in each view and a leakage copy in the written view, and per cell
+    a direct and an AC deck in the written view."""
+    total = 0
+    for view in views:
+        if view == "extracted":
+            total += sum(2 * count + 2 for count in pins.values())
+        else:
+            total += sum(pins.values())
+    return total
 
 
-def process_count(run: dict, pins: dict[str, int]) -> Gate:
-    planned = planned_processes(pins)
+def process_count(run: dict, pins: dict[str, int], views=("extracted", "plain")) -> Gate:
+    planned = planned_processes(pins, views)
     if sorted(run.get("cells", [])) != sorted(pins):
         raise CompareError(f"run summary holds cells {run.get('cells')}, the build plans {sorted(pins)}")
+    if sorted(run.get("views", [])) != sorted(views):
+        raise CompareError(f"run summary holds views {run.get('views')}, the build plans {sorted(views)}")
     counted = len(run.get("runs", []))
     for key in ("processes", "model_loads"):
         if run.get(key) != counted:
@@ -149,26 +246,84 @@ def _percent(value: float, reference: float) -> str:
     return f"{100 * (value / reference - 1):+.1f}%"
 
 
-def report(results: dict[str, dict], run: dict, corner: str, view: str, command: str) -> str:
+HISTOGRAM_FILE = "receivers_a4.png"
+
+
+def _shipped_rows(results: dict[str, dict], study: dict[str, dict]) -> list[str]:
+    views = list(study)
+    head = "| Cell | Pin | Edge | Kit | Ours, extracted | Error |" + "".join(
+        f" Ours, {view} | Error |" for view in views)
+    lines = [head, "|---|---|---|---|---|---|" + "---|---|" * len(views)]
+    for cell, pin, data in _pins(results):
+        for edge in ("rise", "fall"):
+            kit = data["shipped"][edge]
+            row = (f"| {short(cell)} | {pin} | {edge} | {_ff(kit)} | {_ff(data['summary'][edge])} "
+                   f"| {_percent(data['summary'][edge], kit)} |")
+            for view in views:
+                other = study[view][cell]["pins"][pin]["summary"][edge]
+                row += f" {_ff(other)} | {_percent(other, kit)} |"
+            lines.append(row)
+    return lines
+
+
+def _histogram_rows(views: dict[str, list[tuple[float, str]]]) -> list[str]:
+    every = [item for items in views.values() for item in items]
+    edges, _ = histogram(every)
+    counts = {}
+    for view, items in views.items():
+        counts[view] = [0] * (len(edges) - 1)
+        for value, _ in items:
+            index = min(int(math.floor(value / HISTOGRAM_WIDTH)) - round(edges[0] / HISTOGRAM_WIDTH),
+                        len(edges) - 2)
+            counts[view][index] += 1
+    lines = ["| Error bin |" + "".join(f" {view} |" for view in views),
+             "|---|" + "---|" * len(views)]
+    for index in range(len(edges) - 1):
+        label = f"{100 * edges[index]:+.0f}% to {100 * edges[index + 1]:+.0f}%"
+        lines.append(f"| {label} |" + "".join(f" {counts[view][index]} |" for view in views))
+    return lines
+
+
+def report(results: dict[str, dict], study: dict[str, dict], run: dict, corner: str, command: str,
+           folder: Path) -> str:
     first = next(iter(results.values()))
+    errors = {"extracted": shipped_items(results), **{view: shipped_items(data) for view, data in study.items()}}
+    histogram_figure(errors, folder / HISTOGRAM_FILE, f"Pin capacitance against the kit, {corner}")
     lines = [
-        f"# Receiver pin capacitance at {corner}, {view} view",
+        f"# Receiver pin capacitance at {corner}",
         "",
         f"Generated by `{command}` from the results of `{run['command']}`, started {run['started']}.",
         f"That run took {run['wall_seconds']:.0f} s of wall time on {run['workers']} workers and "
-        f"{run['processes']} ngspice processes ({run['model_loads']} model loads).",
+        f"{run['processes']} ngspice processes ({run['model_loads']} model loads), "
+        f"views {', '.join(run['views'])}.",
         "",
         f"Figures are in fF. The edge window is {first['edge_window'] * 1e12:.1f} ps, the 0 to 100% time "
         f"of the reference edge. The settled window is {first['settled_window'] * 1e9:g} ns. "
-        f"A5 ratios are the error against the direct charge integral over max(0.05 fF, 5%).",
+        "A ratio is an error over max(0.05 fF, 5%) of the reference. The written library comes from "
+        "the extracted view. The plain view is a study, and no model is written from it.",
         "",
         "## Gates",
         "",
-        "| Gate | Worst value | Limit | Worst at |",
+        "| Gate | Value | Limit | Where |",
         "|---|---|---|---|",
     ]
-    for gate in gates(results):
+    for gate in [*gates(results), shipped_gate(results, "extracted")]:
         lines.append(f"| {gate.name} | {gate.value:.3f} | {gate.limit:g} | {gate.where} |")
+    for view, data in study.items():
+        gate = shipped_gate(data, view)
+        lines.append(f"| {gate.name} (study, not gated) | {gate.value:.3f} | {gate.limit:g} | {gate.where} |")
+
+    lines += ["", "## Written figures beside the kit's", "",
+              "Ours are the greatest edge-window figure over the states. The kit's are rise_capacitance "
+              "and fall_capacitance of its Liberty at this corner. The error is ours over the kit's, less one.",
+              "", *_shipped_rows(results, study), "",
+              f"Histogram of the errors, {100 * HISTOGRAM_WIDTH:g}% bins, drawn in `{HISTOGRAM_FILE}` "
+              "by the same command.", "", *_histogram_rows(errors)]
+
+    lines += ["", "## Plain view", "",
+              "The plain netlists are cut from the kit's cell SPICE. They carry no drain and source "
+              "diffusion areas and no wiring capacitance, so their figures run below the extracted ones "
+              "and below the kit's. They are run through the same sweep and reported here only."]
 
     lines += ["", "## CBCM against the direct charge integral", "",
               "| Cell | Pin | State | Branch | CBCM | Direct | A5 ratio |", "|---|---|---|---|---|---|---|"]
@@ -197,23 +352,6 @@ def report(results: dict[str, dict], run: dict, corner: str, view: str, command:
                 f"| {margins['predicted_shift'] / FEMTO:.4f} | {margins['measured_shift'] / FEMTO:.4f} "
                 f"| {margins['shift_ratio']:.3f} | {_ff(margins['clean'])} | {_ff(margins['leaky'])} "
                 f"| {margins['capacitance_ratio']:.3f} |")
-
-    lines += ["", "## Written figures beside the kit's", "",
-              "Ours are the greatest edge-window figure over the states. The kit's are rise_capacitance "
-              "and fall_capacitance of its Liberty at this corner.",
-              "",
-              "| Cell | Pin | Rise, ours | Rise, kit | Error | Fall, ours | Fall, kit | Error | Range rise | Range fall |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
-    for cell, pin, data in _pins(results):
-        summary, shipped = data["summary"], data["shipped"]
-        if shipped is None:
-            continue
-        lines.append(
-            f"| {short(cell)} | {pin} | {_ff(summary['rise'])} | {_ff(shipped['rise'])} "
-            f"| {_percent(summary['rise'], shipped['rise'])} | {_ff(summary['fall'])} | {_ff(shipped['fall'])} "
-            f"| {_percent(summary['fall'], shipped['fall'])} "
-            f"| {_ff(summary['rise_range'][0])} to {_ff(summary['rise_range'][1])} "
-            f"| {_ff(summary['fall_range'][0])} to {_ff(summary['fall_range'][1])} |")
     return "\n".join(lines) + "\n"
 
 

@@ -85,3 +85,45 @@ name = "q0"
 inputs = { CLK = 0, D = 0, RESET_B = 1 }
 nodes = {}
 confirm = {}
+
+[confirm_storage]
+outputs = ["Q"]
+
+[[confirm_storage.pin]]
+name = "CLK"
+
+[[confirm_storage.pin.state]]
+name = "gate1"
+inputs = { D = 1, RESET_B = 1 }
+nodes = { latch = 1 }
+confirm = { latch = 1 }
+
+[[confirm_storage.pin]]
+name = "D"
+
+[[confirm_storage.pin.state]]
+name = "q1"
+inputs = { CLK = 0, RESET_B = 1 }
+nodes = { latch = 1 }
+confirm = { Q = 1 }
+
+[[confirm_storage.pin]]
+name = "RESET_B"
+
+[[confirm_storage.pin.state]]
+name = "q0"
+inputs = { CLK = 0, D = 0 }
+nodes = { latch = 0 }
+confirm = { Q = 0 }
+
+[confirm_unknown]
+outputs = ["Q"]
+
+[[confirm_unknown.pin]]
+name = "CLK"
+
+[[confirm_unknown.pin.state]]
+name = "gate1"
+inputs = { D = 1, RESET_B = 1 }
+nodes = { latch = 1 }
+confirm = { other = 1 }

@@ -1,0 +1,97 @@
+# Receiver pin capacitance
+
+We measure the input pin capacitance of the driver and the six sinks by charge-based capacitance measurement (CBCM) in ngspice, as in the on-chip C-V/I-V characterisation paper, section Measurement Techniques. The written Liberty carries the edge-window figures of the extracted view. This note gives the method, the side states of every pin, and where the figures are reported.
+
+## Method
+
+- One ngspice process per pin and view carries every side state of that pin as its own instance of the cell. The pin level steps from 0 to VDD in 5 mV. At each level the pin is discharged to 0 and then charged to VDD along the library's driver waveform, scaled to the reference edge of the corner.
+- The charge of each edge is integrated in the circuit. Q(V) of a branch is the charge over its window, and C(V) is its 51-point, second-order Savitzky-Golay derivative. A constant leakage or injection offset drops out of the derivative.
+- The edge window is the 0 to 100% time of the reference edge. `rise_capacitance` and `fall_capacitance` are the integral of the edge-window C(V) over the swing, divided by VDD, and take the greatest over the states. The ranges hold the least and greatest. `capacitance` is the mean of rise and fall.
+- The settled window (1 ns at tt) gives the quasi-static C(V) curve on the fall branch.
+- Outputs carry 1 fF. The sweep runs with a 100 ps maximum step, since the PWL breakpoints and the integrator hold the edges. On dfrtp_4 that moved no figure by more than 0.5% against a 10 ps step.
+
+## Checks on the figures
+
+| Check | Reference | Limit | Where it runs |
+|---|---|---|---|
+| A5 | one ramp per edge in a separate deck, pin current integrated over the same window | error within max(0.05 fF, 5%) | `polar check`, and the signoff bench `a5_CELL` on signoff's own netlist against the written Liberty |
+| A6 | a copy of the sweep with a resistor from the pin to the rail that the window does not end at | raw shift within 10% of VDD t_D / R, C within the A5 bound | `polar check` |
+| AC | ngspice's small-signal capacitance at DC bias, at three levels of each settled curve | error within the A5 bound | `polar check` |
+| A4 | the kit's `rise_capacitance` and `fall_capacitance` at the corner | median absolute error 10% | `polar check` |
+
+A cell that misses A5, A6 or AC on any pin is left out of the written library by `polar lib`, and its missing Liberty stands on `signoff/pending`.
+
+## Side states
+
+Each pin is swept with the cell's other inputs held still, at levels that keep the stored value of the cell still through the whole sweep. The states are the stable combinations of D (or GATE) and the stored value. Each is set by `.ic` on the storage nodes at the start of the run, with the swept pin at 0, and the run fails when a confirmed node leaves its level by more than 10% of VDD at any time.
+
+Inactive levels, for the pins that are not swept:
+
+| Cell | Input | Level | Reason |
+|---|---|---|---|
+| dfrtp_4 | RESET_B | high | reset off |
+| dfrtp_4, edfxtp_1, sdfbbp_1 | CLK | low, while a data or control pin is swept | the master follows D and the slave holds Q |
+| edfxtp_1 | DE | high | data enable on |
+| sdfbbp_1 | SCE, SCD | low | scan off |
+| sdfbbp_1 | SET_B, RESET_B | high | set and reset off |
+| dlxtn_1 | GATE_N | high, while D is swept | latch closed |
+| sdlclkp_2 | SCE | low | test enable off |
+| sdlclkp_2, dlclkp_4 | CLK | high, while GATE or SCE is swept | latch closed |
+
+Some pins need more than the inactive levels.
+
+- A clock or enable is swept with D equal to Q, so that no level of the sweep can store a new value. The same holds for DE of edfxtp_1 and SCE of sdfbbp_1, where SCD follows D so that the scan mux output stays still.
+- An asynchronous set or reset forces the stored value at every low level of its sweep, so Q high (SET_B) or Q low (RESET_B) is its only stable value, with D low or high.
+- A clock gate's CLK is measured with GATE low and with GATE high. With GATE low the NAND input of the output stage is held still. With GATE high GCLK follows CLK, so that state is confirmed on the latch node instead of the output.
+
+States, as the bench's state table holds them:
+
+| Cell | Pin | State | Held inputs | Storage nodes set by .ic | Confirmed in the run |
+|---|---|---|---|---|---|
+| clkbuf_8 | A | free | none | none | none |
+| dfrtp_4 | CLK | d0_q0 | D low, RESET_B high | a_543_47 high, a_761_289 low, a_1108_47 low, a_1283_21 high | Q low |
+| dfrtp_4 | CLK | d1_q1 | D high, RESET_B high | a_543_47 low, a_761_289 high, a_1108_47 high, a_1283_21 low | Q high |
+| dfrtp_4 | D | q0 | CLK low, RESET_B high | a_543_47 high, a_761_289 low, a_1108_47 low, a_1283_21 high | Q low |
+| dfrtp_4 | D | q1 | CLK low, RESET_B high | a_543_47 high, a_761_289 low, a_1108_47 high, a_1283_21 low | Q high |
+| dfrtp_4 | RESET_B | d0_q0 | D low, CLK low | a_543_47 high, a_761_289 low, a_1108_47 low, a_1283_21 high | Q low |
+| dfrtp_4 | RESET_B | d1_q0 | D high, CLK low | a_543_47 low, a_761_289 high, a_1108_47 low, a_1283_21 high | Q low |
+| edfxtp_1 | CLK | d0_q0 | D low, DE high | a_986_413 high, a_1150_159 low, a_1591_413 high, a_791_264 low | Q low |
+| edfxtp_1 | CLK | d1_q1 | D high, DE high | a_986_413 low, a_1150_159 high, a_1591_413 low, a_791_264 high | Q high |
+| edfxtp_1 | D | q0 | CLK low, DE high | a_986_413 high, a_1150_159 low, a_1591_413 high, a_791_264 low | Q low |
+| edfxtp_1 | D | q1 | CLK low, DE high | a_986_413 high, a_1150_159 low, a_1591_413 low, a_791_264 high | Q high |
+| edfxtp_1 | DE | d0_q0 | CLK low, D low | a_986_413 high, a_1150_159 low, a_1591_413 high, a_791_264 low | Q low |
+| edfxtp_1 | DE | d1_q1 | CLK low, D high | a_986_413 low, a_1150_159 high, a_1591_413 low, a_791_264 high | Q high |
+| sdfbbp_1 | CLK | d0_q0 | D low, SCD low, SCE low, SET_B high, RESET_B high | a_931_47 high, a_1107_21 low, a_1714_47 high, a_1887_21 low | Q low, Q_N high |
+| sdfbbp_1 | CLK | d1_q1 | D high, SCD low, SCE low, SET_B high, RESET_B high | a_931_47 low, a_1107_21 high, a_1714_47 low, a_1887_21 high | Q high, Q_N low |
+| sdfbbp_1 | D | q0 | CLK low, SCD low, SCE low, SET_B high, RESET_B high | a_931_47 high, a_1107_21 low, a_1714_47 high, a_1887_21 low | Q low, Q_N high |
+| sdfbbp_1 | D | q1 | CLK low, SCD low, SCE low, SET_B high, RESET_B high | a_931_47 high, a_1107_21 low, a_1714_47 low, a_1887_21 high | Q high, Q_N low |
+| sdfbbp_1 | SCD | d0_q0 | CLK low, D low, SCE low, SET_B high, RESET_B high | a_931_47 high, a_1107_21 low, a_1714_47 high, a_1887_21 low | Q low, Q_N high |
+| sdfbbp_1 | SCD | d1_q1 | CLK low, D high, SCE low, SET_B high, RESET_B high | a_931_47 low, a_1107_21 high, a_1714_47 low, a_1887_21 high | Q high, Q_N low |
+| sdfbbp_1 | SCE | d0_q0 | CLK low, D low, SCD low, SET_B high, RESET_B high | a_931_47 high, a_1107_21 low, a_1714_47 high, a_1887_21 low | Q low, Q_N high |
+| sdfbbp_1 | SCE | d1_q1 | CLK low, D high, SCD high, SET_B high, RESET_B high | a_931_47 low, a_1107_21 high, a_1714_47 low, a_1887_21 high | Q high, Q_N low |
+| sdfbbp_1 | SET_B | d0_q1 | CLK low, D low, SCD low, SCE low, RESET_B high | a_931_47 high, a_1107_21 high, a_1714_47 low, a_1887_21 high | Q high, Q_N low |
+| sdfbbp_1 | SET_B | d1_q1 | CLK low, D high, SCD low, SCE low, RESET_B high | a_931_47 low, a_1107_21 high, a_1714_47 low, a_1887_21 high | Q high, Q_N low |
+| sdfbbp_1 | RESET_B | d0_q0 | CLK low, D low, SCD low, SCE low, SET_B high | a_931_47 high, a_1107_21 low, a_1714_47 high, a_1887_21 low | Q low, Q_N high |
+| sdfbbp_1 | RESET_B | d1_q0 | CLK low, D high, SCD low, SCE low, SET_B high | a_931_47 low, a_1107_21 low, a_1714_47 high, a_1887_21 low | Q low, Q_N high |
+| dlxtn_1 | D | q0 | GATE_N high | a_560_47 low, a_715_21 high | Q low |
+| dlxtn_1 | D | q1 | GATE_N high | a_560_47 high, a_715_21 low | Q high |
+| dlxtn_1 | GATE_N | d0_q0 | D low | a_560_47 low, a_715_21 high | Q low |
+| dlxtn_1 | GATE_N | d1_q1 | D high | a_560_47 high, a_715_21 low | Q high |
+| sdlclkp_2 | CLK | gate0 | GATE low, SCE low | a_287_413 high, a_465_315 low | GCLK low |
+| sdlclkp_2 | CLK | gate1 | GATE high, SCE low | a_287_413 low, a_465_315 high | a_465_315 high |
+| sdlclkp_2 | GATE | q0 | CLK high, SCE low | a_287_413 high, a_465_315 low | GCLK low |
+| sdlclkp_2 | GATE | q1 | CLK high, SCE low | a_287_413 low, a_465_315 high | GCLK high |
+| sdlclkp_2 | SCE | q0 | CLK high, GATE low | a_287_413 high, a_465_315 low | GCLK low |
+| sdlclkp_2 | SCE | q1 | CLK high, GATE low | a_287_413 low, a_465_315 high | GCLK high |
+| dlclkp_4 | CLK | gate0 | GATE low | a_477_413 high, a_627_153 low | GCLK low |
+| dlclkp_4 | CLK | gate1 | GATE high | a_477_413 low, a_627_153 high | a_627_153 high |
+| dlclkp_4 | GATE | q0 | CLK high | a_477_413 high, a_627_153 low | GCLK low |
+| dlclkp_4 | GATE | q1 | CLK high | a_477_413 low, a_627_153 high | GCLK high |
+
+## Results
+
+`reports/tt/receivers.md` gives every figure per pin, state and edge, with the A5, AC and leakage ratios, the A4 errors, the histogram and the run that made them.
+
+## Plain view
+
+The plain view is the kit's cell SPICE, cut per cell. It carries no drain and source diffusion areas and no wiring capacitance. We sweep it with the same states and report its figures beside the extracted ones against the plain bound of 25%. No model is written from it, so it runs only the sweep, with no leakage copy, direct deck or AC deck.
