@@ -4,21 +4,22 @@ POLAR (pin-capacitance, order-reduced load, arrival reckoner) is a clock-net del
 
 ## What is built
 
-The first slice measures receiver pin capacitance by charge-based capacitance measurement (CBCM) and carries it through sign-off in CI.
+The receiver side is built. We measure the pin capacitance of every input of the driver and the six sinks by charge-based capacitance measurement (CBCM) and carry it through sign-off in CI.
 
-- `clkbuf_8` A and `dfrtp_4` CLK, D and RESET_B, at the tt corner, on the extracted netlist view.
-- The Liberty header front end, the ngspice runner, the CBCM bench, the direct reference deck, the leakage test and the Liberty writer.
-- One signoff bench per written cell.
+- Every input pin of the seven cells at the tt corner, on the extracted netlist view, which the written library carries, and on the plain view as a study.
+- Each sink's function in Liberty (`ff`, `latch`, `statetable` with `clock_gating_integrated_cell`, `test_cell`), its pins, ranges and area.
+- The Liberty header front end, the ngspice runner, the CBCM bench, the direct reference deck, the AC reference deck, the leakage test and the Liberty writer.
+- One signoff bench per written cell, and the planted faults X2, X4 and X5.
 
-The other five cells, the ss corner, the SPEF front end, the wire models, the effective-capacitance loop, the STA layer and playback are not built yet. Each stands as a row on `signoff/pending`.
+The ss corner, the driver and sink timing arcs, the SPEF front end, the wire models, the effective-capacitance loop, the STA layer and playback are not built yet. Each stands as a row on `signoff/pending`. `doc/receivers.md` describes the receiver bench and the side state of every pin.
 
 ## Data flow
 
 1. `polar.liberty` reads the kit Liberty of the corner (units, thresholds, slew derate, operating conditions, driver waveform, grids) and caches it as JSON under `build/liberty/`.
-2. `polar.netlist` builds the netlist views. `extracted` holds copies of what `signoff extract` writes, and `plain` holds each cell cut from the kit's cell SPICE. The written library is characterised on the extracted view, the netlist that signoff simulates.
+2. `polar netlists` builds the netlist views with `polar.netlist`. `extracted` holds copies of what `signoff extract` writes, and `plain` holds each cell cut from the kit's cell SPICE. The written library is characterised on the extracted view, the netlist that signoff simulates. `polar characterise` reads the copies as they are, so a planted netlist fault in a copy is characterised.
 3. `polar.cbcm` fills `spice/cbcm.sp` for a pin, and `polar.ngspice` runs it in a fresh folder under `build/runs/`. One ngspice process carries all states, branches and windows of a pin. The pin level steps across the swing, and the charge of each edge is integrated in the circuit.
 4. C(V) is the Savitzky-Golay derivative of Q(V). The pin capacitance of an edge is the integral of C(V) over the swing divided by VDD. `rise_capacitance` and `fall_capacitance` take the greatest over the side states, and the ranges take the least and greatest.
-5. `spice/direct.sp` drives the pin with one ramp and integrates its current over the same window, as the reference for gate A5. A copy of the edge-window deck with a leakage resistor is gate A6.
+5. `spice/direct.sp` drives the pin with one ramp and integrates its current over the same window, as the reference for gate A5. A copy of the edge-window deck with a leakage resistor is gate A6. `spice/ac.sp` gives ngspice's small-signal capacitance at DC bias, which is compared with the settled C(V) at three levels of each curve. These three run on the extracted view only. The plain view runs the sweep alone.
 6. `polar.libwrite` writes `build/lib/tt/polar_hd__tt_025C_1v80.lib`, and `polar report` writes `reports/tt/receivers.md`.
 
 ## Fresh machine
@@ -28,7 +29,7 @@ Set `PDK_ROOT` to the folder that holds `sky130A`, then run
     make lib
     make check
 
-`make lib` creates `.venv`, installs the package with `pip install -e '.[test]'`, and runs `polar characterise --corner tt --view extracted`, `polar lib --corner tt` and `polar report --corner tt`. It writes the Liberty and the report above.
+`make lib` creates `.venv`, installs the package with `pip install -e '.[test]'`, and runs `polar netlists`, `polar characterise --corner tt --view extracted --view plain`, `polar lib --corner tt` and `polar report --corner tt`. It writes the Liberty and the report above.
 
 `make check` does the same, then runs pytest, `polar check --corner tt` and `signoff run signoff/polar.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which runs `make check` on a clean clone.
 
@@ -74,11 +75,19 @@ The last line of a run is its verdict. Only a last line of `SIGNOFF PASS` is sig
 
 A part that lands removes its row in the same change.
 
-Our own gates run in `polar check --corner tt` on what the build has just made. It fails on a miss or a missing result of A5 (CBCM against the direct charge integral) or A6 (the leakage test), and when the build ran more ngspice processes than it plans (a sweep and a leakage copy per pin, and a direct deck per cell).
+Our own gates run in `polar check --corner tt` on what the build has just made. It fails on a miss or a missing result of A5 (CBCM against the direct charge integral), A6 (the leakage test), the AC comparison of the settled C(V), or A4 (median error against the kit's pin capacitances on the extracted view), and when the build ran more ngspice processes than it plans. The plan is a sweep per pin in each view, a leakage copy per pin and a direct and an AC deck per cell in the extracted view. The plain view's median is printed beside as a study and is not gated.
+
+The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project and its build, each under a `[[fault]]` entry in `signoff/polar.toml`, and each must fail the bench that it names.
+
+| Fault | Patch | Rebuilds | Must fail |
+|---|---|---|---|
+| X2, rise and fall swapped in the Liberty writer | `x2_rise_fall_swapped.patch` | the Liberty | `a5_sdlclkp_2`, whose GATE has the largest rise to fall difference |
+| X4, a femtofarad written as a picofarad | `x4_femtofarad_as_picofarad.patch` | the Liberty | `a5_clkbuf_8` |
+| X5, dfrtp_4 CLK inverter length doubled in the netlist copy | `x5_clk_inverter_length_doubled.patch` | dfrtp_4 and the Liberty | `a5_dfrtp_4` |
 
 ## Reports
 
-- `reports/tt/receivers.md` gives the pin capacitances, the A5 comparison, each pin's leakage resistor with both A6 margins, and a build summary with the ngspice process count and wall time. It names the run that made it.
+- `reports/tt/receivers.md` gives the pin capacitances of both views beside the kit's, the A4 histogram (also drawn in `receivers_a4.png`), the A5 and AC comparisons, each pin's leakage resistor with both A6 margins, and a build summary with the ngspice process count and wall time. It names the run that made it.
 - `build/runs/` holds one folder per ngspice run, with its deck, `.spiceinit` and output.
 - `build/signoff/polar/` holds signoff's `report.json` and each tool's script and log. Every sign-off run empties it first.
 - `doc/design_review.rst` lists the failing cases of the design review, each with the test that covers it or its pending row.
