@@ -255,7 +255,19 @@ def instance_lines(instance: Instance, subcircuit: Subcircuit, outputs, vdd: flo
     lines.append(f".ic v(q_{label})=0")
     if instance.leak_rail:
         lines.append(f"Rleak_{label} pin_{label} {instance.leak_rail} {instance.leak_resistance:.6g}")
+    lines += cell_lines(instance, subcircuit, outputs, vdd)
 
+    for node, level in instance.state.nodes.items():
+        lines.append(f".ic v(x{label}.{node})={level * vdd:.6g}")
+    for node, level in instance.state.confirm.items():
+        lines.append(f".ic v(out_{label}_{node.lower()})={level * vdd:.6g}")
+    return lines
+
+
+def cell_lines(instance: Instance, subcircuit: Subcircuit, outputs, vdd: float) -> list[str]:
+    """The cell copy with its held inputs and output loads, its pin on node pin_LABEL."""
+    label = instance.label
+    lines = []
     nodes = []
     for port in subcircuit.ports:
         if port in ("VGND", "VNB"):
@@ -272,11 +284,6 @@ def instance_lines(instance: Instance, subcircuit: Subcircuit, outputs, vdd: flo
             nodes.append(f"in_{label}_{port.lower()}")
             lines.append(f"Vin_{label}_{port.lower()} in_{label}_{port.lower()} 0 {level * vdd:.6g}")
     lines.append(f"X{label} {' '.join(nodes)} {subcircuit.name}")
-
-    for node, level in instance.state.nodes.items():
-        lines.append(f".ic v(x{label}.{node})={level * vdd:.6g}")
-    for node, level in instance.state.confirm.items():
-        lines.append(f".ic v(out_{label}_{node.lower()})={level * vdd:.6g}")
     return lines
 
 
