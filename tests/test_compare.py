@@ -3,7 +3,7 @@ import math
 import pytest
 
 from polar.cbcm import BRANCHES, EDGE_OF
-from polar.compare import (CompareError, cell_misses, direct_gate, gates, histogram, largest_error,
+from polar.compare import (CompareError, ac_gate, cell_misses, direct_gate, gates, histogram, largest_error,
                            leakage_gates, median_error, report, shipped_gate, shipped_items, worst)
 
 FEMTO = 1e-15
@@ -23,9 +23,15 @@ def margins(measured: float = PREDICTED, clean: float = 2 * FEMTO, leaky: float 
             "clean": clean, "leaky": leaky, "capacitance_ratio": 0.2}
 
 
+def ac_row(role: str = "at", ratio: float = 0.2, frequency_ratio: float = 0.01) -> dict:
+    return {"role": role, "level": 0.8, "cbcm": 4.0 * FEMTO, "ac": 4.1 * FEMTO, "ratio": ratio,
+            "frequency_ratio": frequency_ratio, "moved": False, "clamped": False, "reason": ""}
+
+
 def pin(states=("d0_q0", "d1_q1")) -> dict:
     return {
         "states": {state: {name: branch() for name in BRANCHES} for state in states},
+        "ac": {state: [ac_row(role) for role in ("below", "at", "above")] for state in states},
         "leakage": {name: margins() for name in EDGE_OF},
         "summary": {"rise": 2.1 * FEMTO, "fall": 1.9 * FEMTO, "rise_range": [2.0 * FEMTO, 2.1 * FEMTO],
                     "fall_range": [1.8 * FEMTO, 1.9 * FEMTO]},
@@ -178,6 +184,7 @@ def test_no_results_refused():
      "a6_worst_shift_ratio"),
     (lambda data: data["pins"]["CLK"]["leakage"]["rise_edge"].update(leaky=1.8 * FEMTO),
      "a6_worst_capacitance_ratio"),
+    (lambda data: data["pins"]["CLK"]["ac"]["d1_q1"][2].update(ratio=1.5), "ac_worst_ratio"),
 ])
 def test_cell_misses_names_the_gate(edit, missed):
     data = result()
@@ -187,6 +194,46 @@ def test_cell_misses_names_the_gate(edit, missed):
     assert len(misses) == 1
     assert misses[0].startswith(f"{missed} = ")
     assert "FAIL" in misses[0]
+
+
+# AC GATE
+
+@pytest.mark.parametrize("ratio, passed", [(1.0001, False), (0.9999, True)])
+def test_ac_gate_at_bound(ratio, passed):
+    results = {CELL: result()}
+    results[CELL]["pins"]["D"]["ac"]["clk0"][1] = ac_row("at", ratio)
+    gate = ac_gate(results)
+    assert gate.passed == passed
+    assert gate.where == f"{CELL} D clk0 at"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ac_gate_takes_worst_of_both_ratios(order):
+    results = {CELL: result()}
+    rows = [ac_row("below", 0.3, 0.02), ac_row("above", 0.1, 0.7)][::order]
+    results[CELL]["pins"]["CLK"]["ac"]["d1_q1"] = rows
+    gate = ac_gate(results)
+    assert gate.value == pytest.approx(0.7)
+    assert gate.where == f"{CELL} CLK d1_q1 above frequency"
+
+
+def test_ac_gate_fails_on_nan():
+    results = {CELL: result()}
+    results[CELL]["pins"]["CLK"]["ac"]["d0_q0"][0] = ac_row("below", math.nan)
+    assert not ac_gate(results).passed
+
+
+@pytest.mark.parametrize("edit", [
+    lambda data: data["pins"]["CLK"].pop("ac"),
+    lambda data: data["pins"]["CLK"]["ac"].update(d0_q0=[]),
+    lambda data: data["pins"]["CLK"]["ac"]["d0_q0"][0].pop("ratio"),
+    lambda data: data["pins"]["CLK"]["ac"]["d0_q0"][0].update(ratio="0.2"),
+])
+def test_ac_gate_refuses_missing_or_garbled_rows(edit):
+    data = result()
+    edit(data)
+    with pytest.raises(CompareError):
+        ac_gate({CELL: data})
 
 
 # A4 MEDIAN AND HISTOGRAM
@@ -281,5 +328,6 @@ def test_report_rows_and_sources(tmp_path):
             assert len(rows) == 1
         rise = [line for line in lines if line.startswith(f"| dfrtp_4 | {pin_name} | rise |")]
         assert rise == [f"| dfrtp_4 | {pin_name} | rise | 2.200 | 2.100 | -4.5% | 1.100 | -50.0% |"]
-    assert sum(line.startswith("| dfrtp_4 |") for line in lines) == 3 * 3 + 2 * 2 + 2 * 2
+    assert "| dfrtp_4 | D | clk0 | at | 0.800 | 4.000 | 4.100 | 0.200 | 0.010 |  |" in lines
+    assert sum(line.startswith("| dfrtp_4 |") for line in lines) == 3 * 3 + 2 * 2 + 2 * 2 + 3 * 3
     assert "| a4_median_error_plain (study, not gated) | 0.275 | 0.25 |" in text

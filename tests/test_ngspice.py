@@ -68,6 +68,20 @@ def test_parse_refuses_error_line(line):
         parse(output(line, "q_0 = 1", "q_1 = 2", "q_2 = 3"), DECK)
 
 
+@pytest.mark.parametrize("line", [
+    "Error: unknown subckt: x1 a 0 nosuch",
+    "meas q_1 failed!",
+])
+def test_parse_refuses_error_line_on_standard_error(line):
+    with pytest.raises(SimulationError, match="^case_deck: ngspice error output line 2"):
+        parse(output("q_0 = 1", "q_1 = 2", "q_2 = 3"), DECK, errors=f"Note: no compatibility mode\n{line}")
+
+
+def test_parse_reads_no_value_from_standard_error():
+    with pytest.raises(SimulationError, match="measure q_2 missing"):
+        parse(output("q_0 = 1", "q_1 = 2"), DECK, errors="q_2 = 3")
+
+
 @pytest.mark.parametrize("points, fails", [(100, False), (101, True)])
 def test_parse_point_limit(points, fails):
     text = output("q_0 = 1", "q_1 = 2", "q_2 = 3", points=points)
@@ -91,7 +105,7 @@ def test_run_rc_charge_matches_hand_figure(tmp_path):
 
 
 def test_run_refuses_stale_measure(tmp_path):
-    with pytest.raises(SimulationError, match="^measure_fails: ngspice output line"):
+    with pytest.raises(SimulationError, match="^measure_fails: ngspice error output line"):
         ngspice.run(case_deck("measure_fails"), tmp_path)
 
     # ngspice itself printed the previous level's value again

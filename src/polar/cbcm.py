@@ -13,7 +13,11 @@ STATES = Path(__file__).parent / "data" / "states.toml"
 LEVEL_STEP = 0.005
 FILTER_POINTS = 51
 FILTER_ORDER = 2
-HOLD = 1e-9
+
+# The pin is held 5 ns at each level before its edge. Near an input inverter's threshold
+# its output settles over a few nanoseconds, and with a 1 ns hold the settled C(V) peak
+# of clkbuf_8 A came out 0.07 V low and 1.1 bounds off ngspice's AC capacitance.
+HOLD = 5e-9
 RETURN_RAMP = 100e-12
 MARGIN = 20e-12
 
@@ -262,7 +266,20 @@ def instance_lines(instance: Instance, subcircuit: Subcircuit, outputs, vdd: flo
     lines.append(f".ic v(q_{label})=0")
     if instance.leak_rail:
         lines.append(f"Rleak_{label} pin_{label} {instance.leak_rail} {instance.leak_resistance:.6g}")
+    lines += cell_lines(instance, subcircuit, outputs, vdd)
 
+    for node, level in instance.state.nodes.items():
+        lines.append(f".ic v(x{label}.{node})={level * vdd:.6g}")
+    for node, level in instance.state.confirm.items():
+        if node not in instance.state.nodes:
+            lines.append(f".ic v(out_{label}_{node.lower()})={level * vdd:.6g}")
+    return lines
+
+
+def cell_lines(instance: Instance, subcircuit: Subcircuit, outputs, vdd: float) -> list[str]:
+    """The cell copy with its held inputs and output loads, its pin on node pin_LABEL."""
+    label = instance.label
+    lines = []
     nodes = []
     for port in subcircuit.ports:
         if port in ("VGND", "VNB"):
@@ -279,12 +296,6 @@ def instance_lines(instance: Instance, subcircuit: Subcircuit, outputs, vdd: flo
             nodes.append(f"in_{label}_{port.lower()}")
             lines.append(f"Vin_{label}_{port.lower()} in_{label}_{port.lower()} 0 {level * vdd:.6g}")
     lines.append(f"X{label} {' '.join(nodes)} {subcircuit.name}")
-
-    for node, level in instance.state.nodes.items():
-        lines.append(f".ic v(x{label}.{node})={level * vdd:.6g}")
-    for node, level in instance.state.confirm.items():
-        if node not in instance.state.nodes:
-            lines.append(f".ic v(out_{label}_{node.lower()})={level * vdd:.6g}")
     return lines
 
 

@@ -6,7 +6,7 @@ from dataclasses import asdict, dataclass, field, replace
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import cbcm, corners, kit, liberty, netlist, ngspice
+from . import ac, cbcm, corners, kit, liberty, netlist, ngspice
 from .libwrite import PinFigures
 
 RESULTS = Path("build/results")
@@ -170,9 +170,23 @@ def run_direct(job: Job, setup: cbcm.Setup, cell: str, subcircuit: netlist.Subci
     return {"figures": figures, "run": run}
 
 
+def run_ac(job: Job, setup: cbcm.Setup, cell: str, subcircuit: netlist.Subcircuit,
+           states: cbcm.CellStates, runs: Path) -> dict:
+    data, result = ac.run_ac(setup, cell, subcircuit, states, runs)
+    data["run"] = _record(job, result, "ac", cell, None)
+    return data
+
+
+def compare_ac(setup: cbcm.Setup, pins: dict[str, dict], reference: dict) -> dict[str, dict[str, list]]:
+    settled = {pin: {state: figures["fall_settled"]["curve"] for state, figures in measured["figures"].items()}
+               for pin, measured in pins.items()}
+    return ac.compare_cell(setup.sweep.levels, settled, reference)
+
+
 # CELL RESULTS
 
-def cell_result(job: Job, cell: str, setup: cbcm.Setup, pins: dict[str, dict], direct: dict | None) -> dict:
+def cell_result(job: Job, cell: str, setup: cbcm.Setup, pins: dict[str, dict], direct: dict | None,
+                reference: dict | None = None) -> dict:
     shipped = liberty.input_capacitances(liberty.load(kit.KIT, job.corner), cell)
     result = {
         "cell": cell, "corner": job.corner, "view": job.view, "vdd": setup.vdd,
@@ -181,6 +195,10 @@ def cell_result(job: Job, cell: str, setup: cbcm.Setup, pins: dict[str, dict], d
     }
     if direct:
         result["direct_run"] = direct["run"]
+    rows = {}
+    if reference:
+        result["ac_run"] = reference["run"]
+        rows = compare_ac(setup, pins, reference)
     for pin, measured in pins.items():
         if direct:
             states = {state: compare_direct(figures, direct["figures"][pin][state])
@@ -201,6 +219,8 @@ def cell_result(job: Job, cell: str, setup: cbcm.Setup, pins: dict[str, dict], d
         }
         if "leakage" in measured:
             result["pins"][pin]["leakage"] = measured["leakage"]
+        if reference:
+            result["pins"][pin]["ac"] = rows[pin]
     return result
 
 
@@ -246,6 +266,8 @@ def _cost(prepared: dict, key: tuple) -> int:
     view, cell, pin = key
     subcircuit, states, _ = prepared[(view, cell)]
     count = sum(line[0] in "XxMm" for line in subcircuit.lines)
+    if pin == "ac":
+        return count * sum(len(pin_states) for pin_states in states.pins.values())
     return count * (len(states.pins[pin]) if pin else 1)
 
 
@@ -283,6 +305,7 @@ def characterise(corner: str, views, cells, workers: int | None = None, root: Pa
             tasks.append(((view, cell, pin), run_pin, (viewed, setup, cell, subcircuit, states, pin, runs)))
         if view == WRITTEN_VIEW:
             tasks.append(((view, cell, None), run_direct, (viewed, setup, cell, subcircuit, states, runs)))
+            tasks.append(((view, cell, "ac"), run_ac, (viewed, setup, cell, subcircuit, states, runs)))
     tasks.sort(key=lambda task: -_cost(prepared, task[0]))
 
     own_pool = executor is None
@@ -297,8 +320,9 @@ def characterise(corner: str, views, cells, workers: int | None = None, root: Pa
     for (view, cell), (subcircuit, states, setup) in prepared.items():
         pins = {pin: done[(view, cell, pin)] for pin in states.pins}
         direct = done.get((view, cell, None))
+        reference = done.get((view, cell, "ac"))
         write_json(results_folder(corner, view, root) / f"{cell}.json",
-                   cell_result(replace(job, view=view), cell, setup, pins, direct))
+                   cell_result(replace(job, view=view), cell, setup, pins, direct, reference))
 
     summary = {
         "command": command, "started": stamp, "corner": corner, "views": views, "cells": cells,

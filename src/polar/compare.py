@@ -115,6 +115,30 @@ def leakage_gates(results: dict[str, dict]) -> list[Gate]:
     return [Gate("a6_worst_shift_ratio", *shift, 1.0), Gate("a6_worst_capacitance_ratio", *capacitance, 1.0)]
 
 
+# AC SMALL-SIGNAL
+
+def ac_items(results: dict[str, dict]) -> list[tuple[float, str]]:
+    """Capacitance and frequency ratios of every compared level."""
+    items = []
+    for cell, pin, data in _pins(results):
+        states = _get(data, ["ac"], f"{cell} {pin}")
+        if not states:
+            raise CompareError(f"{cell} {pin}: no AC comparison in the result")
+        for state, rows in states.items():
+            if not rows:
+                raise CompareError(f"{cell} {pin} {state}: no AC levels")
+            for row in rows:
+                where = f"{cell} {pin} {state} {row.get('role', '?')}"
+                items.append((_number(_get(row, ["ratio"], where), where), where))
+                items.append((_number(_get(row, ["frequency_ratio"], where), where), f"{where} frequency"))
+    return items
+
+
+def ac_gate(results: dict[str, dict]) -> Gate:
+    value, where = worst(ac_items(results))
+    return Gate("ac_worst_ratio", value, where, 1.0)
+
+
 # A4
 
 A4_BOUND = {"extracted": 0.10, "plain": 0.25}
@@ -227,7 +251,7 @@ def process_count(run: dict, pins: dict[str, int], views=("extracted", "plain"))
 
 
 def gates(results: dict[str, dict]) -> list[Gate]:
-    return [direct_gate(results), *leakage_gates(results)]
+    return [direct_gate(results), *leakage_gates(results), ac_gate(results)]
 
 
 def cell_misses(result: dict) -> list[str]:
@@ -334,6 +358,24 @@ def report(results: dict[str, dict], study: dict[str, dict], run: dict, corner: 
                 ratio = cbcm.error_ratio(figures["capacitance"], figures["direct"])
                 lines.append(f"| {short(cell)} | {pin} | {state} | {branch} | {_ff(figures['capacitance'])} "
                              f"| {_ff(figures['direct'])} | {ratio:.3f} |")
+
+    lines += ["", "## Settled C(V) against the AC small-signal capacitance", "",
+              "The AC figure is ngspice's capacitance at 100 kHz at DC bias, averaged over the 50 midpoints "
+              "around the level with the weights of the Savitzky-Golay derivative, written out by hand. "
+              "The threshold is the level of the settled curve's maximum, and the levels lie 0.4 V below it, "
+              "at it and 0.4 V above it. A level moves where its kernel touches a midpoint that is bistable, "
+              "loses its state, or reads differently at 1 MHz by more than a tenth of the bound. "
+              "The frequency ratio is that 1 MHz difference over a tenth of the bound.",
+              "",
+              "| Cell | Pin | State | Role | Level (V) | CBCM | AC | Ratio | Frequency ratio | Moved |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for cell, pin, data in _pins(results):
+        for state, rows in data["ac"].items():
+            for row in rows:
+                moved = row["reason"] if row["moved"] else ("clamped" if row["clamped"] else "")
+                lines.append(f"| {short(cell)} | {pin} | {state} | {row['role']} | {row['level']:.3f} "
+                             f"| {_ff(row['cbcm'])} | {_ff(row['ac'])} | {row['ratio']:.3f} "
+                             f"| {row['frequency_ratio']:.3f} | {moved} |")
 
     lines += ["", "## Leakage test", "",
               "The shift margin is the error of the measured raw shift against VDD t_D / R, over 10%. "

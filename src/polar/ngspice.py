@@ -64,7 +64,11 @@ def render(name: str, folder: Path = TEMPLATES, **fields) -> str:
         raise SimulationError(f"{folder / (name + '.sp')}: field {error} not given") from None
 
 
-def parse(text: str, deck: Deck) -> Result:
+def parse(text: str, deck: Deck, errors: str = "") -> Result:
+    for number, line in enumerate(errors.splitlines(), 1):
+        if ERROR_LINE.match(line) or FAILED_MEASURE.search(line):
+            raise SimulationError(f"{deck.name}: ngspice error output line {number}: {line.strip()}")
+
     seen: dict[str, list[str]] = {}
     for number, line in enumerate(text.splitlines(), 1):
         if ERROR_LINE.match(line) or FAILED_MEASURE.search(line):
@@ -128,16 +132,20 @@ def run(deck: Deck, root: Path = Path("build/runs")) -> Result:
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     started = time.monotonic()
-    with open(folder / "ngspice.out", "w") as output:
+
+    # Standard error goes to its own file, since a note written there can land inside a
+    # value line of standard output and split it.
+    with open(folder / "ngspice.out", "w") as output, open(folder / "ngspice.err", "w") as error:
         process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
-                                 stderr=subprocess.STDOUT, env=environment)
+                                 stderr=error, env=environment)
     seconds = time.monotonic() - started
     text = (folder / "ngspice.out").read_text(errors="replace")
+    errors = (folder / "ngspice.err").read_text(errors="replace")
     if process.returncode != 0:
-        tail = "\n".join(text.splitlines()[-5:])
+        tail = "\n".join((text + errors).splitlines()[-5:])
         raise SimulationError(f"{deck.name}: ngspice exited with {process.returncode}\n{tail}")
 
-    result = parse(text, deck)
+    result = parse(text, deck, errors)
     result.folder = folder
     result.seconds = seconds
     return result

@@ -4,10 +4,11 @@ We measure the input pin capacitance of the driver and the six sinks by charge-b
 
 ## Method
 
-- One ngspice process per pin and view carries every side state of that pin as its own instance of the cell. The pin level steps from 0 to VDD in 5 mV. At each level the pin is discharged to 0 and then charged to VDD along the library's driver waveform, scaled to the reference edge of the corner.
+- One ngspice process per pin and view carries every side state of that pin as its own instance of the cell. The pin level steps from 0 to VDD in 5 mV. At each level the pin is held for 5 ns, discharged to 0, brought back to the level for another 5 ns and then charged to VDD, each edge along the library's driver waveform scaled to the reference edge of the corner.
 - The charge of each edge is integrated in the circuit. Q(V) of a branch is the charge over its window, and C(V) is its 51-point, second-order Savitzky-Golay derivative. A constant leakage or injection offset drops out of the derivative.
 - The edge window is the 0 to 100% time of the reference edge. `rise_capacitance` and `fall_capacitance` are the integral of the edge-window C(V) over the swing, divided by VDD, and take the greatest over the states. The ranges hold the least and greatest. `capacitance` is the mean of rise and fall.
 - The settled window (1 ns at tt) gives the quasi-static C(V) curve on the fall branch.
+- The 5 ns hold is there for the settled curve. Near an input inverter's threshold its output settles over a few nanoseconds. In a study run of the sweep and AC decks of clkbuf_8 A and dfrtp_4 D at each hold, kept outside the build, with a 1 ns hold the peak of clkbuf_8 A's settled curve came out 0.07 V low and 1.1 bounds off the AC capacitance, and with 3, 5 and 10 ns it agreed within 0.1 bounds. The edge-window figures moved by less than 0.1% between those holds.
 - Outputs carry 1 fF. The sweep runs with a 100 ps maximum step, since the PWL breakpoints and the integrator hold the edges. On dfrtp_4 that moved no figure by more than 0.5% against a 10 ps step.
 
 ## Checks on the figures
@@ -20,6 +21,17 @@ We measure the input pin capacitance of the driver and the six sinks by charge-b
 | A4 | the kit's `rise_capacitance` and `fall_capacitance` at the corner | median absolute error 10% | `polar check` |
 
 A cell that misses A5, A6 or AC on any pin is left out of the written library by `polar lib`, and its missing Liberty stands on `signoff/pending`.
+
+## AC reference of the settled curve
+
+One ngspice process per cell holds every pin and state as its own instance, fed from one DC source through a zero-volt source each.
+
+- Each state is given to the operating point by `.nodeset` on its storage nodes, since `op` and `ac` ignore `.ic`.
+- At each of the 360 midpoints between sweep levels the deck reads the capacitance at 100 kHz, the imaginary part of the pin current over 2 pi f, and again at 1 MHz. It reads each instance's storage nodes and outputs from the operating point that `ac` solved.
+- A slow transient staircase, 0 to VDD and back with each level held 50 ns, shows where the state depends on the direction of approach. A DC sweep cannot show it here, since under the `hsa` behaviour ngspice solves every point of a `dc` sweep afresh from the nodesets.
+- The Savitzky-Golay derivative of a 51-point quadratic fit is a weighted mean of the slopes between neighbouring levels, with weights (M(M+1) - j(j+1)) / 2S for M = 25. The AC figure at a level is the same weighted mean of the AC capacitance at the 50 midpoints around it. The weights are written out by hand and not taken from the filter, so a filter fault shows up as a disagreement.
+- The threshold is the level of the settled curve's maximum. The three levels lie 0.4 V below it, at it and 0.4 V above it, inside the range where the kernel fits.
+- A midpoint is unusable where the staircase differs between up and down by more than 10% of VDD (bistable), where the operating point leaves the state, or where the 1 MHz reading differs from the 100 kHz one by more than a tenth of the bound (not quasi-static, as next to a regenerative node). A level whose kernel touches an unusable midpoint moves to the nearest clear level, and the report gives the reason.
 
 ## Side states
 
