@@ -71,12 +71,7 @@ def instance_lines(instance: cbcm.Instance, subcircuit: Subcircuit, outputs, vdd
     lines += cbcm.cell_lines(instance, subcircuit, outputs, vdd)
 
     # States go in by .nodeset, since op and ac ignore .ic
-    for node, level in instance.state.nodes.items():
-        lines.append(f".nodeset v(x{label}.{node})={level * vdd:.6g}")
-    for node, level in instance.state.confirm.items():
-        if node not in instance.state.nodes:
-            lines.append(f".nodeset v(out_{label}_{node.lower()})={level * vdd:.6g}")
-    return lines
+    return lines + cbcm.state_lines(instance, vdd, ".nodeset")
 
 
 def staircase(levels) -> tuple[list[tuple[float, float]], float]:

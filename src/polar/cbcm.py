@@ -267,12 +267,16 @@ def instance_lines(instance: Instance, subcircuit: Subcircuit, outputs, vdd: flo
     if instance.leak_rail:
         lines.append(f"Rleak_{label} pin_{label} {instance.leak_rail} {instance.leak_resistance:.6g}")
     lines += cell_lines(instance, subcircuit, outputs, vdd)
+    return lines + state_lines(instance, vdd, ".ic")
 
-    for node, level in instance.state.nodes.items():
-        lines.append(f".ic v(x{label}.{node})={level * vdd:.6g}")
+
+def state_lines(instance: Instance, vdd: float, card: str) -> list[str]:
+    """The storage nodes and confirmed outputs of a state, as .ic or .nodeset cards."""
+    lines = [f"{card} v(x{instance.label}.{node})={level * vdd:.6g}"
+             for node, level in instance.state.nodes.items()]
     for node, level in instance.state.confirm.items():
         if node not in instance.state.nodes:
-            lines.append(f".ic v(out_{label}_{node.lower()})={level * vdd:.6g}")
+            lines.append(f"{card} v(out_{instance.label}_{node.lower()})={level * vdd:.6g}")
     return lines
 
 
