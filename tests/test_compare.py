@@ -329,5 +329,6 @@ def test_report_rows_and_sources(tmp_path):
         rise = [line for line in lines if line.startswith(f"| dfrtp_4 | {pin_name} | rise |")]
         assert rise == [f"| dfrtp_4 | {pin_name} | rise | 2.200 | 2.100 | -4.5% | 1.100 | -50.0% |"]
     assert "| dfrtp_4 | D | clk0 | at | 0.800 | 4.000 | 4.100 | 0.200 | 0.010 |  |" in lines
-    assert sum(line.startswith("| dfrtp_4 |") for line in lines) == 3 * 3 + 2 * 2 + 2 * 2 + 3 * 3
+    assert "| dfrtp_4 | D | clk0 | 2.000 | 2.000 | 2.000 |" in lines
+    assert sum(line.startswith("| dfrtp_4 |") for line in lines) == 3 * 3 + 2 * 2 + 2 * 2 + 3 * 3 + 3
     assert "| a4_median_error_plain (study, not gated) | 0.275 | 0.25 |" in text

@@ -348,6 +348,16 @@ def report(results: dict[str, dict], study: dict[str, dict], run: dict, corner: 
               "The plain netlists are cut from the kit's cell SPICE. They carry no drain and source "
               "diffusion areas and no wiring capacitance, so their figures run below the extracted ones "
               "and below the kit's. They are run through the same sweep and reported here only."]
+    for view, data in study.items():
+        lines += ["", f"Edge-window and settled figures of the {view} view.", "",
+                  f"| Cell | Pin | State | {' | '.join(cbcm.BRANCHES)} |",
+                  "|---|---|---|" + "---|" * len(cbcm.BRANCHES)]
+        for cell, pin, pin_data in _pins(data):
+            for state, branches in _get(pin_data, ["states"], f"{view} {cell} {pin}").items():
+                where = f"{view} {cell} {pin} {state}"
+                figures = [_ff(_number(_get(branches, [branch, "capacitance"], where), where))
+                           for branch in cbcm.BRANCHES]
+                lines.append(f"| {short(cell)} | {pin} | {state} | {' | '.join(figures)} |")
 
     lines += ["", "## CBCM against the direct charge integral", "",
               "| Cell | Pin | State | Branch | CBCM | Direct | A5 ratio |", "|---|---|---|---|---|---|---|"]

@@ -88,6 +88,6 @@ The planted faults are patches in `tests/faults/` that signoff applies to a copy
 ## Reports
 
 - `reports/tt/receivers.md` gives the pin capacitances of both views beside the kit's, the A4 histogram (also drawn in `receivers_a4.png`), the A5 and AC comparisons, each pin's leakage resistor with both A6 margins, and a build summary with the ngspice process count and wall time. It names the run that made it.
-- `build/runs/` holds one folder per ngspice run, with its deck, `.spiceinit` and output.
+- `build/runs/` holds one folder per ngspice run, with its deck, `.spiceinit`, standard output and standard error.
 - `build/signoff/polar/` holds signoff's `report.json` and each tool's script and log. Every sign-off run empties it first.
 - `doc/design_review.rst` lists the failing cases of the design review, each with the test that covers it or its pending row.
