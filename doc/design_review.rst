@@ -62,7 +62,7 @@ When a part lands, the last column of its rows changes from the pending key to t
      - The written figure is the integral of the filtered C(V). The settled C(V) is compared with ngspice's AC small-signal capacitance. The CBCM-against-direct comparison is also a signoff bench on ``$SIGNOFF_NETLIST`` against the written Liberty.
      - The written figure is the integral of the filtered C(V) (``polar.cbcm.pin_capacitance``). The CBCM of a plain 2 fF capacitor gives 2 fF within the A5 bound at every level of C(V), in the tests of ``polar.cbcm``. The signoff bench ``a5_CELL`` runs on ``$SIGNOFF_NETLIST`` against the written Liberty. The settled C(V) of every pin and state is compared with ngspice's AC capacitance at three levels, as the ``polar check`` gate ``ac_worst_ratio`` with its table in ``reports/tt/receivers.md``. The kernel weights are written out by hand and tested against the filter. The inverter fault is the ``[[fault]]`` entry ``x5_clk_inverter_length_doubled``, caught by the bench ``a5_dfrtp_4``.
    * - R10
-     - Step behind 300 ohm into a pi of 50 fF, 500 ohm and 150 fF. With a bare ramp at the driver pin the pi cannot slow the pin, so the far node is predicted 40% fast. Found by reading, in "Cases from a second review of the plan".
+     - Step behind 300 ohm into a pi of 50 fF, 500 ohm and 150 fF. With a bare ramp at the driver pin the pi cannot slow the pin, so the far node is predicted 40% fast. Found by reading, in "Cases from a second review of the plan". A one-off ngspice run of the ideal circuit, kept outside the build, gave 94.6 ps at the pin and 175 ps at the far node, 20 to 80%, against 30 ps and about 105 ps for the bare ramp.
      - high
      - The driver is a saturated ramp behind a resistance, and each sink sees that source's response into the pi model, tail included. Our own transistor-level decks come with the loop.
      - Pending as ``brief:R10``, with the loop in ``brief:E1`` and ``brief:E2``.
