@@ -9,7 +9,7 @@ We measure the input pin capacitance of the driver and the six sinks by charge-b
 - The edge window is the 0 to 100% time of the reference edge. `rise_capacitance` and `fall_capacitance` are the integral of the edge-window C(V) over the swing, divided by VDD, and take the greatest over the states. The ranges hold the least and greatest. `capacitance` is the mean of rise and fall.
 - The settled window (1 ns at tt) gives the quasi-static C(V) curve on the fall branch.
 - The 5 ns hold is there for the settled curve. Near an input inverter's threshold its output settles over a few nanoseconds. In a study run of the sweep and AC decks of clkbuf_8 A and dfrtp_4 D at each hold, kept outside the build, with a 1 ns hold the peak of clkbuf_8 A's settled curve came out 0.07 V low and 1.1 bounds off the AC capacitance, and with 3, 5 and 10 ns it agreed within 0.1 bounds. The edge-window figures moved by less than 0.1% between those holds.
-- Outputs carry 1 fF. The sweep runs with a 100 ps maximum step, since the PWL breakpoints and the integrator hold the edges. On dfrtp_4 that moved no figure by more than 0.5% against a 10 ps step.
+- Outputs carry 1 fF. The sweep runs with a 100 ps maximum step, since the PWL breakpoints and the integrator hold the edges. In a study run of the dfrtp_4 characterisation at 10, 40 and 100 ps, kept outside the build, no figure moved by more than 0.5% between 10 and 100 ps.
 
 ## Checks on the figures
 
