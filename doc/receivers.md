@@ -31,7 +31,7 @@ One ngspice process per cell holds every pin and state as its own instance, fed 
 - A slow transient staircase, 0 to VDD and back with each level held 50 ns, shows where the state depends on the direction of approach. A DC sweep cannot show it here, since under the `hsa` behaviour ngspice solves every point of a `dc` sweep afresh from the nodesets.
 - The Savitzky-Golay derivative of a 51-point quadratic fit is a weighted mean of the slopes between neighbouring levels, with weights (M(M+1) - j(j+1)) / 2S for M = 25. The AC figure at a level is the same weighted mean of the AC capacitance at the 50 midpoints around it. The weights are written out by hand and not taken from the filter, so a filter fault shows up as a disagreement.
 - The threshold is the level of the settled curve's maximum. The three levels lie 0.4 V below it, at it and 0.4 V above it, inside the range where the kernel fits.
-- A midpoint is unusable where the staircase differs between up and down by more than 10% of VDD (bistable), where the operating point leaves the state, or where the 1 MHz reading differs from the 100 kHz one by more than a tenth of the bound (not quasi-static, as next to a regenerative node). A level whose kernel touches an unusable midpoint moves to the nearest clear level, and the report gives the reason.
+- A midpoint is unusable where the staircase differs between up and down by more than 10% of VDD (bistable), where the operating point leaves the state, or where the 1 MHz reading differs from the 100 kHz one by more than a tenth of the bound (not quasi-static). A level whose kernel touches an unusable midpoint moves to the nearest clear level, and the report gives the reason.
 
 ## Side states
 
