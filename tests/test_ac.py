@@ -6,7 +6,7 @@ from scipy.signal import savgol_filter
 
 from polar import ngspice
 from polar.ac import (ACError, FREQUENCY_SHARE, LEVEL_OFFSET, STATE_TOLERANCE, WINDOW_HALF, ac_curves,
-                      ac_deck, choose_levels, compare, kernel_mean, kernel_weights, run_ac, worst)
+                      ac_deck, choose_levels, compare, kernel_mean, kernel_weights, run_ac)
 from polar.cbcm import CellStates, Edge, Instance, Setup, State, Sweep
 from polar.netlist import Subcircuit
 
@@ -177,19 +177,6 @@ def test_frequency_move_at_limit(factor, inside):
 def test_compare_refuses_other_levels():
     with pytest.raises(ACError, match="other levels"):
         compare(LEVELS[:-1], bumps((0.9, 4.0))[:-1], curve_of(2 * FEMTO, 2 * FEMTO))
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_takes_greatest_of_both_ratios(order):
-    rows = [{"ratio": 0.4, "frequency_ratio": 0.9, "role": "below"},
-            {"ratio": 0.7, "frequency_ratio": 0.1, "role": "at"}][::order]
-    ratio, row = worst(rows)
-    assert ratio == 0.9 and row["role"] == "below"
-
-
-def test_worst_refuses_no_rows():
-    with pytest.raises(ACError):
-        worst([])
 
 
 # DECK OUTPUT

@@ -262,6 +262,17 @@ def test_median_refuses_garbled_value():
         median_error(items(0.1, "0.2"))
 
 
+def test_histogram_over_a_wider_span_by_hand():
+    edges, counts = histogram(items(0.01, 0.04), 0.05, span=items(-0.07, 0.12))
+    assert edges == pytest.approx([-0.10, -0.05, 0.0, 0.05, 0.10, 0.15])
+    assert counts == [0, 0, 2, 0, 0]
+
+
+def test_histogram_refuses_figure_outside_its_span():
+    with pytest.raises(CompareError, match="outside"):
+        histogram(items(0.2), 0.05, span=items(-0.07, 0.12))
+
+
 def test_histogram_by_hand():
     edges, counts = histogram(items(-0.07, -0.01, 0.0, 0.04, 0.12), 0.05)
     assert edges == pytest.approx([-0.10, -0.05, 0.0, 0.05, 0.10, 0.15])

@@ -310,15 +310,6 @@ def compare_cell(levels, settled: dict[str, dict[str, list]], ac_result: dict) -
     return rows
 
 
-def worst(rows: list[dict]) -> tuple[float, dict]:
-    """Greatest of the capacitance and frequency ratios over the rows, with its row."""
-    if not rows:
-        raise ACError("no compared levels")
-    pairs = [(max(row["ratio"], row["frequency_ratio"]), number) for number, row in enumerate(rows)]
-    ratio, number = max(pairs)
-    return ratio, rows[number]
-
-
 # RUN
 
 def run_ac(setup: cbcm.Setup, cell: str, subcircuit: Subcircuit, states: cbcm.CellStates,

@@ -185,13 +185,18 @@ def shipped_gate(results: dict[str, dict], view: str) -> Gate:
                 f"median of {len(items)}, largest {100 * largest:.1f}% at {where}", A4_BOUND[view])
 
 
-def histogram(items: list[tuple[float, str]], width: float = HISTOGRAM_WIDTH) -> tuple[list[float], list[int]]:
-    """Bin edges on whole multiples of the width, and the count in each bin."""
+def histogram(items: list[tuple[float, str]], width: float = HISTOGRAM_WIDTH,
+              span: list[tuple[float, str]] | None = None) -> tuple[list[float], list[int]]:
+    """Bin edges on whole multiples of the width, covering the span (the items by default),
+    and the count of the items in each bin."""
     if not items:
         raise CompareError("no figures for a histogram")
     values = [_number(value, where) for value, where in items]
-    low = math.floor(min(values) / width)
-    high = math.floor(max(values) / width) + 1
+    bounds = [_number(value, where) for value, where in span or items]
+    if min(values) < min(bounds) or max(values) > max(bounds):
+        raise CompareError("a figure lies outside the histogram's span")
+    low = math.floor(min(bounds) / width)
+    high = math.floor(max(bounds) / width) + 1
     edges = [round(index * width, 12) for index in range(low, high + 1)]
     counts = [0] * (len(edges) - 1)
     for value in values:
@@ -292,14 +297,9 @@ def _shipped_rows(results: dict[str, dict], study: dict[str, dict]) -> list[str]
 
 def _histogram_rows(views: dict[str, list[tuple[float, str]]]) -> list[str]:
     every = [item for items in views.values() for item in items]
-    edges, _ = histogram(every)
     counts = {}
     for view, items in views.items():
-        counts[view] = [0] * (len(edges) - 1)
-        for value, _ in items:
-            index = min(int(math.floor(value / HISTOGRAM_WIDTH)) - round(edges[0] / HISTOGRAM_WIDTH),
-                        len(edges) - 2)
-            counts[view][index] += 1
+        edges, counts[view] = histogram(items, span=every)
     lines = ["| Error bin |" + "".join(f" {view} |" for view in views),
              "|---|" + "---|" * len(views)]
     for index in range(len(edges) - 1):
