@@ -1,4 +1,6 @@
+import heapq
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -223,3 +225,396 @@ def write(tree: RcTree, units: Units = Units(), generator: str | None = None, na
 
 def write_file(tree: RcTree, path: Path, units: Units = Units(), generator: str | None = None) -> None:
     Path(path).write_text(write(tree, units, generator))
+
+
+# READER
+
+_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+_TOKEN = re.compile(r'"[^"]*"|[^\s"]+|"')
+_KEYWORD = re.compile(r"\*[A-Z][A-Z_]*")
+_INDEX = re.compile(r"\*(\d+)(?::(\S+))?")
+
+_HEADER_STRINGS = ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION")
+_HEADER_CHARACTERS = {"*DIVIDER": "./:|", "*DELIMITER": ":"}
+_UNITS = {"*T_UNIT": TIME_UNITS, "*C_UNIT": CAPACITANCE_UNITS, "*R_UNIT": RESISTANCE_UNITS,
+          "*L_UNIT": INDUCTANCE_UNITS}
+_HEADER = (*_HEADER_STRINGS, "*DESIGN_FLOW", *_HEADER_CHARACTERS, "*BUS_DELIMITER", *_UNITS)
+_STAGES = {"*NAME_MAP": 1, "*PORTS": 2, "*D_NET": 3}
+_SECTIONS = ("*CONN", "*CAP", "*RES", "*INDUC")
+
+
+class _Reader:
+    def __init__(self, source: str):
+        self.source = source
+        self.line = (0, "")
+        self.stage = 0
+        self.section = None
+        self.header = {}
+        self.units = {}
+        self.names = {}
+        self.ports = []
+        self.net = None
+        self.net_line = None
+        self.conn_line = None
+        self.driver = None
+        self.loads = []
+        self.pins = {}
+        self.ground = {}
+        self.coupling = []
+        self.resistors = []
+        self.first = {}
+        self.joined = {}
+        self.capacitor_ids = set()
+        self.resistor_ids = set()
+        self.inductor_ids = set()
+
+    def fail(self, message: str, line: tuple[int, str] | None = None):
+        number, text = line or self.line
+        raise SpefError(f"{self.source} line {number}: {message}" + (f": {text}" if text else ""))
+
+    # TOKENS AND VALUES
+
+    def value(self, token: str, what: str) -> float:
+        parts = token.split(":")
+        if len(parts) == 3 and all(_NUMBER.fullmatch(part) for part in parts):
+            self.fail(f"{what} {token} is a triplet; we read single values only")
+        if not _NUMBER.fullmatch(token) or not math.isfinite(float(token)):
+            self.fail(f"{what} {token} is not a number")
+        if float(token) < 0:
+            self.fail(f"{what} {token} is negative")
+        return float(token)
+
+    def name(self, token: str) -> str:
+        match = _INDEX.fullmatch(token)
+        if match:
+            number = int(match.group(1))
+            if number not in self.names:
+                self.fail(f"*{number} is not in the *NAME_MAP")
+            return self.names[number] + (f":{match.group(2)}" if match.group(2) else "")
+        if token.startswith("*") or '"' in token or _NUMBER.fullmatch(token):
+            self.fail(f"{token} is not a name")
+        return token
+
+    def attributes(self, tokens: list[str]) -> str | None:
+        cell = None
+        seen = set()
+        position = 0
+        while position < len(tokens):
+            key = tokens[position]
+            end = position + 1
+            while end < len(tokens) and not _KEYWORD.fullmatch(tokens[end]):
+                end += 1
+            values = tokens[position + 1:end]
+            if key in seen:
+                self.fail(f"a second {key}")
+            seen.add(key)
+            if key == "*C" and len(values) == 2:
+                for value in values:
+                    if not _NUMBER.fullmatch(value):
+                        self.fail(f"coordinate {value} is not a number")
+            elif key == "*L" and len(values) == 1:
+                self.value(values[0], "pin capacitance")
+            elif key == "*S" and len(values) in (2, 4):
+                for value in values:
+                    self.value(value, "slew")
+            elif key == "*D" and len(values) == 1:
+                cell = self.name(values[0])
+            else:
+                self.fail(f"garbled attribute {' '.join(tokens[position:end])}")
+            position = end
+        return cell
+
+    # LINES
+
+    def feed(self, tokens: list[str]) -> None:
+        word, rest = tokens[0], tokens[1:]
+        if self.stage == 4:
+            if word == "*D_NET":
+                self.fail("a second *D_NET; we read one net per file")
+            self.fail("text after *END")
+        if self.section == "*CONN" and word in ("*P", "*I"):
+            self.connection(word, rest)
+        elif self.section == "*CONN" and word == "*N":
+            self.coordinates(rest)
+        elif word in _HEADER:
+            self.header_line(word, rest)
+        elif word in _STAGES:
+            self.enter(word, rest)
+        elif word in _SECTIONS:
+            self.open_section(word, rest)
+        elif word == "*END":
+            if self.stage != 3 or rest:
+                self.fail("*END out of place")
+            self.stage = 4
+        elif _KEYWORD.fullmatch(word):
+            self.fail(f"unknown keyword {word}")
+        elif self.section == "*NAME_MAP" and _INDEX.fullmatch(word) and ":" not in word and len(rest) == 1:
+            number = int(word[1:])
+            if number in self.names:
+                self.fail(f"a second {word} in the *NAME_MAP")
+            self.names[number] = self.name(rest[0])
+        elif self.section == "*PORTS" and len(rest) >= 1:
+            name = self.name(word)
+            self.direction(rest[0])
+            self.attributes(rest[1:])
+            self.ports.append((name, rest[0]))
+        elif self.section in ("*CAP", "*RES", "*INDUC") and word.isdigit():
+            self.element(int(word), rest)
+        else:
+            self.fail("garbled line")
+
+    def header_line(self, word: str, rest: list[str]) -> None:
+        if self.stage > 0:
+            self.fail(f"{word} after the header")
+        if word in self.header:
+            self.fail(f"a second {word}")
+        quoted = all(len(token) >= 2 and token[0] == token[-1] == '"' for token in rest)
+        if word in _HEADER_STRINGS:
+            if len(rest) != 1 or not quoted:
+                self.fail(f"{word} takes one quoted string")
+        elif word == "*DESIGN_FLOW":
+            if not rest or not quoted:
+                self.fail(f"{word} takes quoted strings")
+        elif word in _HEADER_CHARACTERS:
+            if len(rest) != 1 or len(rest[0]) != 1 or rest[0] not in "./:|":
+                self.fail(f"{word} takes one of . / : |")
+            if rest[0] not in _HEADER_CHARACTERS[word]:
+                self.fail(f"{word} {rest[0]}: we read the pin delimiter : only")
+        elif word == "*BUS_DELIMITER":
+            joined = "".join(rest)
+            if len(rest) > 2 or not 1 <= len(joined) <= 2 or joined[0] not in "[{(<:." \
+                    or (len(joined) == 2 and joined[1] not in "]})>"):
+                self.fail(f"{word} takes an opening and a closing bracket")
+        else:
+            if len(rest) != 2:
+                self.fail(f"{word} takes a multiplier and a unit name")
+            multiplier = self.value(rest[0], "unit multiplier")
+            if multiplier == 0:
+                self.fail("unit multiplier is zero")
+            table = _UNITS[word]
+            if rest[1] not in table:
+                self.fail(f"unknown unit {rest[1]} on {word}; we read {', '.join(table)}")
+            self.units[word] = multiplier * table[rest[1]]
+        self.header[word] = rest
+
+    def enter(self, word: str, rest: list[str]) -> None:
+        stage = _STAGES[word]
+        if self.stage == stage:
+            self.fail(f"a second {word}" + ("; we read one net per file" if word == "*D_NET" else ""))
+        if self.stage > stage:
+            self.fail(f"{word} out of order")
+        self.stage = stage
+        self.section = word
+        if word != "*D_NET":
+            if rest:
+                self.fail("garbled line")
+            return
+        for unit in ("*T_UNIT", "*C_UNIT", "*R_UNIT"):
+            if unit not in self.units:
+                self.fail(f"no {unit} before *D_NET")
+        if len(rest) != 2:
+            self.fail("*D_NET takes a net name and a total capacitance")
+        self.net = self.name(rest[0])
+        self.value(rest[1], "total capacitance")
+        self.net_line = self.line
+
+    def open_section(self, word: str, rest: list[str]) -> None:
+        if self.stage != 3:
+            self.fail(f"{word} outside a *D_NET")
+        if rest:
+            self.fail("garbled line")
+        if self.section == word:
+            self.fail(f"a second {word}")
+        if self.section in _SECTIONS and _SECTIONS.index(self.section) > _SECTIONS.index(word):
+            self.fail(f"{word} after {self.section}")
+        self.section = word
+        if word == "*CONN":
+            self.conn_line = self.line
+
+    def direction(self, token: str) -> None:
+        if token not in DIRECTIONS:
+            self.fail(f"direction {token} is not one of {', '.join(DIRECTIONS)}")
+
+    def connection(self, word: str, rest: list[str]) -> None:
+        if len(rest) < 2:
+            self.fail("garbled line")
+        name = self.name(rest[0])
+        port = word == "*P"
+        if not port and not name.rpartition(":")[0]:
+            self.fail(f"instance pin {name} has no instance")
+        self.direction(rest[1])
+        connection = Connection(name, rest[1], self.attributes(rest[2:]), port)
+        if name in self.pins:
+            self.fail(f"pin {name} appears twice in *CONN")
+        self.pins[name] = self.line
+        if connection.direction == ("I" if port else "O"):
+            if self.driver:
+                self.fail(f"a second driver; {self.driver.name} drives net {self.net}")
+            self.driver = connection
+        else:
+            self.loads.append(connection)
+
+    def coordinates(self, rest: list[str]) -> None:
+        if len(rest) != 4 or rest[1] != "*C":
+            self.fail("garbled line")
+        name = self.name(rest[0])
+        if name.rpartition(":")[0] != self.net:
+            self.fail(f"*N {name} is not an internal node of net {self.net}")
+        self.attributes(rest[1:])
+
+    def ours(self, name: str) -> bool:
+        return name in self.pins or name.rpartition(":")[0] == self.net
+
+    def node(self, token: str) -> str:
+        name = self.name(token)
+        if not self.ours(name):
+            self.fail(f"pin {name} is not in *CONN of net {self.net}")
+        self.first.setdefault(name, self.line)
+        return name
+
+    def element(self, number: int, rest: list[str]) -> None:
+        ids = {"*CAP": self.capacitor_ids, "*RES": self.resistor_ids, "*INDUC": self.inductor_ids}[self.section]
+        if number in ids:
+            self.fail(f"a second {self.section} element {number}")
+        ids.add(number)
+        if self.section == "*CAP" and len(rest) == 2:
+            farads = self.value(rest[1], "capacitance") * self.units["*C_UNIT"]
+            name = self.node(rest[0])
+            self.ground[name] = self.ground.get(name, 0.0) + farads
+        elif self.section == "*CAP" and len(rest) == 3:
+            farads = self.value(rest[2], "capacitance") * self.units["*C_UNIT"]
+            ends = [self.name(token) for token in rest[:2]]
+            ours = [self.ours(end) for end in ends]
+            if all(ours):
+                self.fail(f"both ends of a coupling capacitor are on net {self.net}")
+            if not any(ours):
+                self.fail(f"neither end of a coupling capacitor is on net {self.net}")
+            name, other = ends if ours[0] else ends[::-1]
+            self.first.setdefault(name, self.line)
+            self.coupling.append((name, other, farads))
+        elif self.section == "*RES" and len(rest) == 3:
+            ohms = self.value(rest[2], "resistance") * self.units["*R_UNIT"]
+            ends = [self.node(token) for token in rest[:2]]
+            self.join(*ends)
+            self.resistors.append((ends[0], ends[1], ohms))
+        elif self.section == "*INDUC" and len(rest) == 3:
+            for token in rest[:2]:
+                self.name(token)
+            self.value(rest[2], "inductance")
+        else:
+            self.fail("garbled line")
+
+    def join(self, first: str, second: str) -> None:
+        def root(name: str) -> str:
+            while self.joined.get(name, name) != name:
+                name = self.joined[name]
+            return name
+
+        if first == second:
+            self.fail(f"resistor joins {first} to itself")
+        if root(first) == root(second):
+            self.fail(f"resistor closes a loop between {first} and {second}")
+        self.joined[root(first)] = root(second)
+
+    # TREE
+
+    def tree(self) -> RcTree:
+        if self.driver is None:
+            self.fail(f"no driver on net {self.net}: no *CONN pin of direction O and no input port",
+                      self.conn_line or self.net_line)
+        driver = self.driver.name
+        adjacent = {}
+        for position, (first, second, _) in enumerate(self.resistors):
+            adjacent.setdefault(first, []).append((position, second))
+            adjacent.setdefault(second, []).append((position, first))
+
+        # Take the next resistor in file order that reaches a new node, so that a tree
+        # the writer wrote, in any parent-first order, reads back in its own order.
+        nodes, parent, resistance = [driver], [-1], [0.0]
+        index = {driver: 0}
+        frontier = [(position, name, 0) for position, name in adjacent.get(driver, [])]
+        heapq.heapify(frontier)
+        while frontier:
+            position, name, up = heapq.heappop(frontier)
+            index[name] = len(nodes)
+            nodes.append(name)
+            parent.append(up)
+            resistance.append(self.resistors[position][2])
+            for step, neighbour in adjacent[name]:
+                if neighbour not in index:
+                    heapq.heappush(frontier, (step, neighbour, index[name]))
+
+        for load in self.loads:
+            if load.name not in adjacent:
+                self.fail(f"no resistor reaches pin {load.name}", self.pins[load.name])
+            if load.name not in index:
+                self.fail(f"pin {load.name} has no resistive path to the driver {driver}", self.first[load.name])
+        for name, line in sorted(self.first.items(), key=lambda item: item[1][0]):
+            if name not in index:
+                self.fail(f"node {name} has no resistive path to the driver {driver}", line)
+
+        return RcTree(
+            net=self.net,
+            nodes=tuple(nodes),
+            parent=tuple(parent),
+            resistance=tuple(resistance),
+            ground=tuple(self.ground.get(name, 0.0) for name in nodes),
+            driver=self.driver,
+            loads=tuple(self.loads),
+            coupling=tuple(Coupling(index[name], other, farads) for name, other, farads in self.coupling),
+            design=self.header.get("*DESIGN", ['""'])[0][1:-1],
+            ports=tuple(self.ports),
+        )
+
+
+def _tokens(line: str) -> list[str]:
+    tokens = []
+    for match in _TOKEN.finditer(line):
+        token = match.group()
+        comment = -1 if token.startswith('"') else token.find("//")
+        if comment >= 0:
+            if comment:
+                tokens.append(token[:comment])
+            break
+        tokens.append(token)
+    return tokens
+
+
+def read(text: str, source: str = "<text>") -> RcTree:
+    """The one net of a SPEF text as an RcTree, in seconds, farads and ohms.
+
+    Node 0 is the driver pin, the one *CONN pin of direction O or input port. Each
+    other node follows in the file order of the resistor that first reaches it from
+    the nodes already placed, so parents come first. Loads keep their *CONN order. A
+    coupling capacitor is grounded at full value on its end on this net.
+
+    *INDUC, *N coordinates, the *CONN attributes other than *D, the *D_NET total and
+    the header strings other than *DESIGN are checked for form and then ignored. A
+    line we do not read, or a net that is not a tree reaching every pin from its
+    driver, raises SpefError naming the source and line.
+    """
+    if not text.strip():
+        raise SpefError(f"{source}: empty file")
+    reader = _Reader(source)
+    lines = text.splitlines()
+    for number, line in enumerate(lines, 1):
+        tokens = _tokens(line)
+        if tokens:
+            reader.line = (number, line.strip())
+            reader.feed(tokens)
+    if reader.stage < 3:
+        reader.fail("no *D_NET before the end of the file", (len(lines), ""))
+    if reader.stage == 3:
+        reader.fail(f"*D_NET {reader.net} has no *END", reader.net_line)
+    return reader.tree()
+
+
+def read_file(path: Path) -> RcTree:
+    path = Path(path)
+    if not path.is_file():
+        raise SpefError(f"{path}: SPEF file not found")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise SpefError(f"{path}: not a text file") from None
+    return read(text, str(path))
