@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := src
 POLAR := python -m polar
 
-.PHONY: setup lib check clean
+.PHONY: setup lib cases check clean
 
 setup: $(VENV)/installed
 
@@ -22,7 +22,11 @@ lib: setup
 	$(POLAR) netlists
 	$(POLAR) characterise --corner $(CORNER) --view extracted --view plain -j $(JOBS)
 	$(POLAR) lib --corner $(CORNER)
+	$(POLAR) wires --corner $(CORNER) -j $(JOBS)
 	$(POLAR) report --corner $(CORNER)
+
+cases: setup
+	python tests/cases/make_cases.py tests/cases/trees
 
 check: lib
 	python -m pytest -q tests

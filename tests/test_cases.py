@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from polar import spef
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 TREES = CASES / "trees"
@@ -329,3 +331,16 @@ def test_opensta_annotates_case(built, name):
     capacitors = sum(value > 0 for value in tree.ground) + len(tree.coupling)
     total = tree.total_capacitance * 1e15
     assert math.isclose(wire, total, rel_tol=0, abs_tol=0.5e-4 + capacitors * 2**-24 * total)
+
+
+# READ BACK
+
+@pytest.mark.parametrize("name", NAMES)
+def test_reader_gives_back_the_generated_tree(built, name):
+    tree = built[name][2]
+    read = spef.read_file(TREES / f"{name}.spef")
+    assert read.nodes == tree.nodes and read.parent == tree.parent
+    assert read.loads == tree.loads and read.driver == tree.driver
+    assert read.resistance == pytest.approx(tree.resistance, rel=1e-8)
+    assert read.ground == pytest.approx(tree.ground, rel=1e-8)
+    assert read.total_capacitance == pytest.approx(tree.total_capacitance, rel=1e-8)

@@ -1,15 +1,20 @@
 import argparse
 import os
 import sys
+import time
+from datetime import datetime, timezone
 from pathlib import Path
 
-from . import bench, cbcm, characterise, compare, corners, kit, liberty, libwrite, netlist, ngspice
+from . import (bench, cases, cbcm, characterise, compare, corners, kit, liberty, libwrite, netlist, ngspice,
+               rcdeck, spef, wire, wirecheck)
 
 ERRORS = (bench.BenchError, cbcm.MethodError, cbcm.StateError, characterise.CharacteriseError,
           compare.CompareError, kit.KitError, liberty.LibertyError, libwrite.LibraryWriteError,
-          netlist.NetlistError, ngspice.SimulationError, KeyError)
+          netlist.NetlistError, ngspice.SimulationError, cases.CaseError, rcdeck.PlaybackError,
+          spef.SpefError, wire.WireError, KeyError)
 WRITTEN_VIEW = characterise.WRITTEN_VIEW
 STUDY_VIEWS = ("plain",)
+CASES = Path("tests/cases/trees")
 
 
 def library_path(corner: str, root: Path = Path("build")) -> Path:
@@ -60,6 +65,38 @@ def do_lib(arguments) -> int:
     return 0
 
 
+def do_wires(arguments) -> int:
+    started = time.monotonic()
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    corner = corners.corner(arguments.corner)
+    header = liberty.load(kit.KIT, arguments.corner)
+    written = liberty.read_header(library_path(arguments.corner), characterise.built_cells())
+    transition = rcdeck.ramp_transition(header, corner.reference_slew)
+    listed = cases.read_split(CASES)
+    trees = {name: spef.read_file(case.spef) for name, case in listed.items()}
+
+    folder = wirecheck.results_folder(arguments.corner)
+    wirecheck.run_path(arguments.corner).unlink(missing_ok=True)
+    for name in listed:
+        (folder / f"{name}.json").unlink(missing_ok=True)
+    results = rcdeck.run_cases(trees, header, written, transition, arguments.jobs,
+                               Path("build/runs") / f"{arguments.corner}_wires")
+    for name, result in results.items():
+        characterise.write_json(folder / f"{name}.json", result)
+
+    summary = {
+        "command": command_line(), "started": stamp, "corner": arguments.corner, "cases": list(listed),
+        "workers": arguments.jobs, "wall_seconds": round(time.monotonic() - started, 1),
+        "processes": len(results), "model_loads": 0,
+        "runs": sorted(({"deck": result["deck"], "seconds": result["seconds"]} for result in results.values()),
+                       key=lambda entry: entry["deck"]),
+    }
+    characterise.write_json(wirecheck.run_path(arguments.corner), summary)
+    print(f"processes = {summary['processes']}")
+    print(f"wall_seconds = {summary['wall_seconds']}")
+    return 0
+
+
 def do_check(arguments) -> int:
     cells = characterise.built_cells()
     results = characterise.read_results(arguments.corner, WRITTEN_VIEW, cells)
@@ -67,8 +104,11 @@ def do_check(arguments) -> int:
     run = characterise.read_run(arguments.corner)
     pins = {cell: len(cbcm.cell_states(cell).pins) for cell in cells}
     failed = 0
+    listed = cases.read_split(CASES)
+    wires = wirecheck.read_results(arguments.corner, listed)
     gates = [*compare.gates(results), compare.shipped_gate(results, WRITTEN_VIEW),
-             compare.process_count(run, pins, (WRITTEN_VIEW, *STUDY_VIEWS))]
+             compare.process_count(run, pins, (WRITTEN_VIEW, *STUDY_VIEWS)),
+             wirecheck.pi_gate(wires), wirecheck.process_gate(wirecheck.read_run(arguments.corner), listed)]
     for gate in gates:
         print(gate.line())
         failed += not gate.passed
@@ -76,6 +116,8 @@ def do_check(arguments) -> int:
     # The plain view is a study with no model written, so its median is printed and not gated
     for view, view_results in study.items():
         print(compare.shipped_gate(view_results, view).study_line())
+    for line in wirecheck.study_lines(wires):
+        print(line)
     print(f"POLAR CHECK {'FAIL' if failed else 'PASS'}")
     return 1 if failed else 0
 
@@ -88,6 +130,13 @@ def do_report(arguments) -> int:
     folder = Path("reports") / arguments.corner
     text = compare.report(results, study, run, arguments.corner, command_line(), folder)
     path = folder / "receivers.md"
+    compare.write_report(text, path)
+    print(f"wrote {path}")
+
+    listed = cases.read_split(CASES)
+    wires = wirecheck.read_results(arguments.corner, listed)
+    text = wirecheck.report(wires, wirecheck.read_run(arguments.corner), listed, arguments.corner, command_line())
+    path = folder / "wires.md"
     compare.write_report(text, path)
     print(f"wrote {path}")
     return 0
@@ -117,9 +166,14 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("cells", nargs="*", help="full cell names (default: every cell with states)")
     step.set_defaults(handler=do_characterise)
 
+    step = commands.add_parser("wires", help="wire models of every case against its RC tree in ngspice")
+    step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
+    step.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
+    step.set_defaults(handler=do_wires)
+
     for name, handler, text in (("lib", do_lib, "write our Liberty from the results"),
                                 ("check", do_check, "run our own gates on the results"),
-                                ("report", do_report, "write reports/CORNER/receivers.md")):
+                                ("report", do_report, "write reports/CORNER/receivers.md and wires.md")):
         step = commands.add_parser(name, help=text)
         step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
         step.set_defaults(handler=handler)
