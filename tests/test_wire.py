@@ -3,14 +3,16 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.linalg import eigh
 
-from polar import kit, liberty, ngspice, wire
+from polar import kit, liberty, ngspice, spef, wire
 from polar.spef import Connection, Coupling, RcTree
 from polar.wire import (M2_GUARD, NO_DELAY, POLE_GUARD, POLE_SIGN, NetModel, PiModel, Response,
                         SinkModel, WireError)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "wire"
+TREES = Path(__file__).parent / "cases" / "trees"
 LIBERTY = ROOT / "lib" / "polar_hd__tt_025C_1v80.lib"
 
 DFRTP = "sky130_fd_sc_hd__dfrtp_4"
@@ -310,6 +312,54 @@ def test_line_step_against_ngspice(tmp_path):
     assert far.crossing(0.5, 10e-12) == pytest.approx(result.scalars["ramp_far"], rel=0.005)
 
 
+# SHIELDED NEAR SINK
+
+# A 2 fF sink 117 ohm from the driver, with 60 fF behind 285 ohm and 60 fF behind 1041 ohm
+SHIELDED = net(("u1:CLK", "clk:2", "clk:3"), (0, 1, 1), (117.0, 285.0, 1041.0), (0.0, 60e-15, 60e-15),
+               [("u1:CLK", DFRTP)])
+SHIELDED_PINS = {"u1:CLK": 2e-15}
+
+
+def modal_response(tree, capacitance, node):
+    conductance = np.zeros((len(tree.nodes), len(tree.nodes)))
+    for child in range(1, len(tree.nodes)):
+        parent, value = tree.parent[child], 1 / tree.resistance[child]
+        conductance[[child, parent], [child, parent]] += value
+        conductance[[child, parent], [parent, child]] -= value
+
+    # Modes of C v' = -G v with v = 1 - sum U a exp(-rate t)
+    rates, shapes = eigh(conductance[1:, 1:], np.diag(capacitance[1:]))
+    weights = shapes.T @ capacitance[1:]
+    return Response(tuple(-rates), tuple(rates * shapes[node - 1] * weights))
+
+
+def shielded_crossings(transition):
+    capacitance = wire.node_capacitance(SHIELDED, SHIELDED_PINS)
+    model = wire.analyse(SHIELDED, SHIELDED_PINS).sinks[0].response
+    exact = modal_response(SHIELDED, capacitance, 1)
+    return model.crossing(0.5, transition), exact.crossing(0.5, transition)
+
+
+def test_modal_response_of_one_resistor():
+    # One mode at -1 / RC with residue 1 / RC
+    capacitance = wire.node_capacitance(ONE, ONE_PINS)
+    exact = modal_response(ONE, capacitance, 1)
+    assert exact.poles == pytest.approx((-0.5e12,), rel=1e-12)
+    assert exact.residues == pytest.approx((0.5e12,), rel=1e-12)
+
+
+def test_shielded_near_sink_from_50ps_ramp():
+    model, exact = shielded_crossings(50e-12)
+    assert abs(model - exact) <= max(2e-12, 0.05 * exact)
+
+
+@pytest.mark.xfail(strict=True, reason="two-pole response of a near sink behind resistive shielding "
+                                       "misses the exact step response by 2.6 ps at 0.22 ps")
+def test_shielded_near_sink_from_step():
+    model, exact = shielded_crossings(0.0)
+    assert abs(model - exact) <= max(2e-12, 0.05 * exact)
+
+
 # PI MODEL LIMITS
 
 def test_pi_rounding_just_inside():
@@ -416,3 +466,29 @@ def test_pin_capacitance_must_match_sinks():
         wire.analyse(LINE, {"u2:CLK": 1e-15, "clk:1": 1e-15})
     with pytest.raises(WireError, match="^net clk: no pin capacitance for sink u2:CLK"):
         wire.analyse(LINE, {})
+
+
+def test_tree_figures_are_checked_again():
+    # RcTree refuses these itself, so the tree is garbled after construction
+    for field, values, message in (("resistance", (0.0, 100.0, math.nan), "resistance at node 2 is nan"),
+                                   ("ground", (0.0, math.inf, 4e-15), "ground capacitance at node 1 is inf")):
+        tree = net(("clk:1", "u2:CLK"), (0, 1), (100.0, 300.0), (20e-15, 4e-15), [("u2:CLK", DFRTP)])
+        object.__setattr__(tree, field, values)
+        with pytest.raises(WireError, match=f"^net clk: {message}"):
+            wire.analyse(tree, LINE_PINS)
+
+
+# LOPSIDED CASE BY HAND
+
+def test_lopsided_far_sink_elmore():
+    # lopsided_a: a 400 um met2 trunk of 20 equal segments from the driver pin, then three
+    # 8 um met1 stubs to s2, s3 and s4, each pin taken here at 2 fF. From the kit's LEF,
+    # met2 is 0.125 / 0.14 ohm/um and 16.9423e-6 x 0.14 + 2 x 37.759e-6 pF/um, met1 is
+    # 0.125 / 0.14 ohm/um and 25.7784e-6 x 0.14 + 2 x 40.567e-6 pF/um. Half of each segment's
+    # capacitance sits at each end, so the trunk resistors see half the trunk downstream:
+    # trunk 357.1429 ohm and 31.15597 fF, stub 7.142857 ohm and 0.6779438 fF,
+    # 357.1429 x (15.57798 + 3 x 2.677944) fF + 7.142857 x (0.3389719 + 2) fF = 8.44950 ps
+    tree = spef.read_file(TREES / "lopsided_a.spef")
+    capacitance = wire.node_capacitance(tree, {sink.name: 2e-15 for sink in tree.sinks})
+    far = wire.elmore(tree, capacitance)[tree.index("s2:CLK")]
+    assert far == pytest.approx(8.44950e-12, rel=1e-5), f"lopsided_a far sink Elmore {far:.6g} s, by hand 8.44950 ps"

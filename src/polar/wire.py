@@ -40,7 +40,7 @@ def _check(values, what: str, net: str) -> np.ndarray:
 
 
 def _check_tree(tree: RcTree) -> None:
-    _check(tree.resistance[1:], "resistance at node", tree.net)
+    _check(tree.resistance, "resistance at node", tree.net)
     _check(tree.ground, "ground capacitance at node", tree.net)
     _check([item.capacitance for item in tree.coupling], "coupling capacitor", tree.net)
 
