@@ -30,7 +30,7 @@ When a part lands, the last column of its rows changes from the pending key to t
      - One-sink net of one resistor. Its moments are exactly one pole, so the two-pole solve divides by zero or gives spurious pole pairs.
      - high
      - The moment spread is checked before the solve and the pole spacing after it, and the response falls back to one pole below the limit.
-     - Pending as ``brief:W3``, with the one-resistor net in ``brief:F3``.
+     - ``tests/test_wire.py`` (the one-resistor net is exactly one pole, each guard just inside and just past its limit, the sink at the driver node), and the cases ``resistor_a``, ``resistor_b``, ``driver_a`` and ``driver_b`` played back in ``polar wires``.
    * - R4
      - Driver table read transposed. signoff re-simulates the written Liberty and never runs our lookup, and near the diagonal the two readings differ by less than the per-sink bound.
      - high

@@ -1,3 +1,4 @@
+import dataclasses
 import re
 from pathlib import Path
 
@@ -108,6 +109,11 @@ def test_round_trip(name_map):
     same(read(write(tree, name_map=name_map)), tree)
     small = read_file(SMALL)
     same(read(write(small, generator="test_spef", name_map=name_map)), small)
+
+
+def test_write_refuses_quote_in_design_name():
+    with pytest.raises(SpefError, match="design name"):
+        write(dataclasses.replace(port_driven(), design='top"1'))
 
 
 @pytest.mark.parametrize("units, capacitor, resistor", [

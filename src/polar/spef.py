@@ -143,6 +143,9 @@ def write(tree: RcTree, units: Units = Units(), generator: str | None = None, na
         if name not in table or not multiplier > 0:
             raise SpefError(f"*{kind}_UNIT {multiplier} {name} is not a unit we write")
 
+    if '"' in tree.design or "\n" in tree.design:
+        raise SpefError(f"design name {tree.design!r} can't be written inside quotes")
+
     names = {}
     if name_map:
         instances = sorted({connection.instance for connection in (tree.driver, *tree.loads)

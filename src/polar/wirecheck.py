@@ -168,7 +168,7 @@ def report(results: dict[str, dict], run: dict, cases: dict[str, Case], corner: 
     for line in study_lines(results):
         name, rest = line.split(" = ", 1)
         value, note = rest.split("  ", 1)
-        lines.append(f"| {name} | {value} | not gated | {note.strip('()')} |")
+        lines.append(f"| {name} | {value} | not gated | {note.strip('()').replace('study, not gated, ', '')} |")
 
     lines += ["", "## Cases", "",
               "| Case | Family | Set | Sinks | Nodes | Total C rise (fF) | Pi near, R, far (rise) "
