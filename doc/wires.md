@@ -55,4 +55,4 @@ Each sink's pin capacitance is added at its node by edge from our written Libert
 ## Known limits
 
 - A sink close to the driver with heavy RC branches behind it sees a fast rise and a slow tail that two poles can't follow from a step. In `tests/test_wire.py` such a sink (117 ohm from the driver, 60 fF behind 285 ohm and 60 fF behind 1041 ohm) crosses 50% of a step at 2.80 ps against 0.22 ps from the exact modal solution. From a 50 ps ramp it is within the per-sink bound. The case is an expected failure and stands on `signoff/pending` as `brief:W3-shielded-step`. None of the generated cases places a sink there yet.
-- A sink that is nearly one pole can pass both guards and match a second pole far out with a negligible residue. In `random_d` the sink `s18:CLK` gets a pole at about -1.2e7 /s on the fall edge with a weight of order 1e-16. Its response is not moved by it, but any run length taken from the slowest pole would be, so the playback takes its run length from the Elmore delays.
+- A sink that is nearly one pole can pass both guards and match a second pole far out with a negligible residue. In the `polar wires` results of the run that `reports/tt/wires.md` names, the sink `s18:CLK` of `random_d` has a second pole at about -1.2e7 /s on the fall edge, whose weight (residue over pole) works out at about 2e-16. Its response is not moved by it, but any run length taken from the slowest pole would be, so the playback takes its run length from the Elmore delays.
