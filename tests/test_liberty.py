@@ -316,7 +316,7 @@ def test_small_tables_use_their_own_index(tmp_path):
     assert header.templates["delay_3_4"].index_1 == [1.0, 2.0, 3.0]
     assert fall.table.index_1 == [0.1, 0.3, 0.7]
     assert fall.table.index_2 == [1.0, 2.0, 4.0, 8.0]
-    # The file's cell_fall table is the hand-figure table below.
+    # first x interval, last y interval, fx = 0.25, fy = 0.75: 0.1875*15 + 0.0625*19 + 0.5625*21 + 0.1875*30
     assert fall.table.lookup(0.15, 7.0) == pytest.approx(21.4375, rel=1e-12)
 
 
@@ -340,99 +340,11 @@ def test_small_waveform_times(tmp_path, transition, expected):
     assert list(times) == pytest.approx(expected, rel=1e-9, abs=1e-15)
 
 
-# TABLE LOOKUP
-
-def grid_table():
-    return Table(
-        [0.1, 0.3, 0.7],
-        [1.0, 2.0, 4.0, 8.0],
-        [[10.0, 12.0, 15.0, 21.0],
-         [11.0, 14.0, 19.0, 30.0],
-         [13.0, 17.0, 25.0, 44.0]],
-    )
-
-
-@pytest.mark.parametrize("x, y, expected", [
-    # fx = 0.25, fy = 0.25: 0.5625*12 + 0.1875*14 + 0.1875*15 + 0.0625*19 = 13.375
-    (0.15, 2.5, 13.375),
-    # last intervals, fx = 0.75, fy = 0.25: 0.1875*19 + 0.5625*25 + 0.0625*30 + 0.1875*44 = 27.75
-    (0.6, 5.0, 27.75),
-    # first x interval, last y interval, fx = 0.25, fy = 0.75: 0.1875*15 + 0.0625*19 + 0.5625*21 + 0.1875*30 = 21.4375
-    (0.15, 7.0, 21.4375),
-    # beyond the last point, fx = 1.5, fy = 1.25: 0.125*19 - 0.375*25 - 0.625*30 + 1.875*44 = 56.75
-    (0.9, 9.0, 56.75),
-    # before the first point, fx = -0.25, fy = -0.5: 1.875*10 - 0.375*11 - 0.625*12 + 0.125*14 = 8.875
-    (0.05, 0.5, 8.875),
-    # on the y grid, fx = 0.5: (19 + 25) / 2 = 22
-    (0.5, 4.0, 22.0),
-])
-def test_lookup_hand_figures(x, y, expected):
-    assert grid_table().lookup(x, y) == pytest.approx(expected, rel=1e-12)
-
-
-def test_lookup_on_every_grid_point():
-    table = grid_table()
-    for i, x in enumerate(table.index_1):
-        for j, y in enumerate(table.index_2):
-            assert table.lookup(x, y) == pytest.approx(table.values[i][j], rel=1e-12)
-
-
-def test_transposed_read_differs_far_from_diagonal():
-    table = grid_table()
-    transposed = Table(table.index_2, table.index_1, [list(column) for column in zip(*table.values)])
-    assert table.lookup(0.15, 7.0) == pytest.approx(21.4375, rel=1e-12)
-    assert transposed.lookup(7.0, 0.15) == pytest.approx(21.4375, rel=1e-12)
-    assert abs(table.lookup(7.0, 0.15) - 21.4375) > 5.0
-
-
-@pytest.mark.parametrize("x, expected", [
-    # f = 0.5 in the first interval: 2 + 0.5*1
-    (0.3, 2.5),
-    # f = 0.5 in the last interval: 3 + 0.5*4
-    (1.0, 5.0),
-    # f = 1.5 beyond the last point: 3 + 1.5*4
-    (2.0, 9.0),
-    # f = -0.25 before the first point: 2 - 0.25*1
-    (0.0, 1.75),
-])
-def test_lookup_one_axis(x, expected):
-    assert Table([0.1, 0.5, 1.5], None, [[2.0, 3.0, 7.0]]).lookup(x) == pytest.approx(expected, rel=1e-12)
-
-
-def test_lookup_single_point_axis():
-    table = Table([0.5], [1.0, 3.0], [[4.0, 8.0]])
-    # fy = 0.5: 0.5*4 + 0.5*8
-    assert table.lookup(0.9, 2.0) == pytest.approx(6.0, rel=1e-12)
-    # fy = 1.5: -0.5*4 + 1.5*8
-    assert table.lookup(0.1, 4.0) == pytest.approx(10.0, rel=1e-12)
-
-
-@pytest.mark.parametrize("index_1, index_2, values", [
-    ([0.1, 0.1, 0.7], [1.0, 2.0], [[1, 2], [3, 4], [5, 6]]),
-    ([0.7, 0.3, 0.1], [1.0, 2.0], [[1, 2], [3, 4], [5, 6]]),
-    ([0.1, 0.3, 0.7], [2.0, 1.0], [[1, 2], [3, 4], [5, 6]]),
-    ([0.1, 0.3, 0.7], [1.0, 2.0], [[1, 2], [3, 4]]),
-    ([0.1, 0.3, 0.7], [1.0, 2.0], [[1, 2], [3, 4], [5, 6, 7]]),
-    ([0.1, 0.3, 0.7], [1.0, 2.0], [[1, 2], [3, 4], [5]]),
-    ([0.1, 0.3], None, [[1, 2], [3, 4]]),
-    ([0.1, 0.3], None, [[1, 2, 3]]),
-    ([], None, [[]]),
-    ([0.1, float("nan")], None, [[1, 2]]),
-    ([0.1, 0.3], None, [[1, float("inf")]]),
-    ([0.1, "x"], None, [[1, 2]]),
-])
-def test_table_rejects_bad_shape_or_index(index_1, index_2, values):
-    with pytest.raises(LibertyError):
-        Table(index_1, index_2, values)
-
-
-def test_lookup_rejects_wrong_number_of_values():
-    with pytest.raises(LibertyError):
-        grid_table().lookup(0.2)
-    with pytest.raises(LibertyError):
-        Table([0.1, 0.5], None, [[1.0, 2.0]]).lookup(0.2, 1.0)
-    with pytest.raises(LibertyError):
-        grid_table().lookup(float("nan"), 1.0)
+@pytest.mark.parametrize("transition", [float("nan"), float("inf"), None])
+def test_small_waveform_times_reject_bad_transition(tmp_path, transition):
+    waveform = read_small(SMALL, tmp_path).driver_waveform
+    with pytest.raises(LibertyError, match="normalized_driver_waveform wave_3_3"):
+        waveform.times(transition)
 
 
 # UNITS
@@ -584,6 +496,20 @@ def test_garbled_file_names_file(tmp_path, edit):
     assert not (tmp_path / "cache" / "variant.json").exists()
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ('"10.0, 12.0, 15.0, 21.0"', '"10.0, 12.0, 15.0"', "row lengths"),
+    ('index_2("1.0, 2.0, 4.0, 8.0");', 'index_2("1.0, 2.0, 2.0, 8.0");', "not strictly increasing"),
+])
+def test_bad_table_names_file_and_group(tmp_path, old, new, message):
+    text = SMALL.read_text()
+    assert old in text
+    path = variant(tmp_path, text.replace(old, new, 1))
+    with pytest.raises(LibertyError) as error:
+        read_small(path, tmp_path)
+    found = str(error.value)
+    assert str(path.resolve()) in found and "cell_fall" in found and message in found
+
+
 def test_missing_cell_names_file_and_cell(tmp_path):
     with pytest.raises(LibertyError) as error:
         read_small(SMALL, tmp_path, cells=("cell_buf", "cell_absent"))
@@ -676,6 +602,10 @@ def tamper_table(data):
     data["header"]["cells"]["cell_buf"]["timing"][0]["table"]["values"][0].pop()
 
 
+def tamper_axis(data):
+    data["header"]["cells"]["cell_buf"]["timing"][0]["table"]["index_1"].reverse()
+
+
 def tamper_unit(data):
     data["header"]["time_unit"] = "10pz"
 
@@ -684,7 +614,7 @@ def tamper_key(data):
     data["key"]["size"] += 1
 
 
-@pytest.mark.parametrize("tamper", [tamper_header, tamper_table, tamper_unit, tamper_key])
+@pytest.mark.parametrize("tamper", [tamper_header, tamper_table, tamper_axis, tamper_unit, tamper_key])
 def test_tampered_cache_is_parsed_again(small_copy, tmp_path, parser_calls, tamper):
     first = read_small(small_copy, tmp_path)
     cache_file = tmp_path / "cache" / "small.json"

@@ -1,4 +1,3 @@
-import bisect
 import dataclasses
 import json
 import math
@@ -13,6 +12,7 @@ from liberty.types import EscapedString, Group, WithUnit
 
 from . import corners, kit
 from .kit import CELLS
+from .table import Table, TableError, check_axis
 
 
 class LibertyError(Exception):
@@ -74,70 +74,6 @@ def capacitance_unit_scale(unit: tuple[float, str], path: str) -> float:
     return value * CAPACITANCE_UNITS[name]
 
 
-# TABLES
-
-def _axis(values, what: str) -> list[float]:
-    try:
-        axis = [float(value) for value in values]
-    except (TypeError, ValueError):
-        raise LibertyError(f"{what} is not a list of numbers") from None
-    if not axis:
-        raise LibertyError(f"{what} is empty")
-    if not all(math.isfinite(value) for value in axis):
-        raise LibertyError(f"{what} has a value that is not finite")
-    if any(b <= a for a, b in zip(axis, axis[1:])):
-        raise LibertyError(f"{what} is not strictly increasing: {axis}")
-    return axis
-
-
-def _bracket(axis: list[float], x: float) -> tuple[int, int, float]:
-    if len(axis) == 1:
-        return 0, 0, 0.0
-    low = min(max(bisect.bisect_right(axis, x) - 1, 0), len(axis) - 2)
-    return low, low + 1, (x - axis[low]) / (axis[low + 1] - axis[low])
-
-
-# A one-dimensional table keeps its values as a single row, as Liberty writes it.
-@dataclass
-class Table:
-    index_1: list[float]
-    index_2: list[float] | None
-    values: list[list[float]]
-
-    def __post_init__(self):
-        self.index_1 = _axis(self.index_1, "index_1")
-        if self.index_2 is not None:
-            self.index_2 = _axis(self.index_2, "index_2")
-        try:
-            self.values = [[float(value) for value in row] for row in self.values]
-        except (TypeError, ValueError):
-            raise LibertyError("values are not a list of rows of numbers") from None
-        shape = (1, len(self.index_1)) if self.index_2 is None else (len(self.index_1), len(self.index_2))
-        if len(self.values) != shape[0] or any(len(row) != shape[1] for row in self.values):
-            found = [len(row) for row in self.values]
-            raise LibertyError(f"values have row lengths {found}, expected {shape[0]} rows of {shape[1]}")
-        if not all(math.isfinite(value) for row in self.values for value in row):
-            raise LibertyError("values have a value that is not finite")
-
-    def lookup(self, x: float, y: float | None = None) -> float:
-        if (y is None) != (self.index_2 is None):
-            raise LibertyError(f"a table of {1 if self.index_2 is None else 2} axes looked up with "
-                               f"{1 if y is None else 2} values")
-        if not math.isfinite(x) or (y is not None and not math.isfinite(y)):
-            raise LibertyError(f"lookup at a point that is not finite: {x}, {y}")
-
-        # Beyond either end the outer interval is extended linearly.
-        low_x, high_x, fx = _bracket(self.index_1, x)
-        if y is None:
-            row = self.values[0]
-            return (1 - fx) * row[low_x] + fx * row[high_x]
-
-        low_y, high_y, fy = _bracket(self.index_2, y)
-        v = self.values
-        return ((1 - fx) * (1 - fy) * v[low_x][low_y] + fx * (1 - fy) * v[high_x][low_y]
-                + (1 - fx) * fy * v[low_x][high_y] + fx * fy * v[high_x][high_y])
-
-
 @dataclass
 class TableTemplate:
     name: str
@@ -157,7 +93,10 @@ class DriverWaveform:
 
     def times(self, transition: float) -> tuple[np.ndarray, np.ndarray]:
         voltages = self.table.index_2
-        times = [self.table.lookup(transition, voltage) for voltage in voltages]
+        try:
+            times = [self.table.lookup(transition, voltage) for voltage in voltages]
+        except TableError as error:
+            raise LibertyError(f"normalized_driver_waveform {self.template}: {error}") from None
         return np.array(voltages), np.array(times)
 
 
@@ -301,8 +240,8 @@ class _Reader:
         if len(rows) != 1:
             self.fail(where, f"attribute {name} has {len(rows)} strings, expected 1")
         try:
-            return _axis(rows[0], name)
-        except LibertyError as error:
+            return check_axis(rows[0], name)
+        except TableError as error:
             self.fail(where, str(error))
 
     def table(self, group: Group, where: str, template: TableTemplate) -> Table:
@@ -314,7 +253,7 @@ class _Reader:
         values = self.numbers(group, "values", where)
         try:
             return Table(index_1, index_2, values)
-        except LibertyError as error:
+        except TableError as error:
             self.fail(where, str(error))
 
     def group(self, parent: Group, kind: str, where: str = "", argument: str | None = None) -> Group:
@@ -571,7 +510,7 @@ def _load_cache(cache_file: Path, key: dict) -> LibraryHeader | None:
         if data["key"] != key:
             return None
         return _from_json(data["header"])
-    except (OSError, ValueError, KeyError, TypeError, AttributeError, LibertyError):
+    except (OSError, ValueError, KeyError, TypeError, AttributeError, LibertyError, TableError):
         return None
 
 
