@@ -21,6 +21,7 @@ $(VENV)/installed: pyproject.toml
 lib: setup
 	$(POLAR) netlists
 	$(POLAR) characterise --corner $(CORNER) --view extracted --view plain -j $(JOBS)
+	$(POLAR) driver --corner $(CORNER) -j $(JOBS)
 	$(POLAR) lib --corner $(CORNER)
 	$(POLAR) wires --corner $(CORNER) -j $(JOBS)
 	$(POLAR) report --corner $(CORNER)

@@ -35,12 +35,12 @@ When a part lands, the last column of its rows changes from the pending key to t
      - Driver table read transposed. signoff re-simulates the written Liberty and never runs our lookup, and near the diagonal the two readings differ by less than the per-sink bound.
      - high
      - The fault goes into the lookup that ``polar.ceff`` uses. It is caught far from the diagonal of a committed table with unequal axes and all corners different, and by the per-sink gate.
-     - Pending as ``brief:X3``, with the lookup in ``brief:E1``.
+     - In part. ``polar.table`` is the lookup, and the ``[[fault]]`` entry ``x3_table_transposed`` runs the far-from-diagonal lookups of the committed 5 by 7 table in ``tests/test_table.py``, which must fail on their hand figures. The per-sink gate comes with the effective-capacitance loop, pending as ``brief:E2``.
    * - R5
      - CI on two cores. With one ngspice process per sweep, the receivers alone run past the CI time limit.
      - high
      - One ngspice process per pin carries all its states, branches and windows. States follow the requirement, the settled window runs on the fall branch only, the plain view runs at tt only, and faults rebuild only what they touch.
-     - Each pin runs in one ngspice sweep process per view and one leakage copy in the extracted view, and each cell in one direct deck and one AC deck. ``polar check`` fails when the build's run summary lists more processes or model loads than that plan (``tests/test_process_count.py`` holds the plan), and ``reports/tt/receivers.md`` gives the count and wall time of the run. CI's own wall time on two cores is recorded in the closing note of each landing.
+     - Each pin runs in one ngspice sweep process per view and one leakage copy in the extracted view, and each cell in one direct deck and one AC deck. The driver's tables run one process per row of the doubled grid. ``polar check`` fails when the build's run summary lists more processes or model loads than that plan (``tests/test_process_count.py`` and ``tests/test_drivercheck.py`` hold the plans), and ``reports/tt/receivers.md`` gives the count and wall time of the run. CI's own wall time on two cores is recorded in the closing note of each landing.
    * - R6
      - Leakage test on ``dfrtp_4`` CLK in the edge window. No single resistor met both the raw-shift rule and the capacitance-error rule of the first plan.
      - medium

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from polar.liberty import THRESHOLDS, DriverWaveform, LibraryHeader, Table
-from polar.libwrite import (DEFAULT_NAME, LibraryWriteError, PinFigures, read_descriptions,
+from polar.liberty import THRESHOLDS, DriverWaveform, LibraryHeader, Table, read_header
+from polar.libwrite import (DEFAULT_NAME, ArcTables, LibraryWriteError, PinFigures, read_descriptions,
                             render_library, write_library)
 
 BUFFER = "sky130_fd_sc_hd__clkbuf_8"
@@ -613,3 +613,172 @@ def test_tools_read_all_seven_cells(tmp_path):
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert "ERROR" not in output.upper() and "WARNING" not in output.upper(), output
+
+
+# TIMING GROUPS
+
+TEMPLATE = "polar_delay_2x3"
+
+# The tenths digit names the table, the hundredths the index_1 row and the thousandths the index_2 column
+ARC_TABLES = {
+    "cell_rise": [[0.111, 0.112, 0.113], [0.121, 0.122, 0.123]],
+    "cell_fall": [[0.211, 0.212, 0.213], [0.221, 0.222, 0.223]],
+    "rise_transition": [[0.311, 0.312, 0.313], [0.321, 0.322, 0.323]],
+    "fall_transition": [[0.411, 0.412, 0.413], [0.421, 0.422, 0.423]],
+}
+
+
+def make_arc(**changes) -> ArcTables:
+    arc = ArcTables(pin="X", related_pin="A", timing_sense="positive_unate", timing_type="combinational",
+                    template=TEMPLATE, index_1=(0.01, 0.5), index_2=(0.001, 0.01, 0.1),
+                    tables={kind: [list(row) for row in rows] for kind, rows in ARC_TABLES.items()})
+    return replace(arc, **changes)
+
+
+def flop_arc(**changes) -> ArcTables:
+    return make_arc(pin="Q", related_pin="CLK", timing_sense="non_unate", timing_type="rising_edge", **changes)
+
+
+def render_arcs(arcs: dict) -> str:
+    return render_library(make_header(), make_figures(), [BUFFER, FLOP], arcs=arcs)
+
+
+def pin_block(text: str, cell: str, name: str) -> str:
+    match = re.search(rf'^        pin \("{name}"\) \{{\n(.*?)^        \}}$', cell_text(text, cell), re.S | re.M)
+    assert match, f"no pin {name} of {cell}"
+    return match.group(1)
+
+
+def timing_groups(text: str, cell: str, name: str) -> list[str]:
+    return re.findall(r"^            timing \(\) \{\n(.*?)^            \}$", pin_block(text, cell, name),
+                      re.S | re.M)
+
+
+def written_table(group: str, kind: str) -> tuple[list[float], list[float], list[list[float]]]:
+    body = re.search(rf'^                {kind} \("{TEMPLATE}"\) \{{\n(.*?)^                \}}$', group,
+                     re.S | re.M).group(1)
+
+    def numbers(line: str) -> list[float]:
+        return [float(value) for value in line.split(",")]
+    index_1 = numbers(re.search(r'index_1 \("(.*?)"\);', body).group(1))
+    index_2 = numbers(re.search(r'index_2 \("(.*?)"\);', body).group(1))
+    values = re.search(r"values \((.*?)\);", body, re.S).group(1)
+    return index_1, index_2, [numbers(row) for row in re.findall(r'"([^"]*)"', values)]
+
+
+def test_arc_template_is_written_once_with_both_variables_and_indices():
+    text = render_arcs({BUFFER: [make_arc()], FLOP: [flop_arc()]})
+    templates = re.findall(rf'lu_table_template \("{TEMPLATE}"\) \{{(.*?)\}}', text, re.S)
+    assert len(templates) == 1
+    assert attribute(templates[0], "variable_1") == '"input_net_transition"'
+    assert attribute(templates[0], "variable_2") == '"total_output_net_capacitance"'
+    assert 'index_1 ("0.01, 0.5");' in templates[0]
+    assert 'index_2 ("0.001, 0.01, 0.1");' in templates[0]
+
+
+def test_timing_group_under_the_output_pin():
+    text = render_arcs({BUFFER: [make_arc()]})
+    assert "timing" not in pin_block(text, BUFFER, "A")
+    assert "timing" not in cell_text(text, FLOP)
+    groups = timing_groups(text, BUFFER, "X")
+    assert len(groups) == 1
+    assert attribute(groups[0], "related_pin") == '"A"'
+    assert attribute(groups[0], "timing_sense") == '"positive_unate"'
+    assert attribute(groups[0], "timing_type") == '"combinational"'
+
+
+@pytest.mark.parametrize("kind", list(ARC_TABLES))
+def test_timing_table_rows_follow_index_1(kind):
+    group = timing_groups(render_arcs({BUFFER: [make_arc()]}), BUFFER, "X")[0]
+    # Two rows of input transition, three columns of load
+    assert written_table(group, kind) == ([0.01, 0.5], [0.001, 0.01, 0.1], ARC_TABLES[kind])
+
+
+def test_our_reader_reads_the_timing_tables_back(tmp_path):
+    path = tmp_path / "polar.lib"
+    write_library(make_header(), make_figures(), [BUFFER, FLOP], path, arcs={BUFFER: [make_arc()]})
+    header = read_header(path, cells=[BUFFER], cache_dir=tmp_path / "cache")
+    timing = {entry.kind: entry for entry in header.cells[BUFFER].timing}
+    assert sorted(timing) == sorted(ARC_TABLES)
+    for kind, entry in timing.items():
+        assert (entry.pin, entry.related_pin, entry.timing_type, entry.timing_sense, entry.template) == \
+            ("X", "A", "combinational", "positive_unate", TEMPLATE)
+        assert entry.table == Table([0.01, 0.5], [0.001, 0.01, 0.1], ARC_TABLES[kind])
+    template = header.templates[TEMPLATE]
+    assert (template.variable_1, template.variable_2) == ("input_net_transition", "total_output_net_capacitance")
+    assert (template.index_1, template.index_2) == ([0.01, 0.5], [0.001, 0.01, 0.1])
+
+
+def transposed(kind: str) -> dict:
+    return {**ARC_TABLES, kind: [list(column) for column in zip(*ARC_TABLES[kind])]}
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"pin": "A"}, "A is not an output pin"),
+    ({"pin": "Y"}, "Y is not an output pin"),
+    ({"related_pin": "X"}, "X is not an input pin"),
+    ({"tables": {kind: rows for kind, rows in ARC_TABLES.items() if kind != "fall_transition"}},
+     "are not cell_rise, cell_fall, rise_transition, fall_transition"),
+    ({"tables": {**ARC_TABLES, "rise_power": ARC_TABLES["cell_rise"]}}, "are not cell_rise"),
+    ({"tables": transposed("rise_transition")}, "rise_transition: values have row lengths"),
+    ({"tables": {**ARC_TABLES, "cell_fall": [[0.211, 0.212, 0.213], [0.221, 0.222]]}},
+     "cell_fall: values have row lengths"),
+    ({"tables": {**ARC_TABLES, "cell_rise": [[0.111, float("nan"), 0.113], [0.121, 0.122, 0.123]]}},
+     "cell_rise: values have a value that is not finite"),
+    ({"index_1": (0.5, 0.01)}, "index_1 is not strictly increasing"),
+    ({"index_1": None}, "index_1 is not a list of numbers"),
+    ({"index_2": (0.001, 0.01)}, "values have row lengths"),
+    ({"template": "polar delay"}, "template 'polar delay' is not a Liberty name"),
+    ({"timing_sense": None}, "timing_sense None is not a Liberty name"),
+])
+def test_garbled_arc_raises(tmp_path, changes, message):
+    target = tmp_path / "polar.lib"
+    with pytest.raises(LibraryWriteError, match=re.escape(f"{BUFFER} arc ") + ".*" + re.escape(message)):
+        write_library(make_header(), make_figures(), [BUFFER, FLOP], target, arcs={BUFFER: [make_arc(**changes)]})
+    assert not target.exists()
+
+
+def test_arc_that_is_not_arc_tables_raises():
+    with pytest.raises(LibraryWriteError, match="not ArcTables"):
+        render_arcs({BUFFER: [{"pin": "X", "related_pin": "A"}]})
+
+
+def test_one_template_with_two_grids_raises():
+    arcs = {BUFFER: [make_arc()], FLOP: [flop_arc(index_2=(0.001, 0.01, 0.2))]}
+    with pytest.raises(LibraryWriteError, match=f"template {TEMPLATE} is used with two grids"):
+        render_arcs(arcs)
+
+
+@pytest.mark.parametrize("cells", [[BUFFER, FLOP], [BUFFER]])
+def test_arcs_for_a_cell_without_figures_raise(cells):
+    figures = {BUFFER: make_figures()[BUFFER]}
+    with pytest.raises(LibraryWriteError, match=f"arcs given for {FLOP}, which has no figures"):
+        render_library(make_header(), figures, cells, arcs={BUFFER: [make_arc()], FLOP: [flop_arc()]})
+
+
+def test_opensta_reads_the_arc(tmp_path):
+    library = tmp_path / "polar.lib"
+    write_library(make_header(), make_figures(), [BUFFER, FLOP], library, arcs={BUFFER: [make_arc()]})
+    design = tmp_path / "top.v"
+    design.write_text(f"module top (in, out);\n  input in;\n  output out;\n"
+                      f"  {BUFFER} u1 (.A(in), .X(out));\nendmodule\n")
+    script = tmp_path / "read.tcl"
+    script.write_text(
+        f"read_liberty {library}\n"
+        f"report_lib_cell {DEFAULT_NAME}/{BUFFER}\n"
+        f"read_verilog {design}\n"
+        "link_design top\n"
+        "set_input_transition 0.255 [get_ports in]\n"
+        "set_load 0.055 [get_ports out]\n"
+        "report_dcalc -from u1/A -to u1/X -digits 4\n"
+        "puts finished\n")
+    result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert re.search(r"Timing arcs\n A -> X\n  combinational\n  \^ -> \^\n  v -> v\n", output), output
+    # Halfway along both axes, the mean of each table's four corners, e.g. (0.112 + 0.113 + 0.122 + 0.123) / 4
+    for line in ("Delay = 0.1175", "Delay = 0.2175", "Slew = 0.3175", "Slew = 0.4175"):
+        assert line in output, output
+    assert output.rstrip().endswith("finished"), output

@@ -5,13 +5,13 @@ import time
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import (bench, cases, cbcm, characterise, compare, corners, kit, liberty, libwrite, netlist, ngspice,
-               rcdeck, spef, wire, wirecheck)
+from . import (bench, cases, cbcm, characterise, compare, corners, drivercheck, kit, liberty, libwrite, netlist,
+               ngspice, nldm, rcdeck, spef, table, wire, wirecheck)
 
 ERRORS = (bench.BenchError, cbcm.MethodError, cbcm.StateError, characterise.CharacteriseError,
           compare.CompareError, kit.KitError, liberty.LibertyError, libwrite.LibraryWriteError,
-          netlist.NetlistError, ngspice.SimulationError, cases.CaseError, rcdeck.PlaybackError,
-          spef.SpefError, wire.WireError, KeyError)
+          netlist.NetlistError, ngspice.SimulationError, nldm.NldmError, cases.CaseError, rcdeck.PlaybackError,
+          spef.SpefError, table.TableError, wire.WireError, KeyError)
 WRITTEN_VIEW = characterise.WRITTEN_VIEW
 STUDY_VIEWS = ("plain",)
 CASES = Path("tests/cases/trees")
@@ -45,6 +45,13 @@ def do_characterise(arguments) -> int:
     return 0
 
 
+def do_driver(arguments) -> int:
+    summary = nldm.characterise(arguments.corner, arguments.jobs, command=command_line())
+    print(f"processes = {summary['processes']}")
+    print(f"wall_seconds = {summary['wall_seconds']}")
+    return 0
+
+
 def do_lib(arguments) -> int:
     cells = characterise.built_cells()
     results = characterise.read_results(arguments.corner, WRITTEN_VIEW, cells)
@@ -58,10 +65,16 @@ def do_lib(arguments) -> int:
         figures[cell] = characterise.pin_figures(result)
 
     header = liberty.load(kit.KIT, arguments.corner)
+    arcs = {}
+    driver = nldm.arc_tables(nldm.read_result(arguments.corner), header)
+    if driver is None:
+        print(f"left out {nldm.DRIVER} {nldm.INPUT} to {nldm.OUTPUT}: a grid cell misses the arc bound")
+    elif nldm.DRIVER in figures:
+        arcs[nldm.DRIVER] = [driver]
     path = library_path(arguments.corner)
     name = path.stem
-    libwrite.write_library(header, figures, cells, path, library_name=name)
-    print(f"wrote {path} with {len(figures)} cells")
+    libwrite.write_library(header, figures, cells, path, library_name=name, arcs=arcs)
+    print(f"wrote {path} with {len(figures)} cells and {sum(map(len, arcs.values()))} arcs")
     return 0
 
 
@@ -106,8 +119,11 @@ def do_check(arguments) -> int:
     failed = 0
     listed = cases.read_split(CASES)
     wires = wirecheck.read_results(arguments.corner, listed)
+    driver = nldm.read_result(arguments.corner)
+    grid = nldm.kit_grid(liberty.load(kit.KIT, arguments.corner))
     gates = [*compare.gates(results), compare.shipped_gate(results, WRITTEN_VIEW),
              compare.process_count(run, pins, (WRITTEN_VIEW, *STUDY_VIEWS)),
+             drivercheck.between_gate(driver), drivercheck.process_gate(nldm.read_run(arguments.corner), grid),
              wirecheck.pi_gate(wires), wirecheck.process_gate(wirecheck.read_run(arguments.corner), listed)]
     for gate in gates:
         print(gate.line())
@@ -116,6 +132,8 @@ def do_check(arguments) -> int:
     # The plain view is a study with no model written, so its median is printed and not gated
     for view, view_results in study.items():
         print(compare.shipped_gate(view_results, view).study_line())
+    for line in drivercheck.miss_lines(driver):
+        print(line)
     for line in wirecheck.study_lines(wires):
         print(line)
     print(f"POLAR CHECK {'FAIL' if failed else 'PASS'}")
@@ -130,6 +148,13 @@ def do_report(arguments) -> int:
     folder = Path("reports") / arguments.corner
     text = compare.report(results, study, run, arguments.corner, command_line(), folder)
     path = folder / "receivers.md"
+    compare.write_report(text, path)
+    print(f"wrote {path}")
+
+    header = liberty.load(kit.KIT, arguments.corner)
+    text = drivercheck.report(nldm.read_result(arguments.corner), nldm.read_run(arguments.corner), header,
+                              arguments.corner, command_line())
+    path = folder / "driver.md"
     compare.write_report(text, path)
     print(f"wrote {path}")
 
@@ -166,6 +191,11 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("cells", nargs="*", help="full cell names (default: every cell with states)")
     step.set_defaults(handler=do_characterise)
 
+    step = commands.add_parser("driver", help="clkbuf_8 delay and slew tables, with grid refinement")
+    step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
+    step.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
+    step.set_defaults(handler=do_driver)
+
     step = commands.add_parser("wires", help="wire models of every case against its RC tree in ngspice")
     step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
     step.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
@@ -173,7 +203,7 @@ def parser() -> argparse.ArgumentParser:
 
     for name, handler, text in (("lib", do_lib, "write our Liberty from the results"),
                                 ("check", do_check, "run our own gates on the results"),
-                                ("report", do_report, "write reports/CORNER/receivers.md and wires.md")):
+                                ("report", do_report, "write reports/CORNER/receivers.md, driver.md and wires.md")):
         step = commands.add_parser(name, help=text)
         step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
         step.set_defaults(handler=handler)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import kit
 from .liberty import THRESHOLDS, LibraryHeader
+from .table import Table, TableError
 
 LIBRARY_PREFIX = "polar_hd__"
 DEFAULT_NAME = LIBRARY_PREFIX + "tt_025C_1v80"
@@ -44,6 +45,23 @@ TABLE_NEXT = TABLE_STATES | {"N", "X"}
 
 class LibraryWriteError(Exception):
     pass
+
+
+TIMING_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TIMING_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+
+
+@dataclass(frozen=True)
+class ArcTables:
+    """A delay arc's tables, in library units, on one grid."""
+    pin: str
+    related_pin: str
+    timing_sense: str
+    timing_type: str
+    template: str
+    index_1: tuple[float, ...]
+    index_2: tuple[float, ...]
+    tables: dict
 
 
 @dataclass(frozen=True)
@@ -259,7 +277,8 @@ def _quoted(names) -> str:
     return ", ".join(f'"{name}"' for name in names)
 
 
-def _body(lines: list[str], depth: int, body: dict, where: str, cell_figures=None, scale=None) -> None:
+def _body(lines: list[str], depth: int, body: dict, where: str, cell_figures=None, scale=None,
+          arcs=()) -> None:
     scalars = {k: v for k, v in body.items() if k not in ("pins", "groups")}
     _attributes(lines, depth, scalars, where)
 
@@ -279,6 +298,9 @@ def _body(lines: list[str], depth: int, body: dict, where: str, cell_figures=Non
             if attributes["direction"] != "internal":
                 lines.append("    " * (depth + 1) + f'related_ground_pin : "{GROUND}";')
                 lines.append("    " * (depth + 1) + f'related_power_pin : "{POWER}";')
+        for arc in arcs:
+            if arc.pin == pin:
+                lines += _timing_lines(arc, depth + 1)
         _close(lines, depth)
 
 
@@ -356,7 +378,62 @@ def _header(lines: list[str], header: LibraryHeader) -> None:
     _close(lines, 1)
 
 
-def _cell(lines: list[str], cell: str, description: dict, cell_figures: dict, scale: float) -> None:
+def _check_arc(cell: str, arc: ArcTables, pins: dict) -> None:
+    if not isinstance(arc, ArcTables):
+        raise LibraryWriteError(f"{cell}: an arc is not ArcTables: {arc!r}")
+    where = f"{cell} arc {arc.related_pin} to {arc.pin}"
+    if pins.get(arc.pin, {}).get("direction") not in ("output", "inout"):
+        raise LibraryWriteError(f"{where}: {arc.pin} is not an output pin")
+    if pins.get(arc.related_pin, {}).get("direction") not in MEASURED:
+        raise LibraryWriteError(f"{where}: {arc.related_pin} is not an input pin")
+    for name in ("timing_sense", "timing_type", "template"):
+        value = getattr(arc, name)
+        if not isinstance(value, str) or not NAME.match(value):
+            raise LibraryWriteError(f"{where}: {name} {value!r} is not a Liberty name")
+    if not isinstance(arc.tables, dict) or set(arc.tables) != set(TIMING_KINDS):
+        raise LibraryWriteError(f"{where}: tables are not {', '.join(TIMING_KINDS)}: {arc.tables!r}")
+    for kind, rows in arc.tables.items():
+        try:
+            Table(arc.index_1, arc.index_2, rows)
+        except TableError as error:
+            raise LibraryWriteError(f"{where} {kind}: {error}") from None
+
+
+def _templates(lines: list[str], arcs: dict) -> None:
+    grids = {}
+    for cell, entries in arcs.items():
+        for arc in entries:
+            grid = (tuple(arc.index_1), tuple(arc.index_2))
+            if grids.setdefault(arc.template, grid) != grid:
+                raise LibraryWriteError(f"{cell}: template {arc.template} is used with two grids")
+    for name, (index_1, index_2) in grids.items():
+        _open(lines, 1, f'lu_table_template ("{name}")')
+        lines.append(f'        variable_1 : "{TIMING_VARIABLES[0]}";')
+        lines.append(f'        variable_2 : "{TIMING_VARIABLES[1]}";')
+        lines.append(f"        index_1 ({_table_line(index_1, f'{name} index_1')});")
+        lines.append(f"        index_2 ({_table_line(index_2, f'{name} index_2')});")
+        _close(lines, 1)
+
+
+def _timing_lines(arc: ArcTables, depth: int) -> list[str]:
+    pad = "    " * depth
+    where = f"arc {arc.related_pin} to {arc.pin}"
+    lines = [f"{pad}timing () {{",
+             f'{pad}    related_pin : "{arc.related_pin}";',
+             f'{pad}    timing_sense : "{arc.timing_sense}";',
+             f'{pad}    timing_type : "{arc.timing_type}";']
+    for kind in TIMING_KINDS:
+        rows = [_table_line(row, f"{where} {kind}") for row in arc.tables[kind]]
+        lines += [f'{pad}    {kind} ("{arc.template}") {{',
+                  f"{pad}        index_1 ({_table_line(arc.index_1, f'{where} index_1')});",
+                  f"{pad}        index_2 ({_table_line(arc.index_2, f'{where} index_2')});",
+                  f"{pad}        values (" + f", \\\n{pad}            ".join(rows) + ");",
+                  f"{pad}    }}"]
+    return lines + [f"{pad}}}"]
+
+
+def _cell(lines: list[str], cell: str, description: dict, cell_figures: dict, scale: float,
+          arcs=()) -> None:
     pins = description["pins"]
     if not isinstance(cell_figures, dict):
         raise LibraryWriteError(f"{cell}: figures are not a mapping of pins")
@@ -375,12 +452,12 @@ def _cell(lines: list[str], cell: str, description: dict, cell_figures: dict, sc
         _open(lines, 2, f'pg_pin ("{supply}")')
         _attributes(lines, 3, {**attributes, "voltage_name": supply}, f"{cell} pg_pin {supply}")
         _close(lines, 2)
-    _body(lines, 2, description, cell, cell_figures, scale)
+    _body(lines, 2, description, cell, cell_figures, scale, arcs)
     _close(lines, 1)
 
 
 def render_library(header: LibraryHeader, figures: dict, cells, library_name: str = DEFAULT_NAME,
-                   descriptions: Path = DESCRIPTIONS) -> str:
+                   descriptions: Path = DESCRIPTIONS, arcs: dict | None = None) -> str:
     cells = list(cells)
     twice = sorted({cell for cell in cells if cells.count(cell) > 1})
     if twice:
@@ -390,22 +467,33 @@ def render_library(header: LibraryHeader, figures: dict, cells, library_name: st
         raise LibraryWriteError(f"none of {', '.join(cells)} has figures")
     known = read_descriptions(descriptions)
     scale = _scale(header)
+    arcs = {cell: list(entries) for cell, entries in (arcs or {}).items()}
+    stray = sorted(cell for cell in arcs if cell not in written)
+    if stray:
+        raise LibraryWriteError(f"arcs given for {', '.join(stray)}, which has no figures")
+    for cell, entries in arcs.items():
+        if cell not in known:
+            raise LibraryWriteError(f"{cell}: no entry in {descriptions}")
+        for arc in entries:
+            _check_arc(cell, arc, known[cell]["pins"])
 
     lines = [f"library ({_text(library_name, 'library name')}) {{"]
     _header(lines, header)
+    _templates(lines, arcs)
     for cell in written:
         if cell not in known:
             raise LibraryWriteError(f"{cell}: no entry in {descriptions}")
         lines.append("")
-        _cell(lines, cell, known[cell], figures[cell], scale)
+        _cell(lines, cell, known[cell], figures[cell], scale, arcs.get(cell, ()))
     lines.append("}")
     return "\n".join(lines) + "\n"
 
 
 def write_library(header: LibraryHeader, figures: dict, cells, path: Path,
-                  library_name: str = DEFAULT_NAME, descriptions: Path = DESCRIPTIONS) -> list[str]:
+                  library_name: str = DEFAULT_NAME, descriptions: Path = DESCRIPTIONS,
+                  arcs: dict | None = None) -> list[str]:
     cells = list(cells)
-    text = GENERATED + render_library(header, figures, cells, library_name, descriptions)
+    text = GENERATED + render_library(header, figures, cells, library_name, descriptions, arcs)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
