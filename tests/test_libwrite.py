@@ -562,23 +562,28 @@ def tool(name: str) -> str:
     return path
 
 
-def test_opensta_reads_library(tmp_path):
-    library = tmp_path / "polar.lib"
-    write_library(make_header(), make_figures(), [BUFFER, FLOP], library)
+def opensta(tmp_path, text: str) -> str:
+    """Output of an OpenSTA script that must run to its last line with no warning or error."""
     script = tmp_path / "read.tcl"
-    script.write_text(
-        f"read_liberty {library}\n"
-        f"puts \"cells [llength [get_lib_cells {DEFAULT_NAME}/*]]\"\n"
-        f"puts \"clock [get_property [get_lib_pins {DEFAULT_NAME}/{FLOP}/CLK] capacitance]\"\n"
-        "puts finished\n")
+    script.write_text(text + "puts finished\n")
     result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
                             capture_output=True, text=True, timeout=120)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert "Warning" not in output and "Error" not in output, output
+    assert output.rstrip().endswith("finished"), output
+    return output
+
+
+def test_opensta_reads_library(tmp_path):
+    library = tmp_path / "polar.lib"
+    write_library(make_header(), make_figures(), [BUFFER, FLOP], library)
+    output = opensta(tmp_path, (
+             f"read_liberty {library}\n"
+             f"puts \"cells [llength [get_lib_cells {DEFAULT_NAME}/*]]\"\n"
+             f"puts \"clock [get_property [get_lib_pins {DEFAULT_NAME}/{FLOP}/CLK] capacitance]\"\n"))
     assert "cells 2" in output, output
     assert "clock 0.0018" in output, output
-    assert output.rstrip().endswith("finished"), output
 
 
 def test_yosys_reads_library(tmp_path):
@@ -595,15 +600,9 @@ def test_yosys_reads_library(tmp_path):
 def test_tools_read_all_seven_cells(tmp_path):
     library = tmp_path / "polar.lib"
     write_library(make_header(), make_all_figures(), ALL_CELLS, library)
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {library}\n"
-                      f"puts \"cells [llength [get_lib_cells {DEFAULT_NAME}/*]]\"\n"
-                      "puts finished\n")
-    result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "Warning" not in output and "Error" not in output, output
+    output = opensta(tmp_path, (
+             f"read_liberty {library}\n"
+             f"puts \"cells [llength [get_lib_cells {DEFAULT_NAME}/*]]\"\n"))
     assert "cells 7" in output, output
 
     ports = {BUFFER: 2, FLOP: 4, ENABLE_FLOP: 4, SCAN_FLOP: 8, LATCH: 3, TEST_GATE: 4, GATE: 3}
@@ -762,23 +761,15 @@ def test_opensta_reads_the_arc(tmp_path):
     design = tmp_path / "top.v"
     design.write_text(f"module top (in, out);\n  input in;\n  output out;\n"
                       f"  {BUFFER} u1 (.A(in), .X(out));\nendmodule\n")
-    script = tmp_path / "read.tcl"
-    script.write_text(
-        f"read_liberty {library}\n"
-        f"report_lib_cell {DEFAULT_NAME}/{BUFFER}\n"
-        f"read_verilog {design}\n"
-        "link_design top\n"
-        "set_input_transition 0.255 [get_ports in]\n"
-        "set_load 0.055 [get_ports out]\n"
-        "report_dcalc -from u1/A -to u1/X -digits 4\n"
-        "puts finished\n")
-    result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "Warning" not in output and "Error" not in output, output
+    output = opensta(tmp_path, (
+             f"read_liberty {library}\n"
+             f"report_lib_cell {DEFAULT_NAME}/{BUFFER}\n"
+             f"read_verilog {design}\n"
+             "link_design top\n"
+             "set_input_transition 0.255 [get_ports in]\n"
+             "set_load 0.055 [get_ports out]\n"
+             "report_dcalc -from u1/A -to u1/X -digits 4\n"))
     assert re.search(r"Timing arcs\n A -> X\n  combinational\n  \^ -> \^\n  v -> v\n", output), output
     # Halfway along both axes, the mean of each table's four corners, e.g. (0.112 + 0.113 + 0.122 + 0.123) / 4
     for line in ("Delay = 0.1175", "Delay = 0.2175", "Slew = 0.3175", "Slew = 0.4175"):
         assert line in output, output
-    assert output.rstrip().endswith("finished"), output

@@ -304,3 +304,12 @@ def test_refined_grid_off_the_samples_raises(kit_header, rows):
     result["refinement"]["rows"] = rows
     with pytest.raises(NldmError, match="refined grid"):
         nldm.arc_tables(result, kit_header)
+
+
+def test_input_edge_that_is_not_monotonic_raises(kit_header):
+    waveform = kit_header.driver_waveform
+    table = liberty.Table(waveform.table.index_1, waveform.table.index_2,
+                          [list(reversed(row)) for row in waveform.table.values])
+    header = replace(kit_header, driver_waveform=replace(waveform, table=table))
+    with pytest.raises(NldmError, match="monotonic"):
+        nldm.input_edge(header, 0.05)

@@ -166,7 +166,11 @@ class Edge:
 
 
 def reference_edge(header, slew: float) -> Edge:
-    transition = slew / header.slew_derate_from_library / header.time_scale
+    return waveform_edge(header, slew / header.slew_derate_from_library / header.time_scale)
+
+
+def waveform_edge(header, transition: float) -> Edge:
+    """The library's driver waveform at an input transition in library units, times in seconds from 0."""
     voltages, times = header.driver_waveform.times(transition)
     voltages = np.asarray(voltages, dtype=float)
     times = np.asarray(times, dtype=float) * header.time_scale

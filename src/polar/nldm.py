@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, liberty, netlist, ngspice
+from . import cbcm, kit, liberty, netlist, ngspice
 from .characterise import header_lines, write_json
 from .libwrite import TIMING_KINDS, ArcTables
 from .table import Table
@@ -102,13 +102,11 @@ def levels(header: liberty.LibraryHeader, edge: str) -> Levels:
 
 def input_edge(header: liberty.LibraryHeader, transition: float) -> tuple[np.ndarray, np.ndarray]:
     """Normalised voltages and times in seconds of the library's driver waveform at a transition."""
-    voltages, times = header.driver_waveform.times(transition)
-    times = np.asarray(times, dtype=float) * header.time_scale
-    voltages = np.asarray(voltages, dtype=float)
-    if voltages[0] != 0 or voltages[-1] != 1 or np.any(np.diff(times) <= 0):
-        raise NldmError(f"{header.path}: normalized_driver_waveform at {transition:g} is not a monotonic "
-                        f"0 to 1 edge")
-    return voltages, times - times[0]
+    try:
+        edge = cbcm.waveform_edge(header, transition)
+    except cbcm.MethodError as error:
+        raise NldmError(f"at input transition {transition:g}: {error}") from None
+    return edge.voltages, edge.times
 
 
 # DECK
