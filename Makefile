@@ -24,6 +24,7 @@ lib: setup
 	$(POLAR) driver --corner $(CORNER) -j $(JOBS)
 	$(POLAR) lib --corner $(CORNER)
 	$(POLAR) wires --corner $(CORNER) -j $(JOBS)
+	$(POLAR) reference --corner $(CORNER) -j $(JOBS)
 	$(POLAR) report --corner $(CORNER)
 
 cases: setup

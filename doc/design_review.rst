@@ -3,7 +3,7 @@ Design review
 
 This table keeps the failing cases found in "Design review of the first plan". Each row gives the case, its severity, the fix made in the architecture or the reason for none, and the test or run that covers it. Where the part that holds the fix is not built yet, the last column names its row on ``signoff/pending`` instead.
 
-Later work that changes the architecture gets the same review, and its failing cases join this table as new rows.
+Later work that changes the architecture gets the same review, and its failing cases join this table as new rows. Rows R11 to R15 come from the review of the Thevenin driver, in "Cases from a second review of the plan". Rows N1 and N2 are failing cases that our own transistor-level decks showed while the effective-capacitance loop landed, with the change made to the loop.
 
 When a part lands, the last column of its rows changes from the pending key to the test or run that now covers it, and the key leaves ``signoff/pending`` in the same change.
 
@@ -20,7 +20,7 @@ When a part lands, the last column of its rows changes from the pending key to t
      - Whole timed path to a sink's output. The path runs through the sink's clock arc, which the first plan wrote only after playback, so OpenSTA finds no path and most of the path delay has no figure.
      - high
      - The sinks' clock arcs are characterised before playback. The per-sink gate reads the sink's clock pin node, and the whole-path gate reads its output.
-     - Pending as ``brief:S2`` (playback with the per-sink and whole-path gates) and ``brief:E2``.
+     - In part. The per-sink gate on our own transistor-level decks is built (``polar check``, ``per_sink_held_out_worst_ratio``). Playback with the per-sink and whole-path gates is pending as ``brief:S2``.
    * - R2
      - ``write_path_spice`` ties the on-path sink's reset and data, so its output never switches. Off-path clock gates sit in another state than the one modelled.
      - high
@@ -35,7 +35,7 @@ When a part lands, the last column of its rows changes from the pending key to t
      - Driver table read transposed. signoff re-simulates the written Liberty and never runs our lookup, and near the diagonal the two readings differ by less than the per-sink bound.
      - high
      - The fault goes into the lookup that ``polar.ceff`` uses. It is caught far from the diagonal of a committed table with unequal axes and all corners different, and by the per-sink gate.
-     - In part. ``polar.table`` is the lookup, and the ``[[fault]]`` entry ``x3_table_transposed`` runs the far-from-diagonal lookups of the committed 5 by 7 table in ``tests/test_table.py``, which must fail on their hand figures. The per-sink gate comes with the effective-capacitance loop, pending as ``brief:E2``.
+     - ``polar.table`` is the lookup, and ``polar.ceff`` reads the driver's tables through it in the library's units. The ``[[fault]]`` entry ``x3_table_transposed`` runs the far-from-diagonal lookups of the committed 5 by 7 table in ``tests/test_table.py``, which must fail on their hand figures, and ``x3_table_transposed_per_sink`` runs ``polar check``, whose per-sink gate on the held-out trees must fail.
    * - R5
      - CI on two cores. With one ngspice process per sweep, the receivers alone run past the CI time limit.
      - high
@@ -55,7 +55,7 @@ When a part lands, the last column of its rows changes from the pending key to t
      - ss corner. A reference edge taken from a grid point means a different edge at each corner, and no fixed case sits in the last interval at both corners.
      - medium
      - The reference edge is fixed between the slew thresholds at every corner and stated once. The last-interval case is built from each corner's final grid and fails if it does not land there.
-     - In part. The reference edge is 50 ps between the slew thresholds in the corner table (``polar.corners``). The last-interval case is pending as ``brief:K1`` and the ss corner as ``brief:P2``.
+     - In part. The reference edge is 50 ps between the slew thresholds in the corner table (``polar.corners``). The cases ``last_interval_a`` and ``last_interval_b`` run at the midpoint of the last input-transition interval of the final grid, and the ``polar check`` gate ``last_interval_cases_outside`` fails unless both edges of both land with Ceff inside the last load interval. The ss corner is pending as ``brief:P2``.
    * - R9
      - CBCM against direct compared only the total charge, so the filtered C(V) curve was never tested, and the ``dfrtp_4`` CLK inverter fault would pass signoff's pin capacitance check.
      - medium
@@ -65,4 +65,39 @@ When a part lands, the last column of its rows changes from the pending key to t
      - Step behind 300 ohm into a pi of 50 fF, 500 ohm and 150 fF. With a bare ramp at the driver pin the pi cannot slow the pin, so the far node is predicted 40% fast. Found by reading, in "Cases from a second review of the plan". A one-off ngspice run of the ideal circuit, kept outside the build, gave 94.6 ps at the pin and 175 ps at the far node, 20 to 80%, against 30 ps and about 105 ps for the bare ramp.
      - high
      - The driver is a saturated ramp behind a resistance, and each sink sees that source's response into the pi model, tail included. Our own transistor-level decks come with the loop.
-     - Pending as ``brief:R10``, with the loop in ``brief:E1`` and ``brief:E2``.
+     - ``tests/test_ceff.py``, the whole chain on ideal drivers against the same circuit in ngspice at the pin and the far node (within 2%), and the step driver's 94.6 ps and 175 ps within 0.1 ps. The per-sink gate ``per_sink_held_out_worst_ratio`` of ``polar check`` on our transistor-level decks of the held-out trees.
+   * - R11
+     - Rd from the table's slew slope at Ceff, with a 50 ps ramp behind 300 ohm as the true driver and the R10 pi. Rd came out 214 ohm and the far slew 12% low, and at a 200 ps input 63 ohm and 20% low.
+     - high
+     - Rd is fixed per net and edge before the loop from the table around the total capacitance. We take the resistance at which one source, fitted at the lower grid load around the total, gives the table's delay and slew at the upper one, because the bare ln 2 rule on the delay slope is still up to 12% off for ramps.
+     - ``tests/test_ceff.py``, the whole chain with 20, 50 and 200 ps ramps behind 300 ohm, each giving Rd within 0.1% of 300 ohm and the pin and far-node figures within 2% of ngspice.
+   * - R12
+     - Pin slew from a second Ceff matched to the upper slew threshold. In the R10 case that Ceff is 83 fF with a table slew of 35 ps, against 95 ps in the circuit, and no lumped load reaches it.
+     - high
+     - No second Ceff. The pin delay and slew come from the Thevenin source's response into the pi model.
+     - ``tests/test_ceff.py`` checks the pin figures of the whole chain against ngspice. The comparison with ``report_dcalc`` is pending as ``brief:S1``.
+   * - R13
+     - One-resistor net, where C_near is 0 in theory and rounds to 0 or to a tiny negative value, and a sink at the driver node, whose pi is not a number.
+     - high
+     - The pi is classified before the loop, lumped where C_far or R C_far is below 1e-3 of the total or of Rd times the total, one pole with C_near at 0 where C_near is. A NaN or negative element is an error naming the net.
+     - ``tests/test_ceff.py`` (the 1 kohm, 2 fF net behind 300 ohm with its hand figures, the sink at the driver node, each limit just inside and just past, a NaN and a negative element), and the cases ``resistor_a``, ``resistor_b``, ``driver_a`` and ``driver_b`` in the per-sink gate.
+   * - R14
+     - Rd taken at Ceff flips across a grid load and makes the loop cycle between two Ceffs.
+     - medium
+     - Rd is fixed before the loop.
+     - ``tests/test_ceff.py`` (the R14 pi of 30 fF, 500 ohm and 60 fF on the ideal table converges), and the cases ``grid_load_a`` and ``grid_load_b``, whose rising Ceff the ``polar check`` gate ``grid_load_ceff_share_from_load`` holds within 0.5% of a grid load.
+   * - R15
+     - The fit of t0 and dt is singular at dt = 0, where the slew does not move with dt.
+     - medium
+     - dt is held at 0 or above, and the step is taken where a step's slew is within 1e-6 of the table's or above it.
+     - ``tests/test_ceff.py``, the whole chain with the step driver, which takes the step.
+   * - N1
+     - Our transistor-level decks of the spine and lopsided trees, with Rd from the delay slope as R11 gives it. The far tail of the pin was too slow, and the sink slews of ``spine_c`` on the fall edge were off by up to 5.4 bounds. clkbuf_8's output stage is a saturated current source over most of the swing (a DC sweep of the extracted netlist gave 1.07 mA at 0 V falling to 0.18 mA at 1.7 V for the pull-up), so its tail resistance is far below the resistance that its delay slope gives. A linear-capacitor copy of the ``spine_c`` deck showed the same miss, so the driver model and not the receivers caused it. These runs were local explorations on this build's decks and are not part of the build.
+     - high
+     - Rd is scaled by one factor per corner, driver and edge, chosen by ``polar calibrate`` on the tuning trees only (the factor of least worst per-sink ratio from 0.30 to 1.50), and written with its generator in ``src/polar/data/calibration.toml``. A driver with no factor takes 1, so the ideal-driver tests of R10 and R11 run the unscaled rule. The model's form was chosen while looking at every tree's errors, and the factors on the tuning trees alone.
+     - The per-sink gate ``per_sink_held_out_worst_ratio`` of ``polar check`` on the held-out trees, with the tuning trees' worst printed beside. ``tests/test_ceff.py`` and ``tests/test_netcheck.py`` for the calibration file and the choice of factor.
+   * - N2
+     - Rising sink slews on the trees with many sinks came out up to 7% fast with each sink loaded by its full-swing pin capacitance (``random_d``, ``balanced_b``). A linear-capacitor copy of the ``balanced_b`` deck agreed with the model within 1.4%, so the cause is the receivers. Their C(V) peaks between about 0.7 and 1.0 V, inside the slew window, and the mean over the window is above the full-swing figure. These runs were local explorations on this build's decks and are not part of the build.
+     - high
+     - Our Liberty carries each input pin's CCS receiver capacitances, ``receiver_capacitance1`` from the first slew threshold to the input threshold and ``receiver_capacitance2`` from there to the second, from the CBCM curve of the state whose pin capacitance it carries. The loop loads each sink with their mean over the slew window. The pin capacitances stay the full-swing figures that signoff checks.
+     - ``tests/test_characterise.py``, ``tests/test_libwrite.py`` and ``tests/test_liberty.py`` (hand figures of both halves on both edges, written and read back), ``tests/test_ceff.py`` (the window mean), and the per-sink gate.

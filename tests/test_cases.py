@@ -162,6 +162,8 @@ def test_trees_stay_in_range(built):
         largest = max(make_cases.path_resistance(tree))
         if case.family == "resistor":
             assert wire == 0 and len(tree.sinks) == 1, name
+        elif case.family == "last_interval":
+            assert 300e-15 <= wire <= 700e-15, name
         else:
             assert 3e-15 <= wire <= 150e-15, name
         assert 10 <= largest <= 1000, name

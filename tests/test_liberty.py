@@ -320,6 +320,82 @@ def test_small_tables_use_their_own_index(tmp_path):
     assert fall.table.lookup(0.15, 7.0) == pytest.approx(21.4375, rel=1e-12)
 
 
+# RECEIVER CAPACITANCE
+
+CLOCK_RECEIVER = {"rise": (1.5, 2.5), "fall": (1.25, 1.75)}
+
+
+def receiver_table(text, kind):
+    start = text.index(f"{kind} (scalar)")
+    return text[text.rindex("\n", 0, start) + 1:text.index("}\n", start) + 2]
+
+
+def test_small_receiver(tmp_path):
+    header = read_small(SMALL, tmp_path)
+    flop = header.cells["cell_flop"]
+    assert flop.pins["CLK"].receiver == CLOCK_RECEIVER
+    assert flop.pins["D"].receiver is None
+    assert header.cells["cell_buf"].pins["A"].receiver is None
+
+
+def test_receiver_capacitances_in_farads(tmp_path):
+    header = read_small(SMALL, tmp_path)
+    # capacitive_load_unit (1.0, ff)
+    figures = liberty.receiver_capacitances(header, "cell_flop")
+    assert list(figures) == ["CLK"]
+    assert figures["CLK"]["rise"] == pytest.approx((1.5e-15, 2.5e-15), rel=1e-12, abs=0)
+    assert figures["CLK"]["fall"] == pytest.approx((1.25e-15, 1.75e-15), rel=1e-12, abs=0)
+    assert liberty.receiver_capacitances(header, "cell_buf") == {}
+    with pytest.raises(LibertyError, match="no cell cell_absent"):
+        liberty.receiver_capacitances(header, "cell_absent")
+
+
+def test_receiver_one_value_table(tmp_path):
+    text = SMALL.read_text().replace(
+        'receiver_capacitance2_rise (scalar) {\n                    values ("2.5");',
+        'receiver_capacitance2_rise ("pulse_3") {\n                    index_1("0.4");\n'
+        '                    values ("2.5");')
+    assert text != SMALL.read_text()
+    header = read_small(variant(tmp_path, text), tmp_path)
+    assert header.cells["cell_flop"].pins["CLK"].receiver == CLOCK_RECEIVER
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(receiver_table(text, "receiver_capacitance1_fall"), ""),
+     "missing group receiver_capacitance1_fall"),
+    (lambda text: text.replace(receiver_table(text, "receiver_capacitance2_rise"),
+                               2 * receiver_table(text, "receiver_capacitance2_rise")),
+     "group receiver_capacitance2_rise appears 2 times"),
+    (lambda text: text.replace('values ("1.75");', 'values ("wide");'), "not a number"),
+    (lambda text: text.replace('values ("1.75");', 'values ("1.75, 2.0");'), "are not one number"),
+    (lambda text: text.replace('values ("1.75");', 'values ("1.75", "2.0");'), "are not one number"),
+    (lambda text: text.replace('values ("1.75");', 'values ("nan");'), "is not a positive number"),
+    (lambda text: text.replace('values ("1.75");', 'values ("0.0");'), "is not a positive number"),
+    (lambda text: text.replace('values ("1.75");', 'index_1("0.1, 0.4");\n values ("1.75");'),
+     "index_1 has 2 points, expected 1"),
+    (lambda text: text.replace('values ("1.75");', ""), "missing attribute values"),
+])
+def test_garbled_receiver_names_file_cell_and_pin(tmp_path, edit, message):
+    original = SMALL.read_text()
+    text = edit(original)
+    assert text != original
+    path = variant(tmp_path, text)
+    with pytest.raises(LibertyError) as error:
+        read_small(path, tmp_path)
+    found = str(error.value)
+    assert str(path.resolve()) in found and "cell cell_flop: pin CLK: receiver_capacitance" in found, found
+    assert message in found, found
+
+
+def test_doubled_receiver_group_raises(tmp_path):
+    text = SMALL.read_text()
+    start = text.index("            receiver_capacitance () {")
+    end = text.index("            rise_capacitance : 2.0;", start)
+    path = variant(tmp_path, text[:end] + text[start:end] + text[end:])
+    with pytest.raises(LibertyError, match="cell cell_flop: pin CLK: group receiver_capacitance appears 2 times"):
+        read_small(path, tmp_path)
+
+
 # DRIVER WAVEFORM
 
 # Rows of the hand-made waveform, index_1 = 0.02, 0.2, 1.0:
@@ -614,7 +690,16 @@ def tamper_key(data):
     data["key"]["size"] += 1
 
 
-@pytest.mark.parametrize("tamper", [tamper_header, tamper_table, tamper_axis, tamper_unit, tamper_key])
+def tamper_receiver(data):
+    del data["header"]["cells"]["cell_flop"]["pins"]["CLK"]["receiver"]
+
+
+def tamper_receiver_edge(data):
+    del data["header"]["cells"]["cell_flop"]["pins"]["CLK"]["receiver"]["fall"]
+
+
+@pytest.mark.parametrize("tamper", [tamper_header, tamper_table, tamper_axis, tamper_unit, tamper_key,
+                                    tamper_receiver, tamper_receiver_edge])
 def test_tampered_cache_is_parsed_again(small_copy, tmp_path, parser_calls, tamper):
     first = read_small(small_copy, tmp_path)
     cache_file = tmp_path / "cache" / "small.json"
@@ -622,6 +707,26 @@ def test_tampered_cache_is_parsed_again(small_copy, tmp_path, parser_calls, tamp
     tamper(data)
     cache_file.write_text(json.dumps(data))
     assert read_small(small_copy, tmp_path) == first
+    assert len(parser_calls) == 2
+
+
+def test_cache_keeps_receiver(small_copy, tmp_path, parser_calls):
+    read_small(small_copy, tmp_path)
+    cached = read_small(small_copy, tmp_path)
+    assert len(parser_calls) == 1
+    assert cached.cells["cell_flop"].pins["CLK"].receiver == CLOCK_RECEIVER
+
+
+def test_cache_of_the_format_before_receivers_is_parsed_again(small_copy, tmp_path, parser_calls):
+    read_small(small_copy, tmp_path)
+    cache_file = tmp_path / "cache" / "small.json"
+    data = json.loads(cache_file.read_text())
+    data["key"]["format"] = 1
+    for cell in data["header"]["cells"].values():
+        for pin in cell["pins"].values():
+            del pin["receiver"]
+    cache_file.write_text(json.dumps(data))
+    assert read_small(small_copy, tmp_path).cells["cell_flop"].pins["CLK"].receiver == CLOCK_RECEIVER
     assert len(parser_calls) == 2
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from polar.liberty import THRESHOLDS, DriverWaveform, LibraryHeader, Table, read_header
+from invented import invented_header as make_header
+from polar.liberty import THRESHOLDS, DriverWaveform, Table, read_header, receiver_capacitances
 from polar.libwrite import (DEFAULT_NAME, ArcTables, LibraryWriteError, PinFigures, read_descriptions,
                             render_library, write_library)
 
@@ -23,42 +24,6 @@ ALL_CELLS = [BUFFER, FLOP, ENABLE_FLOP, SCAN_FLOP, LATCH, TEST_GATE, GATE]
 
 
 # INVENTED INPUTS
-
-def make_header(**changes) -> LibraryHeader:
-    thresholds = {name: 50.0 for name in THRESHOLDS if "put_threshold" in name}
-    thresholds |= {name: 20.0 for name in THRESHOLDS if "lower" in name}
-    thresholds |= {name: 80.0 for name in THRESHOLDS if "upper" in name}
-    header = LibraryHeader(
-        path="invented.lib",
-        name="invented",
-        delay_model="table_lookup",
-        time_unit="1ns",
-        voltage_unit="1V",
-        current_unit="1mA",
-        leakage_power_unit="1nW",
-        pulling_resistance_unit="1kohm",
-        capacitive_load_unit=(1.0, "pf"),
-        thresholds=thresholds,
-        slew_derate_from_library=1.0,
-        nom_process=1.0,
-        nom_temperature=25.0,
-        nom_voltage=1.8,
-        default_operating_conditions="tt_025C_1v80",
-        operating_conditions={"tt_025C_1v80": {"voltage": 1.8, "process": 1.0, "temperature": 25.0,
-                                               "tree_type": "balanced_tree"}},
-        voltage_map={"VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8},
-        driver_waveform=DriverWaveform(
-            template="driver_waveform_template",
-            variable_1="input_net_transition",
-            variable_2="normalized_voltage",
-            name="ramp",
-            table=Table([0.02, 0.1, 0.6], [0.0, 0.5, 1.0],
-                        [[0.0, 0.0125, 0.025], [0.0, 0.0625, 0.125], [0.0, 0.375, 0.75]]),
-        ),
-        cells={},
-    )
-    return replace(header, **changes)
-
 
 def pin(rise, fall, rise_least=None, fall_least=None) -> PinFigures:
     return PinFigures(rise, fall, (rise_least or 0.9 * rise, rise), (fall_least or 0.8 * fall, fall))
@@ -182,6 +147,57 @@ def test_non_physical_figure_raises(value):
 def test_garbled_range_raises():
     with pytest.raises(LibraryWriteError, match="rise_range is not"):
         one_pin(PinFigures(2e-15, 3e-15, (2e-15,), (2.5e-15, 3e-15)))
+
+
+# RECEIVER CAPACITANCE
+
+RECEIVER = {"rise": (1.6e-15, 1.7e-15), "fall": (1.8e-15, 1.9e-15)}
+
+
+def receiving(receiver=RECEIVER) -> PinFigures:
+    return replace(pin(2e-15, 2e-15), receiver=receiver)
+
+
+@pytest.mark.parametrize("unit, values", [((1.0, "pf"), ("0.0016", "0.0018", "0.0017", "0.0019")),
+                                          ((1.0, "ff"), ("1.6", "1.8", "1.7", "1.9"))])
+def test_receiver_group_after_the_capacitance_lines(unit, values):
+    text = render_library(make_header(capacitive_load_unit=unit), {BUFFER: {"A": receiving()}}, [BUFFER])
+    block = pin_block(text, BUFFER, "A")
+    tables = "".join(f"                receiver_capacitance{half}_{edge} (scalar) {{\n"
+                     f'                    values ("{value}");\n'
+                     "                }\n"
+                     for (half, edge), value in zip([(1, "rise"), (1, "fall"), (2, "rise"), (2, "fall")], values))
+    group = "            receiver_capacitance () {\n" + tables + "            }\n"
+    assert group in block, block
+    assert block.index("fall_capacitance_range") < block.index(group) < block.index("related_ground_pin")
+
+
+def test_no_receiver_group_without_receiver_figures():
+    assert "receiver" not in render_library(make_header(), make_figures(), [BUFFER, FLOP])
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-15, float("nan"), float("inf")])
+def test_non_physical_receiver_figure_raises(value):
+    receiver = {"rise": RECEIVER["rise"], "fall": (1.8e-15, value)}
+    with pytest.raises(LibraryWriteError, match=re.escape(f"{BUFFER} pin A receiver capacitance2 fall")):
+        one_pin(receiving(receiver))
+
+
+@pytest.mark.parametrize("receiver", [{"rise": RECEIVER["rise"]}, {**RECEIVER, "fall": (1.8e-15,)},
+                                      [RECEIVER["rise"], RECEIVER["fall"]]])
+def test_garbled_receiver_figures_raise(receiver):
+    with pytest.raises(LibraryWriteError, match=re.escape(f"{BUFFER} pin A receiver")):
+        one_pin(receiving(receiver))
+
+
+def test_our_reader_reads_the_receiver_group_back(tmp_path):
+    path = tmp_path / "polar.lib"
+    write_library(make_header(), {BUFFER: {"A": receiving()}}, [BUFFER], path)
+    header = read_header(path, cells=[BUFFER], cache_dir=tmp_path / "cache")
+    assert header.cells[BUFFER].pins["A"].receiver == {"rise": (0.0016, 0.0017), "fall": (0.0018, 0.0019)}
+    figures = receiver_capacitances(header, BUFFER)
+    assert figures["A"]["rise"] == pytest.approx(RECEIVER["rise"], rel=1e-12, abs=0)
+    assert figures["A"]["fall"] == pytest.approx(RECEIVER["fall"], rel=1e-12, abs=0)
 
 
 def test_missing_pin_figure_raises_naming_the_pin(tmp_path):
@@ -609,6 +625,21 @@ def test_tools_read_all_seven_cells(tmp_path):
     commands = f"read_liberty -lib {library}; " + "; ".join(
         f"select -assert-count {count} ={cell}/*" for cell, count in ports.items())
     result = subprocess.run([tool("yosys"), "-q", "-p", commands], capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "ERROR" not in output.upper() and "WARNING" not in output.upper(), output
+
+
+def test_tools_read_the_receiver_group(tmp_path):
+    library = tmp_path / "polar.lib"
+    figures = make_figures()
+    figures[FLOP]["CLK"] = replace(figures[FLOP]["CLK"], receiver=RECEIVER)
+    write_library(make_header(), figures, [BUFFER, FLOP], library)
+    output = opensta(tmp_path, f"read_liberty {library}\n")
+    assert "receiver_capacitance" not in output, output
+
+    result = subprocess.run([tool("yosys"), "-q", "-p", f"read_liberty -lib {library}"],
+                            capture_output=True, text=True, timeout=120)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert "ERROR" not in output.upper() and "WARNING" not in output.upper(), output

@@ -6,6 +6,8 @@ from dataclasses import asdict, dataclass, field, replace
 from datetime import datetime, timezone
 from pathlib import Path
 
+import numpy as np
+
 from . import ac, cbcm, corners, kit, liberty, netlist, ngspice
 from .libwrite import PinFigures
 
@@ -334,10 +336,73 @@ def characterise(corner: str, views, cells, workers: int | None = None, root: Pa
     return summary
 
 
-def pin_figures(result: dict) -> dict[str, PinFigures]:
+def receiver_figures(result: dict, pin: str, header: liberty.LibraryHeader) -> dict[str, tuple[float, float]]:
+    """CCS receiver capacitances of a pin, edge -> (C1, C2) in farads.
+
+    The curve of an edge is curves[state][branch]["curve"] of the state that the
+    Liberty carries (summary rise_state or fall_state) and its branch (rise_edge or
+    fall_edge). It holds farads at the absolute pin voltages 0 to VDD in steps of
+    cbcm.LEVEL_STEP, for both branches, so the rise curve is what a rising edge sees
+    at that voltage and the fall curve what a falling edge sees.
+
+    C1 is the mean of the curve between the first slew threshold the edge crosses and
+    the input threshold, C2 between the input threshold and the second slew
+    threshold. A rising edge has C1 over lower..input and C2 over input..upper, a
+    falling edge C1 over upper..input and C2 over input..lower. The mean is the
+    trapezoid integral over the span, with the curve interpolated linearly at span
+    ends between levels, divided by the span.
+    """
+    cell = result["cell"]
+    vdd = header.nom_voltage
+    count = vdd / cbcm.LEVEL_STEP
+    if abs(count - round(count)) > 1e-9:
+        raise CharacteriseError(f"VDD {vdd} V is not a whole number of {cbcm.LEVEL_STEP * 1e3:g} mV steps")
+    levels = np.arange(round(count) + 1) * cbcm.LEVEL_STEP
+
+    data = result["pins"][pin]
+    curves = data.get("curves")
+    if not isinstance(curves, dict) or not curves:
+        raise CharacteriseError(f"{cell} pin {pin}: no C(V) curves")
+
+    def mean(curve: np.ndarray, start: float, end: float) -> float:
+        low, high = sorted((start, end))
+        voltages = np.concatenate(([low], levels[(levels > low) & (levels < high)], [high]))
+        return float(np.trapezoid(np.interp(voltages, levels, curve), voltages) / (high - low))
+
+    receiver = {}
+    for edge in ("rise", "fall"):
+        lower, middle, upper = (header.thresholds[f"{name}_pct_{edge}"] for name in
+                                ("slew_lower_threshold", "input_threshold", "slew_upper_threshold"))
+        if not lower < middle < upper:
+            raise CharacteriseError(f"input_threshold_pct_{edge} {middle} does not lie strictly between "
+                                    f"the slew thresholds {lower} and {upper}")
+        lower, middle, upper = (vdd * percent / 100 for percent in (lower, middle, upper))
+        first, second = (lower, upper) if edge == "rise" else (upper, lower)
+
+        state = data["summary"][f"{edge}_state"]
+        branch = f"{edge}_edge"
+        where = f"{cell} pin {pin} state {state} {branch}"
+        entry = curves.get(state, {})
+        entry = entry.get(branch) if isinstance(entry, dict) else None
+        if not isinstance(entry, dict) or "curve" not in entry:
+            raise CharacteriseError(f"{where}: no curve")
+        try:
+            curve = np.asarray(entry["curve"], dtype=float)
+        except (TypeError, ValueError):
+            raise CharacteriseError(f"{where}: curve is not a list of numbers") from None
+        if curve.ndim != 1 or len(curve) != len(levels):
+            raise CharacteriseError(f"{where}: curve has {curve.size} values, expected {len(levels)} "
+                                    f"for VDD {vdd:g} V in {cbcm.LEVEL_STEP * 1e3:g} mV steps")
+        if not np.isfinite(curve).all():
+            raise CharacteriseError(f"{where}: curve holds a value that is not finite")
+        receiver[edge] = (mean(curve, first, middle), mean(curve, middle, second))
+    return receiver
+
+
+def pin_figures(result: dict, header: liberty.LibraryHeader) -> dict[str, PinFigures]:
     figures = {}
     for pin, data in result["pins"].items():
         summary = data["summary"]
         figures[pin] = PinFigures(summary["rise"], summary["fall"], tuple(summary["rise_range"]),
-                                  tuple(summary["fall_range"]))
+                                  tuple(summary["fall_range"]), receiver_figures(result, pin, header))
     return figures

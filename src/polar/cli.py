@@ -1,17 +1,19 @@
 import argparse
+import csv
 import os
 import sys
 import time
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import (bench, cases, cbcm, characterise, compare, corners, drivercheck, kit, liberty, libwrite, netlist,
-               ngspice, nldm, rcdeck, spef, table, wire, wirecheck)
+from . import (bench, cases, cbcm, ceff, characterise, compare, corners, drivercheck, kit, liberty, libwrite,
+               netcheck, netlist, nets, ngspice, nldm, rcdeck, reference, spef, table, verilog, wire, wirecheck)
 
-ERRORS = (bench.BenchError, cbcm.MethodError, cbcm.StateError, characterise.CharacteriseError,
+ERRORS = (bench.BenchError, cbcm.MethodError, cbcm.StateError, ceff.CeffError, characterise.CharacteriseError,
           compare.CompareError, kit.KitError, liberty.LibertyError, libwrite.LibraryWriteError,
-          netlist.NetlistError, ngspice.SimulationError, nldm.NldmError, cases.CaseError, rcdeck.PlaybackError,
-          spef.SpefError, table.TableError, wire.WireError, KeyError)
+          netlist.NetlistError, nets.NetsError, ngspice.SimulationError, nldm.NldmError, cases.CaseError,
+          rcdeck.PlaybackError, reference.ReferenceError, spef.SpefError, table.TableError, verilog.VerilogError,
+          wire.WireError, KeyError)
 WRITTEN_VIEW = characterise.WRITTEN_VIEW
 STUDY_VIEWS = ("plain",)
 CASES = Path("tests/cases/trees")
@@ -62,7 +64,7 @@ def do_lib(arguments) -> int:
             for miss in misses:
                 print(f"left out {cell}: {miss}")
             continue
-        figures[cell] = characterise.pin_figures(result)
+        figures[cell] = characterise.pin_figures(result, liberty.load(kit.KIT, arguments.corner))
 
     header = liberty.load(kit.KIT, arguments.corner)
     arcs = {}
@@ -110,6 +112,85 @@ def do_wires(arguments) -> int:
     return 0
 
 
+def do_reference(arguments) -> int:
+    written = liberty.read_header(library_path(arguments.corner), characterise.built_cells())
+    summary = nets.run_references(arguments.corner, cases.read_split(CASES), written, arguments.jobs,
+                                  command=command_line())
+    print(f"processes = {summary['processes']}")
+    print(f"wall_seconds = {summary['wall_seconds']}")
+    return 0
+
+
+def do_calibrate(arguments) -> int:
+    written = liberty.read_header(library_path(arguments.corner), characterise.built_cells())
+    listed = cases.read_split(CASES)
+    references = nets.read_references(arguments.corner, listed)
+    chosen = netcheck.calibrate(listed, references, written, arguments.corner)
+    text = netcheck.calibration_text(arguments.corner, kit.DRIVER, chosen, command_line())
+    ceff.CALIBRATION.write_text(text)
+    for edge, (factor, value, where) in chosen.items():
+        print(f"{edge}_factor = {factor:.2f}  (tuning worst ratio {value:.3f} at {where})")
+    print(f"wrote {ceff.CALIBRATION}")
+    return 0
+
+
+DCALC_COLUMNS = ("net", "edge", "sink", "cell", "pin", "delay_ps", "slew_ps", "elmore_delay_ps", "input_slew_ps",
+                 "total_ff", "ceff_ff", "rd_ohm", "load", "pi_near_ff", "pi_resistance_ohm", "pi_far_ff",
+                 "pin_delay_ps", "pin_slew_ps", "flags")
+
+
+def dcalc_rows(results: dict[str, ceff.EdgeResult]) -> list[dict]:
+    rows = []
+    for edge, result in results.items():
+        for sink in result.sinks:
+            rows.append({
+                "net": result.net, "edge": edge, "sink": sink.name, "cell": sink.cell, "pin": sink.pin,
+                "delay_ps": f"{sink.delay * 1e12:.3f}", "slew_ps": f"{sink.slew * 1e12:.3f}",
+                "elmore_delay_ps": f"{sink.elmore_delay * 1e12:.3f}",
+                "input_slew_ps": f"{result.input_slew * 1e12:.3f}",
+                "total_ff": f"{result.total_capacitance * 1e15:.4f}", "ceff_ff": f"{result.ceff * 1e15:.4f}",
+                "rd_ohm": f"{result.driver_resistance:.2f}", "load": result.load.kind,
+                "pi_near_ff": f"{result.pi.near * 1e15:.4f}", "pi_resistance_ohm": f"{result.pi.resistance:.3f}",
+                "pi_far_ff": f"{result.pi.far * 1e15:.4f}", "pin_delay_ps": f"{result.pin_delay * 1e12:.3f}",
+                "pin_slew_ps": f"{result.pin_slew * 1e12:.3f}", "flags": "; ".join(result.flags),
+            })
+    return rows
+
+
+def do_dcalc(arguments) -> int:
+    if not arguments.input_slew > 0:
+        print(f"polar dcalc: input slew {arguments.input_slew} ps is not positive", file=sys.stderr)
+        return 1
+    tree = spef.read_file(Path(arguments.spef))
+    module = verilog.top(verilog.read_file(Path(arguments.verilog)), arguments.top)
+    tree = nets.join_netlist(tree, module)
+    path = Path(arguments.liberty) if arguments.liberty else library_path(arguments.corner)
+    written = liberty.read_header(path, sorted({kit.DRIVER, *(sink.cell for sink in tree.sinks)}))
+    results = ceff.net_delays(tree, written, arguments.corner, arguments.input_slew * 1e-12)
+
+    print(f"net {tree.net} of {module.name}, input slew {arguments.input_slew:g} ps, corner {arguments.corner}, "
+          f"{path}")
+    for edge, result in results.items():
+        pi = result.pi
+        print(f"{edge}: total {result.total_capacitance * 1e15:.3f} fF, pi {pi.near * 1e15:.3f} fF "
+              f"{pi.resistance:.2f} ohm {pi.far * 1e15:.3f} fF taken as {result.load.kind.replace('_', ' ')}, "
+              f"Rd {result.driver_resistance:.1f} ohm, Ceff {result.ceff * 1e15:.3f} fF, "
+              f"pin delay {result.pin_delay * 1e12:.2f} ps, pin slew {result.pin_slew * 1e12:.2f} ps, "
+              f"flags: {'; '.join(result.flags) or 'none'}")
+    rows = dcalc_rows(results)
+    print(f"{'sink':16s} {'edge':4s} {'delay_ps':>9s} {'slew_ps':>9s} {'elmore_delay_ps':>15s}")
+    for row in rows:
+        print(f"{row['sink']:16s} {row['edge']:4s} {row['delay_ps']:>9s} {row['slew_ps']:>9s} "
+              f"{row['elmore_delay_ps']:>15s}")
+    if arguments.csv:
+        with open(arguments.csv, "w", newline="") as file:
+            writer = csv.DictWriter(file, fieldnames=DCALC_COLUMNS)
+            writer.writeheader()
+            writer.writerows(rows)
+        print(f"wrote {arguments.csv}")
+    return 0
+
+
 def do_check(arguments) -> int:
     cells = characterise.built_cells()
     results = characterise.read_results(arguments.corner, WRITTEN_VIEW, cells)
@@ -125,6 +206,13 @@ def do_check(arguments) -> int:
              compare.process_count(run, pins, (WRITTEN_VIEW, *STUDY_VIEWS)),
              drivercheck.between_gate(driver), drivercheck.process_gate(nldm.read_run(arguments.corner), grid),
              wirecheck.pi_gate(wires), wirecheck.process_gate(wirecheck.read_run(arguments.corner), listed)]
+    written = liberty.read_header(library_path(arguments.corner), cells)
+    tables = ceff.driver_tables(written)
+    references = nets.read_references(arguments.corner, listed)
+    models = nets.model_results(listed, written, arguments.corner, strict=False)
+    gates += [netcheck.accuracy_gate(models, references, listed), netcheck.refused_gate(models, listed),
+              netcheck.last_interval_gate(models, listed, tables), netcheck.grid_load_gate(models, listed, tables),
+              netcheck.process_gate(nets.read_run(arguments.corner), listed)]
     for gate in gates:
         print(gate.line())
         failed += not gate.passed
@@ -136,6 +224,11 @@ def do_check(arguments) -> int:
         print(line)
     for line in wirecheck.study_lines(wires):
         print(line)
+    for line in netcheck.study_lines(models, references, listed):
+        print(line)
+    for gate in gates:
+        if not gate.passed:
+            print(f"failed gate: {gate.name}")
     print(f"POLAR CHECK {'FAIL' if failed else 'PASS'}")
     return 1 if failed else 0
 
@@ -162,6 +255,14 @@ def do_report(arguments) -> int:
     wires = wirecheck.read_results(arguments.corner, listed)
     text = wirecheck.report(wires, wirecheck.read_run(arguments.corner), listed, arguments.corner, command_line())
     path = folder / "wires.md"
+    compare.write_report(text, path)
+    print(f"wrote {path}")
+
+    written = liberty.read_header(library_path(arguments.corner), cells)
+    text = netcheck.report(nets.model_results(listed, written, arguments.corner),
+                           nets.read_references(arguments.corner, listed), nets.read_run(arguments.corner), listed,
+                           ceff.driver_tables(written), arguments.corner, command_line(), ceff.read_calibration())
+    path = folder / "nets.md"
     compare.write_report(text, path)
     print(f"wrote {path}")
     return 0
@@ -201,9 +302,25 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
     step.set_defaults(handler=do_wires)
 
+    step = commands.add_parser("reference", help="transistor-level decks of every case, both edges")
+    step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
+    step.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
+    step.set_defaults(handler=do_reference)
+
+    step = commands.add_parser("dcalc", help="per-sink delay and slew of one net driven by clkbuf_8")
+    step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
+    step.add_argument("--input-slew", type=float, required=True, help="driver input slew in ps")
+    step.add_argument("--liberty", help="our written Liberty (default: the build's of the corner)")
+    step.add_argument("--top", help="module of the Verilog (default: the one no other instantiates)")
+    step.add_argument("--csv", help="write one row per sink and edge to this file")
+    step.add_argument("spef", help="one-net SPEF")
+    step.add_argument("verilog", help="structural Verilog of the same design")
+    step.set_defaults(handler=do_dcalc)
+
     for name, handler, text in (("lib", do_lib, "write our Liberty from the results"),
+                                ("calibrate", do_calibrate, "choose the Rd factors on the tuning trees"),
                                 ("check", do_check, "run our own gates on the results"),
-                                ("report", do_report, "write reports/CORNER/receivers.md, driver.md and wires.md")):
+                                ("report", do_report, "write reports/CORNER/receivers.md, driver.md, wires.md and nets.md")):
         step = commands.add_parser(name, help=text)
         step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
         step.set_defaults(handler=handler)

@@ -43,8 +43,11 @@ DIRECTIONS = ("input", "output", "inout", "internal")
 
 WAVEFORM_VARIABLES = ("input_net_transition", "normalized_voltage")
 
-# Raising this makes every cache file written before it stale.
-CACHE_FORMAT = 1
+RECEIVER_EDGES = ("rise", "fall")
+
+# Raising this makes every cache file written before it stale. Format 2 added the
+# receiver capacitances of pins.
+CACHE_FORMAT = 2
 
 
 # UNITS
@@ -107,6 +110,7 @@ class PinReference:
     capacitance: float | None = None
     rise_capacitance: float | None = None
     fall_capacitance: float | None = None
+    receiver: dict[str, tuple[float, float]] | None = None
 
 
 @dataclass
@@ -358,6 +362,31 @@ def _driver_waveform(library: Group, templates: dict[str, TableTemplate], reader
     )
 
 
+def _receiver(group: Group, reader: _Reader, where: str) -> dict[str, tuple[float, float]] | None:
+    """Pin receiver capacitances, edge -> (C1, C2) in library units, from scalar or one-value tables."""
+    if not group.get_groups("receiver_capacitance"):
+        return None
+    receiver = reader.group(group, "receiver_capacitance", where)
+    where = f"{where}receiver_capacitance: "
+    halves = {}
+    for half in (1, 2):
+        for edge in RECEIVER_EDGES:
+            kind = f"receiver_capacitance{half}_{edge}"
+            table = reader.group(receiver, kind, where)
+            for axis in ("index_1", "index_2"):
+                points = reader.axis(table, axis, f"{where}{kind}: ", required=False)
+                if points is not None and len(points) != 1:
+                    reader.fail(f"{where}{kind}: ", f"{axis} has {len(points)} points, expected 1")
+            rows = reader.numbers(table, "values", f"{where}{kind}: ")
+            if len(rows) != 1 or len(rows[0]) != 1:
+                reader.fail(f"{where}{kind}: ", f"values {rows} are not one number")
+            value = rows[0][0]
+            if not math.isfinite(value) or value <= 0:
+                reader.fail(f"{where}{kind}: ", f"value {value} is not a positive number")
+            halves[(half, edge)] = value
+    return {edge: (halves[(1, edge)], halves[(2, edge)]) for edge in RECEIVER_EDGES}
+
+
 def _pin(group: Group, name: str, reader: _Reader, where: str) -> PinReference:
     direction = reader.text(group, "direction", where)
     if direction not in DIRECTIONS:
@@ -368,6 +397,7 @@ def _pin(group: Group, name: str, reader: _Reader, where: str) -> PinReference:
         capacitance=reader.number(group, "capacitance", where, required=False),
         rise_capacitance=reader.number(group, "rise_capacitance", where, required=False),
         fall_capacitance=reader.number(group, "fall_capacitance", where, required=False),
+        receiver=_receiver(group, reader, where),
     )
 
 
@@ -477,11 +507,19 @@ def _from_json(data: dict) -> LibraryHeader:
     def timing(item):
         return TimingReference(**{**item, "table": Table(**item["table"])})
 
+    def pin(item):
+        receiver = item["receiver"]
+        if receiver is not None:
+            if set(receiver) != set(RECEIVER_EDGES) or any(len(pair) != 2 for pair in receiver.values()):
+                raise LibertyError(f"cached receiver capacitances are garbled: {receiver!r}")
+            receiver = {edge: tuple(pair) for edge, pair in receiver.items()}
+        return PinReference(**{**item, "receiver": receiver})
+
     def cell(item):
         return CellReference(
             name=item["name"],
             area=item["area"],
-            pins={name: PinReference(**pin) for name, pin in item["pins"].items()},
+            pins={name: pin(entry) for name, entry in item["pins"].items()},
             timing=[timing(entry) for entry in item["timing"]],
         )
 
@@ -537,6 +575,17 @@ def input_capacitances(header: LibraryHeader, cell: str) -> dict[str, dict[str, 
             raise LibertyError(f"{header.path}: {cell} pin {name} has no rise_capacitance or fall_capacitance")
         figures[name] = {"rise": pin.rise_capacitance * scale, "fall": pin.fall_capacitance * scale}
     return figures
+
+
+def receiver_capacitances(header: LibraryHeader, cell: str) -> dict[str, dict[str, tuple[float, float]]]:
+    """Receiver capacitances (C1, C2) by edge of each input pin that carries them, in farads."""
+    reference = header.cells.get(cell)
+    if reference is None:
+        raise LibertyError(f"{header.path}: no cell {cell}")
+    scale = header.capacitance_scale
+    return {name: {edge: (pair[0] * scale, pair[1] * scale) for edge, pair in pin.receiver.items()}
+            for name, pin in reference.pins.items()
+            if pin.direction in ("input", "inout") and pin.receiver is not None}
 
 
 # ENTRY POINTS

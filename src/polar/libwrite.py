@@ -32,7 +32,7 @@ MEASURED = ("input", "inout")
 WRITTEN = {
     "area", "capacitance", "rise_capacitance", "fall_capacitance",
     "rise_capacitance_range", "fall_capacitance_range",
-    "related_power_pin", "related_ground_pin", "pg_pin",
+    "related_power_pin", "related_ground_pin", "pg_pin", "receiver_capacitance",
 }
 
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -70,6 +70,7 @@ class PinFigures:
     fall: float
     rise_range: tuple[float, float]
     fall_range: tuple[float, float]
+    receiver: dict[str, tuple[float, float]] | None = None
 
 
 def _number(value, what: str) -> str:
@@ -258,6 +259,28 @@ def _pin_lines(cell: str, pin: str, figures: PinFigures, scale: float) -> list[s
     return lines
 
 
+def _receiver_lines(cell: str, pin: str, figures: PinFigures, scale: float) -> list[str]:
+    """The receiver_capacitance group of a pin, one scalar per edge and half, or nothing."""
+    where = f"{cell} pin {pin} receiver"
+    receiver = figures.receiver
+    if receiver is None:
+        return []
+    if not isinstance(receiver, dict) or set(receiver) != {"rise", "fall"}:
+        raise LibraryWriteError(f"{where} is not a mapping of rise and fall: {receiver!r}")
+    for edge, pair in receiver.items():
+        if not isinstance(pair, (tuple, list)) or len(pair) != 2:
+            raise LibraryWriteError(f"{where} {edge} is not (C1, C2): {pair!r}")
+
+    lines = ["receiver_capacitance () {"]
+    for half in (1, 2):
+        for edge in ("rise", "fall"):
+            farads = _farads(receiver[edge][half - 1], f"{where} capacitance{half} {edge}")
+            lines += [f"    receiver_capacitance{half}_{edge} (scalar) {{",
+                      f'        values ("{_number(farads / scale, where)}");',
+                      "    }"]
+    return lines + ["}"]
+
+
 # RENDERING
 
 def _open(lines: list[str], depth: int, head: str) -> None:
@@ -294,6 +317,8 @@ def _body(lines: list[str], depth: int, body: dict, where: str, cell_figures=Non
         if cell_figures is not None:
             if attributes["direction"] in MEASURED:
                 for line in _pin_lines(where, pin, cell_figures[pin], scale):
+                    lines.append("    " * (depth + 1) + line)
+                for line in _receiver_lines(where, pin, cell_figures[pin], scale):
                     lines.append("    " * (depth + 1) + line)
             if attributes["direction"] != "internal":
                 lines.append("    " * (depth + 1) + f'related_ground_pin : "{GROUND}";')

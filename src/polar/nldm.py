@@ -111,7 +111,7 @@ def input_edge(header: liberty.LibraryHeader, transition: float) -> tuple[np.nda
 
 # DECK
 
-def _pwl(edge: str, voltages: np.ndarray, times: np.ndarray, vdd: float) -> list[tuple[float, float]]:
+def pwl_points(edge: str, voltages: np.ndarray, times: np.ndarray, vdd: float) -> list[tuple[float, float]]:
     shape = voltages if edge == "rise" else 1 - voltages
     return [(0.0, float(shape[0]) * vdd)] + [(START + t, float(v) * vdd) for t, v in zip(times, shape)]
 
@@ -155,7 +155,8 @@ def _edge_lines(edge: str, points, vdd: float, header: liberty.LibraryHeader) ->
     ]
 
 
-def instance_line(subcircuit: netlist.Subcircuit) -> str:
+def instance_line(subcircuit: netlist.Subcircuit, input_node: str = "a", output_node: str = "x",
+                  name: str | None = None) -> str:
     nodes = []
     for port in subcircuit.ports:
         if port in ("VGND", "VNB"):
@@ -163,13 +164,13 @@ def instance_line(subcircuit: netlist.Subcircuit) -> str:
         elif port in ("VPWR", "VPB"):
             nodes.append("vpwr")
         elif port == INPUT:
-            nodes.append("a")
+            nodes.append(input_node)
         elif port == OUTPUT:
-            nodes.append("x")
+            nodes.append(output_node)
         else:
             raise NldmError(f"{subcircuit.path}: {subcircuit.name} port {port} is neither "
                             f"{INPUT}, {OUTPUT} nor a supply")
-    return f"X{subcircuit.name} {' '.join(nodes)} {subcircuit.name}"
+    return f"X{name or subcircuit.name} {' '.join(nodes)} {subcircuit.name}"
 
 
 def row_deck(name: str, header: liberty.LibraryHeader, header_text: str, subcircuit: netlist.Subcircuit,
@@ -180,11 +181,11 @@ def row_deck(name: str, header: liberty.LibraryHeader, header_text: str, subcirc
         raise NldmError(f"{name}: loads {loads} are not positive capacitances")
     vdd = header.nom_voltage
     voltages, times = input_edge(header, transition)
-    rise = _pwl("rise", voltages, times, vdd)
+    rise = pwl_points("rise", voltages, times, vdd)
     source = "VA a 0 pwl(" + " ".join(f"{t:.12e} {v:.6f}" for t, v in rise) + ")"
     edges = []
     for edge in EDGES:
-        edges += _edge_lines(edge, _pwl(edge, voltages, times, vdd), vdd, header)
+        edges += _edge_lines(edge, pwl_points(edge, voltages, times, vdd), vdd, header)
     text = ngspice.render(
         "nldm",
         title=f"{subcircuit.name} {INPUT} to {OUTPUT}, input transition {transition:g}",

@@ -232,20 +232,31 @@ class Response:
         if not self.poles:
             return fraction * transition
 
-        constants = [-1.0 / pole for pole in self.poles]
-        end = transition + SETTLE_CONSTANTS * max(constants)
-        start = min(constants + ([transition] if transition > 0 else [])) * 1e-3
-        times = np.unique(np.concatenate([np.linspace(0.0, end, LINEAR_POINTS),
-                                          np.geomspace(start, end, GEOMETRIC_POINTS)]))
-        values = self.ramp(times, transition) - fraction
-        reached = np.flatnonzero(values >= 0)
-        if reached.size == 0:
-            raise WireError(f"response: never reaches {fraction:g} of the swing within {end:.6g} s")
-        index = reached[0]
-        if values[index] == 0 or index == 0:
-            return float(times[index])
-        return float(brentq(lambda time: float(self.ramp(time, transition)) - fraction,
-                            times[index - 1], times[index], xtol=end * 1e-15, maxiter=200))
+        found = first_crossing(self.ramp, self.poles, transition, fraction)
+        if found is None:
+            raise WireError(f"response: never reaches {fraction:g} of the swing")
+        return found
+
+
+def first_crossing(ramp, poles, transition: float, fraction: float) -> float | None:
+    """First time that ramp(times, transition) of a response with these poles reaches the fraction.
+
+    None where it does not within SETTLE_CONSTANTS of the slowest time constant.
+    """
+    constants = [-1.0 / pole for pole in poles]
+    end = transition + SETTLE_CONSTANTS * max(constants)
+    start = min(constants + ([transition] if transition > 0 else [])) * 1e-3
+    times = np.unique(np.concatenate([np.linspace(0.0, end, LINEAR_POINTS),
+                                      np.geomspace(start, end, GEOMETRIC_POINTS)]))
+    values = ramp(times, transition) - fraction
+    reached = np.flatnonzero(values >= 0)
+    if reached.size == 0:
+        return None
+    index = reached[0]
+    if values[index] == 0 or index == 0:
+        return float(times[index])
+    return float(brentq(lambda time: float(ramp(time, transition)) - fraction,
+                        times[index - 1], times[index], xtol=end * 1e-15, maxiter=200))
 
 
 def _one_pole(m1: float, reason: str) -> Response:

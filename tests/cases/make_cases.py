@@ -305,6 +305,17 @@ def cases() -> list[Case]:
         Case("driver_b", "driver", PICO, lambda layers: driver_node(
             layers, [("met3", 60.0), ("met2", 150.0)], [2.0, 4.0, 6.0, 2.0, 4.0, 6.0], 3)),
 
+        # Ceff in the last load interval of the driver's final grid, at an input slew in its last interval
+        Case("last_interval_a", "last_interval", NANO, lambda layers: balanced(
+            layers, 200.0, [("met3", 800.0), ("met3", 400.0), ("met2", 200.0), ("met2", 100.0)], 5.0, 0)),
+        Case("last_interval_b", "last_interval", PICO, lambda layers: balanced(
+            layers, 300.0, [("met3", 1000.0), ("met3", 500.0), ("met2", 250.0)], 6.0, 3)),
+
+        # The trunk lengths put the rising edge's Ceff on the 74.49 fF and 21.32 fF loads of the driver's grid
+        Case("grid_load_a", "grid_load", PICO, lambda layers: lopsided(
+            layers, [3.0], [("met3", 511.0)], [("met2", 120.0, [4.0] * 8)], 1)),
+        Case("grid_load_b", "grid_load", NANO, lambda layers: spine(layers, 95.4, [3.0] * 4, 2)),
+
         Case("random_a", "random", PICO, lambda layers: random_tree(layers, 7, 5, 40.0)),
         Case("random_b", "random", NANO, lambda layers: random_tree(layers, 19, 9, 120.0)),
         Case("random_c", "random", NANO, lambda layers: random_tree(layers, 31, 14, 100.0)),

@@ -126,6 +126,20 @@ library ("handmade_tt") {
             clock : "true";
             direction : "input";
             fall_capacitance : 1.5;
+            receiver_capacitance () {
+                receiver_capacitance1_fall (scalar) {
+                    values ("1.25");
+                }
+                receiver_capacitance1_rise (scalar) {
+                    values ("1.5");
+                }
+                receiver_capacitance2_fall (scalar) {
+                    values ("1.75");
+                }
+                receiver_capacitance2_rise (scalar) {
+                    values ("2.5");
+                }
+            }
             rise_capacitance : 2.0;
             timing () {
                 fall_constraint ("pulse_3") {

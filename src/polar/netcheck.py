@@ -1,0 +1,340 @@
+import math
+import statistics
+
+from . import ceff, nets, rcdeck, spef, wire
+from .cases import Case
+from .compare import CompareError, Gate, _get, _number, short, worst
+from .liberty import LibraryHeader
+
+PICO = 1e-12
+FEMTO = 1e-15
+EDGES = ("rise", "fall")
+FIGURES = ("delay", "slew")
+
+ABSOLUTE_BOUND = 2e-12
+RELATIVE_BOUND = 0.05
+
+# Ceff of the rising edge within this share of a grid load counts as on it
+GRID_LOAD_SHARE = 0.005
+
+# Rd factors tried by the calibration, as hundredths
+FACTOR_STEPS = range(30, 151, 5)
+
+
+def error_ratio(value: float, reference: float) -> float:
+    return abs(value - reference) / max(ABSOLUTE_BOUND, RELATIVE_BOUND * abs(reference))
+
+
+# PAIRS
+
+def _chosen(cases: dict[str, Case], split: str | None) -> list[str]:
+    chosen = [name for name, case in cases.items() if split is None or case.split == split]
+    if not chosen:
+        raise CompareError(f"no cases in the {split} set")
+    return chosen
+
+
+def _worst(items: list[tuple[float, str]], split: str | None) -> tuple[float, str]:
+    """Worst of the items; with none, because the loop refused every case, an unbounded ratio."""
+    if not items:
+        return math.inf, f"the loop refused every case of the {split or 'whole'} set"
+    return worst(items)
+
+
+def _pairs(models: dict[str, dict[str, ceff.EdgeResult] | str], references: dict[str, dict],
+           cases: dict[str, Case], split: str | None = None):
+    """Each sink and edge of the chosen set, with our result and the reference's figures."""
+    for name in _chosen(cases, split):
+        if name not in models or name not in references:
+            raise CompareError(f"case {name}: no {'model' if name not in models else 'reference'} result")
+        if isinstance(models[name], str):
+            continue
+        reference = references[name]
+        slew = _number(_get(reference, ["input_slew"], name), f"{name} input_slew")
+        if not math.isfinite(slew) or slew <= 0:
+            raise CompareError(f"case {name}: reference input slew {slew!r}")
+        for edge in EDGES:
+            result = models[name][edge]
+            if abs(result.input_slew - slew) > 1e-9 * slew:
+                raise CompareError(f"case {name}: reference run at input slew {slew:.6g} s, "
+                                   f"model at {result.input_slew:.6g} s; the reference is stale")
+            sinks = _get(reference, ["edges", edge, "sinks"], name)
+            if set(sinks) != {sink.name for sink in result.sinks}:
+                raise CompareError(f"case {name} {edge}: reference sinks {sorted(sinks)} differ from the net's")
+            for sink in result.sinks:
+                yield name, edge, sink, sinks[sink.name]
+
+
+def sink_items(models, references, cases, split: str | None) -> list[tuple[float, str]]:
+    items = []
+    for name, edge, sink, figures in _pairs(models, references, cases, split):
+        for figure in FIGURES:
+            where = f"{name} {sink.name} {edge} {figure}"
+            measured = _number(_get(figures, [figure], where), where)
+            items.append((error_ratio(getattr(sink, figure), measured), where))
+    return items
+
+
+def elmore_items(models, references, cases, split: str | None) -> list[tuple[float, str]]:
+    items = []
+    for name, edge, sink, figures in _pairs(models, references, cases, split):
+        where = f"{name} {sink.name} {edge} delay"
+        items.append((error_ratio(sink.elmore_delay, _number(_get(figures, ["delay"], where), where)), where))
+    return items
+
+
+# GATES
+
+def accuracy_gate(models, references, cases) -> Gate:
+    value, where = _worst(sink_items(models, references, cases, "held_out"), "held_out")
+    return Gate("per_sink_held_out_worst_ratio", value, where, 1)
+
+
+def refused_gate(models, cases) -> Gate:
+    """Cases of either set that the loop refused, the first named."""
+    refused = [models[name] for name in _chosen(cases, None) if isinstance(models.get(name), str)]
+    return Gate("cases_refused_by_the_loop", len(refused), refused[0] if refused else f"none of {len(cases)}", 0)
+
+
+def study_lines(models, references, cases) -> list[str]:
+    lines = []
+    tuning, where = _worst(sink_items(models, references, cases, "tuning"), "tuning")
+    lines.append(f"per_sink_tuning_worst_ratio = {tuning:.4g}  (reported beside, the factors were chosen on "
+                 f"these trees, at {where})")
+    for split in ("held_out", "tuning"):
+        value, where = _worst(elmore_items(models, references, cases, split), split)
+        lines.append(f"elmore_only_{split}_worst_ratio = {value:.4g}  (study, not gated, at {where})")
+    return lines
+
+
+def last_interval_gate(models, cases, tables: ceff.DriverTables) -> Gate:
+    """Cases of the last-interval family whose input slew or Ceff is not inside the last interval."""
+    chosen = [name for name, case in cases.items() if case.family == nets.LAST_INTERVAL]
+    if not chosen:
+        raise CompareError(f"no case of the {nets.LAST_INTERVAL} family")
+    slews, loads = tables.index_1, tables.index_2
+    misses = []
+    for name in chosen:
+        if name not in models:
+            raise CompareError(f"case {name}: no model result")
+        if isinstance(models[name], str):
+            misses.append(models[name])
+            continue
+        for edge in EDGES:
+            result = models[name][edge]
+            if not slews[-2] < result.input_slew < slews[-1]:
+                misses.append(f"{name} {edge} input slew {result.input_slew / PICO:.1f} ps")
+            if not loads[-2] < result.ceff < loads[-1]:
+                misses.append(f"{name} {edge} Ceff {result.ceff / FEMTO:.2f} fF")
+    where = ", ".join(misses) if misses else (f"{len(chosen)} cases inside {slews[-2] / PICO:.1f} to "
+                                              f"{slews[-1] / PICO:.1f} ps and {loads[-2] / FEMTO:.2f} to "
+                                              f"{loads[-1] / FEMTO:.2f} fF")
+    return Gate("last_interval_cases_outside", len(misses), where, 0)
+
+
+def nearest_load(value: float, loads: list[float]) -> tuple[float, float]:
+    """The grid load nearest to the value, and the distance as a share of that load."""
+    load = min(loads, key=lambda item: abs(item - value))
+    if load <= 0:
+        return load, math.inf
+    return load, abs(value - load) / load
+
+
+def grid_load_gate(models, cases, tables: ceff.DriverTables) -> Gate:
+    chosen = [name for name, case in cases.items() if case.family == nets.GRID_LOAD]
+    if not chosen:
+        raise CompareError(f"no case of the {nets.GRID_LOAD} family")
+    items = []
+    for name in chosen:
+        if name not in models:
+            raise CompareError(f"case {name}: no model result")
+        if isinstance(models[name], str):
+            items.append((math.inf, models[name]))
+            continue
+        ceff_value = models[name]["rise"].ceff
+        load, share = nearest_load(ceff_value, tables.index_2)
+        items.append((share, f"{name} rise Ceff {ceff_value / FEMTO:.3f} fF, grid load {load / FEMTO:.3f} fF"))
+    value, where = worst(items)
+    return Gate("grid_load_ceff_share_from_load", value, where, GRID_LOAD_SHARE)
+
+
+def planned_processes(cases) -> int:
+    """One deck per case, holding both edges."""
+    return len(cases)
+
+
+def process_gate(run: dict, cases) -> Gate:
+    where = "reference run summary"
+    if not isinstance(run, dict):
+        raise CompareError(f"{where} is not a table: {run!r}")
+    planned = planned_processes(cases)
+    if sorted(run.get("cases") or []) != sorted(cases):
+        raise CompareError(f"{where} holds cases {run.get('cases')}, the build plans {sorted(cases)}")
+    runs = _get(run, ["runs"], where)
+    if not isinstance(runs, list):
+        raise CompareError(f"{where}: runs is not a list")
+    counted = len(runs)
+    for key in ("processes", "model_loads"):
+        value = run.get(key)
+        if isinstance(value, bool) or value != counted:
+            raise CompareError(f"{where}: {key} = {value!r} but {counted} runs are listed, one model load per deck")
+    if counted < planned:
+        raise CompareError(f"{where}: {counted} runs for {planned} planned")
+    return Gate("reference_processes_over_plan", counted - planned, f"{counted} runs for {planned} planned", 0)
+
+
+# CALIBRATION
+
+def _edge_worst(name: str, case: Case, tree: spef.RcTree, reference: dict, written: LibraryHeader,
+                tables: ceff.DriverTables, corner: str, edge: str, factor: float) -> tuple[float, str]:
+    loads, flags = ceff.sink_loads(tree, written, edge)
+    model = wire.analyse(tree, loads)
+    levels = rcdeck.thresholds(written, edge)
+    result = ceff.edge_delays(tree, model, tables, levels, edge, nets.case_slew(case, tables, corner), factor,
+                              tuple(flags))
+    items = []
+    for sink in result.sinks:
+        figures = reference["edges"][edge]["sinks"][sink.name]
+        for figure in FIGURES:
+            items.append((error_ratio(getattr(sink, figure), figures[figure]),
+                          f"{name} {sink.name} {edge} {figure}"))
+    return worst(items)
+
+
+def calibrate(cases: dict[str, Case], references: dict[str, dict], written: LibraryHeader,
+              corner: str) -> dict[str, tuple[float, float, str]]:
+    """Per edge, the factor of least worst ratio over the tuning trees; a tie goes to the factor nearer 1."""
+    tables = ceff.driver_tables(written)
+    tuning = {name: case for name, case in cases.items() if case.split == "tuning"}
+    if not tuning:
+        raise CompareError("no tuning cases to calibrate on")
+    trees = {name: spef.read_file(case.spef) for name, case in tuning.items()}
+    chosen = {}
+    for edge in EDGES:
+        best = None
+        for step in FACTOR_STEPS:
+            factor = step / 100
+            try:
+                value, where = worst([_edge_worst(name, case, trees[name], references[name], written, tables,
+                                                  corner, edge, factor) for name, case in tuning.items()])
+            except ceff.CeffError as error:
+                value, where = math.inf, str(error)
+            key = (value, abs(factor - 1))
+            if best is None or key < best[0]:
+                best = (key, factor, where)
+        if not math.isfinite(best[0][0]):
+            raise CompareError(f"{edge}: the loop refused every factor on the tuning trees, the last at {best[2]}")
+        chosen[edge] = (best[1], best[0][0], best[2])
+    return chosen
+
+
+def calibration_text(corner: str, cell: str, chosen: dict[str, tuple[float, float, str]], command: str) -> str:
+    lines = [f"# Generated by `{command}` (polar.netcheck) from the reference run of the tuning trees. "
+             "Do not edit.",
+             f"# Each factor is the one of {FACTOR_STEPS.start / 100:.2f} to {(FACTOR_STEPS.stop - 1) / 100:.2f} "
+             f"in steps of {FACTOR_STEPS.step / 100:.2f} with the least worst per-sink ratio on those trees.",
+             f"[{corner}.{cell}]"]
+    for edge in EDGES:
+        lines.append(f"{edge} = {chosen[edge][0]:.2f}")
+    for edge in EDGES:
+        factor, value, where = chosen[edge]
+        lines.append(f"# {edge}: tuning worst ratio {value:.3f} at {where}")
+    return "\n".join(lines) + "\n"
+
+
+# REPORT
+
+def _ps(value: float) -> str:
+    return f"{value / PICO:.1f}"
+
+
+def _percent(value: float, reference: float) -> str:
+    return f"{100 * (value - reference) / reference:+.1f}%"
+
+
+def family_rows(models, references, cases) -> list[str]:
+    rows = []
+    families = dict.fromkeys(case.family for case in cases.values())
+    for family in families:
+        members = {name: case for name, case in cases.items() if case.family == family}
+        for split in ("held_out", "tuning"):
+            chosen = {name: case for name, case in members.items() if case.split == split}
+            if not chosen:
+                continue
+            ours = sink_items(models, references, chosen, None)
+            elmore = elmore_items(models, references, chosen, None)
+            value, where = worst(ours)
+            rows.append(f"| {family} | {split} | {value:.2f} | "
+                        f"{statistics.median(item[0] for item in ours):.2f} | "
+                        f"{worst(elmore)[0]:.2f} | {statistics.median(item[0] for item in elmore):.2f} | {where} |")
+    return rows
+
+
+def report(models, references, run: dict, cases: dict[str, Case], tables: ceff.DriverTables, corner: str,
+           command: str, calibration: dict) -> str:
+    gate = accuracy_gate(models, references, cases)
+    others = [refused_gate(models, cases), last_interval_gate(models, cases, tables),
+              grid_load_gate(models, cases, tables), process_gate(run, cases)]
+    factors = calibration.get((corner, tables.cell), {})
+    lines = [
+        f"# Clock nets at {corner}",
+        "",
+        f"Generated by `{command}` from the reference decks of `{run['command']}`, started {run['started']}.",
+        f"That run took {run['wall_seconds']:.1f} s of wall time on {run['workers']} workers and "
+        f"{run['processes']} ngspice processes, one deck per case with both edges.",
+        "",
+        "Our figures come from `polar.ceff` on our written Liberty: the Thevenin driver fitted to our "
+        f"clkbuf_8 tables with Rd factors {factors.get('rise', 1.0):.2f} (rise) and "
+        f"{factors.get('fall', 1.0):.2f} (fall) from `polar calibrate` on the tuning trees, into the pi model, "
+        "and each sink's two-pole response, with each sink loaded by its receiver capacitance over the slew "
+        "window. The reference is our transistor-level deck of the same case: clkbuf_8's extracted netlist driven "
+        "by the library's driver waveform, the whole RC tree, and every sink as its extracted netlist in the "
+        "state whose capacitance our Liberty carries. Delays run from the driver input's threshold crossing to "
+        "the sink pin's, slews are between the slew thresholds over the derate, in ps. Elmore-only is the pin "
+        "delay of our model plus the sink's Elmore delay. A ratio is the error over max(2 ps, 5%).",
+        "",
+        "## Gates and figures",
+        "",
+        "| Figure | Value | Limit | Where |",
+        "|---|---|---|---|",
+        f"| {gate.name} | {gate.value:.3f} | {gate.limit:g} | {gate.where} |",
+        *(f"| {other.name} | {other.value:.4g} | {other.limit:g} | {other.where} |" for other in others),
+    ]
+    for line in study_lines(models, references, cases):
+        name, rest = line.split(" = ", 1)
+        value, note = rest.split("  ", 1)
+        lines.append(f"| {name} | {value} | not gated | {note.strip('()')} |")
+
+    lines += ["", "## Families", "",
+              "| Family | Set | Worst ratio | Median ratio | Elmore-only worst | Elmore-only median | Worst at |",
+              "|---|---|---|---|---|---|---|", *family_rows(models, references, cases)]
+
+    lines += ["", "## Nets", "",
+              "| Case | Set | Input slew | Edge | Total C (fF) | Ceff (fF) | Rd (ohm) | Load | Pin delay, ours / deck "
+              "| Pin slew, ours / deck | Flags |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, case in cases.items():
+        for edge in EDGES:
+            result, pin = models[name][edge], references[name]["edges"][edge]["pin"]
+            lines.append(
+                f"| {name} | {case.split} | {_ps(result.input_slew)} | {edge} "
+                f"| {result.total_capacitance / FEMTO:.2f} | {result.ceff / FEMTO:.2f} "
+                f"| {result.driver_resistance:.0f} | {result.load.kind.replace('_', ' ')} "
+                f"| {_ps(result.pin_delay)} / {_ps(pin['delay'])} | {_ps(result.pin_slew)} / {_ps(pin['slew'])} "
+                f"| {'; '.join(result.flags) or 'none'} |")
+
+    for name in cases:
+        lines += ["", f"### {name}", "",
+                  "| Sink | Cell | Edge | State | Delay, ours / deck | Error | Elmore-only error | Slew, ours / deck "
+                  "| Error |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for edge in EDGES:
+            sinks = references[name]["edges"][edge]["sinks"]
+            for sink in models[name][edge].sinks:
+                deck = sinks[sink.name]
+                lines.append(
+                    f"| {sink.name} | {short(sink.cell)} | {edge} | {deck['state']} "
+                    f"| {_ps(sink.delay)} / {_ps(deck['delay'])} | {_percent(sink.delay, deck['delay'])} "
+                    f"| {_percent(sink.elmore_delay, deck['delay'])} "
+                    f"| {_ps(sink.slew)} / {_ps(deck['slew'])} | {_percent(sink.slew, deck['slew'])} |")
+    return "\n".join(lines) + "\n"

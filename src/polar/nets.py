@@ -1,0 +1,164 @@
+import dataclasses
+import json
+import time
+from datetime import datetime, timezone
+from pathlib import Path
+
+from . import ceff, characterise, corners, kit, ngspice, reference, spef, verilog
+from .cases import Case
+from .liberty import LibraryHeader
+
+EDGES = ("rise", "fall")
+
+# Families with a rule of their own
+LAST_INTERVAL = "last_interval"
+GRID_LOAD = "grid_load"
+
+
+class NetsError(Exception):
+    pass
+
+
+# INPUT SLEW
+
+def last_interval_slew(tables: ceff.DriverTables) -> float:
+    """Midpoint of the last input-transition interval of the driver's final grid."""
+    axis = tables.index_1
+    if len(axis) < 2:
+        raise NetsError(f"{tables.cell}: input-transition axis {axis} has no interval")
+    return (axis[-2] + axis[-1]) / 2
+
+
+def case_slew(case: Case, tables: ceff.DriverTables, corner: str) -> float:
+    if case.family == LAST_INTERVAL:
+        return last_interval_slew(tables)
+    return corners.corner(corner).reference_slew
+
+
+# FILES
+
+def results_folder(corner: str, root: Path = Path("build")) -> Path:
+    return root / "results" / corner / "nets"
+
+
+def result_path(corner: str, case: str, root: Path = Path("build")) -> Path:
+    return results_folder(corner, root) / f"{case}.json"
+
+
+def run_path(corner: str, root: Path = Path("build")) -> Path:
+    return results_folder(corner, root) / "run.json"
+
+
+def _read_json(path: Path, what: str) -> dict:
+    try:
+        return json.loads(path.read_text())
+    except OSError:
+        raise NetsError(f"{path}: no {what}") from None
+    except json.JSONDecodeError as error:
+        raise NetsError(f"{path}: not JSON: {error}") from None
+
+
+def read_references(corner: str, cases: dict[str, Case], root: Path = Path("build")) -> dict[str, dict]:
+    return {name: _read_json(result_path(corner, name, root), f"reference result for case {name}")
+            for name in cases}
+
+
+def read_run(corner: str, root: Path = Path("build")) -> dict:
+    return _read_json(run_path(corner, root), "reference run summary")
+
+
+# REFERENCE RUN
+
+def run_references(corner: str, cases: dict[str, Case], written: LibraryHeader, workers: int,
+                   root: Path = Path("build"), command: str = "") -> dict:
+    """One transistor-level deck per case, both edges, every sink in the state our Liberty carries."""
+    started = time.monotonic()
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    tables = ceff.driver_tables(written)
+    receivers = characterise.read_results(corner, characterise.WRITTEN_VIEW, characterise.built_cells(), root)
+    header_text = characterise.header_lines(corner, written)
+
+    folder = results_folder(corner, root)
+    run_path(corner, root).unlink(missing_ok=True)
+    prepared = {}
+    for name, case in cases.items():
+        result_path(corner, name, root).unlink(missing_ok=True)
+        tree = spef.read_file(case.spef)
+        slew = case_slew(case, tables, corner)
+        states = reference.sink_states(tree, receivers)
+        deck, placed = reference.case_deck(f"{corner}_{name}", tree, written, header_text, tables, slew, states,
+                                           root)
+        prepared[name] = (tree, slew, deck, placed)
+
+    results = ngspice.run_all([item[2] for item in prepared.values()], workers,
+                              root=root / "runs" / f"{corner}_nets")
+    for (name, (tree, slew, _, placed)), result in zip(prepared.items(), results):
+        characterise.write_json(result_path(corner, name, root),
+                                reference.case_result(name, tree, placed, result, written, slew))
+
+    summary = {
+        "command": command, "started": stamp, "corner": corner, "cases": list(cases), "workers": workers,
+        "wall_seconds": round(time.monotonic() - started, 1),
+        "processes": len(results), "model_loads": len(results),
+        "runs": [{"deck": result.name, "seconds": round(result.seconds, 2), "points": result.points}
+                 for result in results],
+    }
+    folder.mkdir(parents=True, exist_ok=True)
+    characterise.write_json(run_path(corner, root), summary)
+    return summary
+
+
+# MODEL
+
+def model_results(cases: dict[str, Case], written: LibraryHeader, corner: str,
+                  calibration: Path = ceff.CALIBRATION, strict: bool = True) -> dict[str, dict | str]:
+    """Both edges of each case; without strict, a case the loop refuses gives its error as text."""
+    tables = ceff.driver_tables(written)
+    results = {}
+    for name, case in cases.items():
+        tree = spef.read_file(case.spef)
+        try:
+            results[name] = ceff.net_delays(tree, written, corner, case_slew(case, tables, corner), tables,
+                                            calibration)
+        except ceff.CeffError as error:
+            if strict:
+                raise NetsError(f"case {name}: {error}") from None
+            results[name] = f"case {name}: {error}"
+    return results
+
+
+# NETLIST
+
+def join_netlist(tree: spef.RcTree, module: verilog.Module) -> spef.RcTree:
+    """The tree with each pin's cell from the Verilog, after checking that both name the same pins."""
+    if tree.driver.port:
+        raise NetsError(f"net {tree.net}: driven by port {tree.driver.name}, not by {kit.DRIVER}")
+    instances = {instance.name: instance for instance in module.instances}
+    on_net = set(module.pins_on(tree.net))
+    if not on_net:
+        raise NetsError(f"module {module.name}: no pin on net {tree.net}")
+
+    joined = []
+    for connection in (tree.driver, *tree.loads):
+        if connection.port:
+            raise NetsError(f"net {tree.net}: port {connection.name} is on the net, and the loop has no load "
+                            "for a port")
+        instance = instances.get(connection.instance)
+        if instance is None:
+            raise NetsError(f"net {tree.net}: SPEF pin {connection.name} names instance {connection.instance}, "
+                            f"which module {module.name} lacks")
+        if connection.cell and connection.cell != instance.cell:
+            raise NetsError(f"net {tree.net}: SPEF gives {connection.instance} cell {connection.cell}, "
+                            f"the Verilog {instance.cell}")
+        if (connection.instance, connection.pin) not in on_net:
+            raise NetsError(f"net {tree.net}: SPEF pin {connection.name} is not on that net in module {module.name}")
+        joined.append(dataclasses.replace(connection, cell=instance.cell))
+
+    named = {(item.instance, item.pin) for item in joined}
+    extra = sorted(on_net - named)
+    if extra:
+        raise NetsError(f"net {tree.net}: the Verilog connects {extra[0][0]}:{extra[0][1]} to the net, the SPEF does not")
+    driver, loads = joined[0], tuple(joined[1:])
+    if driver.cell != kit.DRIVER:
+        raise NetsError(f"net {tree.net}: driven by {driver.cell}, not {kit.DRIVER}")
+    return dataclasses.replace(tree, driver=driver, loads=loads)

@@ -1,0 +1,317 @@
+import csv
+import math
+import re
+from pathlib import Path
+
+import pytest
+from scipy.optimize import brentq
+
+from invented import invented_header as make_header
+from polar import ceff, liberty, nets, spef
+from polar.cases import Case
+from polar.cli import DCALC_COLUMNS, main
+from polar.libwrite import ArcTables, PinFigures, write_library
+from polar.table import Table
+
+PS = 1e-12
+FEMTO = 1e-15
+BUFFER = "sky130_fd_sc_hd__clkbuf_8"
+FLOP = "sky130_fd_sc_hd__dfrtp_4"
+TREES = Path(__file__).resolve().parent / "cases" / "trees"
+SPEF = TREES / "resistor_a.spef"
+VERILOG = TREES / "resistor_a.v"
+
+SOURCE = 500.0
+SLEWS = [0, 10, 50, 200]
+LOADS = [0.5, 1, 2, 5, 10, 20, 50]
+TEMPLATE = "driver_template_4x7"
+
+
+# RAMP BEHIND A RESISTOR
+
+def ramp_through_rc(time: float, constant: float, transition: float) -> float:
+    """A 0 to 1 ramp of the transition through one RC, by hand."""
+    if time <= 0:
+        return 0.0
+    if transition == 0:
+        return 1 - math.exp(-time / constant)
+    if time <= transition:
+        return (time - constant * (1 - math.exp(-time / constant))) / transition
+    return 1 - constant / transition * (math.exp((transition - time) / constant) - math.exp(-time / constant))
+
+
+def crossing(fraction: float, constant: float, transition: float) -> float:
+    return brentq(lambda t: ramp_through_rc(t, constant, transition) - fraction, 1e-18, 1e-8, xtol=1e-18)
+
+
+def buffer_arc() -> ArcTables:
+    """The ramp of each 20 to 80% slew behind 500 ohm into each load, in ns and pF."""
+    delay, slew = [], []
+    for input_slew in SLEWS:
+        transition = input_slew * PS / 0.6
+        delay.append([(crossing(0.5, SOURCE * load * FEMTO, transition) - transition / 2) / 1e-9
+                      for load in LOADS])
+        slew.append([(crossing(0.8, SOURCE * load * FEMTO, transition)
+                      - crossing(0.2, SOURCE * load * FEMTO, transition)) / 1e-9 for load in LOADS])
+    tables = {"cell_rise": delay, "cell_fall": delay, "rise_transition": slew, "fall_transition": slew}
+    return ArcTables("X", "A", "positive_unate", "combinational", TEMPLATE, tuple(slew * 1e-3 for slew in SLEWS),
+                     tuple(load * 1e-3 for load in LOADS), tables)
+
+
+# LIBRARY
+
+def pin(rise, fall, receiver) -> PinFigures:
+    receiver = {edge: (first * FEMTO, second * FEMTO) for edge, (first, second) in receiver.items()}
+    return PinFigures(rise * FEMTO, fall * FEMTO, (0.9 * rise * FEMTO, rise * FEMTO),
+                      (0.8 * fall * FEMTO, fall * FEMTO), receiver)
+
+
+# Over the slew window the CLK receiver loads 2.2 fF on a rise and 1.8 fF on a fall, unlike
+# its rise_capacitance and fall_capacitance, so the totals show which figure was taken
+FIGURES = {
+    BUFFER: {"A": pin(2.1, 2.0, {"rise": (2.0, 2.2), "fall": (1.9, 2.1)})},
+    FLOP: {"CLK": pin(1.9, 1.7, {"rise": (2.0, 2.4), "fall": (1.6, 2.0)}),
+           "D": pin(1.9, 1.85, {"rise": (1.8, 1.9), "fall": (1.8, 1.85)}),
+           "RESET_B": pin(3.2, 3.1, {"rise": (3.0, 3.2), "fall": (3.0, 3.1)})},
+}
+TOTAL = {"rise": 2.2 * FEMTO, "fall": 1.8 * FEMTO}
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory) -> Path:
+    path = tmp_path_factory.mktemp("lib") / "polar_hd__tt_025C_1v80.lib"
+    write_library(make_header(), FIGURES, [BUFFER, FLOP], path, arcs={BUFFER: [buffer_arc()]})
+    return path
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch, capsys, library):
+    # The Liberty cache goes under the working folder, so we work in tmp_path
+    monkeypatch.chdir(tmp_path)
+
+    def dcalc(spef_path=SPEF, verilog_path=VERILOG, slew="50", csv_path=None):
+        csv_path = csv_path or tmp_path / "dcalc.csv"
+        code = main(["dcalc", "--corner", "tt", "--input-slew", slew, "--liberty", str(library), "--csv",
+                     str(csv_path), str(spef_path), str(verilog_path)])
+        captured = capsys.readouterr()
+        return code, captured.out, captured.err
+
+    return dcalc
+
+
+def edited(tmp_path: Path, source: Path, *changes) -> Path:
+    text = source.read_text()
+    for old, new in changes:
+        assert old in text, f"{old!r} not in {source.name}"
+        text = text.replace(old, new)
+    path = tmp_path / source.name
+    path.write_text(text)
+    return path
+
+
+# NORMAL RUN
+
+def edge_line(out: str, edge: str) -> dict[str, float]:
+    match = re.search(rf"^{edge}: total (\S+) fF, .* Rd (\S+) ohm, Ceff (\S+) fF, pin delay (\S+) ps, "
+                      rf"pin slew (\S+) ps, flags: (.*)$", out, re.M)
+    assert match, f"no {edge} line in {out!r}"
+    return dict(zip(("total", "rd", "ceff", "pin_delay", "pin_slew"), map(float, match.groups()[:5])))
+
+
+def test_dcalc_prints_both_edges(run, tmp_path):
+    code, out, err = run()
+    assert (code, err) == (0, "")
+    assert out.startswith("net clk of resistor_a, input slew 50 ps, corner tt, ")
+    for edge in ("rise", "fall"):
+        figures = edge_line(out, edge)
+        assert figures["total"] == pytest.approx(TOTAL[edge] / FEMTO, abs=1e-3)
+        assert 0 < figures["ceff"] <= figures["total"]
+
+        # The CLI reads the package's calibration, so Rd is 500 ohm times its tt factor of clkbuf_8
+        factor = ceff.calibration_factor("tt", BUFFER, edge)
+        assert figures["rd"] == pytest.approx(SOURCE * factor, abs=0.5)
+    assert f"wrote {tmp_path / 'dcalc.csv'}" in out
+
+
+def test_dcalc_writes_one_row_per_sink_and_edge(run, tmp_path):
+    assert run()[0] == 0
+    with open(tmp_path / "dcalc.csv", newline="") as file:
+        reader = csv.DictReader(file)
+        rows = list(reader)
+    assert tuple(reader.fieldnames) == DCALC_COLUMNS
+    assert [(row["net"], row["edge"], row["sink"], row["cell"], row["pin"]) for row in rows] == [
+        ("clk", "rise", "s1:CLK", FLOP, "CLK"), ("clk", "fall", "s1:CLK", FLOP, "CLK")]
+    for row in rows:
+        for column in DCALC_COLUMNS[5:-1]:
+            if column != "load":
+                assert math.isfinite(float(row[column])), column
+        assert float(row["input_slew_ps"]) == 50.0
+        assert float(row["total_ff"]) == pytest.approx(TOTAL[row["edge"]] / FEMTO, abs=1e-4)
+        assert float(row["delay_ps"]) > float(row["pin_delay_ps"])
+        assert row["load"] == ceff.ONE_POLE
+
+
+def test_dcalc_sink_lines(run):
+    out = run()[1]
+    assert re.search(r"^s1:CLK\s+rise\s+\d+\.\d{3}\s+\d+\.\d{3}\s+\d+\.\d{3}$", out, re.M)
+    assert re.search(r"^s1:CLK\s+fall\s+\d+\.\d{3}\s+\d+\.\d{3}\s+\d+\.\d{3}$", out, re.M)
+
+
+def test_input_slew_just_above_zero_runs(run):
+    assert run(slew="0.001")[0] == 0
+
+
+# HAND FIGURES
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_one_resistor_pin_delay_is_the_table_at_the_total(library, tmp_path, edge):
+    # Factor 1 from an empty calibration file. 80 ohm against 500 ohm shields little, so the
+    # pin sees nearly the total, and the table is exact at 50 ps
+    calibration = tmp_path / "calibration.toml"
+    calibration.write_text("")
+    header = liberty.read_header(library, [BUFFER, FLOP], tmp_path / "cache")
+    tree = spef.read_file(SPEF)
+    tables = ceff.driver_tables(header)
+    result = ceff.net_delays(tree, header, "tt", 50 * PS, tables, calibration)[edge]
+    assert result.total_capacitance == pytest.approx(TOTAL[edge], rel=1e-9)
+    assert result.driver_resistance == pytest.approx(SOURCE, rel=1e-3)
+    table_delay = tables.value("delay", edge, 50 * PS, TOTAL[edge], "hand")
+    hand_delay = crossing(0.5, SOURCE * TOTAL[edge], 50 * PS / 0.6) - 50 * PS / 1.2
+    assert table_delay == pytest.approx(hand_delay, rel=0.01)
+    assert result.pin_delay == pytest.approx(table_delay, rel=0.01)
+
+
+def test_library_tables_are_the_hand_ramp(library, tmp_path):
+    header = liberty.read_header(library, [BUFFER, FLOP], tmp_path / "cache")
+    tables = ceff.driver_tables(header)
+    assert tables.index_1 == pytest.approx([slew * PS for slew in SLEWS])
+    assert tables.index_2 == pytest.approx([load * FEMTO for load in LOADS])
+
+    # A step into 2 fF through 500 ohm: RC ln 2 and RC ln 4
+    assert tables.value("delay", "rise", 0.0, 2 * FEMTO, "hand") == pytest.approx(1e-12 * math.log(2), rel=1e-6)
+    assert tables.value("slew", "fall", 0.0, 2 * FEMTO, "hand") == pytest.approx(1e-12 * math.log(4), rel=1e-6)
+    assert liberty.receiver_capacitances(header, FLOP)["CLK"]["rise"] == pytest.approx((2.0 * FEMTO, 2.4 * FEMTO))
+
+
+# ERRORS
+
+def failed(result, *names):
+    code, out, err = result
+    assert code == 1
+    assert err.startswith("polar dcalc: ")
+    for name in names:
+        assert name in err, f"{name!r} not in {err!r}"
+
+
+def test_sink_cell_our_liberty_lacks(run, tmp_path):
+    cell = "sky130_fd_sc_hd__inv_1"
+    spef_path = edited(tmp_path, SPEF, (FLOP, cell))
+    verilog_path = edited(tmp_path, VERILOG, (FLOP, cell))
+    failed(run(spef_path, verilog_path), f"missing cell {cell}")
+    assert not (tmp_path / "dcalc.csv").exists()
+
+
+def test_verilog_cell_other_than_the_spef(run, tmp_path):
+    cell = "sky130_fd_sc_hd__inv_1"
+    verilog_path = edited(tmp_path, VERILOG, (FLOP, cell))
+    failed(run(verilog_path=verilog_path), f"SPEF gives s1 cell {FLOP}, the Verilog {cell}")
+
+
+@pytest.mark.parametrize("other", ["GATE", "Q"])
+def test_spef_pin_whose_cell_lacks_it(run, tmp_path, other):
+    spef_path = edited(tmp_path, SPEF, ("*3:CLK", f"*3:{other}"))
+    verilog_path = edited(tmp_path, VERILOG, (".CLK(clk)", f".{other}(clk)"), (".Q(s1_q)", ".QN(s1_q)"))
+    failed(run(spef_path, verilog_path), f"s1:{other}", f"no input pin {other} on {FLOP}")
+
+
+def test_verilog_with_an_extra_sink(run, tmp_path):
+    verilog_path = edited(tmp_path, VERILOG, ("endmodule", f"  {FLOP} s2 (.CLK(clk));\nendmodule"))
+    failed(run(verilog_path=verilog_path), "the Verilog connects s2:CLK to the net, the SPEF does not")
+
+
+def test_spef_pin_on_another_net_in_the_verilog(run, tmp_path):
+    verilog_path = edited(tmp_path, VERILOG, (".CLK(clk)", ".CLK(clk_in)"))
+    failed(run(verilog_path=verilog_path), "SPEF pin s1:CLK is not on that net")
+
+
+def test_spef_instance_the_verilog_lacks(run, tmp_path):
+    spef_path = edited(tmp_path, SPEF, ("*3 s1", "*3 s9"))
+    failed(run(spef_path=spef_path), "SPEF pin s9:CLK names instance s9, which module resistor_a lacks")
+
+
+def test_driver_other_than_clkbuf_8(run, tmp_path):
+    other = "sky130_fd_sc_hd__clkbuf_4"
+    spef_path = edited(tmp_path, SPEF, (BUFFER, other))
+    verilog_path = edited(tmp_path, VERILOG, (BUFFER, other))
+    failed(run(spef_path, verilog_path), f"driven by {other}, not {BUFFER}")
+
+
+def with_port(tmp_path: Path, direction: str, declaration: str) -> tuple[Path, Path]:
+    spef_path = edited(tmp_path, SPEF, ("s1_q O\n", f"s1_q O\nclk_out {direction}\n"),
+                       ("*I *3:CLK I", f"*P clk_out {direction}\n*I *3:CLK I"),
+                       ("1 *2:X *3:CLK 0.08", "1 *2:X *3:CLK 0.08\n2 *2:X clk_out 0.05"))
+    verilog_path = edited(tmp_path, VERILOG, ("(clk_in, s1_q)", "(clk_in, s1_q, clk_out)"),
+                          ("  output s1_q;", f"  output s1_q;\n  {declaration} clk_out;"),
+                          ("endmodule", "  assign clk_out = clk;\nendmodule"))
+    return spef_path, verilog_path
+
+
+def test_inout_port_on_the_net_fails_naming_it(run, tmp_path):
+    failed(run(*with_port(tmp_path, "B", "inout")), "clk_out")
+
+
+def test_output_port_on_the_net_is_named(run, tmp_path):
+    code, out, err = run(*with_port(tmp_path, "O", "output"))
+    assert "clk_out" in out + err
+
+
+def test_missing_spef(run, tmp_path):
+    failed(run(spef_path=tmp_path / "absent.spef"), f"{tmp_path / 'absent.spef'}: SPEF file not found")
+
+
+def test_garbled_verilog(run, tmp_path):
+    verilog_path = edited(tmp_path, VERILOG, (".A(clk_in), .X(clk)", ".A(clk_in) .X(clk)"))
+    failed(run(verilog_path=verilog_path), str(verilog_path), "instance drv")
+
+
+@pytest.mark.parametrize("slew", ["0", "-1", "nan"])
+def test_input_slew_not_positive(run, tmp_path, slew):
+    failed(run(slew=slew), f"input slew {float(slew)} ps is not positive")
+    assert not (tmp_path / "dcalc.csv").exists()
+
+
+# INPUT SLEW OF A CASE
+
+def slew_tables(index_1, time_scale=1.0) -> ceff.DriverTables:
+    table = Table(index_1, [1.0, 2.0], [[1.0, 2.0] for _ in index_1])
+    return ceff.DriverTables(BUFFER, {"rise": table, "fall": table}, {"rise": table, "fall": table}, time_scale)
+
+
+def case(name: str) -> Case:
+    return Case(name, TREES / f"{name}.spef", TREES / f"{name}.v", "tuning")
+
+
+def test_last_interval_takes_the_midpoint_of_the_last_interval():
+    tables = slew_tables([10 * PS, 50 * PS, 200 * PS, 800 * PS])
+    assert nets.case_slew(case("last_interval_a"), tables, "tt") == pytest.approx(500 * PS)
+
+
+def test_last_interval_in_library_units():
+    tables = slew_tables([0.01, 0.05, 0.2], time_scale=1e-9)
+    assert nets.case_slew(case("last_interval_b"), tables, "tt") == pytest.approx(125 * PS)
+
+
+@pytest.mark.parametrize("name", ["balanced_a", "grid_load_a", "resistor_a", "spine_b"])
+def test_other_families_take_the_corner_slew(name):
+    tables = slew_tables([10 * PS, 50 * PS, 200 * PS, 800 * PS])
+    assert nets.case_slew(case(name), tables, "tt") == 50 * PS
+
+
+def test_last_interval_of_one_point_raises():
+    with pytest.raises(nets.NetsError, match=f"{BUFFER}: input-transition axis .* has no interval"):
+        nets.case_slew(case("last_interval_a"), slew_tables([50 * PS]), "tt")
+
+
+def test_unknown_corner_raises():
+    with pytest.raises(KeyError, match="unknown corner 'nocorner'"):
+        nets.case_slew(case("balanced_a"), slew_tables([10 * PS, 50 * PS]), "nocorner")

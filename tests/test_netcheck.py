@@ -1,0 +1,438 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from polar import ceff, kit, netcheck, spef, wire
+from polar.cases import Case
+from polar.compare import CompareError
+from polar.table import Table
+
+PS = 1e-12
+FF = 1e-15
+EDGES = ("rise", "fall")
+SINK_CELL = "sky130_fd_sc_hd__dfrtp_4"
+REFUSED = "case balanced_b: net clk: rise Ceff did not converge in 50 steps (last 2e-14 F)"
+
+SLEWS = [10 * PS, 50 * PS, 200 * PS, 800 * PS]
+LOADS = [1 * FF, 5 * FF, 20 * FF, 50 * FF]
+
+
+def case(name, split="held_out"):
+    return Case(name, Path(f"{name}.spef"), Path(f"{name}.v"), split)
+
+
+def sink(name="s0:CLK", delay=100 * PS, slew=80 * PS, elmore_delay=None):
+    return ceff.SinkResult(name, SINK_CELL, "CLK", delay, slew, 1 * PS,
+                           delay if elmore_delay is None else elmore_delay, "closed form")
+
+
+def model(*sinks, input_slew=50 * PS, ceff_value=30 * FF):
+    """Both edges alike."""
+    sinks = sinks or (sink(),)
+    return {edge: ceff.EdgeResult(
+        net="clk", edge=edge, input_slew=input_slew, total_capacitance=40 * FF,
+        pi=wire.PiModel(10 * FF, 100.0, 30 * FF), load=ceff.Load(ceff.PI, 10 * FF, 100.0, 30 * FF),
+        driver_resistance=300.0, ceff=ceff_value, steps=3, source=ceff.Source(300.0, 20 * PS, 40 * PS, False),
+        table_delay=60 * PS, table_slew=70 * PS, pin_delay=60 * PS, pin_slew=70 * PS, sinks=tuple(sinks))
+        for edge in EDGES}
+
+
+def reference(name, sinks=("s0:CLK",), delay=100 * PS, slew=80 * PS, input_slew=50 * PS):
+    """Shaped as polar.reference.case_result writes it, each sink at the same figures on both edges."""
+    return {"case": name, "input_slew": input_slew,
+            "edges": {edge: {"pin": {"delay": 60 * PS, "slew": 70 * PS},
+                             "sinks": {sink_name: {"cell": SINK_CELL, "pin": "CLK", "state": "low", "delay": delay,
+                                                   "slew": slew} for sink_name in sinks}}
+                      for edge in EDGES}}
+
+
+def one_case(*sinks, split="held_out", **figures):
+    name = "balanced_a"
+    sinks = sinks or (sink(),)
+    return ({name: model(*sinks)}, {name: reference(name, [item.name for item in sinks], **figures)},
+            {name: case(name, split)})
+
+
+def tables():
+    table = Table(SLEWS, LOADS, [[100 * PS] * len(LOADS)] * len(SLEWS))
+    return ceff.DriverTables(kit.DRIVER, {"rise": table, "fall": table}, {"rise": table, "fall": table})
+
+
+# ACCURACY GATE
+
+def test_delay_within_five_percent_passes():
+    # 5% of 100 ps is 5 ps, so 4.9 ps off is 0.98 of the bound
+    gate = netcheck.accuracy_gate(*one_case(sink(delay=104.9 * PS)))
+    assert gate.passed and gate.value == pytest.approx(0.98)
+
+
+def test_delay_just_past_five_percent_fails():
+    gate = netcheck.accuracy_gate(*one_case(sink(delay=94.9 * PS)))
+    assert not gate.passed and gate.value == pytest.approx(1.02)
+
+
+@pytest.mark.parametrize("delay, ratio", [(11.9 * PS, 0.95), (12.1 * PS, 1.05)])
+def test_small_delay_takes_two_picoseconds(delay, ratio):
+    # 5% of 10 ps is 0.5 ps, below the 2 ps floor
+    gate = netcheck.accuracy_gate(*one_case(sink(delay=delay, slew=10 * PS), delay=10 * PS, slew=10 * PS))
+    assert gate.value == pytest.approx(ratio) and gate.passed == (ratio < 1)
+
+
+@pytest.mark.parametrize("slew, ratio", [(104.9 * PS, 0.98), (105.1 * PS, 1.02)])
+def test_slew_against_five_percent(slew, ratio):
+    gate = netcheck.accuracy_gate(*one_case(sink(slew=slew), slew=100 * PS))
+    assert gate.value == pytest.approx(ratio) and gate.passed == (ratio < 1)
+    assert gate.where == "balanced_a s0:CLK rise slew"
+
+
+@pytest.mark.parametrize("slew, ratio", [(11.9 * PS, 0.95), (7.9 * PS, 1.05)])
+def test_small_slew_takes_two_picoseconds(slew, ratio):
+    gate = netcheck.accuracy_gate(*one_case(sink(delay=10 * PS, slew=slew), delay=10 * PS, slew=10 * PS))
+    assert gate.value == pytest.approx(ratio) and gate.passed == (ratio < 1)
+
+
+def test_tuning_case_far_off_leaves_the_gate_passing():
+    models, references, cases = one_case(sink(delay=101 * PS))
+    models["balanced_t"] = model(sink(delay=150 * PS))
+    references["balanced_t"] = reference("balanced_t")
+    cases["balanced_t"] = case("balanced_t", "tuning")
+    gate = netcheck.accuracy_gate(models, references, cases)
+    assert gate.passed and gate.value == pytest.approx(0.2)
+    line = netcheck.study_lines(models, references, cases)[0]
+    assert line.startswith("per_sink_tuning_worst_ratio = 10 ") and "balanced_t s0:CLK rise delay" in line
+
+
+@pytest.mark.parametrize("order", [("s0:CLK", "s1:CLK"), ("s1:CLK", "s0:CLK")])
+def test_worst_sink_in_either_order(order):
+    sinks = {"s0:CLK": sink("s0:CLK", delay=101 * PS), "s1:CLK": sink("s1:CLK", delay=103 * PS)}
+    gate = netcheck.accuracy_gate(*one_case(*(sinks[name] for name in order)))
+    assert gate.value == pytest.approx(0.6) and gate.where == "balanced_a s1:CLK rise delay"
+
+
+@pytest.mark.parametrize("order", [("balanced_a", "balanced_b"), ("balanced_b", "balanced_a")])
+def test_worst_case_in_either_order(order):
+    delays = {"balanced_a": 101 * PS, "balanced_b": 103 * PS}
+    models = {name: model(sink(delay=delays[name])) for name in order}
+    references = {name: reference(name) for name in order}
+    cases = {name: case(name) for name in order}
+    gate = netcheck.accuracy_gate(models, references, cases)
+    assert gate.value == pytest.approx(0.6) and gate.where == "balanced_b s0:CLK rise delay"
+
+
+def test_no_held_out_case_fails():
+    with pytest.raises(CompareError, match="held_out"):
+        netcheck.accuracy_gate(*one_case(split="tuning"))
+
+
+# REFERENCE CHECKS
+
+def test_reference_at_another_input_slew_is_stale():
+    with pytest.raises(CompareError, match="stale"):
+        netcheck.accuracy_gate(*one_case(input_slew=60 * PS))
+
+
+def test_reference_input_slew_not_a_number_fails():
+    with pytest.raises(CompareError):
+        netcheck.accuracy_gate(*one_case(input_slew=math.nan))
+
+
+def test_reference_with_other_sinks_fails():
+    models, references, cases = one_case(sink("s0:CLK"), sink("s1:CLK"))
+    references["balanced_a"]["edges"]["fall"]["sinks"]["s2:CLK"] = \
+        references["balanced_a"]["edges"]["fall"]["sinks"].pop("s1:CLK")
+    with pytest.raises(CompareError, match="balanced_a fall: reference sinks"):
+        netcheck.accuracy_gate(models, references, cases)
+
+
+def test_missing_figure_fails():
+    models, references, cases = one_case()
+    del references["balanced_a"]["edges"]["fall"]["sinks"]["s0:CLK"]["slew"]
+    with pytest.raises(CompareError, match="slew"):
+        netcheck.accuracy_gate(models, references, cases)
+
+
+def test_garbled_figure_fails():
+    models, references, cases = one_case()
+    references["balanced_a"]["edges"]["rise"]["sinks"]["s0:CLK"]["delay"] = "fast"
+    with pytest.raises(CompareError, match="not a number"):
+        netcheck.accuracy_gate(models, references, cases)
+
+
+def test_missing_reference_fails():
+    models, references, cases = one_case()
+    with pytest.raises(CompareError, match="no reference result"):
+        netcheck.accuracy_gate(models, {}, cases)
+
+
+def test_model_delay_not_finite_fails():
+    gate = netcheck.accuracy_gate(*one_case(sink(delay=math.nan)))
+    assert not gate.passed and gate.value == math.inf and gate.where == "balanced_a s0:CLK rise delay"
+
+
+def test_elmore_items_take_the_elmore_delay():
+    # The sink's own delay is exact, its Elmore-only delay 3 ps late
+    items = netcheck.elmore_items(*one_case(sink(elmore_delay=103 * PS)), "held_out")
+    assert [value for value, where in items] == [pytest.approx(0.6)] * 2
+    assert [where for value, where in items] == ["balanced_a s0:CLK rise delay", "balanced_a s0:CLK fall delay"]
+
+
+# REFUSED CASES
+
+def with_refused(split="held_out"):
+    models, references, cases = one_case(sink(delay=101 * PS))
+    models["balanced_b"] = REFUSED
+    references["balanced_b"] = reference("balanced_b")
+    cases["balanced_b"] = case("balanced_b", split)
+    return models, references, cases
+
+
+@pytest.mark.parametrize("split", ["held_out", "tuning"])
+def test_refused_case_counts_against_the_loop(split):
+    models, references, cases = with_refused(split)
+    gate = netcheck.refused_gate(models, cases)
+    assert gate.value == 1 and gate.limit == 0 and not gate.passed and gate.where == REFUSED
+
+
+def test_refused_case_is_left_out_of_the_ratio():
+    gate = netcheck.accuracy_gate(*with_refused())
+    assert gate.value == pytest.approx(0.2) and gate.where.startswith("balanced_a ")
+
+
+def test_no_refused_case_passes():
+    models, references, cases = one_case()
+    gate = netcheck.refused_gate(models, cases)
+    assert gate.passed and gate.where == "none of 1"
+
+
+def test_every_held_out_case_refused_is_unbounded():
+    models, references, cases = with_refused()
+    models["balanced_a"] = REFUSED
+    gate = netcheck.accuracy_gate(models, references, cases)
+    assert gate.value == math.inf and not gate.passed
+    assert gate.where == "the loop refused every case of the held_out set"
+
+
+# LAST INTERVAL
+
+def last_interval(input_slew=500 * PS, ceff_value=30 * FF):
+    name = "last_interval_a"
+    return {name: model(input_slew=input_slew, ceff_value=ceff_value)}, {name: case(name)}
+
+
+def test_inside_both_last_intervals_passes():
+    gate = netcheck.last_interval_gate(*last_interval(), tables())
+    assert gate.passed and gate.where == "1 cases inside 200.0 to 800.0 ps and 20.00 to 50.00 fF"
+
+
+@pytest.mark.parametrize("changes, miss", [
+    ({"input_slew": SLEWS[-1]}, "input slew 800.0 ps"),
+    ({"ceff_value": LOADS[-1]}, "Ceff 50.00 fF"),
+    ({"input_slew": SLEWS[-2]}, "input slew 200.0 ps"),
+    ({"ceff_value": LOADS[-2]}, "Ceff 20.00 fF"),
+    ({"input_slew": 100 * PS}, "input slew 100.0 ps"),
+    ({"ceff_value": 10 * FF}, "Ceff 10.00 fF"),
+])
+def test_on_a_grid_point_or_in_the_previous_interval_fails(changes, miss):
+    gate = netcheck.last_interval_gate(*last_interval(**changes), tables())
+    assert gate.value == 2 and not gate.passed
+    assert gate.where == f"last_interval_a rise {miss}, last_interval_a fall {miss}"
+
+
+def test_refused_last_interval_case_fails():
+    gate = netcheck.last_interval_gate({"last_interval_a": REFUSED}, {"last_interval_a": case("last_interval_a")},
+                                       tables())
+    assert gate.value == 1 and gate.where == REFUSED
+
+
+def test_no_last_interval_case_fails():
+    with pytest.raises(CompareError, match="last_interval"):
+        netcheck.last_interval_gate({"balanced_a": model()}, {"balanced_a": case("balanced_a")}, tables())
+
+
+# GRID LOAD
+
+def test_nearest_load_takes_the_closer_grid_point():
+    assert netcheck.nearest_load(21 * FF, LOADS) == (20 * FF, pytest.approx(0.05))
+    assert netcheck.nearest_load(40 * FF, LOADS) == (50 * FF, pytest.approx(0.2))
+
+
+def grid_gate(*shares):
+    names = [f"grid_load_{index}" for index in range(len(shares))]
+    models = {name: model(ceff_value=20 * FF * (1 + share)) for name, share in zip(names, shares)}
+    return netcheck.grid_load_gate(models, {name: case(name) for name in names}, tables())
+
+
+@pytest.mark.parametrize("share", [0.004, -0.004])
+def test_ceff_within_half_a_percent_of_a_grid_load_passes(share):
+    gate = grid_gate(share)
+    assert gate.passed and gate.value == pytest.approx(0.004)
+
+
+@pytest.mark.parametrize("share", [0.006, -0.006])
+def test_ceff_past_half_a_percent_of_a_grid_load_fails(share):
+    gate = grid_gate(share)
+    assert not gate.passed and gate.value == pytest.approx(0.006)
+
+
+@pytest.mark.parametrize("shares, where", [((0.001, 0.003), "grid_load_1 "), ((0.003, 0.001), "grid_load_0 ")])
+def test_grid_load_worst_case_in_either_order(shares, where):
+    gate = grid_gate(*shares)
+    assert gate.value == pytest.approx(0.003) and gate.where.startswith(where)
+    assert gate.where.endswith("grid load 20.000 fF")
+
+
+def test_refused_grid_load_case_fails():
+    gate = netcheck.grid_load_gate({"grid_load_a": REFUSED}, {"grid_load_a": case("grid_load_a")}, tables())
+    assert gate.value == math.inf and not gate.passed
+
+
+def test_no_grid_load_case_fails():
+    with pytest.raises(CompareError, match="grid_load"):
+        netcheck.grid_load_gate({"balanced_a": model()}, {"balanced_a": case("balanced_a")}, tables())
+
+
+# PROCESS COUNT
+
+PLANNED = {"balanced_a": case("balanced_a"), "balanced_b": case("balanced_b", "tuning")}
+
+
+def run(count, **changes):
+    summary = {"cases": ["balanced_a", "balanced_b"], "runs": [{"deck": f"d{index}"} for index in range(count)],
+               "processes": count, "model_loads": count}
+    summary.update(changes)
+    return summary
+
+
+def test_one_deck_per_case_passes():
+    gate = netcheck.process_gate(run(2), PLANNED)
+    assert gate.passed and gate.where == "2 runs for 2 planned"
+
+
+def test_one_deck_past_the_plan_fails():
+    gate = netcheck.process_gate(run(3), PLANNED)
+    assert gate.value == 1 and not gate.passed
+
+
+def test_one_deck_short_of_the_plan_fails():
+    with pytest.raises(CompareError):
+        netcheck.process_gate(run(1), PLANNED)
+
+
+def test_summary_of_other_cases_fails():
+    with pytest.raises(CompareError, match="cases"):
+        netcheck.process_gate(run(2, cases=["balanced_a", "balanced_c"]), PLANNED)
+
+
+def test_summary_that_disagrees_with_its_runs_fails():
+    with pytest.raises(CompareError, match="processes = 3"):
+        netcheck.process_gate(run(2, processes=3), PLANNED)
+
+
+def test_model_loads_not_one_per_deck_fails():
+    with pytest.raises(CompareError, match="model_loads = 1"):
+        netcheck.process_gate(run(2, model_loads=1), PLANNED)
+
+
+def test_garbled_process_count_fails():
+    with pytest.raises(CompareError, match="processes"):
+        netcheck.process_gate(run(2, processes="2"), PLANNED)
+
+
+def test_runs_not_a_list_fails():
+    with pytest.raises(CompareError):
+        netcheck.process_gate(run(2, runs="d0"), PLANNED)
+
+
+# CALIBRATION
+
+def calibrated(monkeypatch, ratio):
+    """calibrate on one tuning case, whose worst ratio is ratio(edge, factor)."""
+    monkeypatch.setattr(ceff, "driver_tables", lambda written: tables())
+    monkeypatch.setattr(spef, "read_file", lambda path: path)
+
+    def edge_worst(name, case, tree, reference, written, tables, corner, edge, factor):
+        return ratio(edge, round(factor, 2)), f"{name} s0:CLK {edge} delay at {factor:.2f}"
+
+    monkeypatch.setattr(netcheck, "_edge_worst", edge_worst)
+    cases = {"balanced_a": case("balanced_a", "tuning"), "balanced_b": case("balanced_b")}
+    return netcheck.calibrate(cases, {"balanced_a": reference("balanced_a")}, None, "tt")
+
+
+def test_calibration_picks_the_least_worst_factor(monkeypatch):
+    best = {"rise": 0.7, "fall": 1.2}
+    chosen = calibrated(monkeypatch, lambda edge, factor: 0.1 + abs(factor - best[edge]))
+    assert chosen["rise"] == (0.7, pytest.approx(0.1), "balanced_a s0:CLK rise delay at 0.70")
+    assert chosen["fall"][0] == 1.2 and chosen["fall"][1] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("tied, nearer", [((0.8, 1.1), 1.1), ((0.95, 1.3), 0.95)])
+def test_calibration_tie_goes_to_the_factor_nearer_one(monkeypatch, tied, nearer):
+    chosen = calibrated(monkeypatch, lambda edge, factor: 0.5 if factor in tied else 2.0)
+    assert chosen["rise"][:2] == (nearer, 0.5) and chosen["fall"][:2] == (nearer, 0.5)
+
+
+def test_refused_factor_is_unbounded_and_the_search_goes_on(monkeypatch):
+    def ratio(edge, factor):
+        if factor == 0.7:
+            raise ceff.CeffError("net clk: rise Ceff did not converge in 50 steps")
+        return 0.3 if factor == 0.5 else 1.0
+
+    chosen = calibrated(monkeypatch, ratio)
+    assert chosen["rise"] == (0.5, 0.3, "balanced_a s0:CLK rise delay at 0.50")
+
+
+def test_every_factor_refused_fails(monkeypatch):
+    def ratio(edge, factor):
+        raise ceff.CeffError("net clk: rise Ceff did not converge in 50 steps")
+
+    with pytest.raises(CompareError):
+        calibrated(monkeypatch, ratio)
+
+
+def test_no_tuning_case_fails(monkeypatch):
+    monkeypatch.setattr(ceff, "driver_tables", lambda written: tables())
+    with pytest.raises(CompareError, match="no tuning cases"):
+        netcheck.calibrate({"balanced_a": case("balanced_a")}, {}, None, "tt")
+
+
+def test_calibration_text_reads_back(monkeypatch, tmp_path):
+    best = {"rise": 0.7, "fall": 1.2}
+    chosen = calibrated(monkeypatch, lambda edge, factor: 0.1 + abs(factor - best[edge]))
+    path = tmp_path / "calibration.toml"
+    path.write_text(netcheck.calibration_text("tt", kit.DRIVER, chosen, "polar calibrate --corner tt"))
+    assert ceff.read_calibration(path) == {("tt", kit.DRIVER): {"rise": 0.7, "fall": 1.2}}
+    assert "`polar calibrate --corner tt`" in path.read_text()
+
+
+# REPORT
+
+def report_inputs():
+    models = {"grid_load_a": model(ceff_value=20 * FF),
+              "last_interval_a": model(sink(delay=102 * PS), input_slew=500 * PS)}
+    references = {"grid_load_a": reference("grid_load_a"),
+                  "last_interval_a": reference("last_interval_a", input_slew=500 * PS)}
+    cases = {"grid_load_a": case("grid_load_a", "tuning"), "last_interval_a": case("last_interval_a")}
+    return models, references, cases
+
+
+def test_family_rows_one_per_family_and_set():
+    # last_interval_a is 0.4 off on both delays and exact on both slews
+    rows = netcheck.family_rows(*report_inputs())
+    assert rows == ["| grid_load | tuning | 0.00 | 0.00 | 0.00 | 0.00 | grid_load_a s0:CLK rise delay |",
+                    "| last_interval | held_out | 0.40 | 0.20 | 0.40 | 0.40 | last_interval_a s0:CLK rise delay |"]
+
+
+def test_report_holds_the_gates_each_case_and_the_run():
+    models, references, cases = report_inputs()
+    summary = {"command": "polar reference --corner tt -j 2", "started": "start", "wall_seconds": 12.0,
+               "workers": 2, "processes": 2, "model_loads": 2, "cases": list(cases),
+               "runs": [{"deck": f"tt_{name}"} for name in cases]}
+    text = netcheck.report(models, references, summary, cases, tables(), "tt", "polar report --corner tt",
+                           {("tt", kit.DRIVER): {"rise": 0.7, "fall": 1.2}})
+    assert text.startswith("# Clock nets at tt\n")
+    assert "| per_sink_held_out_worst_ratio | 0.400 | 1 | last_interval_a s0:CLK rise delay |" in text
+    assert "### grid_load_a" in text and "### last_interval_a" in text
+    assert "`polar reference --corner tt -j 2`" in text and "`polar report --corner tt`" in text
+    assert "Rd factors 0.70 (rise) and 1.20 (fall)" in text
+    assert "| reference_processes_over_plan | 0 | 0 | 2 runs for 2 planned |" in text

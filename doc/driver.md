@@ -1,6 +1,6 @@
 # Driver tables
 
-We measure the four NLDM tables of `clkbuf_8` A to X (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) at tt on the extracted view, the netlist that signoff simulates. The written library carries them in one `timing` group of pin X (related_pin A, positive_unate, combinational) with its own `lu_table_template`, named after its final grid. The effective-capacitance loop will look them up through `polar.table`.
+We measure the four NLDM tables of `clkbuf_8` A to X (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) at tt on the extracted view, the netlist that signoff simulates. The written library carries them in one `timing` group of pin X (related_pin A, positive_unate, combinational) with its own `lu_table_template`, named after its final grid. The effective-capacitance loop looks them up through `polar.table`, in the library's units.
 
 ## Grid
 
@@ -54,4 +54,4 @@ Our tables are faster than the kit's on rise, by up to about a fifth at the larg
 
 ## Planted fault
 
-X3, `tests/faults/x3_table_transposed.patch`, makes `polar.table` bracket the first coordinate on `index_2` and the second on `index_1`, so a two-axis table is read as its transpose without an index error. Its `[[fault]]` entry runs the far-from-diagonal test of the 5 by 7 table, which must fail on its value. The per-sink gate that will also catch it comes with the effective-capacitance loop.
+X3, `tests/faults/x3_table_transposed.patch`, makes `polar.table` bracket the first coordinate on `index_2` and the second on `index_1`, so a two-axis table is read as its transpose without an index error. Its `[[fault]]` entry runs the far-from-diagonal test of the 5 by 7 table, which must fail on its value, and a second entry runs `polar check`, whose per-sink gate must fail (`doc/nets.md`).

@@ -39,7 +39,7 @@ Each sink's pin capacitance is added at its node by edge from our written Libert
 - Elmore delay is the sum over the path of R times the capacitance downstream.
 - The moments m1 to m3 of each node's transfer function come from path tracing, two passes over the tree per moment, with m1 equal to minus the Elmore delay.
 - The two-pole response matches m1 to m3 (Pade [1/2]). It falls back to one pole at minus the Elmore delay's inverse where |m2 - m1^2| is below 1e-6 of m1^2 before the solve, where |p1 - p2| is below 1e-6 of |p1| after it, or where the poles are not both real and negative. The response records which guard fired. A sink whose Elmore delay is 0 has no poles and follows the driver pin.
-- The pi model is O'Brien and Savarino's, from the admittance moments y1 to y3. A net with y2 and y3 both 0 is a lumped capacitor. On a one-resistor net the near capacitance comes out a few rounding steps either side of 0, so a near capacitance within 1e-12 of the total is set to 0, and anything more negative is an error. Classing nearly degenerate pi models is the effective-capacitance loop's job.
+- The pi model is O'Brien and Savarino's, from the admittance moments y1 to y3. A net with y2 and y3 both 0 is a lumped capacitor. On a one-resistor net the near capacitance comes out a few rounding steps either side of 0, so a near capacitance within 1e-12 of the total is set to 0, and anything more negative is an error. `polar.ceff` classes nearly degenerate pi models before its loop (`doc/nets.md`).
 - Ramp and step responses of a two-pole model are written in closed form, and a crossing is found by a scan and brentq.
 
 ## Playback in ngspice
@@ -50,7 +50,7 @@ Each sink's pin capacitance is added at its node by edge from our written Libert
 - Each sink's two-pole response as a circuit (a unit transconductance into a resistor and capacitor per pole, summed by a behavioural source) on the same ramp. This is a second simulation of our closed form.
 - The whole tree and the pi model, each behind 300 ohm from the same ramp, since the pi model only shows at a driver pin with a source resistance.
 
-`polar check` gates the pi model at the driver pin, the worst error of delay and slew over max(2 ps, 5%) at most 1, and checks that the run used one ngspice process per case. It prints the two-pole error against the whole tree and the closed form against its circuit as study figures, not gated. The per-sink gate against transistor-level decks comes with the effective-capacitance loop.
+`polar check` gates the pi model at the driver pin, the worst error of delay and slew over max(2 ps, 5%) at most 1, and checks that the run used one ngspice process per case. It prints the two-pole error against the whole tree and the closed form against its circuit as study figures, not gated. The per-sink gate against transistor-level decks is in `doc/nets.md`.
 
 ## Known limits
 
