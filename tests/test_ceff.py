@@ -211,10 +211,16 @@ def test_ceff_and_slew_outside_the_table_are_flagged():
 
 
 def test_no_convergence_fails_naming_the_net():
-    tree, model = pi_net()
-    load = ceff.classify(model.pi, SOURCE, "r10")
-    with pytest.raises(ceff.CeffError, match="net r10: rise Ceff did not converge in 2 steps"):
-        ceff.iterate(load, SOURCE, ideal_tables(), "rise", 0.0, LEVELS, "r10", limit=2)
+    # A slew that drops from 1500 ps to 5 ps between 50 and 100 fF swings Ceff across that
+    # interval for ever, on a pi of 40 fF, 2 kohm and 160 fF
+    loads = [10 * FEMTO, 50 * FEMTO, 100 * FEMTO, 150 * FEMTO, 190 * FEMTO, 210 * FEMTO, 400 * FEMTO]
+    delays = [[(value + offset) * PICO for value in (60, 80, 100, 120, 140, 150, 250)] for offset in (0, 10)]
+    slews = [[value * PICO for value in (500, 1500, 5, 300, 300, 310, 500)]] * 2
+    delay, slew = Table([10 * PICO, 100 * PICO], loads, delays), Table([10 * PICO, 100 * PICO], loads, slews)
+    tables = ceff.DriverTables("cycling", {"rise": delay, "fall": delay}, {"rise": slew, "fall": slew})
+    tree, model = pi_net(40.0, 2000.0, 160.0)
+    with pytest.raises(ceff.CeffError, match="net r10: rise Ceff did not converge in 50 steps"):
+        ceff.edge_delays(tree, model, tables, LEVELS, "rise", 50 * PICO)
 
 
 def test_table_of_falling_delay_gives_no_resistance():
