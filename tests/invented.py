@@ -1,4 +1,7 @@
+import math
 from dataclasses import replace
+
+from scipy.optimize import brentq
 
 from polar.liberty import THRESHOLDS, DriverWaveform, LibraryHeader, Table
 
@@ -38,3 +41,19 @@ def invented_header(**changes) -> LibraryHeader:
         cells={},
     )
     return replace(header, **changes)
+
+
+def ramp_through_rc(time: float, constant: float, transition: float) -> float:
+    """A 0 to 1 ramp of the transition through one RC, by hand."""
+    if time <= 0:
+        return 0.0
+    if transition == 0:
+        return 1 - math.exp(-time / constant)
+    if time <= transition:
+        return (time - constant * (1 - math.exp(-time / constant))) / transition
+    return 1 - constant / transition * (math.exp((transition - time) / constant) - math.exp(-time / constant))
+
+
+def rc_crossing(fraction: float, constant: float, transition: float) -> float:
+    """Time at which that ramp through one RC reaches the fraction."""
+    return brentq(lambda t: ramp_through_rc(t, constant, transition) - fraction, 1e-18, 1e-8, xtol=1e-18)

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 from scipy.optimize import brentq
 
+from invented import rc_crossing
 from polar import ceff, ngspice, rcdeck, wire
 from polar.rcdeck import Thresholds
 from polar.spef import Connection, RcTree
@@ -20,28 +21,13 @@ RAMPS = [0, 20, 50, 200]
 
 # IDEAL DRIVER
 
-def ramp_through_rc(time: float, constant: float, transition: float) -> float:
-    """A 0 to 1 ramp of the transition through one RC, by hand."""
-    if time <= 0:
-        return 0.0
-    if transition == 0:
-        return 1 - math.exp(-time / constant)
-    if time <= transition:
-        return (time - constant * (1 - math.exp(-time / constant))) / transition
-    return 1 - constant / transition * (math.exp(transition / constant) - 1) * math.exp(-time / constant)
-
-
-def crossing(fraction: float, constant: float, transition: float) -> float:
-    return brentq(lambda t: ramp_through_rc(t, constant, transition) - fraction, 1e-18, 1e-8, xtol=1e-18)
-
-
 def ideal_tables() -> ceff.DriverTables:
     """Ramps behind 300 ohm into loads; index_1 is each ramp's 20 to 80% slew."""
     delay, slew = [], []
     for ramp in RAMPS:
         transition = ramp * PICO
-        delay.append([crossing(0.5, SOURCE * load * FEMTO, transition) - transition / 2 for load in LOADS])
-        slew.append([crossing(0.8, SOURCE * load * FEMTO, transition) - crossing(0.2, SOURCE * load * FEMTO,
+        delay.append([rc_crossing(0.5, SOURCE * load * FEMTO, transition) - transition / 2 for load in LOADS])
+        slew.append([rc_crossing(0.8, SOURCE * load * FEMTO, transition) - rc_crossing(0.2, SOURCE * load * FEMTO,
                                                                                   transition) for load in LOADS])
     index_1 = [0.6 * ramp * PICO for ramp in RAMPS]
     index_2 = [load * FEMTO for load in LOADS]

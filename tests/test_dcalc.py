@@ -4,9 +4,8 @@ import re
 from pathlib import Path
 
 import pytest
-from scipy.optimize import brentq
 
-from invented import invented_header as make_header
+from invented import invented_header as make_header, rc_crossing
 from polar import ceff, liberty, nets, spef
 from polar.cases import Case
 from polar.cli import DCALC_COLUMNS, main
@@ -29,30 +28,15 @@ TEMPLATE = "driver_template_4x7"
 
 # RAMP BEHIND A RESISTOR
 
-def ramp_through_rc(time: float, constant: float, transition: float) -> float:
-    """A 0 to 1 ramp of the transition through one RC, by hand."""
-    if time <= 0:
-        return 0.0
-    if transition == 0:
-        return 1 - math.exp(-time / constant)
-    if time <= transition:
-        return (time - constant * (1 - math.exp(-time / constant))) / transition
-    return 1 - constant / transition * (math.exp((transition - time) / constant) - math.exp(-time / constant))
-
-
-def crossing(fraction: float, constant: float, transition: float) -> float:
-    return brentq(lambda t: ramp_through_rc(t, constant, transition) - fraction, 1e-18, 1e-8, xtol=1e-18)
-
-
 def buffer_arc() -> ArcTables:
     """The ramp of each 20 to 80% slew behind 500 ohm into each load, in ns and pF."""
     delay, slew = [], []
     for input_slew in SLEWS:
         transition = input_slew * PS / 0.6
-        delay.append([(crossing(0.5, SOURCE * load * FEMTO, transition) - transition / 2) / 1e-9
+        delay.append([(rc_crossing(0.5, SOURCE * load * FEMTO, transition) - transition / 2) / 1e-9
                       for load in LOADS])
-        slew.append([(crossing(0.8, SOURCE * load * FEMTO, transition)
-                      - crossing(0.2, SOURCE * load * FEMTO, transition)) / 1e-9 for load in LOADS])
+        slew.append([(rc_crossing(0.8, SOURCE * load * FEMTO, transition)
+                      - rc_crossing(0.2, SOURCE * load * FEMTO, transition)) / 1e-9 for load in LOADS])
     tables = {"cell_rise": delay, "cell_fall": delay, "rise_transition": slew, "fall_transition": slew}
     return ArcTables("X", "A", "positive_unate", "combinational", TEMPLATE, tuple(slew * 1e-3 for slew in SLEWS),
                      tuple(load * 1e-3 for load in LOADS), tables)
@@ -176,7 +160,7 @@ def test_one_resistor_pin_delay_is_the_table_at_the_total(library, tmp_path, edg
     assert result.total_capacitance == pytest.approx(TOTAL[edge], rel=1e-9)
     assert result.driver_resistance == pytest.approx(SOURCE, rel=1e-3)
     table_delay = tables.value("delay", edge, 50 * PS, TOTAL[edge], "hand")
-    hand_delay = crossing(0.5, SOURCE * TOTAL[edge], 50 * PS / 0.6) - 50 * PS / 1.2
+    hand_delay = rc_crossing(0.5, SOURCE * TOTAL[edge], 50 * PS / 0.6) - 50 * PS / 1.2
     assert table_delay == pytest.approx(hand_delay, rel=0.01)
     assert result.pin_delay == pytest.approx(table_delay, rel=0.01)
 
