@@ -66,8 +66,8 @@ def test_whole_chain_on_an_ideal_driver(tmp_path, ramp):
     ours = {"pin_delay": result.pin_delay, "pin_slew": result.pin_slew,
             "far_delay": result.sinks[0].delay, "far_slew": result.sinks[0].slew}
     for name, value in ours.items():
-        assert value == pytest.approx(measured[name], rel=0.02), name
-    assert result.driver_resistance == pytest.approx(SOURCE, rel=1e-3)
+        assert value == pytest.approx(measured[name], rel=0.02, abs=0), name
+    assert result.driver_resistance == pytest.approx(SOURCE, rel=1e-3, abs=0)
 
 
 def test_step_driver_gives_the_review_figures():
@@ -84,7 +84,7 @@ def test_grid_load_net_converges():
     result = ceff.edge_delays(tree, model, ideal_tables(), LEVELS, "rise", 0.6 * 50 * PICO)
     assert result.steps < ceff.MAX_STEPS
     assert result.ceff / FEMTO == pytest.approx(50.0, abs=3.0)
-    assert result.driver_resistance == pytest.approx(SOURCE, rel=1e-3)
+    assert result.driver_resistance == pytest.approx(SOURCE, rel=1e-3, abs=0)
 
 
 # HAND FIGURES
@@ -92,14 +92,14 @@ def test_grid_load_net_converges():
 def test_capacitive_load_has_its_own_capacitance():
     load = ceff.Load(ceff.LUMPED, 80 * FEMTO, 0.0, 0.0)
     iteration = ceff.iterate(load, SOURCE, ideal_tables(), "rise", 30 * PICO, LEVELS, "lumped")
-    assert iteration.capacitance == pytest.approx(80 * FEMTO, rel=1e-6)
+    assert iteration.capacitance == pytest.approx(80 * FEMTO, rel=1e-6, abs=0)
 
 
 def test_pi_without_resistance_is_its_total():
     load = ceff.classify(wire.PiModel(30 * FEMTO, 0.0, 70 * FEMTO), SOURCE, "short")
-    assert (load.kind, load.near) == (ceff.LUMPED, pytest.approx(100 * FEMTO))
+    assert (load.kind, load.near) == (ceff.LUMPED, pytest.approx(100 * FEMTO, rel=1e-6, abs=0))
     iteration = ceff.iterate(load, SOURCE, ideal_tables(), "rise", 30 * PICO, LEVELS, "short")
-    assert iteration.capacitance == pytest.approx(100 * FEMTO, rel=1e-6)
+    assert iteration.capacitance == pytest.approx(100 * FEMTO, rel=1e-6, abs=0)
 
 
 def test_one_pole_sink_after_one_pole_pin():
@@ -112,7 +112,7 @@ def test_one_pole_sink_after_one_pole_pin():
         return 1 - (10 * math.exp(-t / 10) - 40 * math.exp(-t / 40)) / (10 - 40)
 
     half = brentq(lambda t: hand(t) - 0.5, 0, 500) * PICO
-    assert cascade.crossing(0.5, 0.0) == pytest.approx(half, rel=1e-9)
+    assert cascade.crossing(0.5, 0.0) == pytest.approx(half, rel=1e-9, abs=0)
 
 
 def test_merged_poles_use_the_grid():
@@ -127,12 +127,12 @@ def test_merged_poles_use_the_grid():
 
 
 def test_window_capacitance_weights_each_span():
-    assert ceff.window_capacitance(1.0, 3.0, LEVELS, "rise") == pytest.approx(2.0)
+    assert ceff.window_capacitance(1.0, 3.0, LEVELS, "rise") == pytest.approx(2.0, rel=1e-6, abs=0)
     skewed = Thresholds(driver=0.5, sink=0.4, lower=0.2, upper=0.8, derate=1.0)
-    assert ceff.window_capacitance(1.0, 3.0, skewed, "rise") == pytest.approx((0.2 + 3 * 0.4) / 0.6)
+    assert ceff.window_capacitance(1.0, 3.0, skewed, "rise") == pytest.approx((0.2 + 3 * 0.4) / 0.6, rel=1e-6, abs=0)
     # On a falling edge the sink threshold at 40% of VDD is 60% of the way through
-    assert ceff.window_capacitance(1.0, 3.0, skewed, "fall") == pytest.approx((0.4 + 3 * 0.2) / 0.6)
-    assert ceff.window_capacitance(3.0, 1.0, skewed, "fall") == pytest.approx((3 * 0.4 + 0.2) / 0.6)
+    assert ceff.window_capacitance(1.0, 3.0, skewed, "fall") == pytest.approx((0.4 + 3 * 0.2) / 0.6, rel=1e-6, abs=0)
+    assert ceff.window_capacitance(3.0, 1.0, skewed, "fall") == pytest.approx((3 * 0.4 + 0.2) / 0.6, rel=1e-6, abs=0)
 
 
 # DEGENERATE LOADS
@@ -146,9 +146,9 @@ def test_one_resistor_net_is_one_pole():
     load = ceff.classify(model.pi, SOURCE, "resistor")
     assert load.kind == ceff.ONE_POLE and load.near == 0.0
     transfer = ceff.pin_transfer(load, SOURCE)
-    assert transfer.direct == pytest.approx(1000 / 1300)
-    assert transfer.poles[0] == pytest.approx(-1 / (1300 * 2 * FEMTO))
-    assert ceff.far_transfer(load, SOURCE).poles[0] == pytest.approx(-1 / (1300 * 2 * FEMTO))
+    assert transfer.direct == pytest.approx(1000 / 1300, rel=1e-6, abs=0)
+    assert transfer.poles[0] == pytest.approx(-1 / (1300 * 2 * FEMTO), rel=1e-6, abs=0)
+    assert ceff.far_transfer(load, SOURCE).poles[0] == pytest.approx(-1 / (1300 * 2 * FEMTO), rel=1e-6, abs=0)
 
 
 def test_sink_at_the_driver_node_sees_the_pin():
@@ -158,7 +158,7 @@ def test_sink_at_the_driver_node_sees_the_pin():
     model = wire.analyse(tree, {"s1:CLK": 2 * FEMTO})
     result = ceff.edge_delays(tree, model, ideal_tables(), LEVELS, "rise", 30 * PICO)
     assert result.load.kind == ceff.LUMPED
-    assert result.ceff == pytest.approx(7 * FEMTO, rel=1e-6)
+    assert result.ceff == pytest.approx(7 * FEMTO, rel=1e-6, abs=0)
     assert (result.sinks[0].delay, result.sinks[0].slew) == (result.pin_delay, result.pin_slew)
 
 
@@ -255,6 +255,6 @@ def test_driver_lookup_in_the_last_interval_of_both_axes():
     data = tomllib.loads((Path(__file__).parent / "cases" / "tables" / "k2_5x7.toml").read_text())
     table = Table(data["index_1"], data["index_2"], data["values"])
     tables = ceff.DriverTables("k2", {"rise": table, "fall": table}, {"rise": table, "fall": table}, 1e-9, 1e-12)
-    assert tables.value("delay", "rise", 0.66e-9, 0.79e-12, "k2") == pytest.approx(2.910136e-9, rel=1e-9)
-    assert tables.index_2[-1] == pytest.approx(0.9e-12)
+    assert tables.value("delay", "rise", 0.66e-9, 0.79e-12, "k2") == pytest.approx(2.910136e-9, rel=1e-9, abs=0)
+    assert tables.index_2[-1] == pytest.approx(0.9e-12, rel=1e-6, abs=0)
     assert ceff.outside(tables, 1.6e-9, 0.79e-12, "Ceff") == ["input slew beyond the table"]

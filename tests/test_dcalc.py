@@ -157,24 +157,25 @@ def test_one_resistor_pin_delay_is_the_table_at_the_total(library, tmp_path, edg
     tree = spef.read_file(SPEF)
     tables = ceff.driver_tables(header)
     result = ceff.net_delays(tree, header, "tt", 50 * PS, tables, calibration)[edge]
-    assert result.total_capacitance == pytest.approx(TOTAL[edge], rel=1e-9)
-    assert result.driver_resistance == pytest.approx(SOURCE, rel=1e-3)
+    assert result.total_capacitance == pytest.approx(TOTAL[edge], rel=1e-9, abs=0)
+    assert result.driver_resistance == pytest.approx(SOURCE, rel=1e-3, abs=0)
     table_delay = tables.value("delay", edge, 50 * PS, TOTAL[edge], "hand")
     hand_delay = rc_crossing(0.5, SOURCE * TOTAL[edge], 50 * PS / 0.6) - 50 * PS / 1.2
-    assert table_delay == pytest.approx(hand_delay, rel=0.01)
-    assert result.pin_delay == pytest.approx(table_delay, rel=0.01)
+    assert table_delay == pytest.approx(hand_delay, rel=0.01, abs=0)
+    assert result.pin_delay == pytest.approx(table_delay, rel=0.01, abs=0)
 
 
 def test_library_tables_are_the_hand_ramp(library, tmp_path):
     header = liberty.read_header(library, [BUFFER, FLOP], tmp_path / "cache")
     tables = ceff.driver_tables(header)
-    assert tables.index_1 == pytest.approx([slew * PS for slew in SLEWS])
-    assert tables.index_2 == pytest.approx([load * FEMTO for load in LOADS])
+    assert tables.index_1 == pytest.approx([slew * PS for slew in SLEWS], rel=1e-6, abs=0)
+    assert tables.index_2 == pytest.approx([load * FEMTO for load in LOADS], rel=1e-6, abs=0)
 
     # A step into 2 fF through 500 ohm: RC ln 2 and RC ln 4
-    assert tables.value("delay", "rise", 0.0, 2 * FEMTO, "hand") == pytest.approx(1e-12 * math.log(2), rel=1e-6)
-    assert tables.value("slew", "fall", 0.0, 2 * FEMTO, "hand") == pytest.approx(1e-12 * math.log(4), rel=1e-6)
-    assert liberty.receiver_capacitances(header, FLOP)["CLK"]["rise"] == pytest.approx((2.0 * FEMTO, 2.4 * FEMTO))
+    assert tables.value("delay", "rise", 0.0, 2 * FEMTO, "hand") == pytest.approx(1e-12 * math.log(2), rel=1e-6, abs=0)
+    assert tables.value("slew", "fall", 0.0, 2 * FEMTO, "hand") == pytest.approx(1e-12 * math.log(4), rel=1e-6, abs=0)
+    assert liberty.receiver_capacitances(header, FLOP)["CLK"]["rise"] == \
+        pytest.approx((2.0 * FEMTO, 2.4 * FEMTO), rel=1e-6, abs=0)
 
 
 # ERRORS
@@ -277,12 +278,12 @@ def case(name: str) -> Case:
 
 def test_last_interval_takes_the_midpoint_of_the_last_interval():
     tables = slew_tables([10 * PS, 50 * PS, 200 * PS, 800 * PS])
-    assert nets.case_slew(case("last_interval_a"), tables, "tt") == pytest.approx(500 * PS)
+    assert nets.case_slew(case("last_interval_a"), tables, "tt") == pytest.approx(500 * PS, rel=1e-6, abs=0)
 
 
 def test_last_interval_in_library_units():
     tables = slew_tables([0.01, 0.05, 0.2], time_scale=1e-9)
-    assert nets.case_slew(case("last_interval_b"), tables, "tt") == pytest.approx(125 * PS)
+    assert nets.case_slew(case("last_interval_b"), tables, "tt") == pytest.approx(125 * PS, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name", ["balanced_a", "grid_load_a", "resistor_a", "spine_b"])

@@ -143,7 +143,8 @@ def test_kit_units(kit_header, kit_text):
     value, unit = re.search(r'capacitive_load_unit\s*\(\s*([^,]+),\s*"?(\w+)"?\s*\)',
                             header_part(kit_text)).groups()
     assert kit_header.capacitive_load_unit == (float(value), unit)
-    assert kit_header.capacitance_scale == pytest.approx(float(value) * {"ff": 1e-15, "pf": 1e-12}[unit])
+    assert kit_header.capacitance_scale == \
+        pytest.approx(float(value) * {"ff": 1e-15, "pf": 1e-12}[unit], rel=1e-12, abs=0)
     for scale in ("time_scale", "voltage_scale", "current_scale", "resistance_scale", "leakage_power_scale"):
         assert 0 < getattr(kit_header, scale) < float("inf"), scale
 
@@ -263,9 +264,9 @@ def test_small_header(tmp_path):
     header = read_small(SMALL, tmp_path)
     assert header.name == "handmade_tt"
     assert header.time_unit == "10ps"
-    assert header.time_scale == pytest.approx(1e-11, rel=1e-12)
+    assert header.time_scale == pytest.approx(1e-11, rel=1e-12, abs=0)
     assert header.capacitive_load_unit == (1.0, "ff")
-    assert header.capacitance_scale == pytest.approx(1e-15, rel=1e-12)
+    assert header.capacitance_scale == pytest.approx(1e-15, rel=1e-12, abs=0)
     assert header.voltage_scale == 1.0
     assert header.current_scale == pytest.approx(1e-6, rel=1e-12)
     assert header.thresholds["input_threshold_pct_rise"] == 55.0
@@ -454,8 +455,8 @@ def test_unit_scale_rejects_unknown(attribute, text):
 
 def test_capacitance_scale():
     assert liberty.capacitance_unit_scale((1.0, "pf"), "lib") == pytest.approx(1e-12, rel=1e-12)
-    assert liberty.capacitance_unit_scale((1.0, "ff"), "lib") == pytest.approx(1e-15, rel=1e-12)
-    assert liberty.capacitance_unit_scale((0.5, "pf"), "lib") == pytest.approx(5e-13, rel=1e-12)
+    assert liberty.capacitance_unit_scale((1.0, "ff"), "lib") == pytest.approx(1e-15, rel=1e-12, abs=0)
+    assert liberty.capacitance_unit_scale((0.5, "pf"), "lib") == pytest.approx(5e-13, rel=1e-12, abs=0)
     for unit in ((1.0, "nf"), (1.0, "pF"), (0.0, "pf"), (-1.0, "ff")):
         with pytest.raises(LibertyError, match="capacitive_load_unit"):
             liberty.capacitance_unit_scale(unit, "lib")

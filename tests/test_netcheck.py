@@ -64,32 +64,32 @@ def tables():
 def test_delay_within_five_percent_passes():
     # 5% of 100 ps is 5 ps, so 4.9 ps off is 0.98 of the bound
     gate = netcheck.accuracy_gate(*one_case(sink(delay=104.9 * PS)))
-    assert gate.passed and gate.value == pytest.approx(0.98)
+    assert gate.passed and gate.value == pytest.approx(0.98, rel=1e-6, abs=0)
 
 
 def test_delay_just_past_five_percent_fails():
     gate = netcheck.accuracy_gate(*one_case(sink(delay=94.9 * PS)))
-    assert not gate.passed and gate.value == pytest.approx(1.02)
+    assert not gate.passed and gate.value == pytest.approx(1.02, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("delay, ratio", [(11.9 * PS, 0.95), (12.1 * PS, 1.05)])
 def test_small_delay_takes_two_picoseconds(delay, ratio):
     # 5% of 10 ps is 0.5 ps, below the 2 ps floor
     gate = netcheck.accuracy_gate(*one_case(sink(delay=delay, slew=10 * PS), delay=10 * PS, slew=10 * PS))
-    assert gate.value == pytest.approx(ratio) and gate.passed == (ratio < 1)
+    assert gate.value == pytest.approx(ratio, rel=1e-6, abs=0) and gate.passed == (ratio < 1)
 
 
 @pytest.mark.parametrize("slew, ratio", [(104.9 * PS, 0.98), (105.1 * PS, 1.02)])
 def test_slew_against_five_percent(slew, ratio):
     gate = netcheck.accuracy_gate(*one_case(sink(slew=slew), slew=100 * PS))
-    assert gate.value == pytest.approx(ratio) and gate.passed == (ratio < 1)
+    assert gate.value == pytest.approx(ratio, rel=1e-6, abs=0) and gate.passed == (ratio < 1)
     assert gate.where == "balanced_a s0:CLK rise slew"
 
 
 @pytest.mark.parametrize("slew, ratio", [(11.9 * PS, 0.95), (7.9 * PS, 1.05)])
 def test_small_slew_takes_two_picoseconds(slew, ratio):
     gate = netcheck.accuracy_gate(*one_case(sink(delay=10 * PS, slew=slew), delay=10 * PS, slew=10 * PS))
-    assert gate.value == pytest.approx(ratio) and gate.passed == (ratio < 1)
+    assert gate.value == pytest.approx(ratio, rel=1e-6, abs=0) and gate.passed == (ratio < 1)
 
 
 def test_tuning_case_far_off_leaves_the_gate_passing():
@@ -98,7 +98,7 @@ def test_tuning_case_far_off_leaves_the_gate_passing():
     references["balanced_t"] = reference("balanced_t")
     cases["balanced_t"] = case("balanced_t", "tuning")
     gate = netcheck.accuracy_gate(models, references, cases)
-    assert gate.passed and gate.value == pytest.approx(0.2)
+    assert gate.passed and gate.value == pytest.approx(0.2, rel=1e-6, abs=0)
     line = netcheck.study_lines(models, references, cases)[0]
     assert line.startswith("per_sink_tuning_worst_ratio = 10 ") and "balanced_t s0:CLK rise delay" in line
 
@@ -107,7 +107,7 @@ def test_tuning_case_far_off_leaves_the_gate_passing():
 def test_worst_sink_in_either_order(order):
     sinks = {"s0:CLK": sink("s0:CLK", delay=101 * PS), "s1:CLK": sink("s1:CLK", delay=103 * PS)}
     gate = netcheck.accuracy_gate(*one_case(*(sinks[name] for name in order)))
-    assert gate.value == pytest.approx(0.6) and gate.where == "balanced_a s1:CLK rise delay"
+    assert gate.value == pytest.approx(0.6, rel=1e-6, abs=0) and gate.where == "balanced_a s1:CLK rise delay"
 
 
 @pytest.mark.parametrize("order", [("balanced_a", "balanced_b"), ("balanced_b", "balanced_a")])
@@ -117,7 +117,7 @@ def test_worst_case_in_either_order(order):
     references = {name: reference(name) for name in order}
     cases = {name: case(name) for name in order}
     gate = netcheck.accuracy_gate(models, references, cases)
-    assert gate.value == pytest.approx(0.6) and gate.where == "balanced_b s0:CLK rise delay"
+    assert gate.value == pytest.approx(0.6, rel=1e-6, abs=0) and gate.where == "balanced_b s0:CLK rise delay"
 
 
 def test_no_held_out_case_fails():
@@ -173,7 +173,7 @@ def test_model_delay_not_finite_fails():
 def test_elmore_items_take_the_elmore_delay():
     # The sink's own delay is exact, its Elmore-only delay 3 ps late
     items = netcheck.elmore_items(*one_case(sink(elmore_delay=103 * PS)), "held_out")
-    assert [value for value, where in items] == [pytest.approx(0.6)] * 2
+    assert [value for value, where in items] == [pytest.approx(0.6, rel=1e-6, abs=0)] * 2
     assert [where for value, where in items] == ["balanced_a s0:CLK rise delay", "balanced_a s0:CLK fall delay"]
 
 
@@ -196,7 +196,7 @@ def test_refused_case_counts_against_the_loop(split):
 
 def test_refused_case_is_left_out_of_the_ratio():
     gate = netcheck.accuracy_gate(*with_refused())
-    assert gate.value == pytest.approx(0.2) and gate.where.startswith("balanced_a ")
+    assert gate.value == pytest.approx(0.2, rel=1e-6, abs=0) and gate.where.startswith("balanced_a ")
 
 
 def test_no_refused_case_passes():
@@ -253,8 +253,8 @@ def test_no_last_interval_case_fails():
 # GRID LOAD
 
 def test_nearest_load_takes_the_closer_grid_point():
-    assert netcheck.nearest_load(21 * FF, LOADS) == (20 * FF, pytest.approx(0.05))
-    assert netcheck.nearest_load(40 * FF, LOADS) == (50 * FF, pytest.approx(0.2))
+    assert netcheck.nearest_load(21 * FF, LOADS) == (20 * FF, pytest.approx(0.05, rel=1e-6, abs=0))
+    assert netcheck.nearest_load(40 * FF, LOADS) == (50 * FF, pytest.approx(0.2, rel=1e-6, abs=0))
 
 
 def grid_gate(*shares):
@@ -266,19 +266,19 @@ def grid_gate(*shares):
 @pytest.mark.parametrize("share", [0.004, -0.004])
 def test_ceff_within_half_a_percent_of_a_grid_load_passes(share):
     gate = grid_gate(share)
-    assert gate.passed and gate.value == pytest.approx(0.004)
+    assert gate.passed and gate.value == pytest.approx(0.004, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("share", [0.006, -0.006])
 def test_ceff_past_half_a_percent_of_a_grid_load_fails(share):
     gate = grid_gate(share)
-    assert not gate.passed and gate.value == pytest.approx(0.006)
+    assert not gate.passed and gate.value == pytest.approx(0.006, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("shares, where", [((0.001, 0.003), "grid_load_1 "), ((0.003, 0.001), "grid_load_0 ")])
 def test_grid_load_worst_case_in_either_order(shares, where):
     gate = grid_gate(*shares)
-    assert gate.value == pytest.approx(0.003) and gate.where.startswith(where)
+    assert gate.value == pytest.approx(0.003, rel=1e-6, abs=0) and gate.where.startswith(where)
     assert gate.where.endswith("grid load 20.000 fF")
 
 
@@ -362,8 +362,8 @@ def calibrated(monkeypatch, ratio):
 def test_calibration_picks_the_least_worst_factor(monkeypatch):
     best = {"rise": 0.7, "fall": 1.2}
     chosen = calibrated(monkeypatch, lambda edge, factor: 0.1 + abs(factor - best[edge]))
-    assert chosen["rise"] == (0.7, pytest.approx(0.1), "balanced_a s0:CLK rise delay at 0.70")
-    assert chosen["fall"][0] == 1.2 and chosen["fall"][1] == pytest.approx(0.1)
+    assert chosen["rise"] == (0.7, pytest.approx(0.1, rel=1e-6, abs=0), "balanced_a s0:CLK rise delay at 0.70")
+    assert chosen["fall"][0] == 1.2 and chosen["fall"][1] == pytest.approx(0.1, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("tied, nearer", [((0.8, 1.1), 1.1), ((0.95, 1.3), 0.95)])

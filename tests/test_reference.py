@@ -190,10 +190,10 @@ def test_loops_and_scalars(root, tree):
 def test_max_step_is_a_fiftieth_of_the_fastest_slew(root, tree, rise_slew, fall_slew, clock):
     result = deck(root, tree, make_header(clock), flat_tables(30 * PS, rise_slew, fall_slew))[0]
     step, stop, max_step = run_control(result.text)
-    assert step == max_step == pytest.approx(0.2 * PS, rel=1e-6)
+    assert step == max_step == pytest.approx(0.2 * PS, rel=1e-6, abs=0)
 
     # 20 ps start, 62.5 ps edge, four times 30 + 20 ps, twelve Elmore delays of 80 ohm by 1.8 fF
-    assert stop == pytest.approx((20 + 62.5 + 4 * 50 + 12 * 0.144) * PS, rel=1e-6)
+    assert stop == pytest.approx((20 + 62.5 + 4 * 50 + 12 * 0.144) * PS, rel=1e-6, abs=0)
     assert result.max_points == int(2 * stop / step) + 10_000
 
 
@@ -202,13 +202,13 @@ def test_max_step_takes_the_slew_at_the_total(root, tree):
     # 10.7 ps at the fall total of 1.7 fF
     growing = Table([10 * PS, 200 * PS], [1 * FEMTO, 100 * FEMTO], [[10 * PS, 109 * PS], [10 * PS, 109 * PS]])
     tables = dataclasses.replace(flat_tables(), slew={"rise": growing, "fall": growing})
-    assert run_control(deck(root, tree, tables=tables)[0].text)[2] == pytest.approx(10.7 * PS / 50, rel=1e-6)
+    assert run_control(deck(root, tree, tables=tables)[0].text)[2] == pytest.approx(10.7 * PS / 50, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("slew, step", [(2.55 * PS, 0.051 * PS), (2.45 * PS, 0.05 * PS)])
 def test_max_step_floor(root, tree, slew, step):
     text = deck(root, tree, tables=flat_tables(30 * PS, slew, slew))[0].text
-    assert run_control(text)[2] == pytest.approx(step, rel=1e-6)
+    assert run_control(text)[2] == pytest.approx(step, rel=1e-6, abs=0)
 
 
 def test_slew_of_zero_at_the_total_raises(root, tree):

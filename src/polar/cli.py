@@ -320,7 +320,8 @@ def parser() -> argparse.ArgumentParser:
     for name, handler, text in (("lib", do_lib, "write our Liberty from the results"),
                                 ("calibrate", do_calibrate, "choose the Rd factors on the tuning trees"),
                                 ("check", do_check, "run our own gates on the results"),
-                                ("report", do_report, "write reports/CORNER/receivers.md, driver.md, wires.md and nets.md")):
+                                ("report", do_report,
+                                 "write reports/CORNER/receivers.md, driver.md, wires.md and nets.md")):
         step = commands.add_parser(name, help=text)
         step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
         step.set_defaults(handler=handler)

@@ -157,7 +157,8 @@ def join_netlist(tree: spef.RcTree, module: verilog.Module) -> spef.RcTree:
     named = {(item.instance, item.pin) for item in joined}
     extra = sorted(on_net - named)
     if extra:
-        raise NetsError(f"net {tree.net}: the Verilog connects {extra[0][0]}:{extra[0][1]} to the net, the SPEF does not")
+        raise NetsError(f"net {tree.net}: the Verilog connects {extra[0][0]}:{extra[0][1]} to the net, "
+                        "the SPEF does not")
     driver, loads = joined[0], tuple(joined[1:])
     if driver.cell != kit.DRIVER:
         raise NetsError(f"net {tree.net}: driven by {driver.cell}, not {kit.DRIVER}")

@@ -56,7 +56,8 @@ def _crossing(node: str, level: float, edge: str) -> str:
 
 def _slew_lines(name: str, node: str, edge: str, levels: rcdeck.Thresholds, vdd: float) -> list[str]:
     first, second = (levels.lower, levels.upper) if edge == "rise" else (levels.upper, levels.lower)
-    return [f"meas tran {name}_span trig {_crossing(node, first * vdd, edge)} targ {_crossing(node, second * vdd, edge)}",
+    return [f"meas tran {name}_span trig {_crossing(node, first * vdd, edge)} "
+            f"targ {_crossing(node, second * vdd, edge)}",
             f"let {name} = {name}_span / {levels.derate:.9g}",
             f'echo "{name} = $&{name}"']
 
