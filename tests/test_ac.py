@@ -49,14 +49,14 @@ def test_kernel_weights_refuse_window_without_centre(points):
 
 
 def test_kernel_of_constant_capacitance():
-    assert kernel_mean(np.full(360, 2.5 * FEMTO), 100) == pytest.approx(2.5 * FEMTO, rel=1e-12)
+    assert kernel_mean(np.full(360, 2.5 * FEMTO), 100) == pytest.approx(2.5 * FEMTO, rel=1e-12, abs=0)
 
 
 def test_kernel_of_linear_capacitance_is_its_value_at_the_level():
     capacitance = (1.0 + 2.0 * MIDPOINTS) * FEMTO
     for index in (WINDOW_HALF, 180, 335):
         assert kernel_mean(capacitance, index) == pytest.approx((1.0 + 2.0 * LEVELS[index]) * FEMTO,
-                                                                rel=1e-12)
+                                                                rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("index", [WINDOW_HALF - 1, 360 - WINDOW_HALF + 1])
@@ -91,7 +91,7 @@ def test_threshold_is_the_greatest_peak(peaks, threshold):
     assert [row["role"] for row in rows] == ["below", "at", "above"]
     assert [row["index"] for row in rows] == [index_of(threshold) - offset, index_of(threshold),
                                               index_of(threshold) + offset]
-    assert rows[1]["threshold"] == pytest.approx(threshold)
+    assert rows[1]["threshold"] == pytest.approx(threshold, rel=1e-6, abs=0)
     assert not any(row["moved"] or row["clamped"] for row in rows)
 
 
@@ -103,7 +103,7 @@ def test_fault_in_kernel_moves_to_nearest_clear_level(fault_offset, moved_to):
     rows = choose_levels(LEVELS, bumps((0.9, 4.0)), faults)
     row = rows[1]
     assert row["moved"] and row["index"] == at + moved_to
-    assert row["target"] == pytest.approx(0.9)
+    assert row["target"] == pytest.approx(0.9, rel=1e-6, abs=0)
     assert "bistable" in row["reason"]
     assert f"{MIDPOINTS[at + fault_offset]:.4f}" in row["reason"]
     assert not rows[0]["moved"] and not rows[2]["moved"]
@@ -163,7 +163,7 @@ def test_ratio_at_bound(factor, inside):
     reference = settled[index_of(0.9)] / factor
     rows = compare(LEVELS, settled, curve_of(reference, reference))
     assert rows[1]["role"] == "at" and rows[1]["index"] == index_of(0.9)
-    assert rows[1]["ac"] == pytest.approx(reference, rel=1e-12)
+    assert rows[1]["ac"] == pytest.approx(reference, rel=1e-12, abs=0)
     assert (rows[1]["ratio"] <= 1) == inside
 
 
@@ -233,7 +233,7 @@ def test_healthy_output_is_clear(tmp_path):
     deck = ac_deck("held", "held", setup, subcircuit, states.outputs, [instance])
     curve = curves_from(deck, healthy(deck), instance, states)
     assert not any(curve["bistable"]) and not any(curve["faults"])
-    assert curve["capacitance"][0] == pytest.approx(2 * FEMTO)
+    assert curve["capacitance"][0] == pytest.approx(2 * FEMTO, rel=1e-6, abs=0)
 
 
 LIMIT = STATE_TOLERANCE * VDD

@@ -48,7 +48,7 @@ def test_direct_ratio_at_bound(greatest, written, outside, edge):
     figures = {"rise": greatest * FEMTO, "fall": greatest * FEMTO, edge: written * FEMTO}
     ratios = direct_ratios({"CLK": states}, {"CLK": figures})
     ratio = ratios[f"CLK_{edge}"]
-    assert ratio == pytest.approx(abs(written - greatest) / max(0.05, 0.05 * greatest))
+    assert ratio == pytest.approx(abs(written - greatest) / max(0.05, 0.05 * greatest), rel=1e-6, abs=0)
     assert (ratio > 1) == outside
 
 
@@ -75,8 +75,8 @@ def test_direct_ratios_refuse_pin_with_empty_states():
 def test_written_figures_of_input_pins(tmp_path):
     figures = written_figures(WRITTEN, "cell_pair", tmp_path)
     assert set(figures) == {"A", "B"}
-    assert figures["A"] == pytest.approx({"rise": 2.1 * FEMTO, "fall": 1.9 * FEMTO})
-    assert figures["B"] == pytest.approx({"rise": 1.4 * FEMTO, "fall": 1.7 * FEMTO})
+    assert figures["A"] == pytest.approx({"rise": 2.1 * FEMTO, "fall": 1.9 * FEMTO}, rel=1e-6, abs=0)
+    assert figures["B"] == pytest.approx({"rise": 1.4 * FEMTO, "fall": 1.7 * FEMTO}, rel=1e-6, abs=0)
 
 
 def test_written_figures_refuse_cell_not_written(tmp_path):

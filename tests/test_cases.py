@@ -119,9 +119,9 @@ def test_layer_per_micron(tmp_path):
     path.write_text(TLEF)
     layer = make_cases.read_layers(path, ("met1",))["met1"]
     # 0.1 ohm per square over 0.2 um
-    assert layer.ohms_per_micron == pytest.approx(0.5, rel=1e-12)
+    assert layer.ohms_per_micron == pytest.approx(0.5, rel=1e-12, abs=0)
     # 20e-6 pF/um2 * 0.2 um + 2 * 40e-6 pF/um = 84e-6 pF/um
-    assert layer.farads_per_micron == pytest.approx(84e-18, rel=1e-12)
+    assert layer.farads_per_micron == pytest.approx(84e-18, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -147,7 +147,7 @@ def test_wire_segments_keep_length_totals(built):
     case, builder, tree = built["lopsided_a"]
     # 4 um near stub and three 8 um far stubs on met1, a 400 um trunk on met2
     expected = 28 * layers["met1"].farads_per_micron + 400 * layers["met2"].farads_per_micron
-    assert tree.total_capacitance == pytest.approx(expected, rel=1e-12)
+    assert tree.total_capacitance == pytest.approx(expected, rel=1e-12, abs=0)
     trunk = [position for position, name in enumerate(tree.nodes) if name.startswith("clk:")]
     assert len(trunk) == 20
     assert {tree.resistance[position] for position in trunk} == {20 * layers["met2"].ohms_per_micron}
@@ -343,6 +343,6 @@ def test_reader_gives_back_the_generated_tree(built, name):
     read = spef.read_file(TREES / f"{name}.spef")
     assert read.nodes == tree.nodes and read.parent == tree.parent
     assert read.loads == tree.loads and read.driver == tree.driver
-    assert read.resistance == pytest.approx(tree.resistance, rel=1e-8)
-    assert read.ground == pytest.approx(tree.ground, rel=1e-8)
-    assert read.total_capacitance == pytest.approx(tree.total_capacitance, rel=1e-8)
+    assert read.resistance == pytest.approx(tree.resistance, rel=1e-8, abs=0)
+    assert read.ground == pytest.approx(tree.ground, rel=1e-8, abs=0)
+    assert read.total_capacitance == pytest.approx(tree.total_capacitance, rel=1e-8, abs=0)

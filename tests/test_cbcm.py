@@ -22,13 +22,13 @@ EDGE = Edge(np.array([0.0, 0.5, 1.0]), np.array([0.0, 41.65e-12, 83.3e-12]))
 ])
 def test_error_ratio_at_bound(reference, offset, outside):
     ratio = error_ratio(reference + offset, reference)
-    assert ratio == pytest.approx(abs(offset) / max(0.05 * FEMTO, 0.05 * reference))
+    assert ratio == pytest.approx(abs(offset) / max(0.05 * FEMTO, 0.05 * reference), rel=1e-6, abs=0)
     assert (ratio > 1) == outside
 
 
 def test_bound_knee():
-    assert bound(0.99 * FEMTO) == pytest.approx(0.05 * FEMTO)
-    assert bound(1.01 * FEMTO) == pytest.approx(0.0505 * FEMTO)
+    assert bound(0.99 * FEMTO) == pytest.approx(0.05 * FEMTO, rel=1e-6, abs=0)
+    assert bound(1.01 * FEMTO) == pytest.approx(0.0505 * FEMTO, rel=1e-6, abs=0)
 
 
 # SUMMARY OVER STATES
@@ -91,10 +91,10 @@ def test_leakage_margins_at_shift_tolerance(branch, factor, inside):
     leaky = {branch: {"charge": (clean_charge + shift).tolist(), "capacitance": 2.09 * FEMTO}}
 
     margins = leakage_margins(plan, clean, leaky, 1.8, 83.3e-12)
-    assert margins["predicted_shift"] == pytest.approx(predicted)
-    assert margins["measured_shift"] == pytest.approx(factor * predicted)
+    assert margins["predicted_shift"] == pytest.approx(predicted, rel=1e-6, abs=0)
+    assert margins["measured_shift"] == pytest.approx(factor * predicted, rel=1e-6, abs=0)
     assert (margins["shift_ratio"] <= 1) == inside
-    assert margins["capacitance_ratio"] == pytest.approx(0.9)
+    assert margins["capacitance_ratio"] == pytest.approx(0.9, rel=1e-6, abs=0)
 
 
 # CURVE AND PIN FIGURE
@@ -111,9 +111,9 @@ def test_pin_capacitance_of_quadratic_charge():
 
     # (Q(VDD) - Q(0)) / VDD of the quadratic
     expected = 1.5 * FEMTO + 0.2 * FEMTO * 1.8
-    assert pin_capacitance(levels, capacitance_curve(charge)) == pytest.approx(expected, rel=1e-9)
+    assert pin_capacitance(levels, capacitance_curve(charge)) == pytest.approx(expected, rel=1e-9, abs=0)
     assert pin_capacitance(levels, capacitance_curve(charge[-1] - charge, -1)) == pytest.approx(
-        expected, rel=1e-9)
+        expected, rel=1e-9, abs=0)
 
 
 # SWEEP TIMING
@@ -121,7 +121,7 @@ def test_pin_capacitance_of_quadratic_charge():
 def test_sweep_levels():
     assert len(Sweep(1.8, EDGE, 1e-9).levels) == 361
     assert len(Sweep(1.6, EDGE, 1e-9).levels) == 321
-    assert Sweep(1.8, EDGE, 1e-9).levels[-1] == pytest.approx(1.8)
+    assert Sweep(1.8, EDGE, 1e-9).levels[-1] == pytest.approx(1.8, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("vdd", [1.8025, 1.8 + 1e-6])
@@ -196,4 +196,4 @@ def test_constant_leakage_shifts_raw_charge(capacitor_runs):
     # Current leaving the pin lowers the discharge charge by I t_D
     expected = -LEAK * sweep.edge_window
     assert abs(expected) / (2 * FEMTO * 1.8) == pytest.approx(0.035, abs=0.005)
-    assert shift == pytest.approx(expected, rel=0.02)
+    assert shift == pytest.approx(expected, rel=0.02, abs=0)

@@ -122,23 +122,23 @@ def test_receiver_hand_check_on_both_edges():
     # Rise C1 spans 0.36 to 0.9 V, which holds the ramp; fall C2 spans the same volts
     figures = receiver({"d1_q1": {"rise_edge": step(1, 3), "fall_edge": step(1, 3)},
                         "d0_q0": {"rise_edge": flat(5), "fall_edge": flat(5)}})
-    assert figures["rise"] == pytest.approx((1 + SHARE, 3), rel=1e-9)
-    assert figures["fall"] == pytest.approx((3, 1 + SHARE), rel=1e-9)
+    assert figures["rise"] == pytest.approx((1 + SHARE, 3), rel=1e-9, abs=0)
+    assert figures["fall"] == pytest.approx((3, 1 + SHARE), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("below, above, expected", [(1, 3, (3, 1 + SHARE)), (3, 1, (1, 3 - SHARE))])
 def test_fall_edge_c1_is_the_upper_half(below, above, expected):
     figures = receiver({"d1_q1": {"rise_edge": flat(2), "fall_edge": step(below, above)}})
-    assert figures["fall"] == pytest.approx(expected, rel=1e-9)
-    assert figures["rise"] == pytest.approx((2, 2), rel=1e-9)
+    assert figures["fall"] == pytest.approx(expected, rel=1e-9, abs=0)
+    assert figures["rise"] == pytest.approx((2, 2), rel=1e-9, abs=0)
 
 
 def test_receiver_takes_each_edge_from_its_state_and_branch():
     figures = receiver({"d0_q0": {"rise_edge": flat(2), "fall_edge": flat(7)},
                         "d1_q1": {"rise_edge": flat(9), "fall_edge": flat(4)}},
                        rise_state="d0_q0", fall_state="d1_q1")
-    assert figures["rise"] == pytest.approx((2, 2), rel=1e-9)
-    assert figures["fall"] == pytest.approx((4, 4), rel=1e-9)
+    assert figures["rise"] == pytest.approx((2, 2), rel=1e-9, abs=0)
+    assert figures["fall"] == pytest.approx((4, 4), rel=1e-9, abs=0)
 
 
 def test_span_end_between_levels():

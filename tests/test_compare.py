@@ -60,7 +60,7 @@ def test_direct_gate_at_bound(direct, capacitance, passed):
     results = {CELL: result()}
     results[CELL]["pins"]["D"]["states"]["clk0"]["fall_settled"] = branch(capacitance, direct)
     gate = direct_gate(results)
-    assert gate.value == pytest.approx(abs(capacitance - direct) / max(0.05 * FEMTO, 0.05 * direct))
+    assert gate.value == pytest.approx(abs(capacitance - direct) / max(0.05 * FEMTO, 0.05 * direct), rel=1e-6, abs=0)
     assert (gate.value > 1) != passed
     assert gate.passed == passed
     assert gate.where == f"{CELL} D clk0 fall_settled"
@@ -100,7 +100,7 @@ def test_shift_gate_at_tolerance(factor, passed):
     results = {CELL: result()}
     results[CELL]["pins"]["CLK"]["leakage"]["rise_edge"] = margins(measured=factor * PREDICTED)
     shift, capacitance = leakage_gates(results)
-    assert shift.value == pytest.approx(abs(factor - 1) / 0.10)
+    assert shift.value == pytest.approx(abs(factor - 1) / 0.10, rel=1e-6, abs=0)
     assert shift.passed == passed
     assert shift.where == f"{CELL} CLK rise_edge"
     assert capacitance.passed
@@ -112,7 +112,7 @@ def test_capacitance_gate_at_bound(leaky, passed):
     results = {CELL: result()}
     results[CELL]["pins"]["D"]["leakage"]["fall_edge"] = margins(leaky=leaky)
     shift, capacitance = leakage_gates(results)
-    assert capacitance.value == pytest.approx(abs(leaky - 2 * FEMTO) / (0.1 * FEMTO))
+    assert capacitance.value == pytest.approx(abs(leaky - 2 * FEMTO) / (0.1 * FEMTO), rel=1e-6, abs=0)
     assert capacitance.passed == passed
     assert capacitance.where == f"{CELL} D fall_edge"
     assert shift.passed
@@ -213,7 +213,7 @@ def test_ac_gate_takes_worst_of_both_ratios(order):
     rows = [ac_row("below", 0.3, 0.02), ac_row("above", 0.1, 0.7)][::order]
     results[CELL]["pins"]["CLK"]["ac"]["d1_q1"] = rows
     gate = ac_gate(results)
-    assert gate.value == pytest.approx(0.7)
+    assert gate.value == pytest.approx(0.7, rel=1e-6, abs=0)
     assert gate.where == f"{CELL} CLK d1_q1 above frequency"
 
 
@@ -243,13 +243,13 @@ def items(*values):
 
 
 def test_median_by_hand_odd_and_even():
-    assert median_error(items(0.10, -0.30, 0.20)) == pytest.approx(0.20)
-    assert median_error(items(0.10, -0.30, 0.20, -0.04)) == pytest.approx(0.15)
+    assert median_error(items(0.10, -0.30, 0.20)) == pytest.approx(0.20, rel=1e-6, abs=0)
+    assert median_error(items(0.10, -0.30, 0.20, -0.04)) == pytest.approx(0.15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_median_ignores_order(order):
-    assert median_error(items(-0.02, 0.08, -0.5, 0.01, 0.3)[::order]) == pytest.approx(0.08)
+    assert median_error(items(-0.02, 0.08, -0.5, 0.01, 0.3)[::order]) == pytest.approx(0.08, rel=1e-6, abs=0)
 
 
 def test_median_of_nothing_fails():
@@ -264,7 +264,7 @@ def test_median_refuses_garbled_value():
 
 def test_histogram_over_a_wider_span_by_hand():
     edges, counts = histogram(items(0.01, 0.04), 0.05, span=items(-0.07, 0.12))
-    assert edges == pytest.approx([-0.10, -0.05, 0.0, 0.05, 0.10, 0.15])
+    assert edges == pytest.approx([-0.10, -0.05, 0.0, 0.05, 0.10, 0.15], rel=1e-6, abs=0)
     assert counts == [0, 0, 2, 0, 0]
 
 
@@ -275,13 +275,13 @@ def test_histogram_refuses_figure_outside_its_span():
 
 def test_histogram_by_hand():
     edges, counts = histogram(items(-0.07, -0.01, 0.0, 0.04, 0.12), 0.05)
-    assert edges == pytest.approx([-0.10, -0.05, 0.0, 0.05, 0.10, 0.15])
+    assert edges == pytest.approx([-0.10, -0.05, 0.0, 0.05, 0.10, 0.15], rel=1e-6, abs=0)
     assert counts == [1, 1, 2, 0, 1]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_largest_error_takes_greatest_magnitude(order):
-    assert largest_error(items(0.09, -0.12)[::order]) == (pytest.approx(0.12), "pin 1")
+    assert largest_error(items(0.09, -0.12)[::order]) == (pytest.approx(0.12, rel=1e-6, abs=0), "pin 1")
 
 
 @pytest.mark.parametrize("ours, passed", [(2.2 * 1.1001, False), (2.2 * 1.0999, True),

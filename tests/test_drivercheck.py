@@ -143,7 +143,7 @@ def test_gate_takes_the_worst_miss_in_either_order(first, second, value, where):
     values[3][3] += second
     result["values"]["cell_rise"] = values
     gate = between_gate(result)
-    assert gate.value == pytest.approx(value) and not gate.passed
+    assert gate.value == pytest.approx(value, rel=1e-6, abs=0) and not gate.passed
     assert gate.where == where
 
 
@@ -159,7 +159,7 @@ def test_gate_takes_the_worst_miss_across_tables(kinds, where):
         values[at[0]][at[1]] += excess
         result["values"][kind] = values
     gate = between_gate(result)
-    assert gate.value == pytest.approx(2.5)
+    assert gate.value == pytest.approx(2.5, rel=1e-6, abs=0)
     assert gate.where == where
 
 
@@ -276,7 +276,7 @@ def test_medians_of_the_kit_errors(kit_header):
 def test_median_of_all_pools_the_tables():
     errors = {"cell_rise": np.array([[0.01, -0.02, 0.03]]), "cell_fall": np.array([[-0.5, 0.4, 0.07]])}
     # Pooled 0.01 0.02 0.03 0.07 0.4 0.5, median (0.03 + 0.07) / 2; the median of the medians would be 0.21
-    assert medians(errors) == pytest.approx({"cell_rise": 0.02, "cell_fall": 0.4, "all": 0.05})
+    assert medians(errors) == pytest.approx({"cell_rise": 0.02, "cell_fall": 0.4, "all": 0.05}, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("edit", ["invented", "shifted"])

@@ -53,11 +53,11 @@ def test_reference_edge_slew_between_kit_thresholds(kit_header, direction, start
     points = edge.segment(start, end)
 
     between = abs(crossing(points, upper) - crossing(points, lower))
-    assert between == pytest.approx(slew, rel=1e-3)
+    assert between == pytest.approx(slew, rel=1e-3, abs=0)
 
     # The kit's driver waveform is a linear ramp
-    assert edge.duration == pytest.approx(slew / (upper - lower), rel=1e-3)
-    assert points[-1][0] == pytest.approx(edge.duration, rel=1e-12)
+    assert edge.duration == pytest.approx(slew / (upper - lower), rel=1e-3, abs=0)
+    assert points[-1][0] == pytest.approx(edge.duration, rel=1e-12, abs=0)
 
 
 # LIBRARY TRANSITION UNDER A DERATE
@@ -75,4 +75,4 @@ def test_reference_edge_looks_up_slew_over_derate(kit_header):
     edge = reference_edge(header, 50 * PICO)
 
     # Library transition 0.1 ns, so 0 to 100% is 0.1 ns * 0.5 / 0.6
-    assert edge.duration == pytest.approx(0.1e-9 * derate / 0.6, rel=1e-9)
+    assert edge.duration == pytest.approx(0.1e-9 * derate / 0.6, rel=1e-9, abs=0)

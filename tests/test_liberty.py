@@ -268,7 +268,7 @@ def test_small_header(tmp_path):
     assert header.capacitive_load_unit == (1.0, "ff")
     assert header.capacitance_scale == pytest.approx(1e-15, rel=1e-12, abs=0)
     assert header.voltage_scale == 1.0
-    assert header.current_scale == pytest.approx(1e-6, rel=1e-12)
+    assert header.current_scale == pytest.approx(1e-6, rel=1e-12, abs=0)
     assert header.thresholds["input_threshold_pct_rise"] == 55.0
     assert header.thresholds["input_threshold_pct_fall"] == 45.0
     assert header.thresholds["slew_lower_threshold_pct_rise"] == 25.0
@@ -318,7 +318,7 @@ def test_small_tables_use_their_own_index(tmp_path):
     assert fall.table.index_1 == [0.1, 0.3, 0.7]
     assert fall.table.index_2 == [1.0, 2.0, 4.0, 8.0]
     # first x interval, last y interval, fx = 0.25, fy = 0.75: 0.1875*15 + 0.0625*19 + 0.5625*21 + 0.1875*30
-    assert fall.table.lookup(0.15, 7.0) == pytest.approx(21.4375, rel=1e-12)
+    assert fall.table.lookup(0.15, 7.0) == pytest.approx(21.4375, rel=1e-12, abs=0)
 
 
 # RECEIVER CAPACITANCE
@@ -436,7 +436,7 @@ def test_small_waveform_times_reject_bad_transition(tmp_path, transition):
     ("leakage_power_unit", "1nW", 1e-9),
 ])
 def test_unit_scale(attribute, text, expected):
-    assert liberty.unit_scale(text, attribute, "lib") == pytest.approx(expected, rel=1e-12)
+    assert liberty.unit_scale(text, attribute, "lib") == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("attribute, text", [
@@ -454,7 +454,7 @@ def test_unit_scale_rejects_unknown(attribute, text):
 
 
 def test_capacitance_scale():
-    assert liberty.capacitance_unit_scale((1.0, "pf"), "lib") == pytest.approx(1e-12, rel=1e-12)
+    assert liberty.capacitance_unit_scale((1.0, "pf"), "lib") == pytest.approx(1e-12, rel=1e-12, abs=0)
     assert liberty.capacitance_unit_scale((1.0, "ff"), "lib") == pytest.approx(1e-15, rel=1e-12, abs=0)
     assert liberty.capacitance_unit_scale((0.5, "pf"), "lib") == pytest.approx(5e-13, rel=1e-12, abs=0)
     for unit in ((1.0, "nf"), (1.0, "pF"), (0.0, "pf"), (-1.0, "ff")):

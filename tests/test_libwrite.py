@@ -287,7 +287,7 @@ def test_area_is_lef_width_times_height():
         macro = re.search(rf"MACRO {cell}\n(.*?)END {cell}\n", lef.read_text(), re.S).group(1)
         width, height = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", macro).groups()
         body = text[text.index(f'cell ("{cell}")'):]
-        assert float(attribute(body, "area")) == pytest.approx(float(width) * float(height), rel=1e-9)
+        assert float(attribute(body, "area")) == pytest.approx(float(width) * float(height), rel=1e-9, abs=0)
 
 
 # HEADER

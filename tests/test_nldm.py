@@ -92,7 +92,7 @@ def test_input_edge_of_the_kit_ramp(kit_header):
     # the kit's waveform runs 0 to 1 in transition / 0.6: 50 ps gives 83.33 ps, mid-swing at 41.67 ps
     voltages, times = nldm.input_edge(kit_header, 0.05)
     assert list(voltages) == [0.0, 0.5, 1.0]
-    assert times == pytest.approx([0.0, 41.6667e-12, 83.3333e-12], rel=1e-5)
+    assert times == pytest.approx([0.0, 41.6667e-12, 83.3333e-12], rel=1e-5, abs=0)
 
 
 # DECK
@@ -132,7 +132,7 @@ def test_row_deck_input_falls_from_the_supply(small_header):
     fall = deck.text.split("* FALL")[1]
     vector = re.search(r"alter @va\[pwl\] = \[ (.*?) \]", fall).group(1).split()
     levels = [float(value) for value in vector[1::2]]
-    assert levels[0] == pytest.approx(1.65) and levels[-1] == pytest.approx(0.0)
+    assert levels[0] == pytest.approx(1.65, rel=1e-6, abs=0) and levels[-1] == pytest.approx(0.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("loads", [[], [0.0], [-1e-15], [float("nan")], [1e-15, float("inf")]])
@@ -192,7 +192,7 @@ def test_bend_on_the_first_axis_gets_its_point():
     refinement = nldm.refine(sampled(lambda x, y: linear(x, y) + peak(x)))
     assert [(entry.axis, entry.value) for entry in refinement.added] == [(1, 2.5)]
     assert refinement.added[0].at == 0.0
-    assert refinement.added[0].ratio == pytest.approx(10 / 2.125, rel=1e-9)
+    assert refinement.added[0].ratio == pytest.approx(10 / 2.125, rel=1e-9, abs=0)
     assert refinement.misses == []
 
 
@@ -222,7 +222,7 @@ def test_miss_at_a_cell_centre_goes_to_the_axis_that_misses_more(along_first, al
     first, second = bump(2.5, 0.5, along_first), bump(0.5, 0.2, along_second)
     refinement = nldm.refine(sampled(lambda x, y: 100e-12 + first(x) + second(y)))
     assert [(entry.axis, entry.value) for entry in refinement.added] == [(axis, value)]
-    assert refinement.added[0].ratio == pytest.approx(3.5 / (0.025 * 103.5), rel=1e-9)
+    assert refinement.added[0].ratio == pytest.approx(3.5 / (0.025 * 103.5), rel=1e-9, abs=0)
     assert refinement.misses == []
 
 
@@ -275,7 +275,7 @@ def test_arc_tables_in_library_units(kit_header):
     assert arc.template == "polar_delay_7x4"
     assert arc.index_1 == (0.0, 1.0, 2.0, 2.5, 3.0, 4.0, 5.0)
     # at (2.5, 0.3): 50 + 25 + 30 + 10 = 115 ps, 0.115 ns
-    assert arc.tables["cell_fall"][3][2] == pytest.approx(0.115)
+    assert arc.tables["cell_fall"][3][2] == pytest.approx(0.115, rel=1e-6, abs=0)
     assert (arc.pin, arc.related_pin, arc.timing_sense) == ("X", "A", "positive_unate")
 
 

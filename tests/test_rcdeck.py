@@ -38,7 +38,7 @@ def run(tree, header, tmp_path, pin=2e-15):
 
 def test_ramp_of_fifty_picoseconds_between_twenty_and_eighty_percent(header):
     # 50 ps over 0.6 of the swing, derate 1 at this corner
-    assert rcdeck.ramp_transition(header, 50 * PS) == pytest.approx(83.333 * PS, rel=1e-4)
+    assert rcdeck.ramp_transition(header, 50 * PS) == pytest.approx(83.333 * PS, rel=1e-4, abs=0)
 
 
 def test_ramp_refuses_unequal_rise_and_fall_thresholds(header):
@@ -50,7 +50,7 @@ def test_ramp_refuses_unequal_rise_and_fall_thresholds(header):
 def test_closed_form_of_a_wire_with_no_delay(header):
     figures = rcdeck.closed_form(wire.Response((), ()), 100 * PS, rcdeck.thresholds(header, "fall"), "fall")
     assert figures["delay"] == pytest.approx(0, abs=1e-18)
-    assert figures["slew"] == pytest.approx(60 * PS)
+    assert figures["slew"] == pytest.approx(60 * PS, rel=1e-6, abs=0)
 
 
 # CIRCUITS
@@ -101,4 +101,4 @@ def test_two_pole_closed_form_against_its_circuit_in_ngspice(header, tmp_path):
     for figure in ("delay", "slew"):
         assert sink["two_pole"][figure] == pytest.approx(sink["two_pole_ngspice"][figure], abs=0.005 * PS)
     # Elmore of the line: 200 ohm x 17 fF + 400 ohm x 7 fF = 6.2 ps
-    assert sink["elmore"] == pytest.approx(6.2 * PS)
+    assert sink["elmore"] == pytest.approx(6.2 * PS, rel=1e-6, abs=0)

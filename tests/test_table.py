@@ -26,8 +26,8 @@ def test_k2_table_shape_and_corners():
     assert len(set(corners)) == 4, f"corners {corners} are not all different"
 
     # Neither a sum nor a product of a row and a column function
-    assert v[0][0] + v[-1][-1] != pytest.approx(v[0][-1] + v[-1][0], rel=1e-3)
-    assert v[0][0] * v[-1][-1] != pytest.approx(v[0][-1] * v[-1][0], rel=1e-3)
+    assert v[0][0] + v[-1][-1] != pytest.approx(v[0][-1] + v[-1][0], rel=1e-3, abs=0)
+    assert v[0][0] * v[-1][-1] != pytest.approx(v[0][-1] * v[-1][0], rel=1e-3, abs=0)
 
 
 def test_liberty_table_is_this_table():
@@ -43,7 +43,7 @@ def test_liberty_table_is_this_table():
 def test_k2_off_grid_inside():
     # fx = (0.06 - 0.04) / 0.08 = 0.25, fy = (0.029 - 0.015) / 0.035 = 0.4
     # 0.45*0.0724 + 0.15*0.0923 + 0.30*0.1565 + 0.10*0.1820 = 0.111575
-    assert k2_table().lookup(0.06, 0.029) == pytest.approx(0.111575, rel=1e-9)
+    assert k2_table().lookup(0.06, 0.029) == pytest.approx(0.111575, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("x, y, expected", [
@@ -58,7 +58,7 @@ def test_k2_off_grid_inside():
     (0.66, 0.79, 2.910136),
 ])
 def test_k2_last_interval(x, y, expected):
-    assert k2_table().lookup(x, y) == pytest.approx(expected, rel=1e-9)
+    assert k2_table().lookup(x, y) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("x, y, expected", [
@@ -76,14 +76,14 @@ def test_k2_last_interval(x, y, expected):
     (0.08, 1.175, 2.924575),
 ])
 def test_k2_beyond_each_end(x, y, expected):
-    assert k2_table().lookup(x, y) == pytest.approx(expected, rel=1e-9)
+    assert k2_table().lookup(x, y) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_k2_on_every_grid_point():
     table = k2_table()
     for i, x in enumerate(table.index_1):
         for j, y in enumerate(table.index_2):
-            assert table.lookup(x, y) == pytest.approx(table.values[i][j], rel=1e-12), (i, j)
+            assert table.lookup(x, y) == pytest.approx(table.values[i][j], rel=1e-12, abs=0), (i, j)
 
 
 @pytest.mark.parametrize("x, y, expected", [
@@ -98,7 +98,7 @@ def test_k2_on_every_grid_point():
 ])
 def test_k2_far_from_diagonal(x, y, expected):
     value = k2_table().lookup(x, y)
-    assert value == pytest.approx(expected, rel=1e-9), (
+    assert value == pytest.approx(expected, rel=1e-9, abs=0), (
         f"transposed lookup far from the diagonal: {value:.6g} ns at {x} ns, {y} pF, by hand {expected} ns")
 
 
@@ -129,7 +129,7 @@ def grid_table():
     (0.5, 4.0, 22.0),
 ])
 def test_small_grid_hand_figures(x, y, expected):
-    assert grid_table().lookup(x, y) == pytest.approx(expected, rel=1e-12)
+    assert grid_table().lookup(x, y) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 # ONE AXIS AND SINGLE POINTS
@@ -145,15 +145,15 @@ def test_small_grid_hand_figures(x, y, expected):
     (0.0, 1.75),
 ])
 def test_lookup_one_axis(x, expected):
-    assert Table([0.1, 0.5, 1.5], None, [[2.0, 3.0, 7.0]]).lookup(x) == pytest.approx(expected, rel=1e-12)
+    assert Table([0.1, 0.5, 1.5], None, [[2.0, 3.0, 7.0]]).lookup(x) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_lookup_single_point_axis():
     table = Table([0.5], [1.0, 3.0], [[4.0, 8.0]])
     # fy = 0.5: 0.5*4 + 0.5*8
-    assert table.lookup(0.9, 2.0) == pytest.approx(6.0, rel=1e-12)
+    assert table.lookup(0.9, 2.0) == pytest.approx(6.0, rel=1e-12, abs=0)
     # fy = 1.5: -0.5*4 + 1.5*8
-    assert table.lookup(0.1, 4.0) == pytest.approx(10.0, rel=1e-12)
+    assert table.lookup(0.1, 4.0) == pytest.approx(10.0, rel=1e-12, abs=0)
 
 
 def test_lookup_single_point_table():

@@ -49,18 +49,18 @@ def moments_from(a1, b1, b2):
 
 def test_line_elmore_and_moments():
     capacitance = wire.node_capacitance(LINE, LINE_PINS)
-    assert capacitance.tolist() == pytest.approx([0.0, 20e-15, 10e-15], rel=1e-12)
+    assert capacitance.tolist() == pytest.approx([0.0, 20e-15, 10e-15], rel=1e-12, abs=0)
 
     # T1 = 100 (20 + 10) fF = 3 ps, T2 = T1 + 300 x 10 fF = 6 ps
-    assert wire.elmore(LINE, capacitance).tolist() == pytest.approx([0.0, 3e-12, 6e-12], rel=1e-12)
+    assert wire.elmore(LINE, capacitance).tolist() == pytest.approx([0.0, 3e-12, 6e-12], rel=1e-12, abs=0)
 
     # m2(1) = 100 (20f 3p + 10f 6p) = 1.2e-23, m2(2) = 100 x 20f 3p + 400 x 10f 6p = 3.0e-23
     # m3(1) = -100 (20f 1.2e-23 + 10f 3e-23) = -5.4e-35, m3(2) = -(2.4e-35 + 400 x 10f 3e-23) = -1.44e-34
     moments = wire.transfer_moments(LINE, capacitance)
     assert moments.shape == (3, 3)
-    assert moments[0].tolist() == pytest.approx([0.0, -3e-12, -6e-12], rel=1e-12)
-    assert moments[1].tolist() == pytest.approx([0.0, 1.2e-23, 3.0e-23], rel=1e-12)
-    assert moments[2].tolist() == pytest.approx([0.0, -5.4e-35, -1.44e-34], rel=1e-12)
+    assert moments[0].tolist() == pytest.approx([0.0, -3e-12, -6e-12], rel=1e-12, abs=0)
+    assert moments[1].tolist() == pytest.approx([0.0, 1.2e-23, 3.0e-23], rel=1e-12, abs=0)
+    assert moments[2].tolist() == pytest.approx([0.0, -5.4e-35, -1.44e-34], rel=1e-12, abs=0)
 
 
 def test_line_pi_model():
@@ -68,12 +68,12 @@ def test_line_pi_model():
 
     # y1 = 30 fF, y2 = 20f (-3p) + 10f (-6p) = -1.2e-25, y3 = 20f 1.2e-23 + 10f 3e-23 = 5.4e-37
     admittance = wire.admittance_moments(LINE, capacitance)
-    assert admittance == pytest.approx((30e-15, -1.2e-25, 5.4e-37), rel=1e-12)
+    assert admittance == pytest.approx((30e-15, -1.2e-25, 5.4e-37), rel=1e-12, abs=0)
 
     # far = 1.44e-50 / 5.4e-37 = 80/3 fF, near = 30 - 80/3 = 10/3 fF, R = 2.916e-73 / 1.728e-75 = 168.75
     pi = wire.pi_model(*admittance)
     assert (pi.near, pi.resistance, pi.far) == pytest.approx((3.333333333333e-15, 168.75, 26.66666666667e-15),
-                                                             rel=1e-11)
+                                                             rel=1e-11, abs=0)
 
 
 def test_line_two_poles():
@@ -83,28 +83,28 @@ def test_line_two_poles():
     # In ps, m = (-6, 30, -144) gives b1 = 6, b2 = 6, the line's own 1 + 6 s + 6 s^2, so
     # p = (-3 +- sqrt 3) / 6 and residues +-1 / (6 (p1 - p2)) = +-1 / (2 sqrt 3)
     assert response.reason == ""
-    assert response.poles == pytest.approx((-0.2113248654052e12, -0.7886751345948e12), rel=1e-11)
-    assert response.residues == pytest.approx((0.2886751345948e12, -0.2886751345948e12), rel=1e-11)
+    assert response.poles == pytest.approx((-0.2113248654052e12, -0.7886751345948e12), rel=1e-11, abs=0)
+    assert response.residues == pytest.approx((0.2886751345948e12, -0.2886751345948e12), rel=1e-11, abs=0)
     assert float(response.step(0.0)) == 0.0
     assert float(response.step(1e-9)) == pytest.approx(1.0, abs=1e-12)
 
 
 def test_branch_elmore_and_moments():
     capacitance = wire.node_capacitance(BRANCHES, BRANCH_PINS)
-    assert capacitance.tolist() == pytest.approx([0.0, 10e-15, 5e-15, 2e-15], rel=1e-12)
+    assert capacitance.tolist() == pytest.approx([0.0, 10e-15, 5e-15, 2e-15], rel=1e-12, abs=0)
 
     # T1 = 100 x 17 fF = 1.7 ps, Ta = 1.7 + 200 x 5 fF = 2.7 ps, Tb = 1.7 + 400 x 2 fF = 2.5 ps
     assert wire.elmore(BRANCHES, capacitance).tolist() == pytest.approx([0.0, 1.7e-12, 2.7e-12, 2.5e-12],
-                                                                        rel=1e-12)
+                                                                        rel=1e-12, abs=0)
 
     # In kohm, fF and ps, C T = (17, 13.5, 5) and m2(i) = sum R_ik C_k T_k:
     # m2(1) = 0.1 x 35.5 = 3.55, m2(a) = 1.7 + 0.3 x 13.5 + 0.5 = 6.25, m2(b) = 1.7 + 1.35 + 0.5 x 5 = 5.55
     # C m2 = (35.5, 31.25, 11.1), m3(1) = -0.1 x 77.85 = -7.785,
     # m3(a) = -(3.55 + 0.3 x 31.25 + 1.11) = -14.035, m3(b) = -(3.55 + 3.125 + 0.5 x 11.1) = -12.225
     moments = wire.transfer_moments(BRANCHES, capacitance)
-    assert moments[0].tolist() == pytest.approx([0.0, -1.7e-12, -2.7e-12, -2.5e-12], rel=1e-12)
-    assert moments[1].tolist() == pytest.approx([0.0, 3.55e-24, 6.25e-24, 5.55e-24], rel=1e-12)
-    assert moments[2].tolist() == pytest.approx([0.0, -7.785e-36, -14.035e-36, -12.225e-36], rel=1e-12)
+    assert moments[0].tolist() == pytest.approx([0.0, -1.7e-12, -2.7e-12, -2.5e-12], rel=1e-12, abs=0)
+    assert moments[1].tolist() == pytest.approx([0.0, 3.55e-24, 6.25e-24, 5.55e-24], rel=1e-12, abs=0)
+    assert moments[2].tolist() == pytest.approx([0.0, -7.785e-36, -14.035e-36, -12.225e-36], rel=1e-12, abs=0)
 
 
 def test_branch_pi_model():
@@ -112,20 +112,20 @@ def test_branch_pi_model():
 
     # y1 = 17 fF, y2 = -sum C T = -35.5 fF ps, y3 = sum C m2 = 77.85 fF ps^2
     admittance = wire.admittance_moments(BRANCHES, capacitance)
-    assert admittance == pytest.approx((17e-15, -35.5e-27, 77.85e-39), rel=1e-12)
+    assert admittance == pytest.approx((17e-15, -35.5e-27, 77.85e-39), rel=1e-12, abs=0)
 
     # far = 35.5^2 / 77.85 = 16.18818 fF, near = 17 - far = 0.81182 fF,
     # R = 77.85^2 / 35.5^3 = 0.1354666 kohm
     pi = wire.pi_model(*admittance)
     assert (pi.near, pi.resistance, pi.far) == pytest.approx((0.8118175979448e-15, 135.466582474414,
-                                                              16.18818240206e-15), rel=1e-10)
+                                                              16.18818240206e-15), rel=1e-10, abs=0)
 
 
 def test_transfer_moments_order():
     capacitance = wire.node_capacitance(LINE, LINE_PINS)
     moments = wire.transfer_moments(LINE, capacitance, order=1)
     assert moments.shape == (1, 3)
-    assert moments[0].tolist() == pytest.approx([0.0, -3e-12, -6e-12], rel=1e-12)
+    assert moments[0].tolist() == pytest.approx([0.0, -3e-12, -6e-12], rel=1e-12, abs=0)
     with pytest.raises(WireError, match="^net clk: moment order 0"):
         wire.transfer_moments(LINE, capacitance, order=0)
 
@@ -137,26 +137,26 @@ def test_one_resistor_is_one_pole():
     sink = model.sinks[0]
 
     # RC = 1 kohm x 2 fF = 2 ps, m = (-RC, RC^2, -RC^3)
-    assert sink.elmore == pytest.approx(2e-12, rel=1e-12)
-    assert sink.moments == pytest.approx((-2e-12, 4e-24, -8e-36), rel=1e-12)
+    assert sink.elmore == pytest.approx(2e-12, rel=1e-12, abs=0)
+    assert sink.moments == pytest.approx((-2e-12, 4e-24, -8e-36), rel=1e-12, abs=0)
     assert sink.response.reason == M2_GUARD
-    assert sink.response.poles == pytest.approx((-0.5e12,), rel=1e-12)
+    assert sink.response.poles == pytest.approx((-0.5e12,), rel=1e-12, abs=0)
 
     # 1 - exp(-t / 2 ps) at 1, 2 and 5 ps
     times = [1e-12, 2e-12, 5e-12]
     assert sink.response.step(times).tolist() == pytest.approx([0.3934693402874, 0.6321205588286,
-                                                                 0.9179150013761], rel=1e-11)
+                                                                 0.9179150013761], rel=1e-11, abs=0)
     # 2 ps ln 2
-    assert sink.response.crossing(0.5) == pytest.approx(1.386294361120e-12, rel=1e-9)
+    assert sink.response.crossing(0.5) == pytest.approx(1.386294361120e-12, rel=1e-9, abs=0)
 
 
 def test_one_resistor_pi_has_no_near_capacitance():
     model = wire.analyse(ONE, ONE_PINS)
 
     # y = (C, -R C^2, R^2 C^3), far = C, near = 0, R = R
-    assert model.admittance == pytest.approx((2e-15, -4e-27, 8e-39), rel=1e-12)
+    assert model.admittance == pytest.approx((2e-15, -4e-27, 8e-39), rel=1e-12, abs=0)
     assert model.pi.near == 0.0
-    assert (model.pi.resistance, model.pi.far) == pytest.approx((1000.0, 2e-15), rel=1e-12)
+    assert (model.pi.resistance, model.pi.far) == pytest.approx((1000.0, 2e-15), rel=1e-12, abs=0)
 
 
 def test_coupling_is_grounded():
@@ -165,11 +165,11 @@ def test_coupling_is_grounded():
     grounded = wire.analyse(LINE, LINE_PINS)
     model = wire.analyse(coupled, LINE_PINS)
 
-    assert model.total_capacitance == pytest.approx(30e-15, rel=1e-12)
-    assert model.admittance == pytest.approx(grounded.admittance, rel=1e-12)
-    assert model.sinks[0].moments == pytest.approx((-6e-12, 3.0e-23, -1.44e-34), rel=1e-12)
-    assert model.sinks[0].response.poles == pytest.approx(grounded.sinks[0].response.poles, rel=1e-12)
-    assert model.pi.resistance == pytest.approx(168.75, rel=1e-11)
+    assert model.total_capacitance == pytest.approx(30e-15, rel=1e-12, abs=0)
+    assert model.admittance == pytest.approx(grounded.admittance, rel=1e-12, abs=0)
+    assert model.sinks[0].moments == pytest.approx((-6e-12, 3.0e-23, -1.44e-34), rel=1e-12, abs=0)
+    assert model.sinks[0].response.poles == pytest.approx(grounded.sinks[0].response.poles, rel=1e-12, abs=0)
+    assert model.pi.resistance == pytest.approx(168.75, rel=1e-11, abs=0)
 
 
 def test_sink_at_driver_node():
@@ -182,11 +182,11 @@ def test_sink_at_driver_node():
     assert near.response == Response((), (), NO_DELAY)
     assert near.response.step([-1e-12, 0.0, 1e-12]).tolist() == [0.0, 1.0, 1.0]
     assert near.response.crossing(0.5) == 0.0
-    assert near.response.crossing(0.5, 10e-12) == pytest.approx(5e-12, rel=1e-12)
-    assert far.elmore == pytest.approx(2e-12, rel=1e-12)
+    assert near.response.crossing(0.5, 10e-12) == pytest.approx(5e-12, rel=1e-12, abs=0)
+    assert far.elmore == pytest.approx(2e-12, rel=1e-12, abs=0)
 
     # y = (5 fF, -1k (2f)^2, 1k^2 (2f)^3), far = 2 fF, near = 5 - 2 = 3 fF
-    assert (model.pi.near, model.pi.resistance, model.pi.far) == pytest.approx((3e-15, 1000.0, 2e-15), rel=1e-12)
+    assert (model.pi.near, model.pi.resistance, model.pi.far) == pytest.approx((3e-15, 1000.0, 2e-15), rel=1e-12, abs=0)
 
 
 def test_purely_capacitive_load():
@@ -217,7 +217,7 @@ def test_m2_guard_just_past():
     delta = 1.1e-6
     response = wire.two_pole(-TAU, (1 + delta) * TAU ** 2, -(1 + 4 * delta) * TAU ** 3)
     assert response.reason == ""
-    assert response.poles == pytest.approx((-0.5 / TAU, -1 / TAU), rel=1e-5)
+    assert response.poles == pytest.approx((-0.5 / TAU, -1 / TAU), rel=1e-5, abs=0)
 
 
 def test_pole_guard_just_inside():
@@ -226,7 +226,7 @@ def test_pole_guard_just_inside():
     m = moments_from(0.0, TAU * (1 + 1 / (1 + epsilon)), TAU ** 2 / (1 + epsilon))
     response = wire.two_pole(*m)
     assert response.reason == POLE_GUARD
-    assert response.poles == pytest.approx((1 / m[0],), rel=1e-15)
+    assert response.poles == pytest.approx((1 / m[0],), rel=1e-15, abs=0)
 
 
 def test_pole_guard_just_past():
@@ -235,7 +235,7 @@ def test_pole_guard_just_past():
     response = wire.two_pole(*m)
     assert response.reason == ""
     # The separation comes from a discriminant of about e^2, so it is good to about 1e-3 here
-    assert (response.poles[0] - response.poles[1]) * TAU == pytest.approx(epsilon, rel=1e-2)
+    assert (response.poles[0] - response.poles[1]) * TAU == pytest.approx(epsilon, rel=1e-2, abs=0)
 
 
 def test_complex_poles_fall_back_to_one():
@@ -270,7 +270,7 @@ def test_one_pole_ramp_closed_form():
     # tau 2 ps, ramp 3 ps: (t - tau (1 - exp(-t/tau))) / T at 1 ps = (1 - 2 (1 - e^-0.5)) / 3,
     # 1 - (tau / T)(exp(-(t - T)/tau) - exp(-t/tau)) at 5 ps = 1 - (2/3)(e^-1 - e^-2.5)
     values = response.ramp([1e-12, 5e-12], 3e-12)
-    assert values.tolist() == pytest.approx([0.07102043980842, 0.8094703716350], rel=1e-11)
+    assert values.tolist() == pytest.approx([0.07102043980842, 0.8094703716350], rel=1e-11, abs=0)
     assert float(response.ramp(-1e-12, 3e-12)) == 0.0
     assert response.ramp([1e-12, 5e-12], 0.0).tolist() == response.step([1e-12, 5e-12]).tolist()
 
@@ -307,9 +307,9 @@ def test_line_step_against_ngspice(tmp_path):
 
     # The deck's step rises in 1 fs, and the ramp in 10 ps
     assert near.reason == far.reason == ""
-    assert near.crossing(0.5, 1e-15) == pytest.approx(result.scalars["step_near"], rel=0.005)
-    assert far.crossing(0.5, 1e-15) == pytest.approx(result.scalars["step_far"], rel=0.005)
-    assert far.crossing(0.5, 10e-12) == pytest.approx(result.scalars["ramp_far"], rel=0.005)
+    assert near.crossing(0.5, 1e-15) == pytest.approx(result.scalars["step_near"], rel=0.005, abs=0)
+    assert far.crossing(0.5, 1e-15) == pytest.approx(result.scalars["step_far"], rel=0.005, abs=0)
+    assert far.crossing(0.5, 10e-12) == pytest.approx(result.scalars["ramp_far"], rel=0.005, abs=0)
 
 
 # SHIELDED NEAR SINK
@@ -344,8 +344,8 @@ def test_modal_response_of_one_resistor():
     # One mode at -1 / RC with residue 1 / RC
     capacitance = wire.node_capacitance(ONE, ONE_PINS)
     exact = modal_response(ONE, capacitance, 1)
-    assert exact.poles == pytest.approx((-0.5e12,), rel=1e-12)
-    assert exact.residues == pytest.approx((0.5e12,), rel=1e-12)
+    assert exact.poles == pytest.approx((-0.5e12,), rel=1e-12, abs=0)
+    assert exact.residues == pytest.approx((0.5e12,), rel=1e-12, abs=0)
 
 
 def test_shielded_near_sink_from_50ps_ramp():
@@ -420,12 +420,12 @@ def test_pin_capacitance_by_edge(header):
 
     # rise_capacitance and fall_capacitance of our Liberty, in pF
     assert wire.pin_capacitances(tree, header, "rise") == pytest.approx(
-        {"uff:CLK": 0.001750686637e-12, "ulat:GATE_N": 0.001744190947e-12}, rel=1e-12)
+        {"uff:CLK": 0.001750686637e-12, "ulat:GATE_N": 0.001744190947e-12}, rel=1e-12, abs=0)
     assert wire.pin_capacitances(tree, header, "fall") == pytest.approx(
-        {"uff:CLK": 0.001627172277e-12, "ulat:GATE_N": 0.001599346242e-12}, rel=1e-12)
+        {"uff:CLK": 0.001627172277e-12, "ulat:GATE_N": 0.001599346242e-12}, rel=1e-12, abs=0)
 
     model = wire.analyse(tree, wire.pin_capacitances(tree, header, "rise"))
-    assert model.total_capacitance == pytest.approx((12 + 1.750686637 + 1.744190947) * 1e-15, rel=1e-12)
+    assert model.total_capacitance == pytest.approx((12 + 1.750686637 + 1.744190947) * 1e-15, rel=1e-12, abs=0)
 
 
 def test_pin_capacitance_refuses_missing_cell_or_pin(header):
@@ -491,4 +491,4 @@ def test_lopsided_far_sink_elmore():
     tree = spef.read_file(TREES / "lopsided_a.spef")
     capacitance = wire.node_capacitance(tree, {sink.name: 2e-15 for sink in tree.sinks})
     far = wire.elmore(tree, capacitance)[tree.index("s2:CLK")]
-    assert far == pytest.approx(8.44950e-12, rel=1e-5), f"lopsided_a far sink Elmore {far:.6g} s, by hand 8.44950 ps"
+    assert far == pytest.approx(8.44950e-12, rel=1e-5, abs=0), f"lopsided_a far sink Elmore {far:.6g} s, by hand 8.44950 ps"

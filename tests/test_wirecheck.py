@@ -33,7 +33,7 @@ def test_pi_within_five_percent_passes():
 
 def test_pi_just_past_five_percent_fails():
     gate = wirecheck.pi_gate({"a": result(pi=105.1 * PS)})
-    assert not gate.passed and gate.value == pytest.approx(1.02)
+    assert not gate.passed and gate.value == pytest.approx(1.02, rel=1e-6, abs=0)
 
 
 def test_pi_small_delay_takes_two_picoseconds():
@@ -46,7 +46,7 @@ def test_pi_small_delay_takes_two_picoseconds():
 def test_pi_worst_case_in_either_order(order):
     cases = {"good": result(pi=101 * PS), "bad": result(pi=103 * PS)}
     gate = wirecheck.pi_gate({name: cases[name] for name in order})
-    assert gate.value == pytest.approx(0.6) and gate.where.startswith("bad ")
+    assert gate.value == pytest.approx(0.6, rel=1e-6, abs=0) and gate.where.startswith("bad ")
 
 
 def test_pi_missing_figure_fails():
