@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import tomllib
 from pathlib import Path
@@ -5,7 +6,7 @@ from pathlib import Path
 import pytest
 from scipy.optimize import brentq
 
-from invented import rc_crossing
+from invented import invented_header, rc_crossing
 from polar import ceff, ngspice, rcdeck, wire
 from polar.rcdeck import Thresholds
 from polar.spef import Connection, RcTree
@@ -258,3 +259,15 @@ def test_driver_lookup_in_the_last_interval_of_both_axes():
     assert tables.value("delay", "rise", 0.66e-9, 0.79e-12, "k2") == pytest.approx(2.910136e-9, rel=1e-9, abs=0)
     assert tables.index_2[-1] == pytest.approx(0.9e-12, rel=1e-6, abs=0)
     assert ceff.outside(tables, 1.6e-9, 0.79e-12, "Ceff") == ["input slew beyond the table"]
+
+
+def test_driver_table_of_one_load_fails():
+    header = invented_header()
+    reference = ceff.liberty.CellReference("one_load", 1.0, {}, [
+        ceff.liberty.TimingReference("X", "A", "combinational", "positive_unate", kind,
+                                     Table([0.01, 0.1], [0.01], [[0.1], [0.2]]), "one_load_2x1")
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")])
+    template = ceff.liberty.TableTemplate("one_load_2x1", *ceff.TEMPLATE_VARIABLES, None, None)
+    header = dataclasses.replace(header, cells={"one_load": reference}, templates={"one_load_2x1": template})
+    with pytest.raises(ceff.CeffError, match="one_load cell_rise has an axis of one point"):
+        ceff.driver_tables(header, "one_load")

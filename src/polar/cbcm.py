@@ -181,6 +181,14 @@ def waveform_edge(header, transition: float) -> Edge:
 
 # SWEEP TIMING
 
+def sweep_levels(vdd: float, step: float = LEVEL_STEP) -> np.ndarray:
+    """Pin levels of the sweep, 0 to VDD in whole steps."""
+    count = vdd / step
+    if abs(count - round(count)) > 1e-9:
+        raise MethodError(f"VDD {vdd} V is not a whole number of {step * 1e3:g} mV steps")
+    return np.arange(round(count) + 1) * step
+
+
 @dataclass
 class Sweep:
     vdd: float
@@ -193,10 +201,7 @@ class Sweep:
 
     @property
     def levels(self) -> np.ndarray:
-        count = self.vdd / self.step
-        if abs(count - round(count)) > 1e-9:
-            raise MethodError(f"VDD {self.vdd} V is not a whole number of {self.step * 1e3:g} mV steps")
-        return np.arange(round(count) + 1) * self.step
+        return sweep_levels(self.vdd, self.step)
 
     @property
     def edge_window(self) -> float:

@@ -103,6 +103,8 @@ def driver_tables(header: liberty.LibraryHeader, cell: str = kit.DRIVER, pin: st
                             f"expected {TEMPLATE_VARIABLES}")
         if timing.table.index_2 is None:
             raise CeffError(f"{header.path}: {cell} {kind} has one axis, not two")
+        if min(len(timing.table.index_1), len(timing.table.index_2)) < 2:
+            raise CeffError(f"{header.path}: {cell} {kind} has an axis of one point, and Rd needs an interval")
         tables[kind] = timing.table
     axes = {(tuple(table.index_1), tuple(table.index_2)) for table in tables.values()}
     if len(axes) != 1:

@@ -354,10 +354,10 @@ def receiver_figures(result: dict, pin: str, header: liberty.LibraryHeader) -> d
     """
     cell = result["cell"]
     vdd = header.nom_voltage
-    count = vdd / cbcm.LEVEL_STEP
-    if abs(count - round(count)) > 1e-9:
-        raise CharacteriseError(f"VDD {vdd} V is not a whole number of {cbcm.LEVEL_STEP * 1e3:g} mV steps")
-    levels = np.arange(round(count) + 1) * cbcm.LEVEL_STEP
+    try:
+        levels = cbcm.sweep_levels(vdd)
+    except cbcm.MethodError as error:
+        raise CharacteriseError(str(error)) from None
 
     data = result["pins"][pin]
     curves = data.get("curves")

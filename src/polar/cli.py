@@ -57,6 +57,7 @@ def do_driver(arguments) -> int:
 def do_lib(arguments) -> int:
     cells = characterise.built_cells()
     results = characterise.read_results(arguments.corner, WRITTEN_VIEW, cells)
+    header = liberty.load(kit.KIT, arguments.corner)
     figures = {}
     for cell, result in results.items():
         misses = compare.cell_misses(result)
@@ -64,9 +65,8 @@ def do_lib(arguments) -> int:
             for miss in misses:
                 print(f"left out {cell}: {miss}")
             continue
-        figures[cell] = characterise.pin_figures(result, liberty.load(kit.KIT, arguments.corner))
+        figures[cell] = characterise.pin_figures(result, header)
 
-    header = liberty.load(kit.KIT, arguments.corner)
     arcs = {}
     driver = nldm.arc_tables(nldm.read_result(arguments.corner), header)
     if driver is None:
