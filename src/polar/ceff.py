@@ -690,13 +690,17 @@ def net_delays(tree: RcTree, header: liberty.LibraryHeader, corner: str, input_s
         raise CeffError(f"net {tree.net}: driven by {tree.driver.cell or tree.driver.name}, not {kit.DRIVER}")
     tables = tables or driver_tables(header)
     factors = read_calibration(calibration).get((corner, tables.cell), {})
-    results = {}
-    for edge in EDGES:
-        loads, flags = sink_loads(tree, header, edge)
-        try:
-            model = wire.analyse(tree, loads)
-        except wire.WireError as error:
-            raise CeffError(str(error)) from None
-        results[edge] = edge_delays(tree, model, tables, rcdeck.thresholds(header, edge), edge, input_slew,
-                                    factors.get(edge, 1.0), tuple(flags))
-    return results
+    return {edge: loaded_edge_delays(tree, header, tables, edge, input_slew, factors.get(edge, 1.0))
+            for edge in EDGES}
+
+
+def loaded_edge_delays(tree: RcTree, header: liberty.LibraryHeader, tables: DriverTables, edge: str,
+                       input_slew: float, factor: float) -> EdgeResult:
+    """One edge of the net with its sinks loaded as our Liberty says and the given Rd factor."""
+    loads, flags = sink_loads(tree, header, edge)
+    try:
+        model = wire.analyse(tree, loads)
+    except wire.WireError as error:
+        raise CeffError(str(error)) from None
+    return edge_delays(tree, model, tables, rcdeck.thresholds(header, edge), edge, input_slew, factor,
+                       tuple(flags))

@@ -1,7 +1,7 @@
 import math
 import statistics
 
-from . import ceff, nets, rcdeck, spef, wire
+from . import ceff, nets, spef
 from .cases import Case
 from .compare import CompareError, Gate, _get, _number, short, worst
 from .liberty import LibraryHeader
@@ -187,11 +187,7 @@ def process_gate(run: dict, cases) -> Gate:
 
 def _edge_worst(name: str, case: Case, tree: spef.RcTree, reference: dict, written: LibraryHeader,
                 tables: ceff.DriverTables, corner: str, edge: str, factor: float) -> tuple[float, str]:
-    loads, flags = ceff.sink_loads(tree, written, edge)
-    model = wire.analyse(tree, loads)
-    levels = rcdeck.thresholds(written, edge)
-    result = ceff.edge_delays(tree, model, tables, levels, edge, nets.case_slew(case, tables, corner), factor,
-                              tuple(flags))
+    result = ceff.loaded_edge_delays(tree, written, tables, edge, nets.case_slew(case, tables, corner), factor)
     items = []
     for sink in result.sinks:
         figures = reference["edges"][edge]["sinks"][sink.name]
