@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := src
 POLAR := python -m polar
 
-.PHONY: setup lib cases check clean
+.PHONY: setup lib study cases check clean
 
 setup: $(VENV)/installed
 
@@ -26,6 +26,12 @@ lib: setup
 	$(POLAR) wires --corner $(CORNER) -j $(JOBS)
 	$(POLAR) reference --corner $(CORNER) -j $(JOBS)
 	$(POLAR) report --corner $(CORNER)
+
+# Every study on every pin, with the receiver report under reports/CORNER/study
+study: setup
+	$(POLAR) netlists
+	$(POLAR) characterise --corner $(CORNER) --view extracted --view plain --studies every-pin -j $(JOBS)
+	$(POLAR) report --corner $(CORNER) receivers
 
 cases: setup
 	python tests/cases/make_cases.py tests/cases/trees

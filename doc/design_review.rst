@@ -3,7 +3,7 @@ Design review
 
 This table keeps the failing cases found in "Design review of the first plan". Each row gives the case, its severity, the fix made in the architecture or the reason for none, and the test or run that covers it. Where the part that holds the fix is not built yet, the last column names its row on ``signoff/pending`` instead.
 
-Later work that changes the architecture gets the same review, and its failing cases join this table as new rows. Rows R11 to R15 come from the review of the Thevenin driver, in "Cases from a second review of the plan". Rows N1 and N2 are failing cases that our own transistor-level decks showed while the effective-capacitance loop landed, with the change made to the loop.
+Later work that changes the architecture gets the same review, and its failing cases join this table as new rows. Rows R11 to R15 come from the review of the Thevenin driver, in "Cases from a second review of the plan". Rows R16 to R20 come from the review of the sink arcs, the CI sample and the STA order. Rows N1 and N2 are failing cases that our own transistor-level decks showed while the effective-capacitance loop landed, with the change made to the loop.
 
 When a part lands, the last column of its rows changes from the pending key to the test or run that now covers it, and the key leaves ``signoff/pending`` in the same change.
 
@@ -101,3 +101,28 @@ When a part lands, the last column of its rows changes from the pending key to t
      - high
      - Our Liberty carries each input pin's CCS receiver capacitances, ``receiver_capacitance1`` from the first slew threshold to the input threshold and ``receiver_capacitance2`` from there to the second, from the CBCM curve of the state whose pin capacitance it carries. The loop loads each sink with their mean over the slew window. The pin capacitances stay the full-swing figures that signoff checks.
      - ``tests/test_characterise.py``, ``tests/test_libwrite.py`` and ``tests/test_liberty.py`` (hand figures of both halves on both edges, written and read back), ``tests/test_ceff.py`` (the window mean), and the per-sink gate.
+   * - R16
+     - sdlclkp_2 CLK to GCLK with GATE held opposite to the stored value. With CLK low the latch is transparent, so either GCLK never switches or the state changes before the edge, and both clock gates lose every arc. A flop whose master is set by ``.ic`` to the stored value has the same race.
+     - high
+     - A clock gate's arc is measured enabled (GATE 1, SCE 0, latch node 1). A flop's master is set to D and its slave to the opposite value, the latch is closed at the opposite value before GATE_N opens it, and each state is confirmed at the clock's threshold crossing.
+     - Pending with the sinks' clock arcs, as the ``arc:`` rows of each sink's clock arc on ``signoff/pending``.
+   * - R17
+     - CI on 2 cores with every part built. The plan's own lines summed to about 51 minutes against its 45, and the sink arcs are about 1190 runs a corner, which a count of processes does not bound.
+     - high
+     - Each bench is budgeted by its counts of processes, tran runs and simulated nanoseconds, planned from the CI sample and the grids, and ``polar check`` asserts them. The settled window, the leakage copies, the AC reference and the plain view run on the CI sample. ``polar.ngspice`` refuses, before it starts, a tran whose stop over its maximum step is past its step limit.
+     - The count gates of ``polar check`` (``receiver_*``, ``driver_*``, ``wire_*`` and ``reference_*``, each ``_processes_over_plan``, ``_tran_runs_over_plan`` and ``_simulated_ns_over_plan``) with ``tests/test_process_count.py``, ``tests/test_drivercheck.py``, ``tests/test_wirecheck.py`` and ``tests/test_netcheck.py``. The step limit in ``tests/test_ngspice.py`` (a tran just inside and just past it) and ``tests/test_nldm.py`` (the search window that ran for over 12 minutes). The sink arcs' counts are pending with their ``arc:`` rows.
+   * - R18
+     - Playback of a 16-sink H-tree with one deck per sink costs about 1.1 N squared seconds, 287 s at N = 16.
+     - medium
+     - The per-sink gate reads every sink from one deck per net, and single-path decks run on a fixed choice in each net. Playback is budgeted by sink instances simulated.
+     - Pending as ``brief:S2``.
+   * - R19
+     - Yosys mapping a design of our cells was planned only with the STA layer, although the CI check applies at every landing, and a design with an active-high reset would leave logic for ``abc``.
+     - medium
+     - Yosys maps a small design of flops with an active-low reset, an enable flop, a latch and both clock gates instantiated by name, with the cell count checked by hand.
+     - Pending as ``brief:G3``.
+   * - R20
+     - Leakage copy of dfrtp_4 CLK, fall branch. The pin ramps from V to 0 inside the window, so the raw shift is (VDD t_D - V^2 t_edge / 2 VDD) / R, half of VDD t_D / R at V = VDD. The check read only the level where the pin sits at the window's end bias for the whole window.
+     - medium
+     - The predicted shift is computed at every level from the pin's own ramp, R is chosen from the smallest predicted shift (at VDD on the fall branch, at 0 on the rise branch), and the 10% check is made at every level.
+     - ``tests/test_cbcm.py`` (hand figures at V = 0, V = VDD and 0.9 V on both branches, each level just inside and just past 10%, and a 2 fF capacitor with a 1 Mohm leak to each rail in ngspice at every level), ``tests/test_compare.py`` (the gate's worst level in both orders), and the A6 gates of ``polar check`` on the CI sample.

@@ -198,7 +198,7 @@ def latch_setup(folder) -> tuple[Setup, Subcircuit, CellStates, Instance]:
 
 
 def printed(deck: ngspice.Deck, values: dict[str, np.ndarray]) -> str:
-    lines = ["points = 100"]
+    lines = ["Initial Transient Solution", "points = 100"]
     for prefix, count in deck.loops.items():
         lines += [f"{prefix}_{index} = {values[prefix][index]:.6g}" for index in range(count)]
     return "\n".join(lines)

@@ -2,10 +2,10 @@ import numpy as np
 import pytest
 
 from polar import ngspice
-from polar.cbcm import (BRANCHES, FILTER_POINTS, CellStates, Edge, Instance, LeakagePlan, MethodError,
-                        Setup, State, Sweep, bound, capacitance_curve, error_ratio, leakage_margins,
-                        leakage_plan, leakage_window, pin_capacitance, pwl_source, summarise,
-                        sweep_deck, sweep_figures)
+from polar.cbcm import (BRANCHES, EDGE_BRANCHES, FILTER_POINTS, CellStates, Edge, Instance, LeakagePlan,
+                        MethodError, Setup, State, Sweep, bound, capacitance_curve, direct_figures, error_ratio,
+                        leak_shifts, leakage_margins, leakage_plan, leakage_window, pin_capacitance, pwl_source,
+                        summarise, sweep_deck, sweep_figures, sweep_windows)
 from polar.netlist import Subcircuit
 
 FEMTO = 1e-15
@@ -50,51 +50,115 @@ def test_summarise_refuses_no_state():
         summarise({})
 
 
+# LEAKAGE PREDICTION
+
+SWEEP = Sweep(1.8, EDGE, 1e-9)
+
+
+@pytest.mark.parametrize("branch, at_zero, at_vdd", [
+    ("fall_edge", 1.8 * 83.3e-12, 1.8 * 41.65e-12),
+    ("rise_edge", 1.8 * 41.65e-12, 1.8 * 83.3e-12),
+])
+def test_leak_shifts_by_hand_at_zero_and_vdd(branch, at_zero, at_vdd):
+    shifts = leak_shifts(branch, SWEEP)
+    assert len(shifts) == 361
+    assert shifts[0] == pytest.approx(at_zero, rel=1e-9, abs=0)
+    assert shifts[-1] == pytest.approx(at_vdd, rel=1e-9, abs=0)
+
+
+def test_leak_shifts_mid_level_by_hand():
+    # At 0.9 V the linear edge gives VDD t_D - V^2 t_edge / 2 VDD on the fall branch, its mirror on the rise
+    middle = (1.8 - 0.81 / 3.6) * 83.3e-12
+    assert leak_shifts("fall_edge", SWEEP)[180] == pytest.approx(middle, rel=1e-9, abs=0)
+    assert leak_shifts("rise_edge", SWEEP)[180] == pytest.approx(middle, rel=1e-9, abs=0)
+
+
+def test_leak_shifts_refuse_settled_branch():
+    with pytest.raises(MethodError, match="fall_settled"):
+        leak_shifts("fall_settled", SWEEP)
+
+
 # LEAKAGE PLAN
+
+SMALLEST = 1.8 * 41.65e-12
+
 
 def leakage_case(high_over_low: float) -> dict:
     low = 83.3e-12 / bound(2 * FEMTO)
-    full_charge = 1.8 * 83.3e-12 / (0.01 * low * high_over_low)
-    return dict(full_charge=full_charge, capacitance=2 * FEMTO, vdd=1.8, edge_window=83.3e-12,
-                edge=83.3e-12)
+    full_charge = SMALLEST / (0.01 * low * high_over_low)
+    return dict(full_charge=full_charge, capacitance=2 * FEMTO)
 
 
 @pytest.mark.parametrize("high_over_low", [0.999999, 0.5])
 def test_leakage_plan_refuses_empty_window(high_over_low):
-    low, high = leakage_window(**leakage_case(high_over_low))
+    low, high = leakage_window(**leakage_case(high_over_low), edge=83.3e-12, smallest_shift=SMALLEST)
     assert high < low
     with pytest.raises(MethodError, match="fall_edge: no leakage resistor"):
-        leakage_plan("fall_edge", **leakage_case(high_over_low))
+        leakage_plan("fall_edge", **leakage_case(high_over_low), sweep=SWEEP)
 
 
 @pytest.mark.parametrize("high_over_low", [1.000001, 5.0])
-@pytest.mark.parametrize("branch, rail", [("fall_edge", "vpwr"), ("fall_settled", "vpwr"),
-                                          ("rise_edge", "vgnd")])
+@pytest.mark.parametrize("branch, rail", [("fall_edge", "vpwr"), ("rise_edge", "vgnd")])
 def test_leakage_plan_inside_window(branch, rail, high_over_low):
-    plan = leakage_plan(branch, **leakage_case(high_over_low))
+    plan = leakage_plan(branch, **leakage_case(high_over_low), sweep=SWEEP)
     assert plan.low <= plan.resistance <= plan.high
+    assert plan.high == pytest.approx(SMALLEST / (0.01 * leakage_case(high_over_low)["full_charge"]), rel=1e-9,
+                                      abs=0)
     assert plan.rail == rail
+
+
+def leaky_charges(branch: str, errors: dict[int, float]) -> tuple[dict, dict]:
+    plan = LeakagePlan(branch, "vpwr", 1e6, 5e5, 2e6)
+    clean_charge = np.linspace(0.2, 3.6, 361) * FEMTO
+    shift = leak_shifts(branch, SWEEP) / plan.resistance
+    for index, factor in errors.items():
+        shift[index] *= factor
+    clean = {branch: {"charge": clean_charge.tolist(), "capacitance": 2.0 * FEMTO}}
+    leaky = {branch: {"charge": (clean_charge + shift).tolist(), "capacitance": 2.09 * FEMTO}}
+    return leakage_margins(plan, clean, leaky, SWEEP), shift
 
 
 @pytest.mark.parametrize("factor, inside", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
 @pytest.mark.parametrize("branch", ["fall_edge", "rise_edge"])
-def test_leakage_margins_at_shift_tolerance(branch, factor, inside):
-    plan = LeakagePlan(branch, "vpwr", 1e6, 5e5, 2e6)
-    predicted = 1.8 * 83.3e-12 / 1e6
-
-    # The other end of the sweep moves by a different amount, so reading the wrong level fails
-    clean_charge = np.array([0.2, 1.9, 3.6]) * FEMTO
-    shift = np.array([factor, 3.0, 5.0]) * predicted
-    if branch.startswith("rise"):
-        shift = shift[::-1]
-    clean = {branch: {"charge": clean_charge.tolist(), "capacitance": 2.0 * FEMTO}}
-    leaky = {branch: {"charge": (clean_charge + shift).tolist(), "capacitance": 2.09 * FEMTO}}
-
-    margins = leakage_margins(plan, clean, leaky, 1.8, 83.3e-12)
-    assert margins["predicted_shift"] == pytest.approx(predicted, rel=1e-6, abs=0)
-    assert margins["measured_shift"] == pytest.approx(factor * predicted, rel=1e-6, abs=0)
+@pytest.mark.parametrize("index", [0, 180, 360])
+def test_leakage_margins_at_shift_tolerance_at_every_level(branch, factor, inside, index):
+    margins, shift = leaky_charges(branch, {index: factor})
+    assert margins["measured_shift"][index] == pytest.approx(shift[index], rel=1e-6, abs=0)
+    assert margins["worst_index"] == index
+    assert margins["worst_level"] == pytest.approx(0.005 * index, rel=1e-9, abs=1e-12)
     assert (margins["shift_ratio"] <= 1) == inside
     assert margins["capacitance_ratio"] == pytest.approx(0.9, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_leakage_margins_take_the_worst_level(order):
+    first, second = (40, 300)[::order]
+    margins, _ = leaky_charges("fall_edge", {first: 1.05, second: 0.93})
+    assert margins["worst_index"] == second
+    assert margins["shift_error"] == pytest.approx(0.07, rel=1e-6, abs=0)
+
+
+def test_leakage_margins_refuse_charges_of_other_length():
+    plan = LeakagePlan("fall_edge", "vpwr", 1e6, 5e5, 2e6)
+    clean = {"fall_edge": {"charge": [0.0] * 360, "capacitance": 2 * FEMTO}}
+    with pytest.raises(MethodError, match="360 and 360 levels, the sweep has 361"):
+        leakage_margins(plan, clean, clean, SWEEP)
+
+
+# DIRECT FIGURES
+
+class Scalars:
+    def __init__(self, **values):
+        self.scalars = {f"q_{name}_x": value for name, value in values.items()}
+
+
+def test_direct_figures_by_hand_with_charge_at_the_rise_start():
+    # Integrator volts, each 1 fC on the 1 fF integrator
+    result = Scalars(rise_start=0.7, rise_edge=4.3, fall_start=4.9, fall_edge=1.3, fall_settled=0.4)
+    figures = direct_figures(result, Instance("x", "A", State("free", {}, {}, {})), 1.8)
+    assert figures["rise_edge"] == pytest.approx(3.6 * FEMTO / 1.8, rel=1e-12, abs=0)
+    assert figures["fall_edge"] == pytest.approx(3.6 * FEMTO / 1.8, rel=1e-12, abs=0)
+    assert figures["fall_settled"] == pytest.approx(4.5 * FEMTO / 1.8, rel=1e-12, abs=0)
 
 
 # CURVE AND PIN FIGURE
@@ -136,10 +200,36 @@ def test_pwl_source_refuses_times_not_increasing(times):
         pwl_source("Vsweep", "sweep", [(time, 0.0) for time in times])
 
 
+@pytest.mark.parametrize("settled", [True, False])
 @pytest.mark.parametrize("vdd", [1.8, 1.6])
-def test_sweep_points_increase(vdd):
-    times = np.array([time for time, _ in Sweep(vdd, EDGE, 1e-9).points()])
+def test_sweep_points_increase(vdd, settled):
+    times = np.array([time for time, _ in Sweep(vdd, EDGE, 1e-9, settled=settled).points()])
     assert np.all(np.diff(times) > 0)
+
+
+@pytest.mark.parametrize("settled, period, branches", [
+    (True, 1e-9 + 100e-12 + 5e-9 + 83.3e-12 + 20e-12 + 100e-12 + 5e-9, BRANCHES),
+    (False, 83.3e-12 + 20e-12 + 100e-12 + 5e-9 + 83.3e-12 + 20e-12 + 100e-12 + 5e-9, EDGE_BRANCHES),
+])
+def test_sweep_timing_by_hand(settled, period, branches):
+    sweep = Sweep(1.8, EDGE, 1e-9, settled=settled)
+    assert sweep.period == pytest.approx(period, rel=1e-12, abs=0)
+    assert sweep.stop == pytest.approx(5e-9 + 361 * period, rel=1e-12, abs=0)
+    assert sweep.branches == branches
+    assert ("fall_settled" in sweep_windows(sweep)) == settled
+
+
+def test_edge_only_sweep_returns_after_the_edge_window():
+    sweep = Sweep(1.8, EDGE, 1e-9, settled=False)
+    points = sweep.points()
+    fall = sweep.fall_start(2)
+    after = [(time - fall, value) for time, value in points if fall < time <= fall + sweep.rise_offset]
+    # From 0.01 V the linear edge reaches 0 after 0.01 / 1.8 of its 83.3 ps
+    expected = [(0.01 / 1.8 * 83.3e-12, 0.0), (103.3e-12, 0.0), (203.3e-12, 0.01), (5.2033e-9, 0.01)]
+    assert len(after) == 4
+    for (time, value), (hand_time, hand_value) in zip(after[-4:], expected):
+        assert time == pytest.approx(hand_time, rel=1e-9, abs=0)
+        assert value == pytest.approx(hand_value, rel=1e-9, abs=1e-15)
 
 
 # HAND CALCULATION IN NGSPICE
@@ -197,3 +287,44 @@ def test_constant_leakage_shifts_raw_charge(capacitor_runs):
     expected = -LEAK * sweep.edge_window
     assert abs(expected) / (2 * FEMTO * 1.8) == pytest.approx(0.035, abs=0.005)
     assert shift == pytest.approx(expected, rel=0.02, abs=0)
+
+
+RESISTANCE = 1e6
+
+
+@pytest.fixture(scope="module")
+def resistor_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cbcm_resistor")
+    sweep = Sweep(1.8, EDGE, 1e-9, settled=False)
+    state = State("free", {}, {}, {})
+    subcircuit = capacitor("cap2f", folder)
+    setup = Setup("tt_025C_1v80", "plain", "", subcircuit.path, 1.8, sweep)
+
+    # Clean copies and leaky ones, with the resistor to each branch's rail
+    instances = {"clean": Instance("clean", "A", state)}
+    for branch in EDGE_BRANCHES:
+        rail = "vpwr" if branch.startswith("fall") else "vgnd"
+        instances[branch] = Instance(branch.split("_")[0], "A", state, rail, RESISTANCE)
+    deck = sweep_deck("cbcm_resistor", subcircuit.name, setup, subcircuit, [], list(instances.values()))
+    result = ngspice.run(deck, folder)
+    return sweep, {name: sweep_figures(result, instance, sweep.levels, sweep.branches)
+                   for name, instance in instances.items()}
+
+
+@pytest.mark.parametrize("branch", EDGE_BRANCHES)
+def test_edge_only_sweep_of_a_capacitor(resistor_runs, branch):
+    _, runs = resistor_runs
+    assert set(runs["clean"]) == set(EDGE_BRANCHES)
+    assert error_ratio(runs["clean"][branch]["capacitance"], 2 * FEMTO) <= 0.1
+
+
+@pytest.mark.parametrize("branch", EDGE_BRANCHES)
+def test_resistor_leak_shift_at_every_level_against_ngspice(resistor_runs, branch):
+    sweep, runs = resistor_runs
+    plan = LeakagePlan(branch, "", RESISTANCE, 0.0, 0.0)
+    margins = leakage_margins(plan, runs["clean"], runs[branch], sweep)
+
+    # 75 aC at the short end. The leak runs the integrator to about 3400 V over the sweep, and its
+    # seven printed digits resolve 1 aC there, so 3% holds where a missing V^2 term would miss by half.
+    assert min(margins["predicted_shift"]) == pytest.approx(1.8 * 41.65e-12 / RESISTANCE, rel=1e-9, abs=0)
+    assert margins["shift_error"] <= 0.03

@@ -55,7 +55,7 @@ def ideal_circuit(tmp_path, ramp: float) -> dict[str, float]:
     text = ngspice.render("rctree", case=f"ideal {ramp} ps", circuits="\n".join(lines), step="0.05p", stop="3n",
                           max_step="0.05p", measures="\n".join(measures))
     deck = ngspice.Deck(f"ideal_{ramp}", text, scalars=("pin_delay", "pin_slew", "far_delay", "far_slew"),
-                        max_points=200_000)
+                        max_points=200_000, transients=(ngspice.Transient(3e-9, 0.05e-12),))
     return ngspice.run(deck, tmp_path).scalars
 
 

@@ -5,8 +5,9 @@ from types import SimpleNamespace
 import pytest
 
 from polar import cbcm, kit
-from polar.characterise import (CharacteriseError, built_cells, full_charge, pin_figures, read_results,
-                                read_run, receiver_figures)
+from polar.characterise import (CharacteriseError, built_cells, full_charge, leakage_instances, pin_figures,
+                                read_results, read_run, receiver_figures, studied_states)
+from polar.studies import Studies
 from polar.libwrite import PinFigures
 
 FEMTO = 1e-15
@@ -198,3 +199,32 @@ def test_built_cells_keep_kit_order(tmp_path):
     path = tmp_path / "states.toml"
     path.write_text("".join(f'[{cell}]\noutputs = ["X"]\n' + state.format(cell=cell) for cell in cells))
     assert built_cells(path) == [kit.DRIVER, kit.SINKS[0], kit.SINKS[-1]]
+
+
+# LEAKAGE COPY AND STUDIED STATES
+
+def plans(rise_state: str, fall_state: str):
+    plan = {branch: cbcm.LeakagePlan(branch, cbcm.leak_rail(branch), 1e6, 5e5, 2e6) for branch in cbcm.EDGE_OF}
+    return plan, {"fall_edge": fall_state, "rise_edge": rise_state}
+
+
+@pytest.mark.parametrize("rise_state, fall_state, clean", [
+    ("d0_q0", "d1_q1", ["clk_d1_q1_clean", "clk_d0_q0_clean"]),
+    ("d1_q1", "d1_q1", ["clk_d1_q1_clean"]),
+])
+def test_leakage_copy_holds_a_clean_instance_of_each_state(rise_state, fall_state, clean):
+    states = cbcm.cell_states(CELL)
+    leaky, copies = leakage_instances(states, "CLK", *plans(rise_state, fall_state))
+    assert [(item.label, item.state.name, item.leak_rail) for item in leaky] == [
+        (f"clk_{fall_state}_leak_fall_edge", fall_state, "vpwr"),
+        (f"clk_{rise_state}_leak_rise_edge", rise_state, "vgnd")]
+    assert [item.label for item in copies.values()] == clean
+    assert all(item.leak_rail is None for item in copies.values())
+
+
+def test_studied_states_keep_the_sampled_pins():
+    states = cbcm.cell_states(CELL)
+    kept = studied_states(states, Studies("sample", ((CELL, "CLK"),), (CELL,)))
+    assert list(kept.pins) == ["CLK"]
+    assert kept.pins["CLK"] == states.pins["CLK"]
+    assert kept.outputs == states.outputs

@@ -3,10 +3,11 @@ from dataclasses import asdict
 import numpy as np
 import pytest
 
-from polar import kit, liberty, nldm
-from polar.compare import CompareError
-from polar.drivercheck import (between_gate, between_items, kit_errors, medians, miss_lines, planned_processes,
-                               process_gate, report)
+from invented import invented_header
+from polar import kit, liberty, ngspice, nldm
+from polar.compare import CompareError, Counts
+from polar.drivercheck import (between_gate, between_items, count_gates, kit_errors, medians, miss_lines,
+                               planned_counts, report)
 from polar.nldm import KINDS, Added, CellMiss, Grid, NldmError
 
 PS = 1e-12
@@ -38,62 +39,122 @@ def make_result(rows=(0, 2, 4), columns=(0, 2, 4), added=(), misses=()) -> dict:
     }
 
 
-def run_summary(count: int, **changes) -> dict:
+# Rows of 0.02, 0.06 and 0.1 ns against the invented ramp, which ends at 0.025, 0.075 and 0.125 ns.
+# Each row runs 12 trans to its search stop of 20 ps + that end + 20 ns.
+SMALL_GRID = Grid((0.02, 0.1), (0.001, 0.003))
+ROW_NS = [12 * 20.045, 12 * 20.095, 12 * 20.145]
+PLAN = Counts(3, 36, 723.42)
+
+
+def row_entries(count: int = 3) -> list[dict]:
+    return [{"deck": f"tt_driver_row_{row:02d}", "tran_runs": 12, "simulated_ns": 12 * (20.045 + 0.05 * row)}
+            for row in range(count)]
+
+
+def run_summary(count: int = 3, runs: list[dict] | None = None, **changes) -> dict:
+    runs = row_entries(count) if runs is None else runs
     run = {"command": "polar driver --corner tt -j 4", "started": "the start of the run", "workers": 4,
-           "wall_seconds": 12.5, "rows": 13,
-           "runs": [{"deck": f"tt_driver_row_{row:02d}"} for row in range(count)],
-           "processes": count, "model_loads": count}
+           "wall_seconds": 12.5, **ngspice.totals(runs), "model_loads": len(runs), "rows": count, "runs": runs}
     run.update(changes)
     return run
 
 
-# PROCESS COUNT
-
-GRID = Grid(tuple(0.1 * (index + 1) for index in range(7)), tuple(0.01 * (index + 1) for index in range(7)))
-
-
-def test_plan_is_one_process_per_doubled_row():
-    # 7 transitions and 6 midpoints
-    assert planned_processes(GRID) == 13
-    # 3 transitions and 2 midpoints
-    assert planned_processes(Grid((0.1, 0.3, 0.5), (0.01, 0.03, 0.05))) == 5
+def gate_values(run: dict) -> list[float]:
+    return [gate.value for gate in count_gates(run, PLAN)]
 
 
-def test_count_at_the_plan_passes():
-    gate = process_gate(run_summary(13), GRID)
-    assert gate.value == 0 and gate.passed
+# PLAN AND COUNT GATES
+
+def test_plan_of_a_small_grid():
+    # 3 rows of the doubled grid, each 2 edges by 2 passes by 3 loads
+    planned = planned_counts(SMALL_GRID, invented_header())
+    assert (planned.processes, planned.tran_runs) == (3, 36)
+    assert planned.simulated_ns == pytest.approx(sum(ROW_NS), rel=1e-12, abs=0)
+    assert planned.simulated_ns == pytest.approx(723.42, rel=1e-12, abs=0)
 
 
-def test_one_process_past_the_plan_fails():
-    gate = process_gate(run_summary(14), GRID)
-    assert gate.value == 1 and not gate.passed
+def test_plan_of_the_kit_grid(kit_header):
+    # 7 transitions and 6 midpoints, each 2 edges by 2 passes by 13 loads
+    planned = planned_counts(nldm.kit_grid(kit_header), kit_header)
+    assert (planned.processes, planned.tran_runs) == (13, 676)
+
+
+def test_counts_at_the_plan_pass():
+    gates = count_gates(run_summary(), PLAN)
+    assert [gate.name for gate in gates] == ["driver_processes_over_plan", "driver_tran_runs_over_plan",
+                                             "driver_simulated_ns_over_plan"]
+    assert [gate.value for gate in gates] == [0, 0, 0] and all(gate.passed for gate in gates)
+
+
+def test_one_process_past_the_plan_fails_alone():
+    # The last row split over two processes, with the same trans and time
+    runs = row_entries()
+    last = runs.pop()
+    runs += [dict(last, tran_runs=6, simulated_ns=last["simulated_ns"] / 2)] * 2
+    assert gate_values(run_summary(runs=runs)) == [1, 0, 0]
+
+
+def test_one_tran_past_the_plan_fails_alone():
+    runs = row_entries()
+    runs[1] = dict(runs[1], tran_runs=13)
+    assert gate_values(run_summary(runs=runs)) == [0, 1, 0]
+
+
+def test_one_picosecond_past_the_plan_fails_alone():
+    runs = row_entries()
+    runs[2] = dict(runs[2], simulated_ns=runs[2]["simulated_ns"] + 0.001)
+    gates = count_gates(run_summary(runs=runs), PLAN)
+    assert [gate.value for gate in gates] == [0, 0, pytest.approx(0.001, rel=1e-9, abs=0)]
+    assert [gate.passed for gate in gates] == [True, True, False]
 
 
 def test_one_process_short_of_the_plan_fails():
     # A row of the doubled grid was not run, so the summary is not of a whole build
-    with pytest.raises(CompareError, match="12 runs"):
-        process_gate(run_summary(12), GRID)
+    with pytest.raises(CompareError, match="2 runs"):
+        count_gates(run_summary(2, rows=3), PLAN)
 
 
-@pytest.mark.parametrize("rows", [12, 14, None])
+@pytest.mark.parametrize("rows", [2, 4, None, True])
 def test_summary_of_another_grid_fails(rows):
     with pytest.raises(CompareError, match="rows"):
-        process_gate(run_summary(13, rows=rows), GRID)
+        count_gates(run_summary(rows=rows), PLAN)
 
 
-@pytest.mark.parametrize("key", ["processes", "model_loads"])
-def test_summary_that_disagrees_with_its_runs_fails(key):
+@pytest.mark.parametrize("key, value", [("processes", 2), ("model_loads", 2), ("model_loads", None),
+                                        ("tran_runs", 35), ("simulated_ns", 723.0)])
+def test_summary_that_disagrees_with_its_runs_fails(key, value):
     with pytest.raises(CompareError, match=key):
-        process_gate(run_summary(13, **{key: 12}), GRID)
+        count_gates(run_summary(**{key: value}), PLAN)
 
 
-@pytest.mark.parametrize("runs", ["missing", "garbled", None, 13])
+@pytest.mark.parametrize("key", ["tran_runs", "simulated_ns"])
+@pytest.mark.parametrize("value", ["missing", "12", None, -1])
+def test_missing_or_garbled_count_of_a_run_fails(key, value):
+    run = run_summary()
+    if value == "missing":
+        del run["runs"][0][key]
+    else:
+        run["runs"][0][key] = value
+    with pytest.raises(CompareError, match="tt_driver_row_00"):
+        count_gates(run, PLAN)
+
+
+@pytest.mark.parametrize("key", ["tran_runs", "simulated_ns"])
+def test_missing_total_fails(key):
+    run = run_summary()
+    del run[key]
+    with pytest.raises(CompareError, match=key):
+        count_gates(run, PLAN)
+
+
+@pytest.mark.parametrize("runs", ["missing", "garbled", None, 3])
 def test_summary_without_a_list_of_runs_fails(runs):
-    run = run_summary(13, runs=runs)
+    run = run_summary(runs=[])
+    run["runs"] = runs
     if runs == "missing":
         del run["runs"]
     with pytest.raises(CompareError, match="runs"):
-        process_gate(run, GRID)
+        count_gates(run, PLAN)
 
 
 # BETWEEN POINTS

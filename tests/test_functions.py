@@ -256,7 +256,8 @@ def clear_preset_deck(vdd: float, header_text: str) -> ngspice.Deck:
 
     lines += ["", ".control", f"tran 5p {STOP:g} 0 10p", "let points = length(time)",
               'echo "points = $&points"', *measures, ".endc", ".end", ""]
-    return ngspice.Deck("clear_preset", "\n".join(lines), scalars=tuple(scalars), max_points=20000)
+    return ngspice.Deck("clear_preset", "\n".join(lines), scalars=tuple(scalars), max_points=20000,
+                        transients=(ngspice.Transient(STOP, 10e-12),))
 
 
 @pytest.fixture(scope="module")

@@ -3,9 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from polar import ceff, kit, netcheck, spef, wire
+from invented import invented_header
+from polar import ceff, kit, netcheck, ngspice, spef, wire
 from polar.cases import Case
-from polar.compare import CompareError
+from polar.compare import CompareError, Counts
+from polar.liberty import CellReference, PinReference
 from polar.table import Table
 
 PS = 1e-12
@@ -292,56 +294,129 @@ def test_no_grid_load_case_fails():
         netcheck.grid_load_gate({"balanced_a": model()}, {"balanced_a": case("balanced_a")}, tables())
 
 
-# PROCESS COUNT
+# PLAN AND COUNT GATES
 
-PLANNED = {"balanced_a": case("balanced_a"), "balanced_b": case("balanced_b", "tuning")}
+RESISTOR = Path(__file__).parent / "cases" / "trees" / "resistor_a.spef"
+HEADER = invented_header(cells={SINK_CELL: CellReference(SINK_CELL, 26.3, {
+    "CLK": PinReference("CLK", "input", 0.00175, 0.0018, 0.0017)})})
+PLANNED = {"resistor_a": Case("resistor_a", RESISTOR, RESISTOR.with_suffix(".v"), "tuning"),
+           "last_interval_a": Case("last_interval_a", RESISTOR, RESISTOR.with_suffix(".v"), "held_out")}
+
+# resistor_a at the 50 ps reference slew: 20 ps start, the 62.5 ps edge, four times 30 + 20 ps, and
+# twelve Elmore delays of 80 ohm by 1.8 fF. last_interval_a at 105 ps, the midpoint of 10 and 200 ps,
+# whose edge is 131.25 ps.
+CASE_NS = {"resistor_a": 0.284228, "last_interval_a": 0.352978}
+PLAN = Counts(2, 2, 0.637206)
 
 
-def run(count, **changes):
-    summary = {"cases": ["balanced_a", "balanced_b"], "runs": [{"deck": f"d{index}"} for index in range(count)],
-               "processes": count, "model_loads": count}
+def flat_tables() -> ceff.DriverTables:
+    """Delay 30 ps, rise slew 10 ps and fall slew 20 ps at every point."""
+    def flat(value):
+        return Table([10 * PS, 200 * PS], [1 * FF, 100 * FF], [[value, value], [value, value]])
+
+    return ceff.DriverTables(kit.DRIVER, {"rise": flat(30 * PS), "fall": flat(30 * PS)},
+                             {"rise": flat(10 * PS), "fall": flat(20 * PS)})
+
+
+def case_entries() -> list[dict]:
+    return [{"deck": f"reference_tt_{name}", "case": name, "tran_runs": 1, "simulated_ns": value}
+            for name, value in CASE_NS.items()]
+
+
+def run(runs: list[dict] | None = None, **changes) -> dict:
+    runs = case_entries() if runs is None else runs
+    summary = {"cases": list(PLANNED), **ngspice.totals(runs), "model_loads": len(runs), "runs": runs}
     summary.update(changes)
     return summary
 
 
-def test_one_deck_per_case_passes():
-    gate = netcheck.process_gate(run(2), PLANNED)
-    assert gate.passed and gate.where == "2 runs for 2 planned"
+def gate_values(summary: dict) -> list[float]:
+    return [gate.value for gate in netcheck.count_gates(summary, PLANNED, PLAN)]
+
+
+def test_plan_is_one_tran_per_case_to_its_stop():
+    planned = netcheck.planned_counts(PLANNED, HEADER, flat_tables(), "tt")
+    assert (planned.processes, planned.tran_runs) == (2, 2)
+    assert planned.simulated_ns == pytest.approx(0.284228 + 0.352978, rel=1e-9, abs=0)
+
+
+def test_counts_at_the_plan_pass():
+    gates = netcheck.count_gates(run(), PLANNED, PLAN)
+    assert [gate.name for gate in gates] == ["reference_processes_over_plan", "reference_tran_runs_over_plan",
+                                             "reference_simulated_ns_over_plan"]
+    assert [gate.value for gate in gates] == [0, 0, 0] and all(gate.passed for gate in gates)
+    assert gates[0].where == "2 processes for 2 planned"
 
 
 def test_one_deck_past_the_plan_fails():
-    gate = netcheck.process_gate(run(3), PLANNED)
-    assert gate.value == 1 and not gate.passed
+    # resistor_a run twice, its 284.228 ps over the plan shown in whole picoseconds
+    runs = case_entries()
+    assert gate_values(run(runs + runs[:1])) == [1, 1, pytest.approx(0.284, rel=1e-9, abs=0)]
+
+
+def test_one_tran_past_the_plan_fails_alone():
+    runs = case_entries()
+    runs[1]["tran_runs"] = 2
+    assert gate_values(run(runs)) == [0, 1, 0]
+
+
+def test_one_picosecond_past_the_plan_fails_alone():
+    runs = case_entries()
+    runs[1]["simulated_ns"] += 0.001
+    gates = netcheck.count_gates(run(runs), PLANNED, PLAN)
+    assert [gate.value for gate in gates] == [0, 0, pytest.approx(0.001, rel=1e-9, abs=0)]
+    assert [gate.passed for gate in gates] == [True, True, False]
 
 
 def test_one_deck_short_of_the_plan_fails():
-    with pytest.raises(CompareError):
-        netcheck.process_gate(run(1), PLANNED)
+    with pytest.raises(CompareError, match="1 runs for 2 planned"):
+        netcheck.count_gates(run(case_entries()[:1]), PLANNED, PLAN)
 
 
-def test_summary_of_other_cases_fails():
+@pytest.mark.parametrize("cases", [["resistor_a", "last_interval_b"], None])
+def test_summary_of_other_cases_fails(cases):
     with pytest.raises(CompareError, match="cases"):
-        netcheck.process_gate(run(2, cases=["balanced_a", "balanced_c"]), PLANNED)
+        netcheck.count_gates(run(cases=cases), PLANNED, PLAN)
 
 
-def test_summary_that_disagrees_with_its_runs_fails():
-    with pytest.raises(CompareError, match="processes = 3"):
-        netcheck.process_gate(run(2, processes=3), PLANNED)
+@pytest.mark.parametrize("key, value", [("processes", 3), ("tran_runs", 3), ("simulated_ns", 0.636),
+                                        ("processes", "2"), ("tran_runs", None)])
+def test_summary_that_disagrees_with_its_runs_fails(key, value):
+    with pytest.raises(CompareError, match=key):
+        netcheck.count_gates(run(**{key: value}), PLANNED, PLAN)
 
 
-def test_model_loads_not_one_per_deck_fails():
-    with pytest.raises(CompareError, match="model_loads = 1"):
-        netcheck.process_gate(run(2, model_loads=1), PLANNED)
+@pytest.mark.parametrize("model_loads", [1, True, None])
+def test_model_loads_not_one_per_deck_fails(model_loads):
+    with pytest.raises(CompareError, match="model_loads"):
+        netcheck.count_gates(run(model_loads=model_loads), PLANNED, PLAN)
 
 
-def test_garbled_process_count_fails():
-    with pytest.raises(CompareError, match="processes"):
-        netcheck.process_gate(run(2, processes="2"), PLANNED)
+@pytest.mark.parametrize("key", ["tran_runs", "simulated_ns"])
+@pytest.mark.parametrize("value", ["missing", "1", None, float("nan")])
+def test_missing_or_garbled_count_fails(key, value):
+    summary = run()
+    if value == "missing":
+        del summary["runs"][0][key]
+    else:
+        summary["runs"][0][key] = value
+    with pytest.raises(CompareError, match="reference_tt_resistor_a"):
+        netcheck.count_gates(summary, PLANNED, PLAN)
+
+
+@pytest.mark.parametrize("key", ["processes", "tran_runs", "simulated_ns"])
+def test_missing_total_fails(key):
+    summary = run()
+    del summary[key]
+    with pytest.raises(CompareError, match=key):
+        netcheck.count_gates(summary, PLANNED, PLAN)
 
 
 def test_runs_not_a_list_fails():
-    with pytest.raises(CompareError):
-        netcheck.process_gate(run(2, runs="d0"), PLANNED)
+    summary = run()
+    summary["runs"] = "d0"
+    with pytest.raises(CompareError, match="runs"):
+        netcheck.count_gates(summary, PLANNED, PLAN)
 
 
 # CALIBRATION
@@ -425,9 +500,9 @@ def test_family_rows_one_per_family_and_set():
 
 def test_report_holds_the_gates_each_case_and_the_run():
     models, references, cases = report_inputs()
+    runs = [{"deck": f"tt_{name}", "tran_runs": 1, "simulated_ns": 0.25} for name in cases]
     summary = {"command": "polar reference --corner tt -j 2", "started": "start", "wall_seconds": 12.0,
-               "workers": 2, "processes": 2, "model_loads": 2, "cases": list(cases),
-               "runs": [{"deck": f"tt_{name}"} for name in cases]}
+               "workers": 2, **ngspice.totals(runs), "model_loads": 2, "cases": list(cases), "runs": runs}
     text = netcheck.report(models, references, summary, cases, tables(), "tt", "polar report --corner tt",
                            {("tt", kit.DRIVER): {"rise": 0.7, "fall": 1.2}})
     assert text.startswith("# Clock nets at tt\n")
@@ -435,4 +510,5 @@ def test_report_holds_the_gates_each_case_and_the_run():
     assert "### grid_load_a" in text and "### last_interval_a" in text
     assert "`polar reference --corner tt -j 2`" in text and "`polar report --corner tt`" in text
     assert "Rd factors 0.70 (rise) and 1.20 (fall)" in text
-    assert "| reference_processes_over_plan | 0 | 0 | 2 runs for 2 planned |" in text
+    assert ("2 ngspice processes, one deck per case with both edges, running 2 trans over 0.500 ns of "
+            "simulated time.") in text

@@ -1,12 +1,14 @@
 import math
 import re
+import subprocess
+import time
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from polar import kit, liberty, nldm
+from polar import kit, liberty, ngspice, nldm
 from polar.liberty import LibertyError, read_header
 from polar.netlist import Subcircuit
 from polar.nldm import NldmError, Sampled
@@ -145,6 +147,53 @@ def test_row_deck_refuses_a_port_it_can_not_drive(small_header):
     cell = replace(subcircuit(), ports=["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"])
     with pytest.raises(NldmError, match="port B"):
         nldm.row_deck("row", small_header, "* header", cell, 0.4, [1e-15])
+
+
+# DECLARED TRANS
+
+def test_row_deck_declares_a_search_and_a_fine_tran_per_edge_and_load(small_header):
+    deck = nldm.row_deck("row", small_header, "* header", subcircuit(), 0.4, [1e-15, 5e-15])
+
+    # small.lib's waveform at 0.4 ends at 0.26 + 0.25 (1.3 - 0.26) = 0.52 from 0.004, so 5.16 ps,
+    # and the search stop is 20 ps + 5.16 ps + 20 ns
+    stop = 20.02516e-9
+    declared = [figure for item in deck.transients for figure in (item.stop, item.max_step, item.runs)]
+    assert declared == pytest.approx([stop, 50e-12, 2, stop, stop / 100_000, 2] * 2, rel=1e-12, abs=0)
+    assert deck.runs == 8
+    assert deck.simulated == pytest.approx(8 * stop, rel=1e-12, abs=0)
+    assert f"tran 5.000000e-11 {stop:.12e} 0 5.000000e-11" in deck.text
+    assert f"let stop = {stop:.12e}" in deck.text
+
+
+def test_search_window_read_from_the_voltage_is_refused_before_start(kit_header, monkeypatch, tmp_path):
+    # The last point of the rising edge is at 1.8 V, so the search pass would run to 1.8 s in 50 ps steps
+    monkeypatch.setattr(nldm, "search_stop", lambda points: points[-1][1] + nldm.SEARCH_WINDOW)
+    deck = nldm.row_deck("wrong_window", kit_header, "* header", subcircuit(), 0.0531329, [2e-15, 20e-15])
+    assert deck.transients[0].stop == pytest.approx(1.8 + 20e-9, rel=1e-12, abs=0)
+
+    monkeypatch.setattr(subprocess, "run", lambda *arguments, **options: pytest.fail("ngspice was started"))
+    started = time.monotonic()
+    with pytest.raises(ngspice.SimulationError, match=r"^wrong_window: tran to 1\.8 s at a maximum step of 5e-11 s "
+                                                      r"is 3\.60000000?4e\+10 steps, past the step limit of 100000$"):
+        ngspice.run(deck, tmp_path)
+    assert time.monotonic() - started < 1
+    assert not (tmp_path / "wrong_window").exists()
+
+
+def test_fine_pass_past_the_step_limit_fails_on_its_error_line(small_header, monkeypatch, tmp_path):
+    path = tmp_path / "buffer.spice"
+    path.write_text(f".subckt {nldm.DRIVER} A VGND VNB VPB VPWR X\nR1 A X 100\n.ends\n")
+    cell = replace(subcircuit(), path=path)
+
+    # The deck reads the limit when it is built. The runner keeps its own, which the
+    # search pass of 401 steps is within.
+    monkeypatch.setattr(ngspice, "STEP_LIMIT", 100)
+    deck = nldm.row_deck("fine_guard", small_header, "* header", cell, 0.4, [1e-15])
+    with pytest.raises(ngspice.SimulationError, match=r"^fine_guard: ngspice output line \d+: error: rise fine pass "
+                                                      r"at load 0 to \S+ s in steps of \S+ s is past the step "
+                                                      r"limit of 100$"):
+        ngspice.run(deck, tmp_path / "runs")
+    assert "points =" not in (tmp_path / "runs" / "fine_guard" / "ngspice.out").read_text()
 
 
 # MISS RATIO

@@ -59,7 +59,8 @@ def test_one_table_point_against_a_second_deck(header, tmp_path):
         input=pct["input_threshold_pct_rise"] / 100 * vdd, output=pct["output_threshold_pct_rise"] / 100 * vdd,
         lower=pct["slew_lower_threshold_pct_rise"] / 100 * vdd,
         upper=pct["slew_upper_threshold_pct_rise"] / 100 * vdd, derate=header.slew_derate_from_library)
-    second = ngspice.run(ngspice.Deck("second_deck", text, scalars=("cell_rise", "rise_transition")), tmp_path)
+    second = ngspice.run(ngspice.Deck("second_deck", text, scalars=("cell_rise", "rise_transition"),
+                                      transients=(ngspice.Transient(1e-9, 0.05e-12),)), tmp_path)
 
     assert abs(ours.loops["cell_rise"][0] - second.scalars["cell_rise"]) <= WITHIN
     assert abs(ours.loops["rise_transition"][0] - second.scalars["rise_transition"]) <= WITHIN

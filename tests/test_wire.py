@@ -299,7 +299,8 @@ def test_response_refuses_bad_poles():
 
 def test_line_step_against_ngspice(tmp_path):
     deck = ngspice.Deck("wire_line", (CASES / "line.sp").read_text(),
-                        scalars=("step_near", "step_far", "ramp_far"), max_points=20000)
+                        scalars=("step_near", "step_far", "ramp_far"), max_points=20000,
+                        transients=(ngspice.Transient(100e-12, 10e-15),))
     result = ngspice.run(deck, root=tmp_path)
     model = wire.analyse(LINE, LINE_PINS)
     far = model.sinks[0].response
@@ -384,6 +385,19 @@ def test_pi_refuses_garbled_moments():
         wire.pi_model(2e-15, -4e-27, -8e-39)
 
 
+def test_pi_of_zero_total_capacitance():
+    # No wire and no pin capacitance, so y = (0, 0, 0) and the pi is all 0
+    assert wire.pi_model(0.0, 0.0, 0.0) == PiModel(0.0, 0.0, 0.0)
+    model = wire.analyse(ONE, {"u1:CLK": 0.0})
+    assert model.admittance == (0.0, 0.0, 0.0)
+    assert model.pi == PiModel(0.0, 0.0, 0.0)
+
+
+def test_pi_refuses_total_capacitance_just_below_zero():
+    with pytest.raises(WireError, match=r"^pi model: y1 \(total capacitance\) is -1e-30$"):
+        wire.pi_model(-1e-30, 0.0, 0.0)
+
+
 # SLOWEST SINK
 
 def test_slowest_in_both_orders():
@@ -459,6 +473,19 @@ def test_infinite_or_negative_capacitance_fails():
         wire.transfer_moments(LINE, np.array([0.0, 1e-15, -1e-15]))
     with pytest.raises(WireError, match=r"^net clk: \(2,\) capacitances for 3 nodes"):
         wire.elmore(LINE, [0.0, 1e-15])
+
+
+def test_pin_capacitance_of_zero_is_accepted():
+    capacitance = wire.node_capacitance(LINE, {"u2:CLK": 0.0})
+    assert capacitance.tolist() == pytest.approx([0.0, 20e-15, 4e-15], rel=1e-12, abs=0)
+
+    # T2 = 100 (20 + 4) fF + 300 x 4 fF = 3.6 ps
+    assert wire.elmore(LINE, capacitance)[2] == pytest.approx(3.6e-12, rel=1e-12, abs=0)
+
+
+def test_pin_capacitance_just_below_zero_fails():
+    with pytest.raises(WireError, match="^net clk: pin capacitance of u2:CLK is -1e-30$"):
+        wire.node_capacitance(LINE, {"u2:CLK": -1e-30})
 
 
 def test_pin_capacitance_must_match_sinks():

@@ -2,9 +2,12 @@ import json
 
 import pytest
 
-from polar import wirecheck
+from invented import invented_header
+from polar import ngspice, wirecheck
 from polar.cases import Case
-from polar.compare import CompareError
+from polar.compare import CompareError, Counts
+from polar.liberty import CellReference, PinReference
+from polar.spef import Connection, RcTree
 
 PS = 1e-12
 
@@ -84,32 +87,115 @@ def test_case_without_sinks_fails():
         wirecheck.study_lines({"a": empty})
 
 
-# PROCESS COUNT
+# PLAN AND COUNT GATES
 
-def run(count, **changes):
-    summary = {"cases": ["a", "b"], "runs": [{"deck": f"d{index}"} for index in range(count)],
-               "processes": count, "model_loads": 0}
+FLOP = "sky130_fd_sc_hd__dfrtp_4"
+DRIVER = Connection("drv:X", "O", "sky130_fd_sc_hd__clkbuf_8")
+HEADER = invented_header(cells={FLOP: CellReference(FLOP, 26.3, {
+    "CLK": PinReference("CLK", "input", 0.0015, 0.002, 0.001)})})
+
+# Each stop is 10 ps + the 100 ps ramp + 10 ps, and twelve times the rising edge's 300 ohm by
+# 2 fF plus its Elmore delay. Behind 600 ohm that is 0.6 + 1.2 ps, behind 100 ohm 0.6 + 0.2 ps.
+CASE_NS = {"a": 0.1416, "b": 0.1296}
+PLAN = Counts(2, 2, 0.2712)
+
+
+def one_resistor(resistance: float) -> RcTree:
+    return RcTree("clk", ("drv:X", "s0:CLK"), (-1, 0), (0.0, resistance), (0.0, 0.0), DRIVER,
+                  (Connection("s0:CLK", "I", FLOP),))
+
+
+def case_entries() -> list[dict]:
+    return [{"deck": f"rctree_{case}", "case": case, "tran_runs": 1, "simulated_ns": value}
+            for case, value in CASE_NS.items()]
+
+
+def run(runs: list[dict] | None = None, **changes) -> dict:
+    runs = case_entries() if runs is None else runs
+    summary = {"cases": ["a", "b"], **ngspice.totals(runs), "model_loads": 0, "runs": runs}
     summary.update(changes)
     return summary
 
 
-def test_one_deck_per_case_passes():
-    assert wirecheck.process_gate(run(2), ["a", "b"]).passed
+def gate_values(summary: dict) -> list[float]:
+    return [gate.value for gate in wirecheck.count_gates(summary, ["a", "b"], PLAN)]
+
+
+def test_plan_is_one_tran_per_case_to_its_stop():
+    planned = wirecheck.planned_counts({"a": one_resistor(600.0), "b": one_resistor(100.0)}, HEADER, 100 * PS)
+    assert (planned.processes, planned.tran_runs) == (2, 2)
+    assert planned.simulated_ns == pytest.approx(0.1416 + 0.1296, rel=1e-9, abs=0)
+
+
+def test_counts_at_the_plan_pass():
+    gates = wirecheck.count_gates(run(), ["a", "b"], PLAN)
+    assert [gate.name for gate in gates] == ["wire_processes_over_plan", "wire_tran_runs_over_plan",
+                                             "wire_simulated_ns_over_plan"]
+    assert [gate.value for gate in gates] == [0, 0, 0] and all(gate.passed for gate in gates)
 
 
 def test_one_deck_past_the_plan_fails():
-    gate = wirecheck.process_gate(run(3), ["a", "b"])
-    assert gate.value == 1 and not gate.passed
+    # Case a run twice, its 141.6 ps over the plan shown in whole picoseconds
+    runs = case_entries()
+    values = gate_values(run(runs + runs[:1]))
+    assert values == [1, 1, pytest.approx(0.142, rel=1e-9, abs=0)]
 
 
-def test_model_load_in_a_wire_run_fails():
+def test_one_tran_past_the_plan_fails_alone():
+    runs = case_entries()
+    runs[1]["tran_runs"] = 2
+    assert gate_values(run(runs)) == [0, 1, 0]
+
+
+def test_one_picosecond_past_the_plan_fails_alone():
+    runs = case_entries()
+    runs[0]["simulated_ns"] += 0.001
+    gates = wirecheck.count_gates(run(runs), ["a", "b"], PLAN)
+    assert [gate.value for gate in gates] == [0, 0, pytest.approx(0.001, rel=1e-9, abs=0)]
+    assert [gate.passed for gate in gates] == [True, True, False]
+
+
+def test_one_deck_short_of_the_plan_fails():
+    with pytest.raises(CompareError, match="1 runs for 2 planned"):
+        wirecheck.count_gates(run(case_entries()[:1]), ["a", "b"], PLAN)
+
+
+@pytest.mark.parametrize("model_loads", [1, None, False])
+def test_model_load_in_a_wire_run_fails(model_loads):
     with pytest.raises(CompareError, match="model_loads"):
-        wirecheck.process_gate(run(2, model_loads=1), ["a", "b"])
+        wirecheck.count_gates(run(model_loads=model_loads), ["a", "b"], PLAN)
 
 
-def test_summary_of_other_cases_fails():
+@pytest.mark.parametrize("cases", [["a", "c"], None, "ab"])
+def test_summary_of_other_cases_fails(cases):
     with pytest.raises(CompareError, match="cases"):
-        wirecheck.process_gate(run(2), ["a", "c"])
+        wirecheck.count_gates(run(cases=cases), ["a", "b"], PLAN)
+
+
+@pytest.mark.parametrize("key, value", [("processes", 3), ("tran_runs", 3), ("simulated_ns", 0.2702)])
+def test_summary_that_disagrees_with_its_runs_fails(key, value):
+    with pytest.raises(CompareError, match=key):
+        wirecheck.count_gates(run(**{key: value}), ["a", "b"], PLAN)
+
+
+@pytest.mark.parametrize("key", ["tran_runs", "simulated_ns"])
+@pytest.mark.parametrize("value", ["missing", "1", None])
+def test_missing_or_garbled_count_fails(key, value):
+    summary = run()
+    if value == "missing":
+        del summary["runs"][1][key]
+    else:
+        summary["runs"][1][key] = value
+    with pytest.raises(CompareError, match="rctree_b"):
+        wirecheck.count_gates(summary, ["a", "b"], PLAN)
+
+
+@pytest.mark.parametrize("key", ["processes", "tran_runs", "simulated_ns"])
+def test_missing_total_fails(key):
+    summary = run()
+    del summary[key]
+    with pytest.raises(CompareError, match=key):
+        wirecheck.count_gates(summary, ["a", "b"], PLAN)
 
 
 # REPORT AND FILES

@@ -156,7 +156,8 @@ def ac_deck(name: str, title: str, setup: cbcm.Setup, subcircuit: Subcircuit, ou
         ac_reads="\n".join(ac_reads),
     )
     return ngspice.Deck(name, text, loops=loops,
-                        max_points=int(3 * stop / STAIR_MAX_STEP) + 100 * holds)
+                        max_points=int(3 * stop / STAIR_MAX_STEP) + 100 * holds,
+                        transients=(ngspice.Transient(stop, STAIR_MAX_STEP),))
 
 
 # CURVES

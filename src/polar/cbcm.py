@@ -37,6 +37,7 @@ SHIFT_TOLERANCE = 0.10
 SHIFT_SHARE = 0.01
 
 BRANCHES = ("fall_edge", "fall_settled", "rise_edge")
+EDGE_BRANCHES = ("fall_edge", "rise_edge")
 EDGE_OF = {"fall_edge": "fall", "rise_edge": "rise"}
 
 
@@ -191,6 +192,8 @@ def sweep_levels(vdd: float, step: float = LEVEL_STEP) -> np.ndarray:
 
 @dataclass
 class Sweep:
+    """Pin levels with a falling and a rising edge from each. Without the settled
+    branch the pin returns from 0 right after the fall edge's window."""
     vdd: float
     edge: Edge
     settled_window: float
@@ -198,18 +201,28 @@ class Sweep:
     ramp: float = RETURN_RAMP
     margin: float = MARGIN
     step: float = LEVEL_STEP
+    settled: bool = True
 
     @property
     def levels(self) -> np.ndarray:
         return sweep_levels(self.vdd, self.step)
 
     @property
+    def branches(self) -> tuple[str, ...]:
+        return BRANCHES if self.settled else EDGE_BRANCHES
+
+    @property
     def edge_window(self) -> float:
         return self.edge.duration
 
     @property
+    def low_time(self) -> float:
+        """Time from a fall's start until the pin leaves 0 again."""
+        return self.settled_window if self.settled else self.edge_window + self.margin
+
+    @property
     def rise_offset(self) -> float:
-        return self.settled_window + self.ramp + self.hold
+        return self.low_time + self.ramp + self.hold
 
     @property
     def period(self) -> float:
@@ -232,8 +245,8 @@ class Sweep:
             points.append((fall, level))
             if fraction > 0:
                 points += [(fall + t, v * self.vdd) for t, v in self.edge.segment(fraction, 0.0)[1:]]
-            points.append((fall + self.settled_window, 0.0))
-            points.append((fall + self.settled_window + self.ramp, level))
+            points.append((fall + self.low_time, 0.0))
+            points.append((fall + self.low_time + self.ramp, level))
             points.append((rise, level))
             if fraction < 1:
                 points += [(rise + t, v * self.vdd) for t, v in self.edge.segment(fraction, 1.0)[1:]]
@@ -354,13 +367,16 @@ class Setup:
 def sweep_windows(sweep: Sweep) -> dict[str, list[float]]:
     falls = [sweep.fall_start(index) for index in range(len(sweep.levels))]
     rises = [fall + sweep.rise_offset for fall in falls]
-    return {
+    windows = {
         "fall_start": falls,
         "fall_edge": [fall + sweep.edge_window for fall in falls],
         "fall_settled": [fall + sweep.settled_window for fall in falls],
         "rise_start": rises,
         "rise_edge": [rise + sweep.edge_window for rise in rises],
     }
+    if not sweep.settled:
+        del windows["fall_settled"]
+    return windows
 
 
 def sweep_deck(name: str, title: str, setup: Setup, subcircuit: Subcircuit, outputs,
@@ -399,7 +415,8 @@ def sweep_deck(name: str, title: str, setup: Setup, subcircuit: Subcircuit, outp
         measures="\n".join(measures),
     )
     return ngspice.Deck(name, text, scalars=tuple(names), loops=loops,
-                        max_points=int(3 * sweep.stop / MAX_STEP) + 40 * len(levels))
+                        max_points=int(3 * sweep.stop / MAX_STEP) + 40 * len(levels),
+                        transients=(ngspice.Transient(sweep.stop, MAX_STEP),))
 
 
 def direct_timing(sweep: Sweep) -> dict[str, float]:
@@ -453,7 +470,8 @@ def direct_deck(name: str, title: str, setup: Setup, subcircuit: Subcircuit, out
         measures="\n".join(measures),
     )
     return ngspice.Deck(name, text, scalars=tuple(names),
-                        max_points=int(3 * timing["stop"] / DIRECT_MAX_STEP) + 200)
+                        max_points=int(3 * timing["stop"] / DIRECT_MAX_STEP) + 200,
+                        transients=(ngspice.Transient(timing["stop"], DIRECT_MAX_STEP),))
 
 
 # FIGURES
@@ -473,9 +491,10 @@ def branch_sign(branch: str) -> int:
     return -1 if branch.startswith("rise") else 1
 
 
-def sweep_figures(result: ngspice.Result, instance: Instance, levels: np.ndarray) -> dict:
+def sweep_figures(result: ngspice.Result, instance: Instance, levels: np.ndarray,
+                  branches: tuple[str, ...] = BRANCHES) -> dict:
     figures = {}
-    for branch in BRANCHES:
+    for branch in branches:
         start = result.loops[f"{branch.split('_')[0]}_start_{instance.label}"]
         end = result.loops[f"{branch}_{instance.label}"]
         charge = (end - start if branch.startswith("rise") else start - end) * INTEGRATOR
@@ -518,47 +537,81 @@ class LeakagePlan:
     high: float
 
 
-def leakage_window(full_charge: float, capacitance: float, vdd: float, edge_window: float,
-                   edge: float) -> tuple[float, float]:
-    """Resistances whose raw shift is at least 1% of Q(VDD) and whose C error is at most half the bound."""
-    high = vdd * edge_window / (SHIFT_SHARE * full_charge)
+def leak_rail(branch: str) -> str:
+    return "vpwr" if branch.startswith("fall") else "vgnd"
+
+
+def leak_shifts(branch: str, sweep: Sweep) -> np.ndarray:
+    """Raw charge shift times the leak resistance at each level, in volt-seconds.
+
+    The fall branch leaks to VDD while the pin ramps from its level V to 0 inside the
+    window, so it adds VDD t_D less the integral of the pin voltage, which for a linear
+    edge is (VDD t_D - V^2 t_edge / 2 VDD). The rise branch leaks to ground while the
+    pin ramps from V to VDD, and adds the integral of the pin voltage.
+    """
+    if branch not in EDGE_OF:
+        raise MethodError(f"{branch}: the leakage test runs on the edge branches only")
+    window = sweep.edge_window
+    shifts = []
+    for level in sweep.levels:
+        fraction = level / sweep.vdd
+        end = 0.0 if branch.startswith("fall") else 1.0
+        area, duration = 0.0, 0.0
+        if fraction != end:
+            times, values = np.array(sweep.edge.segment(fraction, end)).T
+            area, duration = float(np.trapezoid(values, times)), float(times[-1])
+        if branch.startswith("fall"):
+            shifts.append(sweep.vdd * (window - area))
+        else:
+            shifts.append(sweep.vdd * (area + window - duration))
+    return np.array(shifts)
+
+
+def leakage_window(full_charge: float, capacitance: float, edge: float,
+                   smallest_shift: float) -> tuple[float, float]:
+    """Resistances whose raw shift is at least 1% of Q(VDD) at every level and whose C
+    error is at most half the bound. smallest_shift is the least of leak_shifts."""
+    high = smallest_shift / (SHIFT_SHARE * full_charge)
     low = edge / bound(capacitance)
     return low, high
 
 
-def leakage_plan(branch: str, full_charge: float, capacitance: float, vdd: float,
-                 edge_window: float, edge: float) -> LeakagePlan:
-    low, high = leakage_window(full_charge, capacitance, vdd, edge_window, edge)
+def leakage_plan(branch: str, full_charge: float, capacitance: float, sweep: Sweep) -> LeakagePlan:
+    low, high = leakage_window(full_charge, capacitance, sweep.edge_window, float(leak_shifts(branch, sweep).min()))
     if not low <= high:
         raise MethodError(f"{branch}: no leakage resistor meets both rules"
                           f" (needs at least {low:.3g} ohm and at most {high:.3g} ohm)")
     resistance = float(f"{np.sqrt(low * high):.2g}")
     if not low <= resistance <= high:
         resistance = float(np.sqrt(low * high))
-    rail = "vpwr" if branch.startswith("fall") else "vgnd"
-    return LeakagePlan(branch, rail, resistance, low, high)
+    return LeakagePlan(branch, leak_rail(branch), resistance, low, high)
 
 
-def leakage_margins(plan: LeakagePlan, clean: dict, leaky: dict, vdd: float, edge_window: float) -> dict:
-    clean_charge = np.asarray(clean[plan.branch]["charge"])
-    leaky_charge = np.asarray(leaky[plan.branch]["charge"])
-
-    # The raw shift is read where the pin sits at the window's end bias for the whole window
-    index = 0 if plan.branch.startswith("fall") else -1
-    predicted = vdd * edge_window / plan.resistance
-    measured = float(leaky_charge[index] - clean_charge[index])
-    shift_error = abs(measured / predicted - 1)
-    capacitance_ratio = error_ratio(leaky[plan.branch]["capacitance"], clean[plan.branch]["capacitance"])
+def leakage_margins(plan: LeakagePlan, clean: dict, leaky: dict, sweep: Sweep) -> dict:
+    """The raw shift against its prediction at every level, and the leaky figure against the clean one."""
+    clean_charge = np.asarray(clean[plan.branch]["charge"], dtype=float)
+    leaky_charge = np.asarray(leaky[plan.branch]["charge"], dtype=float)
+    predicted = leak_shifts(plan.branch, sweep) / plan.resistance
+    if clean_charge.shape != predicted.shape or leaky_charge.shape != predicted.shape:
+        raise MethodError(f"{plan.branch}: charges of {clean_charge.size} and {leaky_charge.size} levels,"
+                          f" the sweep has {predicted.size}")
+    measured = leaky_charge - clean_charge
+    errors = np.abs(measured / predicted - 1)
+    if not np.all(np.isfinite(errors)):
+        raise MethodError(f"{plan.branch}: a raw shift is not finite")
+    worst = int(np.argmax(errors))
     return {
         "resistance": plan.resistance,
         "window": [plan.low, plan.high],
-        "predicted_shift": predicted,
-        "measured_shift": measured,
-        "shift_error": shift_error,
-        "shift_ratio": shift_error / SHIFT_TOLERANCE,
+        "predicted_shift": predicted.tolist(),
+        "measured_shift": measured.tolist(),
+        "worst_index": worst,
+        "worst_level": float(sweep.levels[worst]),
+        "shift_error": float(errors[worst]),
+        "shift_ratio": float(errors[worst]) / SHIFT_TOLERANCE,
         "clean": clean[plan.branch]["capacitance"],
         "leaky": leaky[plan.branch]["capacitance"],
-        "capacitance_ratio": capacitance_ratio,
+        "capacitance_ratio": error_ratio(leaky[plan.branch]["capacitance"], clean[plan.branch]["capacitance"]),
     }
 
 

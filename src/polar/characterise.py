@@ -10,6 +10,7 @@ import numpy as np
 
 from . import ac, cbcm, corners, kit, liberty, netlist, ngspice
 from .libwrite import PinFigures
+from .studies import Studies
 
 RESULTS = Path("build/results")
 WRITTEN_VIEW = "extracted"
@@ -25,6 +26,7 @@ class Job:
     view: str
     cells: list[str]
     workers: int
+    studies: Studies
     root: Path = Path("build")
     processes: list[dict] = field(default_factory=list)
 
@@ -58,12 +60,21 @@ def header_lines(corner_name: str, header: liberty.LibraryHeader) -> str:
     ])
 
 
-def make_setup(corner_name: str, view: str, cell: str, header: liberty.LibraryHeader,
-               header_text: str, netlist_file: Path) -> cbcm.Setup:
+def corner_sweep(corner_name: str, header: liberty.LibraryHeader, settled: bool = True) -> cbcm.Sweep:
     corner = corners.corner(corner_name)
     edge = cbcm.reference_edge(header, corner.reference_slew)
-    sweep = cbcm.Sweep(vdd=header.nom_voltage, edge=edge, settled_window=corner.settled_window)
+    return cbcm.Sweep(vdd=header.nom_voltage, edge=edge, settled_window=corner.settled_window, settled=settled)
+
+
+def make_setup(corner_name: str, view: str, cell: str, header: liberty.LibraryHeader,
+               header_text: str, netlist_file: Path) -> cbcm.Setup:
+    sweep = corner_sweep(corner_name, header)
     return cbcm.Setup(corner_name, view, header_text, netlist_file, header.nom_voltage, sweep)
+
+
+def pin_setup(setup: cbcm.Setup, studied: bool) -> cbcm.Setup:
+    """A studied pin's sweep keeps the settled window, which only the studies use."""
+    return replace(setup, sweep=replace(setup.sweep, settled=studied))
 
 
 # INSTANCES
@@ -77,11 +88,15 @@ def all_instances(states: cbcm.CellStates) -> list[cbcm.Instance]:
 
 
 def leakage_instances(states: cbcm.CellStates, pin: str, plans: dict[str, cbcm.LeakagePlan],
-                      chosen: dict[str, str]) -> list[cbcm.Instance]:
+                      chosen: dict[str, str]) -> tuple[list[cbcm.Instance], dict[str, cbcm.Instance]]:
+    """A leaky instance per branch, and a clean instance of each state they use."""
     by_name = {state.name: state for state in states.pins[pin]}
-    return [cbcm.Instance(label(pin, chosen[branch], "leak", branch), pin, by_name[chosen[branch]],
-                          plan.rail, plan.resistance)
-            for branch, plan in plans.items()]
+    leaky = [cbcm.Instance(label(pin, chosen[branch], "leak", branch), pin, by_name[chosen[branch]],
+                           plan.rail, plan.resistance)
+             for branch, plan in plans.items()]
+    clean = {name: cbcm.Instance(label(pin, name, "clean"), pin, by_name[name])
+             for name in dict.fromkeys(chosen.values())}
+    return leaky, clean
 
 
 # FIGURES
@@ -92,14 +107,13 @@ def full_charge(figures: dict, branch: str) -> float:
     return abs(charge[-1] if branch.startswith("fall") else charge[0])
 
 
-def plan_leakage(summary: cbcm.PinSummary, figures: dict[str, dict], vdd: float,
-                 edge_window: float) -> tuple[dict[str, cbcm.LeakagePlan], dict[str, str]]:
+def plan_leakage(summary: cbcm.PinSummary, figures: dict[str, dict],
+                 sweep: cbcm.Sweep) -> tuple[dict[str, cbcm.LeakagePlan], dict[str, str]]:
     plans, chosen = {}, {}
     for branch, edge in cbcm.EDGE_OF.items():
         state = getattr(summary, f"{edge}_state")
         clean = figures[state][branch]
-        plans[branch] = cbcm.leakage_plan(branch, full_charge(figures[state], branch),
-                                          clean["capacitance"], vdd, edge_window, edge_window)
+        plans[branch] = cbcm.leakage_plan(branch, full_charge(figures[state], branch), clean["capacitance"], sweep)
         chosen[branch] = state
     return plans, chosen
 
@@ -108,21 +122,23 @@ def compare_direct(sweep: dict, direct: dict) -> dict:
     return {branch: {"capacitance": sweep[branch]["capacitance"],
                      "direct": direct[branch],
                      "ratio": cbcm.error_ratio(sweep[branch]["capacitance"], direct[branch])}
-            for branch in cbcm.BRANCHES}
+            for branch in cbcm.BRANCHES if branch in sweep}
 
 
 # RUNS
 
 def _record(job: Job, result: ngspice.Result, kind: str, cell: str, pin: str | None) -> dict:
-    entry = {"deck": result.name, "view": job.view, "kind": kind, "cell": cell, "pin": pin,
-             "seconds": round(result.seconds, 2), "points": result.points}
+    entry = ngspice.entry(result, view=job.view, kind=kind, cell=cell, pin=pin)
     job.processes.append(entry)
     return entry
 
 
 def run_pin(job: Job, setup: cbcm.Setup, cell: str, subcircuit: netlist.Subcircuit,
             states: cbcm.CellStates, pin: str, runs: Path) -> dict:
+    studied = job.studies.studied(cell, pin)
+    setup = pin_setup(setup, studied)
     levels = setup.sweep.levels
+    branches = setup.sweep.branches
     stem = label(job.corner, job.view, short(cell), pin)
 
     instances = clean_instances(states, pin)
@@ -131,25 +147,30 @@ def run_pin(job: Job, setup: cbcm.Setup, cell: str, subcircuit: netlist.Subcircu
     result = ngspice.run(deck, runs)
     cbcm.confirm_state(result, instances, setup.vdd, deck.name)
     sweep_run = _record(job, result, "sweep", cell, pin)
-    figures = {instance.state.name: cbcm.sweep_figures(result, instance, levels) for instance in instances}
+    figures = {instance.state.name: cbcm.sweep_figures(result, instance, levels, branches)
+               for instance in instances}
 
     summary = cbcm.summarise(figures)
-    if job.view != WRITTEN_VIEW:
+    if job.view != WRITTEN_VIEW or not studied:
         return {"figures": figures, "summary": asdict(summary), "runs": {"sweep": sweep_run}}
 
-    plans, chosen = plan_leakage(summary, figures, setup.vdd, setup.sweep.edge_window)
-    leaky = leakage_instances(states, pin, plans, chosen)
+    # The shift is read against a clean instance in the same deck. Two processes take
+    # different time steps where the cell switches, which moved the shift of sdlclkp_2 CLK
+    # by up to 11% between neighbouring levels.
+    plans, chosen = plan_leakage(summary, figures, setup.sweep)
+    leaky, clean = leakage_instances(states, pin, plans, chosen)
+    instances = [*leaky, *clean.values()]
     deck = cbcm.sweep_deck(f"{stem}_leakage", f"{cell} {pin} with leakage, {job.corner}, {job.view}",
-                           setup, subcircuit, states.outputs, leaky)
+                           setup, subcircuit, states.outputs, instances)
     result = ngspice.run(deck, runs)
-    cbcm.confirm_state(result, leaky, setup.vdd, deck.name)
+    cbcm.confirm_state(result, instances, setup.vdd, deck.name)
     leakage_run = _record(job, result, "leakage", cell, pin)
 
     leakage = {}
     for instance, (branch, plan) in zip(leaky, plans.items()):
-        leaky_figures = cbcm.sweep_figures(result, instance, levels)
-        margins = cbcm.leakage_margins(plan, figures[chosen[branch]], leaky_figures,
-                                       setup.vdd, setup.sweep.edge_window)
+        leaky_figures = cbcm.sweep_figures(result, instance, levels, branches)
+        clean_figures = cbcm.sweep_figures(result, clean[chosen[branch]], levels, branches)
+        margins = cbcm.leakage_margins(plan, clean_figures, leaky_figures, setup.sweep)
         leakage[branch] = {"state": chosen[branch], "rail": plan.rail, **margins}
 
     return {"figures": figures, "summary": asdict(summary), "leakage": leakage,
@@ -172,28 +193,38 @@ def run_direct(job: Job, setup: cbcm.Setup, cell: str, subcircuit: netlist.Subci
     return {"figures": figures, "run": run}
 
 
+def studied_states(states: cbcm.CellStates, studies: Studies) -> cbcm.CellStates:
+    pins = {pin: pin_states for pin, pin_states in states.pins.items() if studies.studied(states.cell, pin)}
+    return cbcm.CellStates(states.cell, states.outputs, pins)
+
+
 def run_ac(job: Job, setup: cbcm.Setup, cell: str, subcircuit: netlist.Subcircuit,
            states: cbcm.CellStates, runs: Path) -> dict:
-    data, result = ac.run_ac(setup, cell, subcircuit, states, runs)
+    data, result = ac.run_ac(setup, cell, subcircuit, studied_states(states, job.studies), runs)
     data["run"] = _record(job, result, "ac", cell, None)
     return data
 
 
 def compare_ac(setup: cbcm.Setup, pins: dict[str, dict], reference: dict) -> dict[str, dict[str, list]]:
     settled = {pin: {state: figures["fall_settled"]["curve"] for state, figures in measured["figures"].items()}
-               for pin, measured in pins.items()}
+               for pin, measured in pins.items() if pin in reference["curves"]}
     return ac.compare_cell(setup.sweep.levels, settled, reference)
 
 
 # CELL RESULTS
 
+NOT_STUDIED = "outside the CI sample"
+
+
 def cell_result(job: Job, cell: str, setup: cbcm.Setup, pins: dict[str, dict], direct: dict | None,
-                reference: dict | None = None) -> dict:
+                reference: dict | None = None, skipped: list[str] = ()) -> dict:
+    """Figures of the pins run in this view, and the pins that the view's study left out."""
     shipped = liberty.input_capacitances(liberty.load(kit.KIT, job.corner), cell)
     result = {
         "cell": cell, "corner": job.corner, "view": job.view, "vdd": setup.vdd,
         "edge_window": setup.sweep.edge_window, "settled_window": setup.sweep.settled_window,
-        "levels": len(setup.sweep.levels), "pins": {},
+        "levels": len(setup.sweep.levels), "studies": job.studies.scope, "pins": {},
+        "not_run": {pin: NOT_STUDIED for pin in skipped},
     }
     if direct:
         result["direct_run"] = direct["run"]
@@ -206,22 +237,23 @@ def cell_result(job: Job, cell: str, setup: cbcm.Setup, pins: dict[str, dict], d
             states = {state: compare_direct(figures, direct["figures"][pin][state])
                       for state, figures in measured["figures"].items()}
         else:
-            states = {state: {branch: {"capacitance": figures[branch]["capacitance"]}
-                              for branch in cbcm.BRANCHES}
+            states = {state: {branch: {"capacitance": figures[branch]["capacitance"]} for branch in figures}
                       for state, figures in measured["figures"].items()}
         curves = {state: {branch: {"charge": figures[branch]["charge"], "curve": figures[branch]["curve"]}
-                          for branch in cbcm.BRANCHES}
+                          for branch in figures}
                   for state, figures in measured["figures"].items()}
+        studied = job.studies.studied(cell, pin)
         result["pins"][pin] = {
             "states": states,
             "summary": measured["summary"],
             "shipped": shipped.get(pin),
             "runs": measured["runs"],
             "curves": curves,
+            "studies": {"settled": studied, "leakage": "leakage" in measured, "ac": pin in rows},
         }
         if "leakage" in measured:
             result["pins"][pin]["leakage"] = measured["leakage"]
-        if reference:
+        if pin in rows:
             result["pins"][pin]["ac"] = rows[pin]
     return result
 
@@ -263,23 +295,23 @@ def read_run(corner: str, root: Path = Path("build")) -> dict:
 
 # ENTRY POINT
 
-def _cost(prepared: dict, key: tuple) -> int:
+def _cost(prepared: dict, studies: Studies, key: tuple) -> int:
     """Transistors times states, so that the longest sweeps start first."""
     view, cell, pin = key
     subcircuit, states, _ = prepared[(view, cell)]
     count = sum(line[0] in "XxMm" for line in subcircuit.lines)
     if pin == "ac":
-        return count * sum(len(pin_states) for pin_states in states.pins.values())
+        return count * sum(len(pin_states) for pin_states in studied_states(states, studies).pins.values())
     return count * (len(states.pins[pin]) if pin else 1)
 
 
-def characterise(corner: str, views, cells, workers: int | None = None, root: Path = Path("build"),
-                 executor: Executor | None = None, command: str = "") -> dict:
+def characterise(corner: str, views, cells, studies: Studies, workers: int | None = None,
+                 root: Path = Path("build"), executor: Executor | None = None, command: str = "") -> dict:
     cells, views = list(cells), list(views)
     unknown = [view for view in views if view not in netlist.VIEWS]
     if unknown or not views:
         raise CharacteriseError(f"views {views} are not among {', '.join(netlist.VIEWS)}")
-    job = Job(corner, ",".join(views), cells, workers or os.cpu_count() or 1, root)
+    job = Job(corner, ",".join(views), cells, workers or os.cpu_count() or 1, studies, root)
     started = time.monotonic()
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
@@ -299,16 +331,20 @@ def characterise(corner: str, views, cells, workers: int | None = None, root: Pa
             setup = make_setup(corner, view, cell, header, header_text, path.resolve())
             prepared[(view, cell)] = (subcircuit, states, setup)
 
+    # The written view sweeps every pin, and a study view only the studied pins
     tasks = []
+    swept = {}
     for (view, cell), (subcircuit, states, setup) in prepared.items():
         viewed = replace(job, view=view)
         runs = root / "runs" / label(corner, view)
-        for pin in states.pins:
+        swept[(view, cell)] = [pin for pin in states.pins if view == WRITTEN_VIEW or studies.studied(cell, pin)]
+        for pin in swept[(view, cell)]:
             tasks.append(((view, cell, pin), run_pin, (viewed, setup, cell, subcircuit, states, pin, runs)))
         if view == WRITTEN_VIEW:
             tasks.append(((view, cell, None), run_direct, (viewed, setup, cell, subcircuit, states, runs)))
-            tasks.append(((view, cell, "ac"), run_ac, (viewed, setup, cell, subcircuit, states, runs)))
-    tasks.sort(key=lambda task: -_cost(prepared, task[0]))
+            if cell in studies.ac_cells:
+                tasks.append(((view, cell, "ac"), run_ac, (viewed, setup, cell, subcircuit, states, runs)))
+    tasks.sort(key=lambda task: -_cost(prepared, studies, task[0]))
 
     own_pool = executor is None
     pool = executor or ThreadPoolExecutor(max_workers=job.workers)
@@ -320,16 +356,17 @@ def characterise(corner: str, views, cells, workers: int | None = None, root: Pa
             pool.shutdown(cancel_futures=True)
 
     for (view, cell), (subcircuit, states, setup) in prepared.items():
-        pins = {pin: done[(view, cell, pin)] for pin in states.pins}
+        pins = {pin: done[(view, cell, pin)] for pin in swept[(view, cell)]}
+        skipped = [pin for pin in states.pins if pin not in pins]
         direct = done.get((view, cell, None))
         reference = done.get((view, cell, "ac"))
         write_json(results_folder(corner, view, root) / f"{cell}.json",
-                   cell_result(replace(job, view=view), cell, setup, pins, direct, reference))
+                   cell_result(replace(job, view=view), cell, setup, pins, direct, reference, skipped))
 
     summary = {
         "command": command, "started": stamp, "corner": corner, "views": views, "cells": cells,
-        "workers": job.workers, "wall_seconds": round(time.monotonic() - started, 1),
-        "processes": len(job.processes), "model_loads": len(job.processes),
+        "studies": studies.record(), "workers": job.workers, "wall_seconds": round(time.monotonic() - started, 1),
+        **ngspice.totals(job.processes), "model_loads": len(job.processes),
         "runs": sorted(job.processes, key=lambda entry: entry["deck"]),
     }
     write_json(run_path(corner, root), summary)

@@ -7,16 +7,30 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from . import (bench, cases, cbcm, ceff, characterise, compare, corners, drivercheck, kit, liberty, libwrite,
-               netcheck, netlist, nets, ngspice, nldm, rcdeck, reference, spef, table, verilog, wire, wirecheck)
+               netcheck, netlist, nets, ngspice, nldm, rcdeck, reference, spef, studies, table, verilog, wire,
+               wirecheck)
 
 ERRORS = (bench.BenchError, cbcm.MethodError, cbcm.StateError, ceff.CeffError, characterise.CharacteriseError,
           compare.CompareError, kit.KitError, liberty.LibertyError, libwrite.LibraryWriteError,
           netlist.NetlistError, nets.NetsError, ngspice.SimulationError, nldm.NldmError, cases.CaseError,
-          rcdeck.PlaybackError, reference.ReferenceError, spef.SpefError, table.TableError, verilog.VerilogError,
-          wire.WireError, KeyError)
+          rcdeck.PlaybackError, reference.ReferenceError, spef.SpefError, studies.StudiesError, table.TableError,
+          verilog.VerilogError, wire.WireError, KeyError)
 WRITTEN_VIEW = characterise.WRITTEN_VIEW
 STUDY_VIEWS = ("plain",)
 CASES = Path("tests/cases/trees")
+SCOPES = {"sample": "sample", "every-pin": "every pin"}
+REPORTS = ("receivers", "driver", "wires", "nets")
+
+
+def cell_pins(cells) -> dict[str, list[str]]:
+    return {cell: list(cbcm.cell_states(cell).pins) for cell in cells}
+
+
+def planned_studies(scope: str, cells=None) -> studies.Studies:
+    """The studies of a scope over every built cell, kept to the cells given."""
+    built = characterise.built_cells()
+    chosen = studies.studies_for(scope, cell_pins(built))
+    return chosen.within(cells) if cells is not None else chosen
 
 
 def library_path(corner: str, root: Path = Path("build")) -> Path:
@@ -40,7 +54,8 @@ def do_netlists(arguments) -> int:
 def do_characterise(arguments) -> int:
     cells = arguments.cells or characterise.built_cells()
     views = arguments.view or [WRITTEN_VIEW]
-    summary = characterise.characterise(arguments.corner, views, cells, arguments.jobs,
+    chosen = planned_studies(SCOPES[arguments.studies], cells)
+    summary = characterise.characterise(arguments.corner, views, cells, chosen, arguments.jobs,
                                         command=command_line())
     print(f"processes = {summary['processes']}")
     print(f"wall_seconds = {summary['wall_seconds']}")
@@ -94,17 +109,16 @@ def do_wires(arguments) -> int:
     wirecheck.run_path(arguments.corner).unlink(missing_ok=True)
     for name in listed:
         (folder / f"{name}.json").unlink(missing_ok=True)
-    results = rcdeck.run_cases(trees, header, written, transition, arguments.jobs,
-                               Path("build/runs") / f"{arguments.corner}_wires")
+    results, entries = rcdeck.run_cases(trees, header, written, transition, arguments.jobs,
+                                        Path("build/runs") / f"{arguments.corner}_wires")
     for name, result in results.items():
         characterise.write_json(folder / f"{name}.json", result)
 
     summary = {
         "command": command_line(), "started": stamp, "corner": arguments.corner, "cases": list(listed),
         "workers": arguments.jobs, "wall_seconds": round(time.monotonic() - started, 1),
-        "processes": len(results), "model_loads": 0,
-        "runs": sorted(({"deck": result["deck"], "seconds": result["seconds"]} for result in results.values()),
-                       key=lambda entry: entry["deck"]),
+        **ngspice.totals(entries), "model_loads": 0,
+        "runs": sorted(entries, key=lambda entry: entry["deck"]),
     }
     characterise.write_json(wirecheck.run_path(arguments.corner), summary)
     print(f"processes = {summary['processes']}")
@@ -196,23 +210,31 @@ def do_check(arguments) -> int:
     results = characterise.read_results(arguments.corner, WRITTEN_VIEW, cells)
     study = {view: characterise.read_results(arguments.corner, view, cells) for view in STUDY_VIEWS}
     run = characterise.read_run(arguments.corner)
-    pins = {cell: len(cbcm.cell_states(cell).pins) for cell in cells}
+    pins = cell_pins(cells)
+    chosen = planned_studies("sample")
     failed = 0
     listed = cases.read_split(CASES)
     wires = wirecheck.read_results(arguments.corner, listed)
     driver = nldm.read_result(arguments.corner)
-    grid = nldm.kit_grid(liberty.load(kit.KIT, arguments.corner))
-    gates = [*compare.gates(results), compare.shipped_gate(results, WRITTEN_VIEW),
-             compare.process_count(run, pins, (WRITTEN_VIEW, *STUDY_VIEWS)),
-             drivercheck.between_gate(driver), drivercheck.process_gate(nldm.read_run(arguments.corner), grid),
-             wirecheck.pi_gate(wires), wirecheck.process_gate(wirecheck.read_run(arguments.corner), listed)]
+    header = liberty.load(kit.KIT, arguments.corner)
+    sweep = characterise.corner_sweep(arguments.corner, header)
+    driver_plan = drivercheck.planned_counts(nldm.kit_grid(header), header)
+    gates = [*compare.gates(results, chosen), compare.shipped_gate(results, WRITTEN_VIEW),
+             *compare.receiver_gates(run, pins, chosen, (WRITTEN_VIEW, *STUDY_VIEWS), sweep),
+             drivercheck.between_gate(driver), *drivercheck.count_gates(nldm.read_run(arguments.corner), driver_plan),
+             wirecheck.pi_gate(wires)]
     written = liberty.read_header(library_path(arguments.corner), cells)
+    trees = {name: spef.read_file(case.spef) for name, case in listed.items()}
+    transition = rcdeck.ramp_transition(header, corners.corner(arguments.corner).reference_slew)
+    gates += wirecheck.count_gates(wirecheck.read_run(arguments.corner), listed,
+                                   wirecheck.planned_counts(trees, written, transition))
     tables = ceff.driver_tables(written)
     references = nets.read_references(arguments.corner, listed)
     models = nets.model_results(listed, written, arguments.corner, strict=False)
     gates += [netcheck.accuracy_gate(models, references, listed), netcheck.refused_gate(models, listed),
               netcheck.last_interval_gate(models, listed, tables), netcheck.grid_load_gate(models, listed, tables),
-              netcheck.process_gate(nets.read_run(arguments.corner), listed)]
+              *netcheck.count_gates(nets.read_run(arguments.corner), listed,
+                                    netcheck.planned_counts(listed, written, tables, arguments.corner))]
     for gate in gates:
         print(gate.line())
         failed += not gate.passed
@@ -234,37 +256,53 @@ def do_check(arguments) -> int:
 
 
 def do_report(arguments) -> int:
-    cells = characterise.built_cells()
-    results = characterise.read_results(arguments.corner, WRITTEN_VIEW, cells)
-    study = {view: characterise.read_results(arguments.corner, view, cells) for view in STUDY_VIEWS}
-    run = characterise.read_run(arguments.corner)
+    parts = arguments.parts or REPORTS
+    unknown = [part for part in parts if part not in REPORTS]
+    if unknown:
+        print(f"polar report: {unknown[0]} is not one of {', '.join(REPORTS)}", file=sys.stderr)
+        return 1
     folder = Path("reports") / arguments.corner
-    text = compare.report(results, study, run, arguments.corner, command_line(), folder)
-    path = folder / "receivers.md"
-    compare.write_report(text, path)
-    print(f"wrote {path}")
+    if "receivers" in parts:
+        cells = characterise.built_cells()
+        results = characterise.read_results(arguments.corner, WRITTEN_VIEW, cells)
+        study = {view: characterise.read_results(arguments.corner, view, cells) for view in STUDY_VIEWS}
+        run = characterise.read_run(arguments.corner)
+        scope = (run.get("studies") or {}).get("scope")
+        chosen = studies.studies_for(scope, cell_pins(cells))
 
-    header = liberty.load(kit.KIT, arguments.corner)
-    text = drivercheck.report(nldm.read_result(arguments.corner), nldm.read_run(arguments.corner), header,
-                              arguments.corner, command_line())
-    path = folder / "driver.md"
-    compare.write_report(text, path)
-    print(f"wrote {path}")
+        # The every-pin figures of make study go beside the CI sample's, not over them
+        where = folder / "study" if chosen.scope == "every pin" else folder
+        text = compare.report(results, study, run, chosen, arguments.corner, command_line(), where)
+        path = where / "receivers.md"
+        compare.write_report(text, path)
+        print(f"wrote {path}")
+
+    if "driver" in parts:
+        header = liberty.load(kit.KIT, arguments.corner)
+        text = drivercheck.report(nldm.read_result(arguments.corner), nldm.read_run(arguments.corner), header,
+                                  arguments.corner, command_line())
+        path = folder / "driver.md"
+        compare.write_report(text, path)
+        print(f"wrote {path}")
 
     listed = cases.read_split(CASES)
-    wires = wirecheck.read_results(arguments.corner, listed)
-    text = wirecheck.report(wires, wirecheck.read_run(arguments.corner), listed, arguments.corner, command_line())
-    path = folder / "wires.md"
-    compare.write_report(text, path)
-    print(f"wrote {path}")
+    if "wires" in parts:
+        wires = wirecheck.read_results(arguments.corner, listed)
+        text = wirecheck.report(wires, wirecheck.read_run(arguments.corner), listed, arguments.corner,
+                                command_line())
+        path = folder / "wires.md"
+        compare.write_report(text, path)
+        print(f"wrote {path}")
 
-    written = liberty.read_header(library_path(arguments.corner), cells)
-    text = netcheck.report(nets.model_results(listed, written, arguments.corner),
-                           nets.read_references(arguments.corner, listed), nets.read_run(arguments.corner), listed,
-                           ceff.driver_tables(written), arguments.corner, command_line(), ceff.read_calibration())
-    path = folder / "nets.md"
-    compare.write_report(text, path)
-    print(f"wrote {path}")
+    if "nets" in parts:
+        written = liberty.read_header(library_path(arguments.corner), characterise.built_cells())
+        text = netcheck.report(nets.model_results(listed, written, arguments.corner),
+                               nets.read_references(arguments.corner, listed), nets.read_run(arguments.corner),
+                               listed, ceff.driver_tables(written), arguments.corner, command_line(),
+                               ceff.read_calibration())
+        path = folder / "nets.md"
+        compare.write_report(text, path)
+        print(f"wrote {path}")
     return 0
 
 
@@ -289,6 +327,8 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--view", action="append", choices=netlist.VIEWS,
                       help="netlist view, repeated for more than one (default: extracted)")
     step.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
+    step.add_argument("--studies", choices=sorted(SCOPES), default="sample",
+                      help="run the studies on the CI sample or on every pin (default: sample)")
     step.add_argument("cells", nargs="*", help="full cell names (default: every cell with states)")
     step.set_defaults(handler=do_characterise)
 
@@ -325,6 +365,9 @@ def parser() -> argparse.ArgumentParser:
         step = commands.add_parser(name, help=text)
         step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
         step.set_defaults(handler=handler)
+        if name == "report":
+            step.add_argument("parts", nargs="*", metavar="part",
+                              help=f"reports to write, of {', '.join(REPORTS)} (default: all four)")
 
     step = commands.add_parser("bench", help="a signoff [[bench]] command")
     step.add_argument("bench", choices=sorted(bench.BENCHES))

@@ -1,8 +1,9 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import cbcm
+from . import ac, cbcm
+from .studies import Studies
 
 FEMTO = 1e-15
 
@@ -56,14 +57,39 @@ def _number(value, where: str) -> float:
 
 
 def _pins(results: dict[str, dict]):
+    """Every pin run, in cell order. A cell may have run none of its pins in a study view,
+    but then it names them as not run."""
     if not results:
         raise CompareError("no cell results")
+    found = 0
     for cell, result in results.items():
         pins = _get(result, ["pins"], cell)
-        if not pins:
+        if not isinstance(pins, dict) or (not pins and not result.get("not_run")):
             raise CompareError(f"{cell}: no pins in the result")
         for pin, data in pins.items():
+            found += 1
             yield cell, pin, data
+    if not found:
+        raise CompareError("no pin was run in any cell")
+
+
+def _studied(data: dict, study: str, where: str) -> bool:
+    value = _get(data, ["studies", study], where)
+    if not isinstance(value, bool):
+        raise CompareError(f"{where}: studies/{study} is {value!r}, not true or false")
+    return value
+
+
+def _study_pins(results: dict[str, dict], study: str, planned: set[tuple[str, str]]) -> list:
+    """Pins that ran a study, which must be exactly the planned ones."""
+    ran = [(cell, pin, data) for cell, pin, data in _pins(results) if _studied(data, study, f"{cell} {pin}")]
+    names = {(cell, pin) for cell, pin, _ in ran}
+    if names != planned:
+        missing = sorted(planned - names)
+        extra = sorted(names - planned)
+        where = f"planned pin {' '.join(missing[0])} did not run" if missing else f"pin {' '.join(extra[0])} is not planned"
+        raise CompareError(f"{study} study: {where}")
+    return ran
 
 
 # A5
@@ -74,8 +100,9 @@ def direct_items(results: dict[str, dict]) -> list[tuple[float, str]]:
         states = _get(data, ["states"], f"{cell} {pin}")
         if not states:
             raise CompareError(f"{cell} {pin}: no states in the result")
+        settled = _studied(data, "settled", f"{cell} {pin}")
         for state, branches in states.items():
-            for branch in cbcm.BRANCHES:
+            for branch in cbcm.BRANCHES if settled else cbcm.EDGE_BRANCHES:
                 where = f"{cell} {pin} {state} {branch}"
                 value = _number(_get(branches, [branch, "capacitance"], where), where)
                 direct = _number(_get(branches, [branch, "direct"], where), where)
@@ -90,26 +117,33 @@ def direct_gate(results: dict[str, dict]) -> Gate:
 
 # A6
 
-def leakage_items(results: dict[str, dict]) -> dict[str, list[tuple[float, str]]]:
+def leakage_items(results: dict[str, dict], planned: set[tuple[str, str]]) -> dict[str, list[tuple[float, str]]]:
+    """Raw shift against its prediction at every level, and the leaky figure against the clean one."""
     shift, capacitance = [], []
-    for cell, pin, data in _pins(results):
+    for cell, pin, data in _study_pins(results, "leakage", planned):
         leakage = _get(data, ["leakage"], f"{cell} {pin}")
         for branch in cbcm.EDGE_OF:
             where = f"{cell} {pin} {branch}"
             margins = _get(leakage, [branch], where)
-            predicted = _number(_get(margins, ["predicted_shift"], where), where)
-            measured = _number(_get(margins, ["measured_shift"], where), where)
-            if predicted <= 0:
-                raise CompareError(f"{where}: predicted shift {predicted!r} is not positive")
-            shift.append((abs(measured / predicted - 1) / cbcm.SHIFT_TOLERANCE, where))
+            predicted = _get(margins, ["predicted_shift"], where)
+            measured = _get(margins, ["measured_shift"], where)
+            if not isinstance(predicted, list) or not isinstance(measured, list) or not predicted \
+                    or len(predicted) != len(measured):
+                raise CompareError(f"{where}: predicted and measured shifts are not lists of one length per level")
+            for index, (value, reference) in enumerate(zip(measured, predicted)):
+                at = f"{where} level {index}"
+                value, reference = _number(value, at), _number(reference, at)
+                if not reference > 0:
+                    raise CompareError(f"{at}: predicted shift {reference!r} is not positive")
+                shift.append((abs(value / reference - 1) / cbcm.SHIFT_TOLERANCE, at))
             clean = _number(_get(margins, ["clean"], where), where)
             leaky = _number(_get(margins, ["leaky"], where), where)
             capacitance.append((cbcm.error_ratio(leaky, clean), where))
     return {"shift": shift, "capacitance": capacitance}
 
 
-def leakage_gates(results: dict[str, dict]) -> list[Gate]:
-    items = leakage_items(results)
+def leakage_gates(results: dict[str, dict], planned: set[tuple[str, str]]) -> list[Gate]:
+    items = leakage_items(results, planned)
     shift = worst(items["shift"])
     capacitance = worst(items["capacitance"])
     return [Gate("a6_worst_shift_ratio", *shift, 1.0), Gate("a6_worst_capacitance_ratio", *capacitance, 1.0)]
@@ -117,10 +151,10 @@ def leakage_gates(results: dict[str, dict]) -> list[Gate]:
 
 # AC SMALL-SIGNAL
 
-def ac_items(results: dict[str, dict]) -> list[tuple[float, str]]:
+def ac_items(results: dict[str, dict], planned: set[tuple[str, str]]) -> list[tuple[float, str]]:
     """Capacitance and frequency ratios of every compared level."""
     items = []
-    for cell, pin, data in _pins(results):
+    for cell, pin, data in _study_pins(results, "ac", planned):
         states = _get(data, ["ac"], f"{cell} {pin}")
         if not states:
             raise CompareError(f"{cell} {pin}: no AC comparison in the result")
@@ -134,9 +168,15 @@ def ac_items(results: dict[str, dict]) -> list[tuple[float, str]]:
     return items
 
 
-def ac_gate(results: dict[str, dict]) -> Gate:
-    value, where = worst(ac_items(results))
+def ac_gate(results: dict[str, dict], planned: set[tuple[str, str]]) -> Gate:
+    value, where = worst(ac_items(results, planned))
     return Gate("ac_worst_ratio", value, where, 1.0)
+
+
+def planned_pins(studies: Studies) -> dict[str, set[tuple[str, str]]]:
+    """Pins that each study of the written view runs on."""
+    pins = set(studies.pins)
+    return {"leakage": pins, "ac": {pin for pin in pins if pin[0] in studies.ac_cells}}
 
 
 # A4
@@ -228,41 +268,146 @@ def histogram_figure(views: dict[str, list[tuple[float, str]]], path: Path, titl
     plt.close(figure)
 
 
-# PROCESS COUNT
+# BUILD COUNTS
 
-def planned_processes(pins: dict[str, int], views=("extracted",)) -> int:
-    """Per pin a sweep in each view and a leakage copy in the written view, and per cell
-    a direct and an AC deck in the written view."""
-    total = 0
+@dataclass(frozen=True)
+class Counts:
+    processes: int
+    tran_runs: int
+    simulated_ns: float
+
+
+def _count(value, where: str, least: int = 0) -> int:
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise CompareError(f"{where}: {value!r} is not a count of at least {least}")
+    return value
+
+
+def run_counts(run: dict, where: str, entries: list[dict] | None = None) -> Counts:
+    """Counts of the processes listed in a run summary (all of them by default), checked
+    against the summary's own totals when all are taken."""
+    if not isinstance(run, dict):
+        raise CompareError(f"{where} is not a table: {run!r}")
+    listed = _get(run, ["runs"], where)
+    if not isinstance(listed, list):
+        raise CompareError(f"{where}: runs is not a list")
+    chosen = listed if entries is None else entries
+    tran_runs, simulated = 0, 0.0
+    for item in chosen:
+        if not isinstance(item, dict):
+            raise CompareError(f"{where}: run entry {item!r} is not a table")
+        deck = f"{where} {item.get('deck', '?')}"
+        tran_runs += _count(item.get("tran_runs"), f"{deck} tran_runs", least=1)
+        value = _number(item.get("simulated_ns"), f"{deck} simulated_ns")
+        if not math.isfinite(value) or value <= 0:
+            raise CompareError(f"{deck}: simulated_ns {value!r} is not a positive time")
+        simulated += value
+    counted = Counts(len(chosen), tran_runs, simulated)
+    if entries is None:
+        for key in ("processes", "tran_runs"):
+            if _count(run.get(key), f"{where} {key}") != getattr(counted, key):
+                raise CompareError(f"{where} gives {key} = {run.get(key)!r} but its runs add up to "
+                                   f"{getattr(counted, key)}")
+        total = _number(run.get("simulated_ns"), f"{where} simulated_ns")
+        if abs(total - simulated) > 1e-6 * max(1.0, simulated):
+            raise CompareError(f"{where} gives simulated_ns = {total!r} but its runs add up to {simulated!r}")
+    return counted
+
+
+def count_gates(bench: str, counted: Counts, planned: Counts) -> list[Gate]:
+    """Processes, tran runs and simulated time past the plan, which fail above 0.
+    Simulated time is compared in whole picoseconds."""
+
+    # Adding 0.0 prints a rounded -0 as 0
+    return [
+        Gate(f"{bench}_processes_over_plan", counted.processes - planned.processes,
+             f"{counted.processes} processes for {planned.processes} planned", 0),
+        Gate(f"{bench}_tran_runs_over_plan", counted.tran_runs - planned.tran_runs,
+             f"{counted.tran_runs} tran runs for {planned.tran_runs} planned", 0),
+        Gate(f"{bench}_simulated_ns_over_plan", round(counted.simulated_ns - planned.simulated_ns, 3) + 0.0,
+             f"{counted.simulated_ns:.3f} ns simulated for {planned.simulated_ns:.3f} ns planned", 0),
+    ]
+
+
+def _nanoseconds(seconds: float) -> float:
+    return seconds * 1e9
+
+
+def receiver_bench(entry: dict) -> str:
+    view, kind = entry.get("view"), entry.get("kind")
+    return f"receiver_{kind}" if view == "extracted" else f"receiver_{view}_{kind}"
+
+
+def receiver_plan(pins: dict[str, list[str]], studies: Studies, views, sweep: cbcm.Sweep) -> dict[str, Counts]:
+    """Counts of polar characterise by bench. The written view sweeps every pin, with the
+    settled window on the studied pins only, and runs a leakage copy of each studied pin,
+    a direct deck per cell and an AC deck per AC cell. Another view sweeps the studied pins."""
+    settled = replace(sweep, settled=True)
+    edge = replace(sweep, settled=False)
+    every = [(cell, pin) for cell, names in pins.items() for pin in names]
+    studied = [pin for pin in every if studies.studied(*pin)]
+    studied_time = _nanoseconds(len(studied) * settled.stop)
+    plan = {}
     for view in views:
         if view == "extracted":
-            total += sum(2 * count + 2 for count in pins.values())
+            swept = sum((settled if studies.studied(*pin) else edge).stop for pin in every)
+            direct = cbcm.direct_timing(settled)["stop"]
+            stair = ac.staircase(settled.levels)[0][-1][0]
+            cells = len(pins)
+            ac_cells = len(studies.ac_cells)
+            plan["receiver_sweep"] = Counts(len(every), len(every), _nanoseconds(swept))
+            plan["receiver_leakage"] = Counts(len(studied), len(studied), studied_time)
+            plan["receiver_direct"] = Counts(cells, cells, _nanoseconds(cells * direct))
+            plan["receiver_ac"] = Counts(ac_cells, ac_cells, _nanoseconds(ac_cells * stair))
         else:
-            total += sum(pins.values())
-    return total
+            plan[f"receiver_{view}_sweep"] = Counts(len(studied), len(studied), studied_time)
+    return plan
 
 
-def process_count(run: dict, pins: dict[str, int], views=("extracted", "plain")) -> Gate:
-    planned = planned_processes(pins, views)
-    if sorted(run.get("cells", [])) != sorted(pins):
-        raise CompareError(f"run summary holds cells {run.get('cells')}, the build plans {sorted(pins)}")
-    if sorted(run.get("views", [])) != sorted(views):
-        raise CompareError(f"run summary holds views {run.get('views')}, the build plans {sorted(views)}")
-    counted = len(run.get("runs", []))
-    for key in ("processes", "model_loads"):
-        if run.get(key) != counted:
-            raise CompareError(f"run summary gives {key} = {run.get(key)!r} but lists {counted} runs")
-    return Gate("processes_over_plan", counted - planned, f"{counted} runs for {planned} planned", 0)
+def receiver_gates(run: dict, pins: dict[str, list[str]], studies: Studies, views, sweep: cbcm.Sweep) -> list[Gate]:
+    where = "receiver run summary"
+    if not isinstance(run, dict):
+        raise CompareError(f"{where} is not a table: {run!r}")
+    if sorted(run.get("cells") or []) != sorted(pins):
+        raise CompareError(f"{where} holds cells {run.get('cells')}, the build plans {sorted(pins)}")
+    if sorted(run.get("views") or []) != sorted(views):
+        raise CompareError(f"{where} holds views {run.get('views')}, the build plans {sorted(views)}")
+    recorded = run.get("studies")
+    if not isinstance(recorded, dict) or recorded.get("scope") != studies.scope:
+        scope = recorded.get("scope") if isinstance(recorded, dict) else recorded
+        raise CompareError(f"{where} ran the studies on {scope!r}, the check plans {studies.scope!r}")
+    total = run_counts(run, where)
+    if run.get("model_loads") != total.processes:
+        raise CompareError(f"{where} gives model_loads = {run.get('model_loads')!r} but lists {total.processes} runs")
+
+    plan = receiver_plan(pins, studies, views, sweep)
+    benches = {}
+    for entry in run["runs"]:
+        benches.setdefault(receiver_bench(entry), []).append(entry)
+    unplanned = sorted(set(benches) - set(plan))
+    if unplanned:
+        raise CompareError(f"{where}: bench {unplanned[0]} ran but is not planned")
+    found = []
+    for bench, planned in plan.items():
+        found += count_gates(bench, run_counts(run, f"{where} {bench}", benches.get(bench, [])), planned)
+    return found
 
 
-def gates(results: dict[str, dict]) -> list[Gate]:
-    return [direct_gate(results), *leakage_gates(results), ac_gate(results)]
+def gates(results: dict[str, dict], studies: Studies) -> list[Gate]:
+    planned = planned_pins(studies)
+    return [direct_gate(results), *leakage_gates(results, planned["leakage"]), ac_gate(results, planned["ac"])]
 
 
 def cell_misses(result: dict) -> list[str]:
-    """Gates that one cell's own figures miss."""
+    """Gates that one cell's own figures miss, over the studies that ran on it."""
     cell = result.get("cell", "cell")
-    return [gate.line() for gate in gates({cell: result}) if not gate.passed]
+    single = {cell: result}
+    found = [direct_gate(single)]
+    for study, make in (("leakage", leakage_gates), ("ac", lambda data, pins: [ac_gate(data, pins)])):
+        pins = {(cell, pin) for _, pin, data in _pins(single) if _studied(data, study, f"{cell} {pin}")}
+        if pins:
+            found += make(single, pins)
+    return [gate.line() for gate in found if not gate.passed]
 
 
 # REPORT
@@ -276,6 +421,29 @@ def _percent(value: float, reference: float) -> str:
 
 
 HISTOGRAM_FILE = "receivers_a4.png"
+NOT_STUDIED = "outside the CI sample"
+SCOPE_TEXT = {
+    "sample": "The studies (settled window, leakage copy, AC reference and plain view) ran on the CI "
+              "sample of `polar/data/ci_sample.toml` in this run. `make study` runs them on every pin.",
+    "every pin": "The studies (settled window, leakage copy, AC reference and plain view) ran on every pin "
+                 "in this run, the run of `make study`.",
+}
+
+
+def _not_run(results: dict[str, dict], keep) -> list[str]:
+    """Cell and pin of every pin that a view or study left out, with its reason."""
+    lines = []
+    for cell, result in results.items():
+        for pin, reason in (result.get("not_run") or {}).items():
+            lines.append(f"{short(cell)} {pin} ({reason})")
+        for pin, data in result["pins"].items():
+            if not keep(data):
+                lines.append(f"{short(cell)} {pin} ({NOT_STUDIED})")
+    return lines
+
+
+def _not_run_line(names: list[str], what: str) -> list[str]:
+    return ["", f"{what} did not run on {', '.join(names)}."] if names else []
 
 
 def _shipped_rows(results: dict[str, dict], study: dict[str, dict]) -> list[str]:
@@ -289,8 +457,12 @@ def _shipped_rows(results: dict[str, dict], study: dict[str, dict]) -> list[str]
             row = (f"| {short(cell)} | {pin} | {edge} | {_ff(kit)} | {_ff(data['summary'][edge])} "
                    f"| {_percent(data['summary'][edge], kit)} |")
             for view in views:
-                other = study[view][cell]["pins"][pin]["summary"][edge]
-                row += f" {_ff(other)} | {_percent(other, kit)} |"
+                other = study[view][cell]["pins"].get(pin)
+                if other is None:
+                    row += " not run | not run |"
+                else:
+                    value = other["summary"][edge]
+                    row += f" {_ff(value)} | {_percent(value, kit)} |"
             lines.append(row)
     return lines
 
@@ -308,8 +480,20 @@ def _histogram_rows(views: dict[str, list[tuple[float, str]]]) -> list[str]:
     return lines
 
 
-def report(results: dict[str, dict], study: dict[str, dict], run: dict, corner: str, command: str,
-           folder: Path) -> str:
+def _scope_line(run: dict) -> str:
+    recorded = run.get("studies")
+    if not isinstance(recorded, dict) or recorded.get("scope") not in SCOPE_TEXT:
+        raise CompareError(f"receiver run summary names no studies scope: {recorded!r}")
+    text = SCOPE_TEXT[recorded["scope"]]
+    if recorded["scope"] == "sample":
+        pins = ", ".join(f"{short(cell)} {pin}" for cell, pin in recorded["pins"])
+        cells = ", ".join(short(cell) for cell in recorded["ac_cells"])
+        text += f" The sample pins are {pins}, and the AC cells {cells}."
+    return text
+
+
+def report(results: dict[str, dict], study: dict[str, dict], run: dict, studies: Studies, corner: str,
+           command: str, folder: Path) -> str:
     first = next(iter(results.values()))
     errors = {"extracted": shipped_items(results), **{view: shipped_items(data) for view, data in study.items()}}
     histogram_figure(errors, folder / HISTOGRAM_FILE, f"Pin capacitance against the kit, {corner}")
@@ -318,8 +502,10 @@ def report(results: dict[str, dict], study: dict[str, dict], run: dict, corner: 
         "",
         f"Generated by `{command}` from the results of `{run['command']}`, started {run['started']}.",
         f"That run took {run['wall_seconds']:.0f} s of wall time on {run['workers']} workers and "
-        f"{run['processes']} ngspice processes ({run['model_loads']} model loads), "
-        f"views {', '.join(run['views'])}.",
+        f"{run['processes']} ngspice processes ({run['model_loads']} model loads, {run['tran_runs']} tran runs, "
+        f"{run['simulated_ns'] / 1e3:.1f} us simulated), views {', '.join(run['views'])}.",
+        "",
+        _scope_line(run),
         "",
         f"Figures are in fF. The edge window is {first['edge_window'] * 1e12:.1f} ps, the 0 to 100% time "
         f"of the reference edge. The settled window is {first['settled_window'] * 1e9:g} ns. "
@@ -331,7 +517,7 @@ def report(results: dict[str, dict], study: dict[str, dict], run: dict, corner: 
         "| Gate | Value | Limit | Where |",
         "|---|---|---|---|",
     ]
-    for gate in [*gates(results), shipped_gate(results, "extracted")]:
+    for gate in [*gates(results, studies), shipped_gate(results, "extracted")]:
         lines.append(f"| {gate.name} | {gate.value:.3f} | {gate.limit:g} | {gate.where} |")
     for view, data in study.items():
         gate = shipped_gate(data, view)
@@ -358,13 +544,20 @@ def report(results: dict[str, dict], study: dict[str, dict], run: dict, corner: 
                 figures = [_ff(_number(_get(branches, [branch, "capacitance"], where), where))
                            for branch in cbcm.BRANCHES]
                 lines.append(f"| {short(cell)} | {pin} | {state} | {' | '.join(figures)} |")
+        lines += _not_run_line(_not_run(data, lambda pin_data: True), f"The {view} view")
 
     lines += ["", "## CBCM against the direct charge integral", "",
+              "Pins outside the studies are swept over the edge windows only, so their settled "
+              "branch has no CBCM figure.", "",
               "| Cell | Pin | State | Branch | CBCM | Direct | A5 ratio |", "|---|---|---|---|---|---|---|"]
     for cell, pin, data in _pins(results):
         for state, branches in data["states"].items():
             for branch in cbcm.BRANCHES:
-                figures = branches[branch]
+                figures = branches.get(branch)
+                if figures is None:
+                    lines.append(f"| {short(cell)} | {pin} | {state} | {branch} | not swept | not compared "
+                                 f"| not compared |")
+                    continue
                 ratio = cbcm.error_ratio(figures["capacitance"], figures["direct"])
                 lines.append(f"| {short(cell)} | {pin} | {state} | {branch} | {_ff(figures['capacitance'])} "
                              f"| {_ff(figures['direct'])} | {ratio:.3f} |")
@@ -380,30 +573,42 @@ def report(results: dict[str, dict], study: dict[str, dict], run: dict, corner: 
               "| Cell | Pin | State | Role | Level (V) | CBCM | AC | Ratio | Frequency ratio | Moved |",
               "|---|---|---|---|---|---|---|---|---|---|"]
     for cell, pin, data in _pins(results):
-        for state, rows in data["ac"].items():
+        for state, rows in (data.get("ac") or {}).items():
             for row in rows:
                 moved = row["reason"] if row["moved"] else ("clamped" if row["clamped"] else "")
                 lines.append(f"| {short(cell)} | {pin} | {state} | {row['role']} | {row['level']:.3f} "
                              f"| {_ff(row['cbcm'])} | {_ff(row['ac'])} | {row['ratio']:.3f} "
                              f"| {row['frequency_ratio']:.3f} | {moved} |")
+    lines += _not_run_line(_not_run(results, lambda data: data["studies"]["ac"]), "The AC reference")
 
+    vdd = first["vdd"]
     lines += ["", "## Leakage test", "",
-              "The shift margin is the error of the measured raw shift against VDD t_D / R, over 10%. "
-              "The C ratio is the leaky figure's error against the clean one, over the A5 bound.",
+              "A copy of the sweep puts a resistor from the pin to VDD on the fall branch and to ground on "
+              "the rise branch. The predicted raw shift at each level is the leak's charge over the window, "
+              "from the pin's own ramp, so on the fall branch (VDD t_D - V^2 t_edge / 2 VDD) / R for a linear "
+              "edge. The shift margin is the worst error of the measured shift against it over every level, "
+              "over 10%. The C ratio is the leaky figure's error against the clean one, over the A5 bound.",
               "",
-              "| Cell | Pin | Branch | State | Rail | R (Mohm) | R window (Mohm) | Predicted shift (fC) "
-              "| Measured shift (fC) | Shift margin | C clean | C leaky | C ratio |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              f"| Cell | Pin | Branch | State | Rail | R (Mohm) | R window (Mohm) | Predicted at 0 V (fC) "
+              f"| Predicted at {vdd:g} V (fC) | Worst level (V) | Predicted there (fC) | Measured there (fC) "
+              "| Shift margin | C clean | C leaky | C ratio |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell, pin, data in _pins(results):
         for branch in cbcm.EDGE_OF:
-            margins = data["leakage"][branch]
+            margins = (data.get("leakage") or {}).get(branch)
+            if margins is None:
+                continue
             low, high = margins["window"]
+            predicted, measured = margins["predicted_shift"], margins["measured_shift"]
+            worst_index = margins["worst_index"]
             lines.append(
                 f"| {short(cell)} | {pin} | {branch} | {margins['state']} | {margins['rail']} "
                 f"| {margins['resistance'] / 1e6:.3g} | {low / 1e6:.3g} to {high / 1e6:.3g} "
-                f"| {margins['predicted_shift'] / FEMTO:.4f} | {margins['measured_shift'] / FEMTO:.4f} "
+                f"| {predicted[0] / FEMTO:.4f} | {predicted[-1] / FEMTO:.4f} | {margins['worst_level']:.3f} "
+                f"| {predicted[worst_index] / FEMTO:.4f} | {measured[worst_index] / FEMTO:.4f} "
                 f"| {margins['shift_ratio']:.3f} | {_ff(margins['clean'])} | {_ff(margins['leaky'])} "
                 f"| {margins['capacitance_ratio']:.3f} |")
+    lines += _not_run_line(_not_run(results, lambda data: data["studies"]["leakage"]), "The leakage copy")
     return "\n".join(lines) + "\n"
 
 

@@ -2,8 +2,8 @@ import math
 
 import numpy as np
 
-from . import nldm
-from .compare import CompareError, Gate, _get, _number, worst
+from . import compare, nldm
+from .compare import CompareError, Counts, Gate, _get, _number, run_counts, worst
 from .liberty import LibraryHeader
 
 PICO = 1e-12
@@ -21,24 +21,29 @@ def _scales(result: dict) -> tuple[float, float]:
 
 # GATES
 
-def planned_processes(grid: nldm.Grid) -> int:
-    """One process for each row of the doubled grid: every kit transition and every midpoint."""
-    return 2 * len(grid.index_1) - 1
+def planned_counts(grid: nldm.Grid, header: LibraryHeader) -> Counts:
+    """One process for each row of the doubled grid, every kit transition and every midpoint.
+    Each edge and load of a row runs a search and a fine tran, both declared to the search stop
+    of the row's input edge."""
+    rows = nldm.doubled(grid.index_1)
+    trans = len(nldm.EDGES) * 2 * len(nldm.doubled(grid.index_2))
+    simulated = 0.0
+    for transition in rows:
+        _, times = nldm.input_edge(header, transition)
+        simulated += trans * (nldm.START + float(times[-1]) + nldm.SEARCH_WINDOW)
+    return Counts(len(rows), len(rows) * trans, simulated * 1e9)
 
 
-def process_gate(run: dict, grid: nldm.Grid) -> Gate:
+def count_gates(run: dict, planned: Counts) -> list[Gate]:
     where = "driver run summary"
-    runs = _get(run, ["runs"], where)
-    if not isinstance(runs, list):
-        raise CompareError(f"{where}: runs is not a list")
-    counted = len(runs)
-    for key in ("processes", "model_loads"):
-        if run.get(key) != counted:
-            raise CompareError(f"{where}: {key} = {run.get(key)!r} but {counted} runs are listed")
-    planned = planned_processes(grid)
-    if run.get("rows") != planned or counted < planned:
-        raise CompareError(f"{where}: {counted} runs of {run.get('rows')!r} rows, the grid plans {planned}")
-    return Gate("driver_processes_over_plan", counted - planned, f"{counted} runs for {planned} planned", 0)
+    counted = run_counts(run, where)
+    model_loads = run.get("model_loads")
+    if isinstance(model_loads, bool) or model_loads != counted.processes:
+        raise CompareError(f"{where}: model_loads = {model_loads!r} but {counted.processes} runs are listed")
+    rows = run.get("rows")
+    if isinstance(rows, bool) or rows != planned.processes or counted.processes < planned.processes:
+        raise CompareError(f"{where}: {counted.processes} runs of {rows!r} rows, the grid plans {planned.processes}")
+    return compare.count_gates("driver", counted, planned)
 
 
 def between_items(result: dict, relative: float = nldm.ARC_RELATIVE,

@@ -96,12 +96,11 @@ def run_references(corner: str, cases: dict[str, Case], written: LibraryHeader, 
         characterise.write_json(result_path(corner, name, root),
                                 reference.case_result(name, tree, placed, result, written, slew))
 
+    entries = [ngspice.entry(result, case=name) for name, result in zip(prepared, results)]
     summary = {
         "command": command, "started": stamp, "corner": corner, "cases": list(cases), "workers": workers,
         "wall_seconds": round(time.monotonic() - started, 1),
-        "processes": len(results), "model_loads": len(results),
-        "runs": [{"deck": result.name, "seconds": round(result.seconds, 2), "points": result.points}
-                 for result in results],
+        **ngspice.totals(entries), "model_loads": len(results), "runs": entries,
     }
     folder.mkdir(parents=True, exist_ok=True)
     characterise.write_json(run_path(corner, root), summary)

@@ -25,9 +25,33 @@ ERROR_LINE = re.compile(r"^\s*(error\b|.*\berror:|.*simulation interrupted|.*tim
                         r"|.*non-increasing pwl)", re.I)
 FAILED_MEASURE = re.compile(r"\bmeas\w*\b.*\bfailed", re.I)
 
+# A tran prints its initial solution, or with uic the note that it skipped it
+TRANSIENT_LINE = re.compile(r"^\s*(Initial Transient Solution|Operating point simulation skipped by 'uic',)\s*$")
+
+# Most time steps that one tran may take, its stop time over its maximum step. A
+# search window read wrong once gave a tran of 1.8 s at 50 ps steps, which ran for
+# over 12 minutes until it was stopped.
+STEP_LIMIT = 100_000
+
 
 class SimulationError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Transient:
+    """One tran line of a deck and the number of times its control loop runs it.
+
+    Where the deck computes the stop time and the step in the run, these are the
+    bounds that its own control lines hold them to.
+    """
+    stop: float
+    max_step: float
+    runs: int = 1
+
+    @property
+    def steps(self) -> float:
+        return self.stop / self.max_step
 
 
 @dataclass
@@ -38,6 +62,16 @@ class Deck:
     loops: dict[str, int] = field(default_factory=dict)
     max_points: int = 0
     files: dict[str, str] = field(default_factory=dict)
+    transients: tuple[Transient, ...] = ()
+
+    @property
+    def runs(self) -> int:
+        return sum(transient.runs for transient in self.transients)
+
+    @property
+    def simulated(self) -> float:
+        """Simulated seconds of every tran the deck runs."""
+        return sum(transient.stop * transient.runs for transient in self.transients)
 
 
 @dataclass
@@ -48,6 +82,8 @@ class Result:
     loops: dict[str, np.ndarray]
     points: int
     seconds: float = 0.0
+    runs: int = 0
+    simulated: float = 0.0
 
 
 def template(name: str, folder: Path = TEMPLATES) -> string.Template:
@@ -63,6 +99,28 @@ def render(name: str, folder: Path = TEMPLATES, **fields) -> str:
     except (KeyError, ValueError) as error:
         raise SimulationError(f"{folder / (name + '.sp')}: field {error} not given") from None
 
+
+# STEP LIMIT
+
+def check_steps(deck: Deck, limit: int = STEP_LIMIT) -> None:
+    if not deck.transients:
+        raise SimulationError(f"{deck.name}: the deck declares no tran")
+    for transient in deck.transients:
+        numbers = (transient.stop, transient.max_step)
+        if not all(isinstance(value, (int, float)) and np.isfinite(value) and value > 0 for value in numbers):
+            raise SimulationError(f"{deck.name}: tran to {transient.stop!r} s at a maximum step of "
+                                  f"{transient.max_step!r} s is not a positive time")
+        if isinstance(transient.runs, bool) or not isinstance(transient.runs, int) or transient.runs < 1:
+            raise SimulationError(f"{deck.name}: tran runs {transient.runs!r} times")
+        # A step given as stop / limit can come back one rounding over the limit, so the
+        # count is compared to a part in 1e12.
+        if transient.steps > limit * (1 + 1e-12):
+            raise SimulationError(f"{deck.name}: tran to {transient.stop:.6g} s at a maximum step of "
+                                  f"{transient.max_step:.6g} s is {transient.steps:.10g} steps, "
+                                  f"past the step limit of {limit}")
+
+
+# OUTPUT
 
 def parse(text: str, deck: Deck, errors: str = "") -> Result:
     for number, line in enumerate(errors.splitlines(), 1):
@@ -115,10 +173,15 @@ def parse(text: str, deck: Deck, errors: str = "") -> Result:
     points = int(scalars.pop("points"))
     if deck.max_points and points > deck.max_points:
         raise SimulationError(f"{deck.name}: {points} time points, over the limit of {deck.max_points}")
-    return Result(deck.name, Path(), scalars, loops, points)
+
+    runs = sum(bool(TRANSIENT_LINE.match(line)) for line in text.splitlines())
+    if runs != deck.runs:
+        raise SimulationError(f"{deck.name}: ngspice ran {runs} trans, the deck declares {deck.runs}")
+    return Result(deck.name, Path(), scalars, loops, points, runs=runs, simulated=deck.simulated)
 
 
 def run(deck: Deck, root: Path = Path("build/runs")) -> Result:
+    check_steps(deck)
     if shutil.which("ngspice") is None:
         raise SimulationError(f"{deck.name}: ngspice not found on PATH")
     folder = root / deck.name
@@ -149,6 +212,19 @@ def run(deck: Deck, root: Path = Path("build/runs")) -> Result:
     result.folder = folder
     result.seconds = seconds
     return result
+
+
+# RUN SUMMARIES
+
+def entry(result: Result, **fields) -> dict:
+    """One process of a run summary, with its counts."""
+    return {"deck": result.name, **fields, "seconds": round(result.seconds, 2), "points": result.points,
+            "tran_runs": result.runs, "simulated_ns": result.simulated * 1e9}
+
+
+def totals(entries: list[dict]) -> dict:
+    return {"processes": len(entries), "tran_runs": sum(item["tran_runs"] for item in entries),
+            "simulated_ns": sum(item["simulated_ns"] for item in entries)}
 
 
 def run_all(decks: list[Deck], workers: int | None = None, executor: Executor | None = None,

@@ -120,15 +120,23 @@ def _pwl_vector(points) -> str:
     return "[ " + " ".join(f"{t:.12e} {v:.6f}" for t, v in points) + " ]"
 
 
+def search_stop(points) -> float:
+    """Stop time of an edge's search pass, the window past the last point of its input edge."""
+    return float(points[-1][0]) + SEARCH_WINDOW
+
+
 def _edge_lines(edge: str, points, vdd: float, header: liberty.LibraryHeader) -> list[str]:
     level = levels(header, edge)
     sense = "rise" if edge == "rise" else "fall"
     first, second = (level.lower, level.upper) if edge == "rise" else (level.upper, level.lower)
-    search_stop = points[-1][0] + SEARCH_WINDOW
+    stop = search_stop(points)
+
+    # The fine pass takes its stop and step from the search pass, so the deck clamps the
+    # stop to the search stop and quits before a tran of more steps than the step limit.
     return [
         f"* {edge.upper()}",
         f"alter @va[pwl] = {_pwl_vector(points)}",
-        f"tran {SEARCH_STEP:.6e} {search_stop:.6e} 0 {SEARCH_STEP:.6e}",
+        f"tran {SEARCH_STEP:.6e} {stop:.12e} 0 {SEARCH_STEP:.6e}",
         f"meas tran first when v(x)={first * vdd:.6f} {sense}=1",
         f"meas tran second when v(x)={second * vdd:.6f} {sense}=1",
         "let span = second - first",
@@ -137,6 +145,14 @@ def _edge_lines(edge: str, points, vdd: float, header: liberty.LibraryHeader) ->
         f"let fine = {STEP_FLOOR:.6e}",
         "end",
         f"let stop = second + {TAIL_SLEWS} * span",
+        f"if stop > {stop:.12e}",
+        f"let stop = {stop:.12e}",
+        "end",
+        f"if stop / fine > {ngspice.STEP_LIMIT}",
+        f'echo "error: {edge} fine pass at load $index to $&stop s in steps of $&fine s is past the step limit '
+        f'of {ngspice.STEP_LIMIT}"',
+        "quit",
+        "end",
         "tran $&fine $&stop 0 $&fine",
         f"meas tran input when v(a)={level.input * vdd:.6f} {sense}=1",
         f"meas tran output when v(x)={level.output * vdd:.6f} {sense}=1",
@@ -183,9 +199,13 @@ def row_deck(name: str, header: liberty.LibraryHeader, header_text: str, subcirc
     voltages, times = input_edge(header, transition)
     rise = pwl_points("rise", voltages, times, vdd)
     source = "VA a 0 pwl(" + " ".join(f"{t:.12e} {v:.6f}" for t, v in rise) + ")"
-    edges = []
+    edges, transients = [], []
     for edge in EDGES:
-        edges += _edge_lines(edge, pwl_points(edge, voltages, times, vdd), vdd, header)
+        points = pwl_points(edge, voltages, times, vdd)
+        edges += _edge_lines(edge, points, vdd, header)
+        stop = search_stop(points)
+        transients += [ngspice.Transient(stop, SEARCH_STEP, runs=len(loads)),
+                       ngspice.Transient(stop, stop / ngspice.STEP_LIMIT, runs=len(loads))]
     text = ngspice.render(
         "nldm",
         title=f"{subcircuit.name} {INPUT} to {OUTPUT}, input transition {transition:g}",
@@ -199,7 +219,8 @@ def row_deck(name: str, header: liberty.LibraryHeader, header_text: str, subcirc
         loads=" ".join(f"{load:.9e}" for load in loads),
         edges="\n".join(edges),
     )
-    return ngspice.Deck(name, text, loops={kind: len(loads) for kind in KINDS}, max_points=MAX_POINTS)
+    return ngspice.Deck(name, text, loops={kind: len(loads) for kind in KINDS}, max_points=MAX_POINTS,
+                        transients=tuple(transients))
 
 
 # REFINEMENT
@@ -475,12 +496,11 @@ def characterise(corner_name: str, workers: int, root: Path = Path("build"), com
     }
     write_json(result_path(corner_name, root), data)
 
+    entries = [ngspice.entry(result) for result in results]
     summary = {
         "command": command, "started": stamp, "corner": corner_name, "cell": DRIVER, "workers": workers,
         "wall_seconds": round(time.monotonic() - started, 1),
-        "processes": len(results), "model_loads": len(results), "rows": len(index_1),
-        "runs": [{"deck": result.name, "seconds": round(result.seconds, 2), "points": result.points}
-                 for result in results],
+        **ngspice.totals(entries), "model_loads": len(results), "rows": len(index_1), "runs": entries,
     }
     write_json(run_path(corner_name, root), summary)
     return summary

@@ -213,6 +213,11 @@ def settling_time(models: dict[str, wire.NetModel]) -> float:
     return longest
 
 
+def stop_time(models: dict[str, wire.NetModel], transition: float) -> float:
+    """Stop time of a case, the ramp between two starts and SETTLE settling times."""
+    return START + transition + SETTLE * settling_time(models) + START
+
+
 def case_deck(case: str, tree: spef.RcTree, header: LibraryHeader, transition: float,
               pin_capacitance: dict[str, dict[str, float]]) -> tuple[ngspice.Deck, dict[str, wire.NetModel]]:
     models, circuits, measures = {}, [], []
@@ -224,7 +229,7 @@ def case_deck(case: str, tree: spef.RcTree, header: LibraryHeader, transition: f
         circuits += lines + [""]
         measures += edge_measures
 
-    stop = START + transition + SETTLE * settling_time(models) + START
+    stop = stop_time(models, transition)
     text = ngspice.render("rctree", case=case, circuits="\n".join(circuits), step=_value(MAX_STEP),
                           stop=_value(stop), max_step=_value(MAX_STEP), measures="\n".join(measures))
     count = len(tree.sinks)
@@ -233,7 +238,8 @@ def case_deck(case: str, tree: spef.RcTree, header: LibraryHeader, transition: f
     scalars = tuple(f"{edge}_{kind}_pin_{figure}" for edge in EDGES for kind in ("full", "pi")
                     for figure in ("delay", "slew"))
     deck = ngspice.Deck(f"rctree_{case}", text, scalars=scalars, loops=loops,
-                        max_points=int(2 * stop / MAX_STEP) + 1000)
+                        max_points=int(2 * stop / MAX_STEP) + 1000,
+                        transients=(ngspice.Transient(stop, MAX_STEP),))
     return deck, models
 
 
@@ -270,12 +276,15 @@ def case_result(case: str, tree: spef.RcTree, models: dict[str, wire.NetModel], 
 
 
 def run_cases(cases: dict[str, spef.RcTree], header: LibraryHeader, written: LibraryHeader, transition: float,
-              workers: int | None = None, root: Path = Path("build/runs/wires")) -> dict[str, dict]:
-    """Thresholds come from the kit's header and pin capacitances from our written Liberty."""
+              workers: int | None = None, root: Path = Path("build/runs/wires")) -> tuple[dict[str, dict], list[dict]]:
+    """Results by case and one run-summary entry per process. Thresholds come from the kit's
+    header and pin capacitances from our written Liberty."""
     prepared = {}
     for case, tree in cases.items():
         pins = {edge: wire.pin_capacitances(tree, written, edge) for edge in EDGES}
         prepared[case] = case_deck(case, tree, header, transition, pins)
     results = ngspice.run_all([deck for deck, _ in prepared.values()], workers, root=root)
-    return {case: case_result(case, cases[case], models, result, header, transition)
-            for (case, (_, models)), result in zip(prepared.items(), results)}
+    figures = {case: case_result(case, cases[case], models, result, header, transition)
+               for (case, (_, models)), result in zip(prepared.items(), results)}
+    entries = [ngspice.entry(result, case=case) for case, result in zip(prepared, results)]
+    return figures, entries

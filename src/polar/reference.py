@@ -178,7 +178,8 @@ def case_deck(case: str, tree: spef.RcTree, header: LibraryHeader, header_text: 
                         scalars=(*confirm_names, *(f"{edge}_pin_{figure}" for edge in EDGES
                                                     for figure in ("delay", "slew"))),
                         loops={f"{edge}_{figure}": count for edge in EDGES for figure in ("delay", "slew")},
-                        max_points=int(2 * stop / step) + 10_000)
+                        max_points=int(2 * stop / step) + 10_000,
+                        transients=(ngspice.Transient(stop, step),))
     return deck, placed
 
 

@@ -1,9 +1,11 @@
 import json
 from pathlib import Path
 
-from . import rcdeck
+from . import compare, rcdeck, wire
 from .cases import Case
-from .compare import CompareError, Gate, _get, _number, short, worst
+from .compare import CompareError, Counts, Gate, _get, _number, run_counts, short, worst
+from .liberty import LibraryHeader
+from .spef import RcTree
 
 PICO = 1e-12
 FIGURES = ("delay", "slew")
@@ -114,21 +116,28 @@ def study_lines(results: dict[str, dict]) -> list[str]:
             f"two_pole_closed_form_against_ngspice_ps = {realised / PICO:.4g}  (study, not gated, at {realised_where})"]
 
 
-def planned_processes(cases) -> int:
-    """One deck per case, holding both edges, with no device models."""
-    return len(cases)
+def planned_counts(trees: dict[str, RcTree], written: LibraryHeader, transition: float) -> Counts:
+    """One deck and one tran per case, with no device models, to the stop time of rcdeck's rule
+    for the case's tree and pin capacitances."""
+    simulated = 0.0
+    for tree in trees.values():
+        models = {edge: wire.analyse(tree, wire.pin_capacitances(tree, written, edge)) for edge in rcdeck.EDGES}
+        simulated += rcdeck.stop_time(models, transition)
+    return Counts(len(trees), len(trees), simulated * 1e9)
 
 
-def process_gate(run: dict, cases) -> Gate:
-    planned = planned_processes(cases)
-    if sorted(run.get("cases", [])) != sorted(cases):
-        raise CompareError(f"wire run summary holds cases {run.get('cases')}, the build plans {sorted(cases)}")
-    counted = len(run.get("runs", []))
-    if run.get("processes") != counted:
-        raise CompareError(f"wire run summary gives processes = {run.get('processes')!r} but lists {counted} runs")
-    if run.get("model_loads") != 0:
-        raise CompareError(f"wire run summary gives model_loads = {run.get('model_loads')!r}, planned 0")
-    return Gate("wire_processes_over_plan", counted - planned, f"{counted} runs for {planned} planned", 0)
+def count_gates(run: dict, cases, planned: Counts) -> list[Gate]:
+    where = "wire run summary"
+    counted = run_counts(run, where)
+    listed = run.get("cases")
+    if not isinstance(listed, list) or sorted(listed) != sorted(cases):
+        raise CompareError(f"{where} holds cases {listed}, the build plans {sorted(cases)}")
+    model_loads = run.get("model_loads")
+    if isinstance(model_loads, bool) or model_loads != 0:
+        raise CompareError(f"{where} gives model_loads = {model_loads!r}, planned 0")
+    if counted.processes < planned.processes:
+        raise CompareError(f"{where}: {counted.processes} runs for {planned.processes} planned")
+    return compare.count_gates("wire", counted, planned)
 
 
 # REPORT

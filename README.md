@@ -20,15 +20,15 @@ The ss corner, the sinks' timing arcs, the STA layer and playback are not built 
 
 1. `polar.liberty` reads the kit Liberty of the corner (units, thresholds, slew derate, operating conditions, driver waveform, grids) and caches it as JSON under `build/liberty/`.
 2. `polar netlists` builds the netlist views with `polar.netlist`. `extracted` holds copies of what `signoff extract` writes, and `plain` holds each cell cut from the kit's cell SPICE. The written library is characterised on the extracted view, the netlist that signoff simulates. `polar characterise` reads the copies as they are, so a planted netlist fault in a copy is characterised.
-3. `polar.cbcm` fills `spice/cbcm.sp` for a pin, and `polar.ngspice` runs it in a fresh folder under `build/runs/`. One ngspice process carries all states, branches and windows of a pin. The pin level steps across the swing, and the charge of each edge is integrated in the circuit.
+3. `polar.cbcm` fills `spice/cbcm.sp` for a pin, and `polar.ngspice` runs it in a fresh folder under `build/runs/`. One ngspice process carries all states, branches and windows of a pin. The pin level steps across the swing, and the charge of each edge is integrated in the circuit. Every deck declares its trans, and the runner refuses one whose stop time over its maximum step is past its step limit before ngspice starts, and a run whose count of trans differs from the declared one.
 4. C(V) is the Savitzky-Golay derivative of Q(V). The pin capacitance of an edge is the integral of C(V) over the swing divided by VDD. `rise_capacitance` and `fall_capacitance` take the greatest over the side states, and the ranges take the least and greatest.
-5. `spice/direct.sp` drives the pin with one ramp and integrates its current over the same window, as the reference for gate A5. A copy of the edge-window deck with a leakage resistor is gate A6. `spice/ac.sp` gives ngspice's small-signal capacitance at DC bias, which is compared with the settled C(V) at three levels of each curve. These three run on the extracted view only. The plain view runs the sweep alone.
+5. `spice/direct.sp` drives the pin with one ramp and integrates its current over the same window, as the reference for gate A5. A copy of the edge-window deck with a leakage resistor is gate A6. `spice/ac.sp` gives ngspice's small-signal capacitance at DC bias, which is compared with the settled C(V) at three levels of each curve. These three run on the extracted view only, and in CI only on the pins of the sample in `src/polar/data/ci_sample.toml`, as does the settled window. The plain view runs the sweep alone, on the same sample. `make study` runs every study on every pin.
 6. `polar driver` measures clkbuf_8's tables with `polar.nldm` and `spice/nldm.sp`, one ngspice process per input transition of the kit's grid and of its midpoints, every load in a `.control` loop, and refines the grid.
 7. `polar.libwrite` writes `build/lib/tt/polar_hd__tt_025C_1v80.lib`, with the driver's arc where no cell of its grid misses the arc bound, and each measured input's receiver capacitances.
 8. `polar wires` reads every case of `tests/cases/trees/` with `polar.spef`, reduces it with `polar.wire` using the pin capacitances of the written Liberty, and plays the models back against the whole tree in ngspice through `polar.rcdeck`, one deck per case and no device models.
 9. `polar reference` runs `spice/reference.sp` for every case through `polar.reference`, one deck per case with both edges, the driver and every sink as transistor netlists.
 10. `polar.ceff` gives every sink its delay and slew from the written Liberty, with the Rd factors of `src/polar/data/calibration.toml`, which `polar calibrate` chooses on the tuning trees. `polar check` and `polar report` run it on every case.
-11. `polar report` writes `reports/tt/receivers.md`, `reports/tt/driver.md`, `reports/tt/wires.md` and `reports/tt/nets.md`.
+11. `polar report` writes `reports/tt/receivers.md`, `reports/tt/driver.md`, `reports/tt/wires.md` and `reports/tt/nets.md`. After `make study` it writes the receivers' report to `reports/tt/study/receivers.md`.
 
 ## Fresh machine
 
@@ -39,7 +39,9 @@ Set `PDK_ROOT` to the folder that holds `sky130A`, then run
 
 `make lib` creates `.venv`, installs the package with `pip install -e '.[test]'`, and runs `polar netlists`, `polar characterise --corner tt --view extracted --view plain`, `polar driver --corner tt`, `polar lib --corner tt`, `polar wires --corner tt`, `polar reference --corner tt` and `polar report --corner tt`. It writes the Liberty and the reports above. `make cases` writes the clock-tree cases again from `tests/cases/make_cases.py`, which reads the kit's technology LEF.
 
-`make check` does the same, then runs pytest, `polar check --corner tt` and `signoff run signoff/polar.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which runs `make check` on a clean clone.
+`make check` does the same, then runs pytest, `polar check --corner tt` and `signoff run signoff/polar.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which runs `make check` on a clean clone. `polar check` also holds each bench to its planned counts of processes, tran runs and simulated nanoseconds.
+
+`make study` runs the settled window, the leakage copy, the AC reference and the plain view on every pin, and writes `reports/tt/study/receivers.md`. It overwrites the receiver results of the build, and `make check` builds them again on the sample.
 
 After `make lib`, `polar dcalc --corner tt --input-slew PS NET.spef NET.v` times one net of your own, a one-net SPEF that clkbuf_8 drives with the design's structural Verilog, and `--csv FILE` writes its rows (`doc/nets.md`).
 
@@ -60,7 +62,7 @@ The package needs Python 3.11 or later with numpy, scipy, liberty-parser and mat
 | Path | Contents |
 |---|---|
 | `src/polar/` | the package (distribution polar-dcalc, import name polar), one module per stage |
-| `src/polar/data/` | cell descriptions for the writer, side states for the bench, and the loop's Rd factors (generated by `polar calibrate`) |
+| `src/polar/data/` | cell descriptions for the writer, side states for the bench, the CI sample of the studies, and the loop's Rd factors (generated by `polar calibrate`) |
 | `spice/` | deck templates with named fields |
 | `signoff/` | `polar.toml`, the locked `polar.limits.toml`, and `pending` |
 | `lib/` | committed copy of the written Liberty |

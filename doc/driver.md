@@ -40,7 +40,7 @@ After the runs, `nldm.refine` starts from the kit grid and adds midpoints one at
 | Check | Where | What |
 |---|---|---|
 | Between grid points | `polar check`, `driver_between_points_worst_ratio` | every sample off the final grid against the refined table, over max(5%, 2 ps), at most 1 |
-| Process count | `polar check`, `driver_processes_over_plan` | one process per row of the doubled grid |
+| Build counts | `polar check`, `driver_processes_over_plan`, `driver_tran_runs_over_plan`, `driver_simulated_ns_over_plan` | one process per row of the doubled grid, a search and a fine tran per load and edge, each counted at its search stop. The fine pass is clamped to that stop and refuses in the deck a step past the runner's step limit, so its count is a bound |
 | Second deck | `tests/test_nldm_playback.py` | one table point of `cell_rise` and `rise_transition` measured again by plain `.meas` cards on a 0.05 ps run, within 0.5 ps, and far from the fall figures |
 | Refinement | `tests/test_nldm.py` | synthetic tables with a bend at a known midpoint on either axis, a cell-centre miss that goes to the axis that misses more, and bends past the limit that are listed and leave the arc out |
 | Lookup (K2) | `tests/test_table.py` | a committed 5 by 7 table with four different corners, off the grid in both axes, in the last interval of each axis, beyond each end and far from the diagonal, each against a hand figure |

@@ -67,7 +67,7 @@ Every other case runs at the corner's reference slew, 50 ps at tt.
 | Refused cases | `polar check`, `cases_refused_by_the_loop` | cases that the loop refuses, none allowed |
 | K1 | `polar check`, `last_interval_cases_outside` | the last-interval cases outside the last intervals, none allowed |
 | R14 | `polar check`, `grid_load_ceff_share_from_load` | the grid-load cases' rising Ceff from the nearest grid load |
-| Process count | `polar check`, `reference_processes_over_plan` | one deck per case |
+| Build counts | `polar check`, `reference_processes_over_plan`, `reference_tran_runs_over_plan`, `reference_simulated_ns_over_plan` | one deck and one tran per case, each to the stop time of its case |
 | Whole chain | `tests/test_ceff.py` | tables of a step and of 20, 50 and 200 ps ramps behind 300 ohm, the pi of 50 fF, 500 ohm and 150 fF, pin and far node within 2% of ngspice |
 | Hand figures | `tests/test_ceff.py` | a capacitive load is its own Ceff, a pi with no resistance is its total, one pole after another, merged poles on the grid, the one-resistor net, the sink at the driver node |
 

@@ -7,20 +7,43 @@ We measure the input pin capacitance of the driver and the six sinks by charge-b
 - One ngspice process per pin and view carries every side state of that pin as its own instance of the cell. The pin level steps from 0 to VDD in 5 mV. At each level the pin is held for 5 ns, discharged to 0, brought back to the level for another 5 ns and then charged to VDD, each edge along the library's driver waveform scaled to the reference edge of the corner.
 - The charge of each edge is integrated in the circuit. Q(V) of a branch is the charge over its window, and C(V) is its 51-point, second-order Savitzky-Golay derivative. A constant leakage or injection offset drops out of the derivative.
 - The edge window is the 0 to 100% time of the reference edge. `rise_capacitance` and `fall_capacitance` are the integral of the edge-window C(V) over the swing, divided by VDD, and take the greatest over the states. The ranges hold the least and greatest. `capacitance` is the mean of rise and fall.
-- The settled window (1 ns at tt) gives the quasi-static C(V) curve on the fall branch.
+- The settled window (1 ns at tt) gives the quasi-static C(V) curve on the fall branch. Only the studies use it, so only the pins of the CI sample sweep it. Every other pin returns from 0 right after the fall edge's window, 20 ps later.
 - The 5 ns hold is there for the settled curve. Near an input inverter's threshold its output settles over a few nanoseconds. In a study run of the sweep and AC decks of clkbuf_8 A and dfrtp_4 D at each hold, kept outside the build, with a 1 ns hold the peak of clkbuf_8 A's settled curve came out 0.07 V low and 1.1 bounds off the AC capacitance, and with 3, 5 and 10 ns it agreed within 0.1 bounds. The edge-window figures moved by less than 0.1% between those holds.
-- Outputs carry 1 fF. The sweep runs with a 100 ps maximum step, since the PWL breakpoints and the integrator hold the edges. In a study run of the dfrtp_4 characterisation at 10, 40 and 100 ps, kept outside the build, no figure moved by more than 0.5% between 10 and 100 ps.
+- The edge-only sweep keeps the 5 ns hold too. In a run of the edge-only sweep of ten pins at holds of 5, 2.5 and 1.5 ns, kept outside the build, the pin capacitances moved by under 0.06% but the receiver capacitances by up to 1.5% at 2.5 ns and 3.7% at 1.5 ns, for 10 to 30% less time.
+- Outputs carry 1 fF. The sweep runs with a 100 ps maximum step, since the PWL breakpoints and the integrator hold the edges. In a study run of the dfrtp_4 characterisation at 10, 40 and 100 ps, kept outside the build, no figure moved by more than 0.5% between 10 and 100 ps. In a run of the edge-only sweep of five pins at 250, 500 and 1000 ps, also kept outside the build, the receiver capacitances of sdfbbp_1 SET_B moved by up to 1.3%, so the step stays at 100 ps.
 
 ## Checks on the figures
 
 | Check | Reference | Limit | Where it runs |
 |---|---|---|---|
 | A5 | one ramp per edge in a separate deck, pin current integrated over the same window | error within max(0.05 fF, 5%) | `polar check`, and the signoff bench `a5_CELL` on signoff's own netlist against the written Liberty |
-| A6 | a copy of the sweep with a resistor from the pin to the rail that the window does not end at | raw shift within 10% of VDD t_D / R, C within the A5 bound | `polar check` |
-| AC | ngspice's small-signal capacitance at DC bias, at three levels of each settled curve | error within the A5 bound | `polar check` |
+| A6 | a copy of the sweep with a resistor from the pin to the rail that the window does not end at | raw shift within 10% of its prediction at every level, C within the A5 bound | `polar check`, on the CI sample |
+| AC | ngspice's small-signal capacitance at DC bias, at three levels of each settled curve | error within the A5 bound | `polar check`, on the CI sample |
 | A4 | the kit's `rise_capacitance` and `fall_capacitance` at the corner | median absolute error 10% | `polar check` |
 
 A cell that misses A5, A6 or AC on any pin is left out of the written library by `polar lib`, and its missing Liberty stands on `signoff/pending`.
+
+## Leakage copy
+
+The copy puts a resistor R from the pin to VDD for the fall branch and to ground for the rise branch, in the state whose figure the Liberty carries. The pin source takes the leak's current, so the raw charge of each level shifts by the leak's charge over the window t_D. On the fall branch the pin ramps from its level V to 0 inside the window, and the shift is (VDD t_D less the integral of the pin voltage) / R, which for a linear edge is (VDD t_D - V^2 t_edge / 2 VDD) / R. The rise branch is its mirror. We integrate the reference edge's own points, so the prediction holds for the library's waveform, and check it at every level.
+
+- R is at least t_edge over the A5 bound, so that the leak moves C by at most half the bound.
+- R is at most the smallest predicted shift times R over 1% of Q(VDD), so that the shift is at least 1% of the charge at every level. The smallest shift lies at VDD on the fall branch and at 0 on the rise branch.
+- The integrator runs up to a few thousand volts over a leaky sweep, and its seven printed digits resolve about 1 aC there. On a 2 fF capacitor with 1 Mohm to either rail (`tests/test_cbcm.py`) the shift came out within 3% of the prediction at every level.
+
+## Studies on the CI sample
+
+The written library needs only the edge-window branches. The second references and the studies run in CI on a fixed sample, named once in `src/polar/data/ci_sample.toml`.
+
+| Study | CI sample | `make study` |
+|---|---|---|
+| Settled window, leakage copy, plain view | clkbuf_8 A, dfrtp_4 CLK, dlxtn_1 GATE_N, sdlclkp_2 CLK | every pin |
+| AC reference | those pins, in the deck of their cell | every pin of every cell |
+| Edge-window sweep, direct deck (A5), A4 | every pin | every pin |
+
+`polar characterise --studies every-pin` runs every study on every pin, and `make study` runs it with both views and writes `reports/tt/study/receivers.md`. Each receiver report says which run its figures came from, and lists the pins that a study did not run on. `polar check` gates A6 and AC on the sample and fails when a sampled pin did not run its study or another pin did.
+
+Each bench of `polar characterise` is planned by its counts of processes, tran runs and simulated nanoseconds, from the sample and the sweep timing, and `polar check` fails a bench that runs past its plan on any of the three.
 
 ## AC reference of the settled curve
 
@@ -102,8 +125,8 @@ States, as the bench's state table holds them:
 
 ## Results
 
-`reports/tt/receivers.md` gives every figure per pin, state and edge, with the A5, AC and leakage ratios, the A4 errors, the histogram and the run that made them.
+`reports/tt/receivers.md` gives every figure per pin, state and edge, with the A5, AC and leakage ratios, the A4 errors, the histogram and the run that made them. `reports/tt/study/receivers.md` gives the same from the every-pin run of `make study`.
 
 ## Plain view
 
-The plain view is the kit's cell SPICE, cut per cell. It carries no drain and source diffusion areas and no wiring capacitance. We sweep it with the same states and report its figures beside the extracted ones against the plain bound of 25%. No model is written from it, so it runs only the sweep, with no leakage copy, direct deck or AC deck.
+The plain view is the kit's cell SPICE, cut per cell. It carries no drain and source diffusion areas and no wiring capacitance. We sweep it with the same states and report its figures beside the extracted ones against the plain bound of 25%. No model is written from it, so it runs only the sweep, with no leakage copy, direct deck or AC deck, and in CI only on the sample pins.

@@ -50,7 +50,7 @@ Each sink's pin capacitance is added at its node by edge from our written Libert
 - Each sink's two-pole response as a circuit (a unit transconductance into a resistor and capacitor per pole, summed by a behavioural source) on the same ramp. This is a second simulation of our closed form.
 - The whole tree and the pi model, each behind 300 ohm from the same ramp, since the pi model only shows at a driver pin with a source resistance.
 
-`polar check` gates the pi model at the driver pin, the worst error of delay and slew over max(2 ps, 5%) at most 1, and checks that the run used one ngspice process per case. It prints the two-pole error against the whole tree and the closed form against its circuit as study figures, not gated. The per-sink gate against transistor-level decks is in `doc/nets.md`.
+`polar check` gates the pi model at the driver pin, the worst error of delay and slew over max(2 ps, 5%) at most 1, and checks the run's counts against its plan, one ngspice process and one tran per case to the stop time of its tree (`wire_processes_over_plan`, `wire_tran_runs_over_plan`, `wire_simulated_ns_over_plan`). It prints the two-pole error against the whole tree and the closed form against its circuit as study figures, not gated. The per-sink gate against transistor-level decks is in `doc/nets.md`.
 
 ## Known limits
 
