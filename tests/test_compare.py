@@ -472,11 +472,11 @@ def test_report_leakage_row_by_hand(tmp_path):
 def test_report_names_pins_that_a_study_left_out(tmp_path):
     data = result(CLK=pin(), D=edge_only(pin(("clk0",))))
     plain = result(CLK=pin())
-    plain["not_run"] = {"D": "outside the CI sample"}
+    plain["not_run"] = {"D": "outside the CI sample", "RESET_B": "outside the CI sample"}
     studies = Studies("sample", ((CELL, "CLK"),), (CELL,))
     lines = report({CELL: data}, {"plain": {CELL: plain}}, RUN, studies, "tt", "polar report --corner tt",
                    tmp_path).splitlines()
-    assert "The plain view did not run on dfrtp_4 D (outside the CI sample)." in lines
+    assert "The plain view did not run on dfrtp_4 D, dfrtp_4 RESET_B (outside the CI sample)." in lines
     assert "The AC reference did not run on dfrtp_4 D (outside the CI sample)." in lines
     assert "The leakage copy did not run on dfrtp_4 D (outside the CI sample)." in lines
     assert "| dfrtp_4 | D | clk0 | fall_settled | not swept | not compared | not compared |" in lines

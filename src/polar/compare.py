@@ -430,20 +430,21 @@ SCOPE_TEXT = {
 }
 
 
-def _not_run(results: dict[str, dict], keep) -> list[str]:
-    """Cell and pin of every pin that a view or study left out, with its reason."""
-    lines = []
+def _not_run(results: dict[str, dict], keep) -> dict[str, list[str]]:
+    """Cell and pin of every pin that a view or study left out, by reason."""
+    reasons = {}
     for cell, result in results.items():
         for pin, reason in (result.get("not_run") or {}).items():
-            lines.append(f"{short(cell)} {pin} ({reason})")
+            reasons.setdefault(reason, []).append(f"{short(cell)} {pin}")
         for pin, data in result["pins"].items():
             if not keep(data):
-                lines.append(f"{short(cell)} {pin} ({NOT_STUDIED})")
-    return lines
+                reasons.setdefault(NOT_STUDIED, []).append(f"{short(cell)} {pin}")
+    return reasons
 
 
-def _not_run_line(names: list[str], what: str) -> list[str]:
-    return ["", f"{what} did not run on {', '.join(names)}."] if names else []
+def _not_run_lines(reasons: dict[str, list[str]], what: str) -> list[str]:
+    return [line for reason, names in reasons.items()
+            for line in ("", f"{what} did not run on {', '.join(names)} ({reason}).")]
 
 
 def _shipped_rows(results: dict[str, dict], study: dict[str, dict]) -> list[str]:
@@ -544,7 +545,7 @@ def report(results: dict[str, dict], study: dict[str, dict], run: dict, studies:
                 figures = [_ff(_number(_get(branches, [branch, "capacitance"], where), where))
                            for branch in cbcm.BRANCHES]
                 lines.append(f"| {short(cell)} | {pin} | {state} | {' | '.join(figures)} |")
-        lines += _not_run_line(_not_run(data, lambda pin_data: True), f"The {view} view")
+        lines += _not_run_lines(_not_run(data, lambda pin_data: True), f"The {view} view")
 
     lines += ["", "## CBCM against the direct charge integral", "",
               "Pins outside the studies are swept over the edge windows only, so their settled "
@@ -579,7 +580,7 @@ def report(results: dict[str, dict], study: dict[str, dict], run: dict, studies:
                 lines.append(f"| {short(cell)} | {pin} | {state} | {row['role']} | {row['level']:.3f} "
                              f"| {_ff(row['cbcm'])} | {_ff(row['ac'])} | {row['ratio']:.3f} "
                              f"| {row['frequency_ratio']:.3f} | {moved} |")
-    lines += _not_run_line(_not_run(results, lambda data: data["studies"]["ac"]), "The AC reference")
+    lines += _not_run_lines(_not_run(results, lambda data: data["studies"]["ac"]), "The AC reference")
 
     vdd = first["vdd"]
     lines += ["", "## Leakage test", "",
@@ -608,7 +609,7 @@ def report(results: dict[str, dict], study: dict[str, dict], run: dict, studies:
                 f"| {predicted[worst_index] / FEMTO:.4f} | {measured[worst_index] / FEMTO:.4f} "
                 f"| {margins['shift_ratio']:.3f} | {_ff(margins['clean'])} | {_ff(margins['leaky'])} "
                 f"| {margins['capacitance_ratio']:.3f} |")
-    lines += _not_run_line(_not_run(results, lambda data: data["studies"]["leakage"]), "The leakage copy")
+    lines += _not_run_lines(_not_run(results, lambda data: data["studies"]["leakage"]), "The leakage copy")
     return "\n".join(lines) + "\n"
 
 
