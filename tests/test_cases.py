@@ -226,16 +226,21 @@ def annotation(lines: list[str]) -> tuple[list[str], dict[str, list[str]]]:
     return unannotated, partial
 
 
-def net_report(lines: list[str]) -> tuple[float, list[str], list[str]]:
-    """Wire capacitance in fF, driver pins and load pins."""
+def net_report(lines: list[str]) -> tuple[tuple[float, float], list[str], list[str]]:
+    """Least and greatest wire capacitance in fF, driver pins and load pins.
+
+    OpenSTA prints the wire capacitance of rise and fall as a range where the two differ,
+    as they can in the last digit when it takes the pin capacitances off in single precision.
+    """
     if not lines or lines[0] != "Net clk":
         raise ValueError("report does not start with Net clk")
-    wire = [re.fullmatch(r" Wire capacitance: ([0-9.]+)(?:-([0-9.]+))?", line) for line in lines]
+    wire = [re.fullmatch(r" Wire capacitance: ([0-9]+\.[0-9]+)(?:-([0-9]+\.[0-9]+))?", line) for line in lines]
     wire = [match for match in wire if match]
     if len(wire) != 1:
         raise ValueError(f"{len(wire)} wire capacitance lines")
-    low, high = wire[0].group(1), wire[0].group(2) or wire[0].group(1)
-    if low != high:
+    low = float(wire[0].group(1))
+    high = float(wire[0].group(2) or wire[0].group(1))
+    if high < low:
         raise ValueError(f"wire capacitance {low} to {high}")
 
     pins = {"Driver pins": [], "Load pins": []}
@@ -250,7 +255,7 @@ def net_report(lines: list[str]) -> tuple[float, list[str], list[str]]:
             current.append(match.group(1))
     if not pins["Driver pins"] or not pins["Load pins"]:
         raise ValueError("no driver or load pins")
-    return float(low), pins["Driver pins"], pins["Load pins"]
+    return (low, high), pins["Driver pins"], pins["Load pins"]
 
 
 GOOD = """== annotation
@@ -277,7 +282,9 @@ Load pins
 def test_parsers_read_good_output():
     found = sections(GOOD)
     assert annotation(found["annotation"]) == (["clk_in", "s1/Q"], {})
-    assert net_report(found["net clk"]) == (3.6241, ["drv/X"], ["s1/CLK"])
+    assert net_report(found["net clk"]) == ((3.6241, 3.6241), ["drv/X"], ["s1/CLK"])
+    ranged = found["net clk"][:2] + [" Wire capacitance: 87.3694-87.3695"] + found["net clk"][3:]
+    assert net_report(ranged)[0] == (87.3694, 87.3695)
     partial = ["Found 0 unannotated drivers.", "Found 1 partially unannotated drivers.", " drv/X", "  s1/CLK"]
     assert annotation(partial) == ([], {"drv/X": ["s1/CLK"]})
 
@@ -291,7 +298,8 @@ def test_parsers_read_good_output():
     ("Found 0 partially", "Found 1 partially"),
     (" s1/Q\n", " s1/Q\n extra/Q\n"),
     (" Wire capacitance: 3.6241\n", ""),
-    ("Wire capacitance: 3.6241", "Wire capacitance: 3.6241-3.6250"),
+    ("Wire capacitance: 3.6241", "Wire capacitance: 3.6241-3.6240"),
+    ("Wire capacitance: 3.6241", "Wire capacitance: 3.6241-"),
     ("Wire capacitance: 3.6241", "Wire capacitance: 3.6e-3"),
     (" drv/X output", " drv/X outward"),
     ("Load pins\n s1/CLK input (sky130_fd_sc_hd__dfrtp_4) 1.6272-1.7507\n", ""),
@@ -326,13 +334,14 @@ def test_opensta_annotates_case(built, name):
                                      for pin in OUTPUT_PINS[load.cell]]
     assert sorted(unannotated) == sorted(expected)
 
-    wire, drivers, loads = net_report(found["net clk"])
+    wires, drivers, loads = net_report(found["net clk"])
     assert drivers == ["drv/X"]
     assert sorted(loads) == sorted(load.name.replace(":", "/") for load in tree.loads)
     # OpenSTA sums the capacitors in single precision, each sum rounding by up to 2**-24 of the total
     capacitors = sum(value > 0 for value in tree.ground) + len(tree.coupling)
     total = tree.total_capacitance * 1e15
-    assert math.isclose(wire, total, rel_tol=0, abs_tol=0.5e-4 + capacitors * 2**-24 * total)
+    for wire in wires:
+        assert math.isclose(wire, total, rel_tol=0, abs_tol=0.5e-4 + capacitors * 2**-24 * total)
 
 
 # READ BACK
