@@ -30,6 +30,7 @@ The copy puts a resistor R from the pin to VDD for the fall branch and to ground
 - R is at least t_edge over the A5 bound, so that the leak moves C by at most half the bound.
 - R is at most the smallest predicted shift times R over 1% of Q(VDD), so that the shift is at least 1% of the charge at every level. The smallest shift lies at VDD on the fall branch and at 0 on the rise branch.
 - The integrator runs up to a few thousand volts over a leaky sweep, and its seven printed digits resolve about 1 aC there. On a 2 fF capacitor with 1 Mohm to either rail (`tests/test_cbcm.py`) the shift came out within 3% of the prediction at every level.
+- The copy holds a clean instance of each state beside the leaky ones, and the shift is read between the two. In a local build that read the clean charge from the separate sweep deck, sdlclkp_2 CLK missed on the rise branch at 0.55 V (10.6% against 10%), with the next level checked 9.7% the other way, since two processes take different time steps where the cell switches. With the clean instance in the same deck, a local run of that pin's copy gave 2.1% at its worst level.
 
 ## Studies on the CI sample
 
