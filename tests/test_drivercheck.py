@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from invented import invented_header
-from polar import kit, liberty, ngspice, nldm
+from polar import ngspice, nldm
 from polar.compare import CompareError, Counts
 from polar.drivercheck import (between_gate, between_items, count_gates, kit_errors, medians, miss_lines,
                                planned_counts, report)
@@ -299,8 +299,8 @@ FACTORS = {"cell_rise": 1.1, "cell_fall": 0.9, "rise_transition": 1.2, "fall_tra
 
 
 @pytest.fixture(scope="module")
-def kit_header(tmp_path_factory):
-    return liberty.load(kit.KIT, "tt", cells=(nldm.DRIVER,), cache_dir=tmp_path_factory.mktemp("liberty"))
+def kit_header(kit_tt_header):
+    return kit_tt_header
 
 
 def kit_result(header, rows=None, columns=None, added=()) -> dict:

@@ -5,7 +5,6 @@ import pytest
 
 from polar import corners, liberty
 from polar.cbcm import Edge, reference_edge
-from polar.kit import KIT
 
 PICO = 1e-12
 
@@ -32,8 +31,8 @@ def test_segment_hand_figures(start, end, expected):
 # KIT REFERENCE EDGE
 
 @pytest.fixture(scope="module")
-def kit_header(tmp_path_factory):
-    return liberty.load(KIT, "tt", cells=(), cache_dir=tmp_path_factory.mktemp("liberty_cache"))
+def kit_header(kit_tt_header):
+    return kit_tt_header
 
 
 def crossing(points, fraction: float) -> float:

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from polar import kit, liberty, ngspice, nldm
+from polar import liberty, ngspice, nldm
 from polar.liberty import LibertyError, read_header
 from polar.netlist import Subcircuit
 from polar.nldm import NldmError, Sampled
@@ -17,9 +17,8 @@ SMALL = Path(__file__).parent / "cases" / "liberty" / "small.lib"
 
 
 @pytest.fixture(scope="module")
-def kit_header(tmp_path_factory):
-    return liberty.read_header(kit.liberty_path(kit.KIT, "tt_025C_1v80"), kit.CELLS,
-                               tmp_path_factory.mktemp("cache"))
+def kit_header(kit_tt_header):
+    return kit_tt_header
 
 
 @pytest.fixture(scope="module")

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from polar import kit, liberty, netlist, ngspice, nldm
+from polar import kit, netlist, ngspice, nldm
 
 TRANSITION = 0.0531329
 LOAD = 0.0213205
@@ -35,9 +35,8 @@ quit
 
 
 @pytest.fixture(scope="module")
-def header(tmp_path_factory):
-    return liberty.read_header(kit.liberty_path(kit.KIT, "tt_025C_1v80"), kit.CELLS,
-                               tmp_path_factory.mktemp("cache"))
+def header(kit_tt_header):
+    return kit_tt_header
 
 
 def test_one_table_point_against_a_second_deck(header, tmp_path):

@@ -2,7 +2,7 @@ import dataclasses
 
 import pytest
 
-from polar import kit, liberty, ngspice, rcdeck, wire
+from polar import ngspice, rcdeck, wire
 from polar.rcdeck import PlaybackError
 from polar.spef import Connection, RcTree
 
@@ -12,8 +12,8 @@ FLOP = "sky130_fd_sc_hd__dfrtp_4"
 
 
 @pytest.fixture(scope="module")
-def header(tmp_path_factory):
-    return liberty.load(kit.KIT, "tt", cache_dir=tmp_path_factory.mktemp("liberty"))
+def header(kit_tt_header):
+    return kit_tt_header
 
 
 def one_resistor(resistance=600.0):
