@@ -124,5 +124,5 @@ When a part lands, the last column of its rows changes from the pending key to t
    * - R20
      - Leakage copy of dfrtp_4 CLK, fall branch. The pin ramps from V to 0 inside the window, so the raw shift is (VDD t_D - V^2 t_edge / 2 VDD) / R, half of VDD t_D / R at V = VDD. The check read only the level where the pin sits at the window's end bias for the whole window.
      - medium
-     - The predicted shift is computed at every level from the pin's own ramp, R is chosen from the smallest predicted shift (at VDD on the fall branch, at 0 on the rise branch), and the 10% check is made at every level. The check at every level then showed that a clean figure from a separate process moves the shift by up to 11% where the cell switches, so the copy holds its own clean instance.
+     - The predicted shift is computed at every level from the pin's own ramp, R is chosen from the smallest predicted shift (at VDD on the fall branch, at 0 on the rise branch), and the 10% check is made at every level. In a local build with the check at every level, a clean figure from the separate sweep process moved the shift of sdlclkp_2 CLK by up to 11% where the cell switches, so the copy holds its own clean instance.
      - ``tests/test_cbcm.py`` (hand figures at V = 0, V = VDD and 0.9 V on both branches, each level just inside and just past 10%, and a 2 fF capacitor with a 1 Mohm leak to each rail in ngspice at every level), ``tests/test_compare.py`` (the gate's worst level in both orders), and the A6 gates of ``polar check`` on the CI sample.
