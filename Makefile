@@ -22,6 +22,7 @@ lib: setup
 	$(POLAR) netlists
 	$(POLAR) characterise --corner $(CORNER) --view extracted --view plain -j $(JOBS)
 	$(POLAR) driver --corner $(CORNER) -j $(JOBS)
+	$(POLAR) sinks --corner $(CORNER) -j $(JOBS)
 	$(POLAR) lib --corner $(CORNER)
 	$(POLAR) wires --corner $(CORNER) -j $(JOBS)
 	$(POLAR) reference --corner $(CORNER) -j $(JOBS)

@@ -105,12 +105,12 @@ When a part lands, the last column of its rows changes from the pending key to t
      - sdlclkp_2 CLK to GCLK with GATE held opposite to the stored value. With CLK low the latch is transparent, so either GCLK never switches or the state changes before the edge, and both clock gates lose every arc. A flop whose master is set by ``.ic`` to the stored value has the same race.
      - high
      - A clock gate's arc is measured enabled (GATE 1, SCE 0, latch node 1). A flop's master is set to D and its slave to the opposite value, the latch is closed at the opposite value before GATE_N opens it, and each state is confirmed at the clock's threshold crossing.
-     - Pending with the sinks' clock arcs, as the ``arc:`` rows of each sink's clock arc on ``signoff/pending``.
+     - ``tests/test_sinks_states.py`` (each clock gate's GCLK switching on both edges in the enabled state, and a clock gate's latch node and a flop's master set by ``.ic`` against their inputs, which fail naming the cell, state and node), and the confirmation of every state in every run of ``polar sinks``.
    * - R17
      - CI on 2 cores with every part built. The plan's own lines summed to about 51 minutes against its 45, and the sink arcs are about 1190 runs a corner, which a count of processes does not bound.
      - high
      - Each bench is budgeted by its counts of processes, tran runs and simulated nanoseconds, planned from the CI sample and the grids, and ``polar check`` asserts them. The settled window, the leakage copies, the AC reference and the plain view run on the CI sample. ``polar.ngspice`` refuses, before it starts, a tran whose stop over its maximum step is past its step limit.
-     - The count gates of ``polar check`` (``receiver_*``, ``driver_*``, ``wire_*`` and ``reference_*``, each ``_processes_over_plan``, ``_tran_runs_over_plan`` and ``_simulated_ns_over_plan``) with ``tests/test_process_count.py``, ``tests/test_drivercheck.py``, ``tests/test_wirecheck.py`` and ``tests/test_netcheck.py``. The step limit in ``tests/test_ngspice.py`` (a tran just inside and just past it) and ``tests/test_nldm.py`` (the search window that ran for over 12 minutes). The sink arcs' counts are pending with their ``arc:`` rows.
+     - The count gates of ``polar check`` (``receiver_*``, ``driver_*``, ``wire_*`` and ``reference_*``, each ``_processes_over_plan``, ``_tran_runs_over_plan`` and ``_simulated_ns_over_plan``) with ``tests/test_process_count.py``, ``tests/test_drivercheck.py``, ``tests/test_wirecheck.py`` and ``tests/test_netcheck.py``. The step limit in ``tests/test_ngspice.py`` (a tran just inside and just past it) and ``tests/test_nldm.py`` (the search window that ran for over 12 minutes). The sink arcs' count gates (``sink_*``) with ``tests/test_sinkcheck.py``. The sink arcs took 21.5 single-core minutes in a local run against their 15, and stand on ``signoff/pending`` as ``brief:sink-arc-budget``.
    * - R18
      - Playback of a 16-sink H-tree with one deck per sink costs about 1.1 N squared seconds, 287 s at N = 16.
      - medium
@@ -120,7 +120,7 @@ When a part lands, the last column of its rows changes from the pending key to t
      - Yosys mapping a design of our cells was planned only with the STA layer, although the CI check applies at every landing, and a design with an active-high reset would leave logic for ``abc``.
      - medium
      - Yosys maps a small design of flops with an active-low reset, an enable flop, a latch and both clock gates instantiated by name, with the cell count checked by hand.
-     - Pending as ``brief:G3``.
+     - ``tests/test_yosys.py`` on every Liberty that the build writes, with the hand count of cells and the sum of their areas.
    * - R20
      - Leakage copy of dfrtp_4 CLK, fall branch. The pin ramps from V to 0 inside the window, so the raw shift is (VDD t_D - V^2 t_edge / 2 VDD) / R, half of VDD t_D / R at V = VDD. The check read only the level where the pin sits at the window's end bias for the whole window.
      - medium

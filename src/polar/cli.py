@@ -7,19 +7,19 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from . import (bench, cases, cbcm, ceff, characterise, compare, corners, drivercheck, kit, liberty, libwrite,
-               netcheck, netlist, nets, ngspice, nldm, rcdeck, reference, spef, studies, table, verilog, wire,
-               wirecheck)
+               netcheck, netlist, nets, ngspice, nldm, rcdeck, reference, sinkcheck, sinks, spef, studies, table,
+               verilog, wire, wirecheck)
 
 ERRORS = (bench.BenchError, cbcm.MethodError, cbcm.StateError, ceff.CeffError, characterise.CharacteriseError,
           compare.CompareError, kit.KitError, liberty.LibertyError, libwrite.LibraryWriteError,
           netlist.NetlistError, nets.NetsError, ngspice.SimulationError, nldm.NldmError, cases.CaseError,
-          rcdeck.PlaybackError, reference.ReferenceError, spef.SpefError, studies.StudiesError, table.TableError,
-          verilog.VerilogError, wire.WireError, KeyError)
+          rcdeck.PlaybackError, reference.ReferenceError, sinks.SinkError, spef.SpefError, studies.StudiesError,
+          table.TableError, verilog.VerilogError, wire.WireError, KeyError)
 WRITTEN_VIEW = characterise.WRITTEN_VIEW
 STUDY_VIEWS = ("plain",)
 CASES = Path("tests/cases/trees")
 SCOPES = {"sample": "sample", "every-pin": "every pin"}
-REPORTS = ("receivers", "driver", "wires", "nets")
+REPORTS = ("receivers", "driver", "sinks", "wires", "nets")
 
 
 def cell_pins(cells) -> dict[str, list[str]]:
@@ -69,6 +69,14 @@ def do_driver(arguments) -> int:
     return 0
 
 
+def do_sinks(arguments) -> int:
+    summary = sinks.characterise(arguments.corner, arguments.jobs, arguments.cells or None, command=command_line())
+    print(f"processes = {summary['processes']}")
+    print(f"tran_runs = {summary['tran_runs']}")
+    print(f"wall_seconds = {summary['wall_seconds']}")
+    return 0
+
+
 def do_lib(arguments) -> int:
     cells = characterise.built_cells()
     results = characterise.read_results(arguments.corner, WRITTEN_VIEW, cells)
@@ -88,6 +96,15 @@ def do_lib(arguments) -> int:
         print(f"left out {nldm.DRIVER} {nldm.INPUT} to {nldm.OUTPUT}: a grid cell misses the arc bound")
     elif nldm.DRIVER in figures:
         arcs[nldm.DRIVER] = [driver]
+    for cell in sinks.built_arcs():
+        if cell not in figures:
+            continue
+        written, left = sinks.arc_tables(sinks.read_result(arguments.corner, cell), header)
+        for related_pin, pin, ratio in left:
+            print(f"left out {cell} {related_pin} to {pin}: a grid cell misses the arc bound, "
+                  f"{ratio:.3g} of it")
+        if written:
+            arcs[cell] = written
     path = library_path(arguments.corner)
     name = path.stem
     libwrite.write_library(header, figures, cells, path, library_name=name, arcs=arcs)
@@ -223,6 +240,11 @@ def do_check(arguments) -> int:
              *compare.receiver_gates(run, pins, chosen, (WRITTEN_VIEW, *STUDY_VIEWS), sweep),
              drivercheck.between_gate(driver), *drivercheck.count_gates(nldm.read_run(arguments.corner), driver_plan),
              wirecheck.pi_gate(wires)]
+    chosen_arcs = sinks.built_arcs()
+    sink_results = sinks.read_results(arguments.corner, chosen_arcs)
+    gates += [sinkcheck.between_gate(sink_results),
+              *sinkcheck.count_gates(sinks.read_run(arguments.corner),
+                                     sinkcheck.planned_counts(header, chosen_arcs), list(chosen_arcs))]
     written = liberty.read_header(library_path(arguments.corner), cells)
     trees = {name: spef.read_file(case.spef) for name, case in listed.items()}
     transition = rcdeck.ramp_transition(header, corners.corner(arguments.corner).reference_slew)
@@ -243,6 +265,8 @@ def do_check(arguments) -> int:
     for view, view_results in study.items():
         print(compare.shipped_gate(view_results, view).study_line())
     for line in drivercheck.miss_lines(driver):
+        print(line)
+    for line in sinkcheck.miss_lines(sink_results):
         print(line)
     for line in wirecheck.study_lines(wires):
         print(line)
@@ -282,6 +306,15 @@ def do_report(arguments) -> int:
         text = drivercheck.report(nldm.read_result(arguments.corner), nldm.read_run(arguments.corner), header,
                                   arguments.corner, command_line())
         path = folder / "driver.md"
+        compare.write_report(text, path)
+        print(f"wrote {path}")
+
+    if "sinks" in parts:
+        header = liberty.load(kit.KIT, arguments.corner)
+        chosen = sinks.built_arcs()
+        text = sinkcheck.report(sinks.read_results(arguments.corner, chosen), sinks.read_run(arguments.corner),
+                                header, arguments.corner, command_line())
+        path = folder / "sinks.md"
         compare.write_report(text, path)
         print(f"wrote {path}")
 
@@ -337,6 +370,12 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
     step.set_defaults(handler=do_driver)
 
+    step = commands.add_parser("sinks", help="sink clock arc tables, with grid refinement")
+    step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
+    step.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
+    step.add_argument("cells", nargs="*", help="full cell names (default: every sink with arcs)")
+    step.set_defaults(handler=do_sinks)
+
     step = commands.add_parser("wires", help="wire models of every case against its RC tree in ngspice")
     step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
     step.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
@@ -361,13 +400,13 @@ def parser() -> argparse.ArgumentParser:
                                 ("calibrate", do_calibrate, "choose the Rd factors on the tuning trees"),
                                 ("check", do_check, "run our own gates on the results"),
                                 ("report", do_report,
-                                 "write reports/CORNER/receivers.md, driver.md, wires.md and nets.md")):
+                                 "write reports/CORNER/receivers.md, driver.md, sinks.md, wires.md and nets.md")):
         step = commands.add_parser(name, help=text)
         step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
         step.set_defaults(handler=handler)
         if name == "report":
             step.add_argument("parts", nargs="*", metavar="part",
-                              help=f"reports to write, of {', '.join(REPORTS)} (default: all four)")
+                              help=f"reports to write, of {', '.join(REPORTS)} (default: all)")
 
     step = commands.add_parser("bench", help="a signoff [[bench]] command")
     step.add_argument("bench", choices=sorted(bench.BENCHES))

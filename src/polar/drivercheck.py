@@ -87,20 +87,22 @@ def miss_lines(result: dict) -> list[str]:
 
 # AGAINST THE KIT
 
-def kit_errors(result: dict, header: LibraryHeader) -> dict[str, np.ndarray]:
+def kit_errors(result: dict, header: LibraryHeader, cell: str = nldm.DRIVER, related_pin: str = nldm.INPUT,
+               pin: str = nldm.OUTPUT) -> dict[str, np.ndarray]:
     """Relative error of our figure against the kit's at each kit grid point, per table."""
     sampled = nldm.sampled_from(result)
-    grid = nldm.kit_grid(header)
-    reference = {entry.kind: entry.table for entry in header.cells[nldm.DRIVER].timing
-                 if entry.pin == nldm.OUTPUT and entry.related_pin == nldm.INPUT and entry.kind in nldm.KINDS}
+    grid = nldm.kit_grid(header, cell, related_pin, pin)
+    reference = {entry.kind: entry.table for entry in header.cells[cell].timing
+                 if entry.pin == pin and entry.related_pin == related_pin and entry.kind in nldm.KINDS}
     if list(grid.index_1) != sampled.index_1[::2] or list(grid.index_2) != sampled.index_2[::2]:
-        raise CompareError(f"{header.path}: the kit grid is not the one that the driver results were run on")
+        raise CompareError(f"{header.path}: the kit grid of {cell} {related_pin} to {pin} is not the one "
+                           "that the results were run on")
     errors = {}
     for kind in nldm.KINDS:
         ours = sampled.values[kind][::2, ::2] / header.time_scale
         kit = np.array(reference[kind].values)
         if np.any(kit <= 0):
-            raise CompareError(f"{header.path}: {nldm.DRIVER} {kind} holds a value of zero or less")
+            raise CompareError(f"{header.path}: {cell} {related_pin} to {pin} {kind} holds a value of zero or less")
         errors[kind] = (ours - kit) / kit
     return errors
 

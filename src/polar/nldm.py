@@ -54,22 +54,27 @@ class Grid:
     index_2: tuple[float, ...]
 
 
-def kit_grid(header: liberty.LibraryHeader, cell: str = DRIVER) -> Grid:
-    """index_1 and index_2 of the cell's A to X tables in the kit, in library units."""
+def kit_grid(header: liberty.LibraryHeader, cell: str = DRIVER, related_pin: str = INPUT,
+             pin: str = OUTPUT) -> Grid:
+    """index_1 and index_2 of an arc's tables in the kit, in library units."""
     reference = header.cells.get(cell)
     if reference is None:
         raise NldmError(f"{header.path}: no cell {cell}")
-    tables = {entry.kind: entry.table for entry in reference.timing
-              if entry.pin == OUTPUT and entry.related_pin == INPUT and entry.kind in KINDS}
+    tables = {}
+    for entry in reference.timing:
+        if entry.pin == pin and entry.related_pin == related_pin and entry.kind in KINDS:
+            if entry.kind in tables:
+                raise NldmError(f"{header.path}: {cell} {related_pin} to {pin} has two {entry.kind} tables")
+            tables[entry.kind] = entry.table
     missing = [kind for kind in KINDS if kind not in tables]
     if missing:
-        raise NldmError(f"{header.path}: {cell} {INPUT} to {OUTPUT} has no {', '.join(missing)} table")
+        raise NldmError(f"{header.path}: {cell} {related_pin} to {pin} has no {', '.join(missing)} table")
     axes = {(tuple(table.index_1), tuple(table.index_2 or ())) for table in tables.values()}
     if len(axes) != 1:
-        raise NldmError(f"{header.path}: {cell} {INPUT} to {OUTPUT} tables do not share one grid")
+        raise NldmError(f"{header.path}: {cell} {related_pin} to {pin} tables do not share one grid")
     index_1, index_2 = axes.pop()
     if len(index_1) < 2 or len(index_2) < 2:
-        raise NldmError(f"{header.path}: {cell} {INPUT} to {OUTPUT} grid is not two-dimensional")
+        raise NldmError(f"{header.path}: {cell} {related_pin} to {pin} grid is not two-dimensional")
     return Grid(index_1, index_2)
 
 

@@ -4,17 +4,19 @@ POLAR (pin-capacitance, order-reduced load, arrival reckoner) is a clock-net del
 
 ## What is built
 
-The receiver side, the driver's tables, the wire models and the effective-capacitance loop are built. We measure the pin capacitance of every input of the driver and the six sinks by charge-based capacitance measurement (CBCM), and the driver's delay and slew tables on a refined grid, and carry both through sign-off in CI. Clock nets are read from SPEF and reduced to wire models, and every sink gets its delay and slew from a Thevenin driver fitted to our tables, checked against our own transistor-level deck of each net.
+The receiver side, the driver's tables, the sinks' clock arcs, the wire models and the effective-capacitance loop are built. We measure the pin capacitance of every input of the driver and the six sinks by charge-based capacitance measurement (CBCM), and the delay and slew tables of the driver and of the sinks' clock arcs on refined grids, and carry them through sign-off in CI. Clock nets are read from SPEF and reduced to wire models, and every sink gets its delay and slew from a Thevenin driver fitted to our tables, checked against our own transistor-level deck of each net.
 
 - Every input pin of the seven cells at the tt corner, on the extracted netlist view, which the written library carries, and on the plain view as a study.
 - clkbuf_8's A to X `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` at tt on the extracted view, on the kit's grid with points added where bilinear interpolation misses, and the table lookup `polar.table`.
+- The sinks' clock arcs at tt on the extracted view, CLK to Q (and Q_N), GATE_N to Q, D to Q through the open latch and CLK to GCLK, each the slowest over its side states, on the kit's grid of the arc with points added as for the driver.
 - Each sink's function in Liberty (`ff`, `latch`, `statetable` with `clock_gating_integrated_cell`, `test_cell`), its pins, ranges and area.
+- A Yosys mapping test of a small design of our cells with every Liberty that the build writes.
 - The Liberty header front end, the ngspice runner, the CBCM bench, the direct reference deck, the AC reference deck, the leakage test and the Liberty writer.
 - The one-net SPEF reader and writer, 22 clock-tree cases with their Verilog and a tuning and held-out split, and the Elmore delay, moments, two-pole response and pi model of each net.
 - CCS receiver capacitances of every measured input pin in the written Liberty, the effective-capacitance loop `polar.ceff`, `polar dcalc` for any one-net SPEF with its structural Verilog, and one transistor-level reference deck per case.
-- One signoff bench per written cell, and the planted faults X1 to X5.
+- One signoff bench per written cell, the planted faults X1 to X5, and a swapped `cell_rise` and `cell_fall` of the sink arcs.
 
-The ss corner, the sinks' timing arcs, the STA layer and playback are not built yet. Each stands as a row on `signoff/pending`. `doc/receivers.md` describes the receiver bench and the side state of every pin, `doc/driver.md` the driver's tables and their refinement, `doc/wires.md` the SPEF front end, the cases and the wire models, and `doc/nets.md` the loop, the reference decks and the per-sink gate.
+The ss corner, the sinks' constraints and reset and set arcs, the STA layer and playback are not built yet. Each stands as a row on `signoff/pending`. `doc/receivers.md` describes the receiver bench and the side state of every pin, `doc/driver.md` the driver's tables and their refinement, `doc/sinks.md` the sinks' clock arcs and the Yosys mapping, `doc/wires.md` the SPEF front end, the cases and the wire models, and `doc/nets.md` the loop, the reference decks and the per-sink gate.
 
 ## Data flow
 
@@ -24,11 +26,12 @@ The ss corner, the sinks' timing arcs, the STA layer and playback are not built 
 4. C(V) is the Savitzky-Golay derivative of Q(V). The pin capacitance of an edge is the integral of C(V) over the swing divided by VDD. `rise_capacitance` and `fall_capacitance` take the greatest over the side states, and the ranges take the least and greatest.
 5. `spice/direct.sp` drives the pin with one ramp and integrates its current over the same window, as the reference for gate A5. A copy of the edge-window deck with a leakage resistor is gate A6. `spice/ac.sp` gives ngspice's small-signal capacitance at DC bias, which is compared with the settled C(V) at three levels of each curve. These three run on the extracted view only, and in CI only on the pins of the sample in `src/polar/data/ci_sample.toml`, as does the settled window. The plain view runs the sweep alone, on the same sample. `make study` runs every study on every pin.
 6. `polar driver` measures clkbuf_8's tables with `polar.nldm` and `spice/nldm.sp`, one ngspice process per input transition of the kit's grid and of its midpoints, every load in a `.control` loop, and refines the grid.
-7. `polar.libwrite` writes `build/lib/tt/polar_hd__tt_025C_1v80.lib`, with the driver's arc where no cell of its grid misses the arc bound, and each measured input's receiver capacitances.
-8. `polar wires` reads every case of `tests/cases/trees/` with `polar.spef`, reduces it with `polar.wire` using the pin capacitances of the written Liberty, and plays the models back against the whole tree in ngspice through `polar.rcdeck`, one deck per case and no device models.
-9. `polar reference` runs `spice/reference.sp` for every case through `polar.reference`, one deck per case with both edges, the driver and every sink as transistor netlists.
-10. `polar.ceff` gives every sink its delay and slew from the written Liberty, with the Rd factors of `src/polar/data/calibration.toml`, which `polar calibrate` chooses on the tuning trees. `polar check` and `polar report` run it on every case.
-11. `polar report` writes `reports/tt/receivers.md`, `reports/tt/driver.md`, `reports/tt/wires.md` and `reports/tt/nets.md`. After `make study` it writes the receivers' report to `reports/tt/study/receivers.md`.
+7. `polar sinks` measures the sinks' clock arcs with `polar.sinks` and `spice/sinks.sp`, one ngspice process per cell running every state of its arcs in each tran, over the doubled grid, and refines each arc's grid as the driver's.
+8. `polar.libwrite` writes `build/lib/tt/polar_hd__tt_025C_1v80.lib`, with the driver's and the sinks' arcs where no cell of their grids misses the arc bound, and each measured input's receiver capacitances.
+9. `polar wires` reads every case of `tests/cases/trees/` with `polar.spef`, reduces it with `polar.wire` using the pin capacitances of the written Liberty, and plays the models back against the whole tree in ngspice through `polar.rcdeck`, one deck per case and no device models.
+10. `polar reference` runs `spice/reference.sp` for every case through `polar.reference`, one deck per case with both edges, the driver and every sink as transistor netlists.
+11. `polar.ceff` gives every sink its delay and slew from the written Liberty, with the Rd factors of `src/polar/data/calibration.toml`, which `polar calibrate` chooses on the tuning trees. `polar check` and `polar report` run it on every case.
+12. `polar report` writes `reports/tt/receivers.md`, `reports/tt/driver.md`, `reports/tt/sinks.md`, `reports/tt/wires.md` and `reports/tt/nets.md`. After `make study` it writes the receivers' report to `reports/tt/study/receivers.md`.
 
 ## Fresh machine
 
@@ -37,7 +40,7 @@ Set `PDK_ROOT` to the folder that holds `sky130A`, then run
     make lib
     make check
 
-`make lib` creates `.venv`, installs the package with `pip install -e '.[test]'`, and runs `polar netlists`, `polar characterise --corner tt --view extracted --view plain`, `polar driver --corner tt`, `polar lib --corner tt`, `polar wires --corner tt`, `polar reference --corner tt` and `polar report --corner tt`. It writes the Liberty and the reports above. `make cases` writes the clock-tree cases again from `tests/cases/make_cases.py`, which reads the kit's technology LEF.
+`make lib` creates `.venv`, installs the package with `pip install -e '.[test]'`, and runs `polar netlists`, `polar characterise --corner tt --view extracted --view plain`, `polar driver --corner tt`, `polar sinks --corner tt`, `polar lib --corner tt`, `polar wires --corner tt`, `polar reference --corner tt` and `polar report --corner tt`. It writes the Liberty and the reports above. `make cases` writes the clock-tree cases again from `tests/cases/make_cases.py`, which reads the kit's technology LEF.
 
 `make check` does the same, then runs pytest, `polar check --corner tt` and `signoff run signoff/polar.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which runs `make check` on a clean clone. `polar check` also holds each bench to its planned counts of processes, tran runs and simulated nanoseconds.
 
@@ -52,7 +55,7 @@ After `make lib`, `polar dcalc --corner tt --input-slew PS NET.spef NET.v` times
 | ngspice 45 | every simulation |
 | `signoff` | `signoff extract` for the extracted view, and the sign-off run |
 | OpenSTA (`sta`) | reading the written Liberty within the sign-off run, and every case's SPEF and Verilog with our Liberty in `tests/test_cases.py` |
-| Yosys | reading the written Liberty within the sign-off run |
+| Yosys | reading the written Liberty within the sign-off run, and mapping `tests/cases/designs/` with every written Liberty in `tests/test_yosys.py` |
 | sky130A kit under `$PDK_ROOT` | Liberty, cell SPICE, LEF, the technology LEF's wire values and the combined device models |
 
 The package needs Python 3.11 or later with numpy, scipy, liberty-parser and matplotlib, and pytest for the tests. All of them are served from PyPI, so no substitute is needed.
@@ -62,7 +65,7 @@ The package needs Python 3.11 or later with numpy, scipy, liberty-parser and mat
 | Path | Contents |
 |---|---|
 | `src/polar/` | the package (distribution polar-dcalc, import name polar), one module per stage |
-| `src/polar/data/` | cell descriptions for the writer, side states for the bench, the CI sample of the studies, and the loop's Rd factors (generated by `polar calibrate`) |
+| `src/polar/data/` | cell descriptions for the writer, side states for the receiver bench and the sink arcs, the CI sample of the studies, and the loop's Rd factors (generated by `polar calibrate`) |
 | `spice/` | deck templates with named fields |
 | `signoff/` | `polar.toml`, the locked `polar.limits.toml`, and `pending` |
 | `lib/` | committed copy of the written Liberty |
@@ -88,7 +91,7 @@ The last line of a run is its verdict. Only a last line of `SIGNOFF PASS` is sig
 
 A part that lands removes its row in the same change.
 
-Our own gates run in `polar check --corner tt` on what the build has just made. It fails on a miss or a missing result of A5 (CBCM against the direct charge integral), A6 (the leakage test), the AC comparison of the settled C(V), or A4 (median error against the kit's pin capacitances on the extracted view), the driver's samples between grid points against its refined tables (worst error over max(2 ps, 5%)), the pi model against the whole tree at the driver pin (the same ratio), every sink's delay and slew against our transistor-level decks of the held-out trees (A8, the same ratio), a case that the loop refuses, the last-interval and grid-load cases away from their intervals and loads, and when the build ran more ngspice processes than it plans. The plan is a sweep per pin in each view, a leakage copy per pin and a direct and an AC deck per cell in the extracted view, one process per row of the driver's doubled grid, and two decks per clock-tree case, one without devices for the wire models and one with them for the reference. The plain view's median, the two-pole errors, the tuning trees' per-sink ratio and the Elmore-only ratios are printed beside and are not gated.
+Our own gates run in `polar check --corner tt` on what the build has just made. It fails on a miss or a missing result of A5 (CBCM against the direct charge integral), A6 (the leakage test), the AC comparison of the settled C(V), or A4 (median error against the kit's pin capacitances on the extracted view), the driver's and the sink arcs' samples between grid points against their refined tables (worst error over max(2 ps, 5%)), the pi model against the whole tree at the driver pin (the same ratio), every sink's delay and slew against our transistor-level decks of the held-out trees (A8, the same ratio), a case that the loop refuses, the last-interval and grid-load cases away from their intervals and loads, and when the build ran more ngspice processes than it plans. The plan is a sweep per pin in each view, a leakage copy per pin and a direct and an AC deck per cell in the extracted view, one process per row of the driver's doubled grid, one process per sink with a tran per point of its doubled grid, and two decks per clock-tree case, one without devices for the wire models and one with them for the reference. The plain view's median, the two-pole errors, the tuning trees' per-sink ratio and the Elmore-only ratios are printed beside and are not gated.
 
 The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project and its build, each under a `[[fault]]` entry in `signoff/polar.toml`, and each must fail the bench or test that it names.
 
@@ -99,11 +102,13 @@ The planted faults are patches in `tests/faults/` that signoff applies to a copy
 | X3, the driver's table read transposed | `x3_table_transposed.patch` | nothing | `tests/test_table.py` lookups far from the diagonal of the committed 5 by 7 table against their hand figures, and in a second entry the per-sink gate of `polar check` |
 | X4, a femtofarad written as a picofarad | `x4_femtofarad_as_picofarad.patch` | the Liberty | `a5_clkbuf_8` |
 | X5, dfrtp_4 CLK inverter length doubled in the netlist copy | `x5_clk_inverter_length_doubled.patch` | dfrtp_4 and the Liberty | `a5_dfrtp_4` |
+| A sink arc's `cell_rise` and `cell_fall` swapped by the writer | `sink_cell_rise_fall_swapped.patch` | the Liberty | signoff's arcs item of dfrtp_4 CLK to Q rise delay |
 
 ## Reports
 
 - `reports/tt/receivers.md` gives the pin capacitances of both views beside the kit's, the A4 histogram (also drawn in `receivers_a4.png`), the A5 and AC comparisons, each pin's leakage resistor with both A6 margins, and a build summary with the ngspice process count and wall time. It names the run that made it.
 - `reports/tt/driver.md` gives the driver's four tables beside the kit's at each grid point with the error, the median error of each table, the points that refinement added and why, and the run that made it.
+- `reports/tt/sinks.md` gives the sink arcs' bench counts and single-core minutes, each arc's final grid, points added and worst sample between grid points, the side states run and how often each was the slowest, the median errors against the kit's tables, and the run that made it.
 - `reports/tt/wires.md` gives, per case and sink, the Elmore, two-pole and ngspice delays and slews for the same ramp, each case's pi model with its playback at the driver pin, and the run that made it.
 - `reports/tt/nets.md` gives, per case and sink, our delay and slew beside the transistor-level deck's with the error and the Elmore-only error, the worst and median per family and set, each net's Ceff, Rd and pin figures, and the run that made it.
 - `build/runs/` holds one folder per ngspice run, with its deck, `.spiceinit`, standard output and standard error.
