@@ -59,7 +59,7 @@ After the run, `polar.sinks` checks each run's window and step against the rule 
 
 ## Cost
 
-The bench is planned for at most 15 single-core minutes at tt. The local run of `polar sinks --corner tt -j 6` that made `reports/tt/sinks.md` took 21.5, of which sdfbbp_1 took 14.0 with its eight instances, and it stands on `signoff/pending` as `brief:sink-arc-budget`. Its side states never differed by more than 0.09 ps at one point, against the 2 ps bound, so they are the first place to save before the next corner is added.
+The bench is planned for at most 15 single-core minutes at tt. The two-core CI run of a clean clone at 5f32c3b, which made `reports/tt/sinks.md`, took 22.6, of which sdfbbp_1 took 14.8 with its eight instances, and the bench stands on `signoff/pending` as `brief:sink-arc-budget`. Its one process set the wall time of `polar sinks` in that run, 891 s. Its side states never differed by more than 0.09 ps at one point, against the 2 ps bound, so they are the first place to save before the next corner is added.
 
 ## Yosys mapping
 
