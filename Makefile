@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := src
 POLAR := python -m polar
 
-.PHONY: setup lib study cases check clean
+.PHONY: setup lib study cases routed check clean
 
 setup: $(VENV)/installed
 
@@ -36,6 +36,14 @@ study: setup
 
 cases: setup
 	python tests/cases/make_cases.py tests/cases/trees
+
+# The routed fixture, from the OpenROAD flow run in build/flow
+FLOW_RESULTS := build/flow/results/sky130hd/clock_block/base
+routed:
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/tests/cases/routed/config.mk \
+		WORK_HOME=$(CURDIR)/build/flow NUM_CORES=$(JOBS) OR_SEED=1
+	cp $(FLOW_RESULTS)/6_final.spef tests/fixtures/routed/clock_block.spef
+	cp $(FLOW_RESULTS)/6_final.v tests/fixtures/routed/clock_block.v
 
 check: lib
 	python -m pytest -q tests

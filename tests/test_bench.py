@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from polar.bench import BenchError, a5, direct_ratios, written_figures
+from polar.bench import BenchError, a5, direct_ratios, worst_ratio, written_figures
 from polar.liberty import LibertyError
 
 FEMTO = 1e-15
@@ -68,6 +68,20 @@ def test_direct_ratios_refuse_pin_with_empty_states():
     written = {"CLK": {"rise": 2.0 * FEMTO, "fall": 1.5 * FEMTO}}
     with pytest.raises(BenchError, match="CLK"):
         direct_ratios({"CLK": {}}, written)
+
+
+# WORST RATIO
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_ratio_is_the_greatest_figure(order):
+    ratios = dict([("CLK_rise", 1.4), ("CLK_fall", 0.2), ("D_rise", 0.7)][::order])
+    assert worst_ratio(ratios) == pytest.approx(1.4, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_ratio_counts_a_nan_ratio_as_infinite(order):
+    ratios = dict([("CLK_rise", math.nan), ("CLK_fall", 0.2), ("D_rise", 1.4)][::order])
+    assert worst_ratio(ratios) == math.inf
 
 
 # WRITTEN LIBRARY

@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 from invented import invented_header as make_header, rc_crossing
-from polar import ceff, liberty, nets, spef
-from polar.cases import Case
+from polar import ceff, liberty, nets, spef, verilog
+from polar.cases import Case, read_split
 from polar.cli import DCALC_COLUMNS, main
 from polar.libwrite import ArcTables, PinFigures, write_library
 from polar.table import Table
@@ -192,7 +192,7 @@ def test_sink_cell_our_liberty_lacks(run, tmp_path):
     cell = "sky130_fd_sc_hd__inv_1"
     spef_path = edited(tmp_path, SPEF, (FLOP, cell))
     verilog_path = edited(tmp_path, VERILOG, (FLOP, cell))
-    failed(run(spef_path, verilog_path), f"missing cell {cell}")
+    failed(run(spef_path, verilog_path), "no net to time", f"a pin of {cell}, which the library lacks")
     assert not (tmp_path / "dcalc.csv").exists()
 
 
@@ -228,7 +228,7 @@ def test_driver_other_than_clkbuf_8(run, tmp_path):
     other = "sky130_fd_sc_hd__clkbuf_4"
     spef_path = edited(tmp_path, SPEF, (BUFFER, other))
     verilog_path = edited(tmp_path, VERILOG, (BUFFER, other))
-    failed(run(spef_path, verilog_path), f"driven by {other}, not {BUFFER}")
+    failed(run(spef_path, verilog_path), "no net to time", f"skipped 1 driven by {other}")
 
 
 def with_port(tmp_path: Path, direction: str, declaration: str) -> tuple[Path, Path]:
@@ -242,7 +242,7 @@ def with_port(tmp_path: Path, direction: str, declaration: str) -> tuple[Path, P
 
 
 def test_inout_port_on_the_net_fails_naming_it(run, tmp_path):
-    failed(run(*with_port(tmp_path, "B", "inout")), "clk_out")
+    failed(run(*with_port(tmp_path, "B", "inout")), "port clk_out on the net")
 
 
 def test_output_port_on_the_net_is_named(run, tmp_path):
@@ -300,3 +300,137 @@ def test_last_interval_of_one_point_raises():
 def test_unknown_corner_raises():
     with pytest.raises(KeyError, match="unknown corner 'nocorner'"):
         nets.case_slew(case("balanced_a"), slew_tables([10 * PS, 50 * PS]), "nocorner")
+
+
+# WHOLE ROUTED DESIGN
+
+ROUTED = Path(__file__).resolve().parent / "fixtures" / "routed"
+ROUTED_SPEF = ROUTED / "clock_block.spef"
+ROUTED_VERILOG = ROUTED / "clock_block.v"
+COMMITTED = Path(__file__).resolve().parents[1] / "lib" / "polar_hd__tt_025C_1v80.lib"
+
+
+def verilog_name(text: str) -> str:
+    return text.strip().lstrip("\\")
+
+
+def clkbuf_8_nets() -> tuple[set[str], set[str]]:
+    """Nets that clkbuf_8 drives in the fixture, and those of them with a clock tree's dummy inverter."""
+    text = ROUTED_VERILOG.read_text()
+    driven = re.findall(rf"{BUFFER}\s+\S+\s*\(\.A\([^)]*\),\s*\.X\(([^)]*)\)\);", text)
+    dummies = re.findall(r"sky130_fd_sc_hd__(?:clk)?inv_\d+\s+clkload\d+\s*\(\.A\(([^)]*)\)\);", text)
+    return {verilog_name(net) for net in driven}, {verilog_name(net) for net in dummies}
+
+
+@pytest.fixture
+def run_routed(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+
+    def dcalc(*options):
+        code = main(["dcalc", "--corner", "tt", "--input-slew", "50", "--liberty", str(COMMITTED), *options,
+                     str(ROUTED_SPEF), str(ROUTED_VERILOG)])
+        captured = capsys.readouterr()
+        return code, captured.out, captured.err
+
+    return dcalc
+
+
+def timed_nets(out: str) -> list[str]:
+    return re.findall(r"^net (\S+) of clock_block, input slew 50 ps", out, re.M)
+
+
+def test_dcalc_times_every_clkbuf_8_net_of_the_routed_fixture(run_routed, tmp_path):
+    driven, dummies = clkbuf_8_nets()
+
+    # 23 clkbuf_8 of the clock tree, four of whose nets also carry a dummy inverter
+    assert (len(driven), len(dummies), dummies <= driven) == (23, 4, True)
+    code, out, err = run_routed("--csv", str(tmp_path / "routed.csv"))
+    assert (code, err) == (0, "")
+    assert sorted(timed_nets(out)) == sorted(driven - dummies)
+    assert "timed 19 of 118 nets in " in out
+    assert re.search(r"^skipped 99 nets:$", out, re.M)
+    for count, reason in ((40, "driven by sky130_fd_sc_hd__dfrtp_4"), (13, "driven by a port"),
+                          (3, "driven by sky130_fd_sc_hd__sdlclkp_2"),
+                          (2, "a pin of sky130_fd_sc_hd__inv_1, which the library lacks"),
+                          (1, "a pin of sky130_fd_sc_hd__clkinv_2, which the library lacks")):
+        assert re.search(rf"^ +{count}  {re.escape(reason)}$", out, re.M), reason
+    with open(tmp_path / "routed.csv", newline="") as file:
+        rows = list(csv.DictReader(file))
+    assert {row["net"] for row in rows} == driven - dummies
+    assert ("clknet_1_0__leaf_gclk[0]", "rise", "g_gated[0].g_bit[0].g_first.u_ff:CLK") in \
+        {(row["net"], row["edge"], row["sink"]) for row in rows}
+
+
+def test_dcalc_times_a_named_net_with_escaped_names(run_routed):
+    code, out, err = run_routed("--net", "clknet_1_0__leaf_gclk[0]")
+    assert (code, err) == (0, "")
+    assert timed_nets(out) == ["clknet_1_0__leaf_gclk[0]"]
+    assert "timed 1 of 118 nets" in out and "skipped 0 nets\n" in out
+    for bit in range(3):
+        name = f"g_gated[0].g_bit[{bit}].g_{'first' if bit == 0 else 'next'}.u_ff:CLK"
+        assert re.search(rf"^{re.escape(name)} +rise ", out, re.M), name
+
+
+def test_dcalc_named_net_not_in_the_spef_fails_naming_it(run_routed):
+    failed(run_routed("--net", "clknet_0_clk", "--net", "clknet_9_clk"), "net clknet_9_clk is not in",
+           str(ROUTED_SPEF))
+
+
+def test_dcalc_named_net_that_the_loop_cannot_time_fails_with_its_reason(run_routed):
+    failed(run_routed("--net", "clk"), "net clk can't be timed: driven by a port")
+    failed(run_routed("--net", "clknet_1_0__leaf_clk"),
+           "net clknet_1_0__leaf_clk can't be timed: a pin of sky130_fd_sc_hd__inv_1, which the library lacks")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_skip_reasons_counted_greatest_first(order):
+    skipped = {"a": "driven by a port", "b": "no driver", "c": "no driver"}
+    selection = nets.Selection({}, dict(list(skipped.items())[::order]))
+    assert list(selection.reasons().items()) == [("no driver", 2), ("driven by a port", 1)]
+
+
+# LISTED CASES
+
+CASES_FOLDER = Path(__file__).resolve().parent / "cases"
+DESIGNS = CASES_FOLDER / "routed" / "designs.toml"
+
+
+def test_routed_nets_join_the_cases_held_out():
+    listed = nets.listed_cases(TREES, DESIGNS)
+    routed = {name: case for name, case in listed.items() if case.net is not None}
+    driven, dummies = clkbuf_8_nets()
+    assert sorted(case.net for case in routed.values()) == sorted(driven - dummies)
+    assert {(case.family, case.split) for case in routed.values()} == {("routed", "held_out")}
+    assert list(listed)[:len(listed) - len(routed)] == list(read_split(TREES))
+
+    tree = nets.case_tree(routed["clock_block_clknet_1_1__leaf_clk"])
+    assert tree.driver.cell == BUFFER
+    assert sorted(sink.cell for sink in tree.sinks) == ["sky130_fd_sc_hd__dlclkp_4", "sky130_fd_sc_hd__sdlclkp_2"]
+
+
+def test_routed_case_that_takes_a_listed_name_fails(monkeypatch):
+    monkeypatch.setattr(nets, "case_name", lambda design, net: "balanced_a")
+    with pytest.raises(nets.NetsError, match="gives case balanced_a, which another case has taken"):
+        nets.listed_cases(TREES, DESIGNS)
+
+
+def test_routed_design_with_no_timed_net_fails(monkeypatch):
+    monkeypatch.setattr(nets, "select", lambda *arguments: nets.Selection({}, {"clk": "driven by a port"}))
+    with pytest.raises(nets.NetsError, match="routed design clock_block: no net that"):
+        nets.listed_cases(TREES, DESIGNS)
+
+
+def test_nets_of_no_driver_and_of_two_drivers_are_skipped():
+    header = ('*SPEF "IEEE 1481-1998"\n*DESIGN "two"\n*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n'
+              "*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n")
+    shared = (f"*D_NET a 3\n*CONN\n*I u1:X O *D {BUFFER}\n*I u2:X O *D {BUFFER}\n*I u3:CLK I *D {FLOP}\n"
+              "*CAP\n1 a:1 3\n*RES\n1 u1:X a:1 1\n2 a:1 u3:CLK 1\n3 u2:X a:1 1\n*END\n")
+    floating = f"*D_NET b 1\n*CONN\n*I u3:D I *D {FLOP}\n*CAP\n1 u3:D 1\n*END\n"
+    design = spef.read_design(header + shared + floating, "two")
+    module = verilog.top(verilog.read(
+        f"module two (x);\n  input x;\n  wire a;\n  wire b;\n  {BUFFER} u1 (.A(x), .X(a));\n"
+        f"  {BUFFER} u2 (.A(x), .X(a));\n  {FLOP} u3 (.CLK(a), .D(b));\nendmodule\n"))
+    selection = nets.select(design, module, [BUFFER, FLOP])
+    assert (selection.timed, selection.skipped) == ({}, {"a": "more than one driver", "b": "no driver"})
+    with pytest.raises(spef.SpefError, match="^two line 12: a second driver; u1:X drives net a"):
+        design.tree("a")

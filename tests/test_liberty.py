@@ -573,6 +573,28 @@ def test_garbled_file_names_file(tmp_path, edit):
     assert not (tmp_path / "cache" / "variant.json").exists()
 
 
+# The parser gives a bare true or false as a word and a bare number as a number
+@pytest.mark.parametrize("supply", ["true", "false", "1.8", "3"])
+def test_voltage_map_supply_that_is_not_a_name_is_refused(tmp_path, supply):
+    text = SMALL.read_text().replace('voltage_map("VPWR", 1.65);', f"voltage_map({supply}, 1.65);")
+    path = variant(tmp_path, text)
+    with pytest.raises(LibertyError, match=re.escape(str(path.resolve())) + ".*attribute voltage_map"):
+        read_small(path, tmp_path)
+
+
+def test_voltage_map_as_a_simple_attribute_is_refused(tmp_path):
+    text = SMALL.read_text().replace('voltage_map("VPWR", 1.65);', "voltage_map : 1.65;")
+    path = variant(tmp_path, text)
+    with pytest.raises(LibertyError, match=re.escape(str(path.resolve())) + ".*attribute voltage_map"):
+        read_small(path, tmp_path)
+
+
+def test_voltage_map_of_a_bare_supply_name_reads(tmp_path):
+    text = SMALL.read_text().replace('voltage_map("VPWR", 1.65);', "voltage_map(VPWR, 1.65);")
+    header = read_small(variant(tmp_path, text), tmp_path)
+    assert header.voltage_map == {"VGND": 0.0, "VPWR": 1.65}
+
+
 @pytest.mark.parametrize("old, new, message", [
     ('"10.0, 12.0, 15.0, 21.0"', '"10.0, 12.0, 15.0"', "row lengths"),
     ('index_2("1.0, 2.0, 4.0, 8.0");', 'index_2("1.0, 2.0, 2.0, 8.0");', "not strictly increasing"),
@@ -737,3 +759,31 @@ def test_garbled_cache_is_parsed_again(small_copy, tmp_path, parser_calls, garba
     (tmp_path / "cache" / "small.json").write_text(garbage)
     assert read_small(small_copy, tmp_path) == first
     assert len(parser_calls) == 2
+
+
+# CELL NAMES
+
+def test_cell_names_in_file_order(tmp_path):
+    path = tmp_path / "names.lib"
+    path.write_text('library (names) {\n  cell ("cell_b") {\n  }\n  cell (cell_a) {\n  }\n}\n')
+    assert liberty.cell_names(path) == ("cell_b", "cell_a")
+
+
+def test_cell_names_of_the_small_library():
+    assert liberty.cell_names(SMALL) == SMALL_CELLS
+
+
+@pytest.mark.parametrize("text, message", [
+    ("library (names) {\n}\n", "no cell group"),
+    ("library (names) {\n  cell (cell_a) {\n  }\n  cell (cell_a) {\n  }\n}\n", "cell cell_a appears twice"),
+])
+def test_cell_names_refused(tmp_path, text, message):
+    path = tmp_path / "names.lib"
+    path.write_text(text)
+    with pytest.raises(LibertyError, match=message):
+        liberty.cell_names(path)
+
+
+def test_cell_names_of_a_missing_file(tmp_path):
+    with pytest.raises(LibertyError, match="absent.lib: cannot read"):
+        liberty.cell_names(tmp_path / "absent.lib")

@@ -195,6 +195,24 @@ def test_fine_pass_past_the_step_limit_fails_on_its_error_line(small_header, mon
     assert "points =" not in (tmp_path / "runs" / "fine_guard" / "ngspice.out").read_text()
 
 
+def test_characterise_on_a_fresh_root_gets_past_clearing_old_results(kit_header, monkeypatch, tmp_path):
+    class Started(Exception):
+        pass
+
+    def run_all(*arguments, **options):
+        raise Started
+
+    # Neither the driver tables nor the run summary exist under a fresh root
+    monkeypatch.setattr(liberty, "load", lambda *arguments, **options: kit_header)
+    monkeypatch.setattr(nldm.netlist, "netlist_path", lambda *arguments, **options: tmp_path / "clkbuf_8.spice")
+    monkeypatch.setattr(nldm.netlist, "read_subcircuit", lambda *arguments, **options: subcircuit())
+    monkeypatch.setattr(nldm, "header_lines", lambda *arguments, **options: "* header")
+    monkeypatch.setattr(ngspice, "run_all", run_all)
+    with pytest.raises(Started):
+        nldm.characterise("tt", 1, root=tmp_path)
+    assert not nldm.results_folder("tt", tmp_path).exists()
+
+
 # MISS RATIO
 
 @pytest.mark.parametrize("model, measured, inside", [
@@ -292,6 +310,12 @@ def test_sampled_refuses_a_grid_without_midpoints():
         Sampled([0.0, 1.0], [0.0, 0.5, 1.0], {"cell_rise": np.ones((2, 3))})
     with pytest.raises(NldmError):
         Sampled([0.0, 0.5, 1.0, 1.5], [0.0, 0.5, 1.0], {"cell_rise": np.ones((4, 3))})
+
+
+@pytest.mark.parametrize("rows, columns", [(1, 3), (3, 1)])
+def test_doubled_grid_of_one_by_three_is_refused(rows, columns):
+    with pytest.raises(NldmError, match=f"doubled grid of {rows} by {columns} points"):
+        Sampled([0.0, 0.5, 1.0][:rows], [0.0, 0.5, 1.0][:columns], {"cell_rise": np.ones((rows, columns))})
 
 
 def test_sampled_refuses_garbled_figures():

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 import pytest
 
@@ -63,6 +64,17 @@ def test_zero_ohm_resistor_is_a_zero_volt_source():
 
 def test_lumped_pi_is_one_capacitor():
     assert rcdeck.pi_lines(wire.PiModel(5e-15, 0.0, 0.0), "p", "a") == ["Cp_near a 0 5e-15"]
+
+
+def test_pi_of_zero_ohm_joins_its_ends_with_a_zero_volt_source():
+    lines = rcdeck.pi_lines(wire.PiModel(1e-15, 0.0, 4e-15), "p", "a")
+    assert lines == ["Cp_near a 0 1e-15", "Vp a p_far 0", "Cp_far p_far 0 4e-15"]
+
+
+def test_pi_of_the_smallest_positive_resistance_is_a_resistor():
+    resistance = math.ulp(0.0)
+    lines = rcdeck.pi_lines(wire.PiModel(1e-15, resistance, 4e-15), "p", "a")
+    assert lines == ["Cp_near a 0 1e-15", f"Rp a p_far {resistance:.9g}", "Cp_far p_far 0 4e-15"]
 
 
 def test_response_of_no_poles_is_a_unit_copy():

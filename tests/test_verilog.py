@@ -3,9 +3,11 @@ from pathlib import Path
 
 import pytest
 
+from polar import spef
 from polar.verilog import Instance, VerilogError, read, read_file, top
 
 TREES = Path(__file__).parent / "cases" / "trees"
+ROUTED = Path(__file__).parent / "fixtures" / "routed"
 DRIVER = "sky130_fd_sc_hd__clkbuf_8"
 FLOP = "sky130_fd_sc_hd__dfrtp_4"
 
@@ -41,6 +43,24 @@ LEAF = """module leaf (a, y);
   BUF u2 (.A(n1), .X(y));
 endmodule
 """
+
+
+# One gated clock named as OpenROAD writes it, escaped names beside a vector and a plain port
+GATED = r"""module clock_block (clk, en);
+  input clk;
+  input en;
+  wire [3:0] gclk;
+  wire \clknet_0_gclk[3] ;
+  sky130_fd_sc_hd__dlclkp_4 \g_icg[3].u_icg  (.CLK(\clk ), .GATE(en), .GCLK(gclk[3]));
+  sky130_fd_sc_hd__clkbuf_8 \clkbuf_0_gclk[3]  (.A(\gclk[3] ), .X(\clknet_0_gclk[3] ));
+  sky130_fd_sc_hd__dfrtp_4 u_ff (.CLK(\clknet_0_gclk[3] ), .D(en));
+endmodule
+"""
+
+
+def gated_edited(old: str, new: str) -> str:
+    assert GATED.count(old) == 1
+    return GATED.replace(old, new)
 
 
 def edited(old: str, new: str) -> str:
@@ -124,6 +144,61 @@ def test_ansi_ports_and_open_pins():
     assert module.instances[0].connections == {"A": "a", "B": "b[0]", "Y": "y", "VGND": "VGND"}
 
 
+@pytest.mark.parametrize("old, new", [
+    pytest.param("  input clk;", "  input clk;", id="as_written"),
+    pytest.param("  input clk;", "  input \\clk ;", id="escaped_input"),
+    pytest.param("(clk, en)", "(\\clk , en)", id="escaped_port"),
+    pytest.param(".CLK(\\clk )", ".CLK(clk)", id="plain_pin"),
+])
+def test_escaped_and_plain_names_are_one_net(old, new):
+    module = top(read(gated_edited(old, new)))
+
+    assert module.ports == ("clk", "en") and module.inputs == ("clk", "en")
+    assert module.wires == ("gclk[3]", "gclk[2]", "gclk[1]", "gclk[0]", "clknet_0_gclk[3]")
+    assert [instance.name for instance in module.instances] == ["g_icg[3].u_icg", "clkbuf_0_gclk[3]", "u_ff"]
+    assert module.instances[0].connections == {"CLK": "clk", "GATE": "en", "GCLK": "gclk[3]"}
+
+    # The escaped \gclk[3] and the bit gclk[3] of the vector are one net
+    assert module.pins_on("gclk[3]") == [("g_icg[3].u_icg", "GCLK"), ("clkbuf_0_gclk[3]", "A")]
+    assert module.pins_on("clknet_0_gclk[3]") == [("clkbuf_0_gclk[3]", "X"), ("u_ff", "CLK")]
+    assert module.pins_on("clk") == [("g_icg[3].u_icg", "CLK")]
+
+
+def test_plain_spelling_of_an_escaped_bit_is_a_bit_select():
+    with pytest.raises(VerilogError, match=r"^hand line 8: clknet_0_gclk is not a declared vector$"):
+        read(gated_edited(".CLK(\\clknet_0_gclk[3] )", ".CLK(clknet_0_gclk[3])"), "hand")
+
+
+def test_backslash_inside_an_escaped_name_is_part_of_it():
+    # An escaped identifier ends only at white space, so \en\ is the implicit net en\ and not en
+    module = top(read(gated_edited(".GATE(en)", ".GATE(\\en\\ )")))
+    assert module.instances[0].connections["GATE"] == "en\\"
+    assert module.pins_on("en") == [("u_ff", "D")]
+
+
+def test_escaped_keyword_is_a_name():
+    module = top(read(gated_edited("\\g_icg[3].u_icg ", "\\endmodule ").replace("\\clk ", "\\wire ")))
+    assert module.instances[0].name == "endmodule"
+    assert module.instances[0].connections["CLK"] == "wire"
+
+
+def test_routed_netlist_matches_its_spef():
+    module = top(read_file(ROUTED / "clock_block.v"))
+    design = spef.read_design_file(ROUTED / "clock_block.spef")
+
+    flops = ("g_bit[0].g_first", "g_bit[1].g_next", "g_bit[2].g_next")
+    assert module.pins_on("clknet_1_0__leaf_gclk[0]") == \
+        [("clkbuf_1_0__f_gclk[0]", "X")] + [(f"g_gated[0].{flop}.u_ff", "CLK") for flop in flops]
+    assert "en[1]" in module.inputs and "gclk[0]" in module.wires
+
+    # Every net joins the same instance pins in both files
+    nets = {net for instance in module.instances for net in instance.connections.values()}
+    assert nets == set(design.nets)
+    for net in design.nets:
+        pins = {(pin.instance, pin.pin) for pin in design.drivers(net) + design.loads(net) if not pin.port}
+        assert set(module.pins_on(net)) == pins, net
+
+
 # TOP MODULE
 
 @pytest.mark.parametrize("order", [("leaf", "outer"), ("outer", "leaf")])
@@ -172,6 +247,21 @@ def test_read_refuses(old, new, line, message):
         read(edited(old, new), "hand")
 
 
+@pytest.mark.parametrize("old, new, line, message", [
+    (".A(n1)", ".A(\\n1 \\ )", 7, "unexpected character '\\\\'"),
+    ("endmodule\n", "endmodule\n\\", 9, "unexpected character '\\\\'"),
+    ("endmodule\n", "endmodule\n\\\n", 9, "unexpected character '\\\\'"),
+    ("endmodule\n", "endmodule\n\\ \n", 9, "unexpected character '\\\\'"),
+    (".A(n1), .X(y));\nendmodule\n", ".A(\\n1", 7,
+     "expected ')' after the net on pin A of instance u2, found 'end of file'"),
+    ("  wire n1;\n", "  wire \\n1;\n", 6, "expected ',' between names after wire, found 'BUF'"),
+    ("BUF u2 (", "BUF \\u2(", 7, "expected '(' after instance u2(.A(n1),, found '.'"),
+])
+def test_read_refuses_garbled_escapes(old, new, line, message):
+    with pytest.raises(VerilogError, match=f"^hand line {line}: {re.escape(message)}$"):
+        read(edited(old, new), "hand")
+
+
 @pytest.mark.parametrize("text, message", [
     ("", "hand: empty file"),
     ("\n  \n", "hand: empty file"),
@@ -186,3 +276,17 @@ def test_read_refuses_a_file_without_modules(text, message):
 def test_read_file_refuses_a_missing_file(tmp_path):
     with pytest.raises(VerilogError, match="absent.v: Verilog file not found"):
         read_file(tmp_path / "absent.v")
+
+
+@pytest.mark.parametrize("first, second", [("wire [3:0] gclk;", r"wire \gclk[3] ;"),
+                                           (r"wire \gclk[3] ;", "wire [3:0] gclk;")])
+def test_escaped_net_and_vector_bit_of_one_name_are_refused(first, second):
+    text = f"module m (a);\n  input a;\n  {first}\n  {second}\nendmodule\n"
+    with pytest.raises(VerilogError, match=r"^hand line 4: gclk\[3\] is declared both as a net and as a bit "
+                                           "of vector gclk"):
+        read(text, "hand")
+
+
+def test_escaped_net_beside_a_vector_that_lacks_its_bit_reads():
+    text = "module m (a);\n  input a;\n  wire [2:0] gclk;\n  wire \\gclk[3] ;\nendmodule\n"
+    assert read(text, "hand")["m"].wires == ("gclk[2]", "gclk[1]", "gclk[0]", "gclk[3]")

@@ -43,6 +43,11 @@ def direct_ratios(measured: dict[str, dict[str, dict]], written: dict[str, dict[
     return ratios
 
 
+def worst_ratio(ratios: dict[str, float]) -> float:
+    """Greatest of the pin ratios, with a non-finite ratio counted as infinite."""
+    return compare.worst([(value, name) for name, value in ratios.items()])[0]
+
+
 def a5(cell: str) -> dict[str, float]:
     header_file = Path(environment("SIGNOFF_HEADER"))
     netlist_file = Path(environment("SIGNOFF_NETLIST"))
@@ -75,7 +80,7 @@ def a5(cell: str) -> dict[str, float]:
     for instance in instances:
         measured.setdefault(instance.pin, {})[instance.state.name] = cbcm.direct_figures(result, instance, vdd)
     ratios = direct_ratios(measured, written)
-    ratios["worst_ratio"] = compare.worst([(value, name) for name, value in ratios.items()])[0]
+    ratios["worst_ratio"] = worst_ratio(ratios)
     return ratios
 
 

@@ -18,6 +18,7 @@ ERRORS = (bench.BenchError, cbcm.MethodError, cbcm.StateError, ceff.CeffError, c
 WRITTEN_VIEW = characterise.WRITTEN_VIEW
 STUDY_VIEWS = ("plain",)
 CASES = Path("tests/cases/trees")
+ROUTED = Path("tests/cases/routed/designs.toml")
 SCOPES = {"sample": "sample", "every-pin": "every pin"}
 REPORTS = ("receivers", "driver", "sinks", "wires", "nets")
 
@@ -119,8 +120,8 @@ def do_wires(arguments) -> int:
     header = liberty.load(kit.KIT, arguments.corner)
     written = liberty.read_header(library_path(arguments.corner), characterise.built_cells())
     transition = rcdeck.ramp_transition(header, corner.reference_slew)
-    listed = cases.read_split(CASES)
-    trees = {name: spef.read_file(case.spef) for name, case in listed.items()}
+    listed = nets.listed_cases(CASES, ROUTED)
+    trees = {name: nets.case_tree(case) for name, case in listed.items()}
 
     folder = wirecheck.results_folder(arguments.corner)
     wirecheck.run_path(arguments.corner).unlink(missing_ok=True)
@@ -145,7 +146,7 @@ def do_wires(arguments) -> int:
 
 def do_reference(arguments) -> int:
     written = liberty.read_header(library_path(arguments.corner), characterise.built_cells())
-    summary = nets.run_references(arguments.corner, cases.read_split(CASES), written, arguments.jobs,
+    summary = nets.run_references(arguments.corner, nets.listed_cases(CASES, ROUTED), written, arguments.jobs,
                                   command=command_line())
     print(f"processes = {summary['processes']}")
     print(f"wall_seconds = {summary['wall_seconds']}")
@@ -154,7 +155,7 @@ def do_reference(arguments) -> int:
 
 def do_calibrate(arguments) -> int:
     written = liberty.read_header(library_path(arguments.corner), characterise.built_cells())
-    listed = cases.read_split(CASES)
+    listed = nets.listed_cases(CASES, ROUTED)
     references = nets.read_references(arguments.corner, listed)
     chosen = netcheck.calibrate(listed, references, written, arguments.corner)
     text = netcheck.calibration_text(arguments.corner, kit.DRIVER, chosen, command_line())
@@ -188,17 +189,8 @@ def dcalc_rows(results: dict[str, ceff.EdgeResult]) -> list[dict]:
     return rows
 
 
-def do_dcalc(arguments) -> int:
-    if not arguments.input_slew > 0:
-        print(f"polar dcalc: input slew {arguments.input_slew} ps is not positive", file=sys.stderr)
-        return 1
-    tree = spef.read_file(Path(arguments.spef))
-    module = verilog.top(verilog.read_file(Path(arguments.verilog)), arguments.top)
-    tree = nets.join_netlist(tree, module)
-    path = Path(arguments.liberty) if arguments.liberty else library_path(arguments.corner)
-    written = liberty.read_header(path, sorted({kit.DRIVER, *(sink.cell for sink in tree.sinks)}))
-    results = ceff.net_delays(tree, written, arguments.corner, arguments.input_slew * 1e-12)
-
+def print_net(tree: spef.RcTree, module: verilog.Module, results: dict[str, ceff.EdgeResult], arguments,
+              path: Path) -> None:
     print(f"net {tree.net} of {module.name}, input slew {arguments.input_slew:g} ps, corner {arguments.corner}, "
           f"{path}")
     for edge, result in results.items():
@@ -209,10 +201,41 @@ def do_dcalc(arguments) -> int:
               f"pin delay {result.pin_delay * 1e12:.2f} ps, pin slew {result.pin_slew * 1e12:.2f} ps, "
               f"flags: {'; '.join(result.flags) or 'none'}")
     rows = dcalc_rows(results)
-    print(f"{'sink':16s} {'edge':4s} {'delay_ps':>9s} {'slew_ps':>9s} {'elmore_delay_ps':>15s}")
+    width = max(16, *(len(row["sink"]) for row in rows))
+    print(f"{'sink':{width}s} {'edge':4s} {'delay_ps':>9s} {'slew_ps':>9s} {'elmore_delay_ps':>15s}")
     for row in rows:
-        print(f"{row['sink']:16s} {row['edge']:4s} {row['delay_ps']:>9s} {row['slew_ps']:>9s} "
+        print(f"{row['sink']:{width}s} {row['edge']:4s} {row['delay_ps']:>9s} {row['slew_ps']:>9s} "
               f"{row['elmore_delay_ps']:>15s}")
+
+
+def do_dcalc(arguments) -> int:
+    if not arguments.input_slew > 0:
+        print(f"polar dcalc: input slew {arguments.input_slew} ps is not positive", file=sys.stderr)
+        return 1
+    started = time.monotonic()
+    design = spef.read_design_file(Path(arguments.spef))
+    module = verilog.top(verilog.read_file(Path(arguments.verilog)), arguments.top)
+    path = Path(arguments.liberty) if arguments.liberty else library_path(arguments.corner)
+    cells = liberty.cell_names(path)
+    selection = nets.select(design, module, cells, arguments.net)
+    reasons = ", ".join(f"{count} {reason}" for reason, count in selection.reasons().items())
+    if not selection.timed:
+        raise nets.NetsError(f"{design.source}: no net to time; skipped {reasons}")
+    written = liberty.read_header(path, cells)
+    tables = ceff.driver_tables(written)
+
+    rows = []
+    for tree in selection.timed.values():
+        results = ceff.net_delays(tree, written, arguments.corner, arguments.input_slew * 1e-12, tables)
+        print_net(tree, module, results, arguments, path)
+        rows += dcalc_rows(results)
+        print()
+    seconds = time.monotonic() - started
+    print(f"timed {len(selection.timed)} of {len(design.nets)} nets in {seconds:.2f} s after imports, "
+          f"{len(selection.timed) / seconds:.1f} nets per second")
+    print(f"skipped {len(selection.skipped)} nets" + (":" if selection.skipped else ""))
+    for reason, count in selection.reasons().items():
+        print(f"{count:8d}  {reason}")
     if arguments.csv:
         with open(arguments.csv, "w", newline="") as file:
             writer = csv.DictWriter(file, fieldnames=DCALC_COLUMNS)
@@ -230,7 +253,7 @@ def do_check(arguments) -> int:
     pins = cell_pins(cells)
     chosen = planned_studies("sample")
     failed = 0
-    listed = cases.read_split(CASES)
+    listed = nets.listed_cases(CASES, ROUTED)
     wires = wirecheck.read_results(arguments.corner, listed)
     driver = nldm.read_result(arguments.corner)
     header = liberty.load(kit.KIT, arguments.corner)
@@ -246,7 +269,7 @@ def do_check(arguments) -> int:
               *sinkcheck.count_gates(sinks.read_run(arguments.corner),
                                      sinkcheck.planned_counts(header, chosen_arcs), list(chosen_arcs))]
     written = liberty.read_header(library_path(arguments.corner), cells)
-    trees = {name: spef.read_file(case.spef) for name, case in listed.items()}
+    trees = {name: nets.case_tree(case) for name, case in listed.items()}
     transition = rcdeck.ramp_transition(header, corners.corner(arguments.corner).reference_slew)
     gates += wirecheck.count_gates(wirecheck.read_run(arguments.corner), listed,
                                    wirecheck.planned_counts(trees, written, transition))
@@ -318,7 +341,7 @@ def do_report(arguments) -> int:
         compare.write_report(text, path)
         print(f"wrote {path}")
 
-    listed = cases.read_split(CASES)
+    listed = nets.listed_cases(CASES, ROUTED)
     if "wires" in parts:
         wires = wirecheck.read_results(arguments.corner, listed)
         text = wirecheck.report(wires, wirecheck.read_run(arguments.corner), listed, arguments.corner,
@@ -386,13 +409,15 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
     step.set_defaults(handler=do_reference)
 
-    step = commands.add_parser("dcalc", help="per-sink delay and slew of one net driven by clkbuf_8")
+    step = commands.add_parser("dcalc", help="per-sink delay and slew of the nets that clkbuf_8 drives")
     step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
     step.add_argument("--input-slew", type=float, required=True, help="driver input slew in ps")
     step.add_argument("--liberty", help="our written Liberty (default: the build's of the corner)")
     step.add_argument("--top", help="module of the Verilog (default: the one no other instantiates)")
-    step.add_argument("--csv", help="write one row per sink and edge to this file")
-    step.add_argument("spef", help="one-net SPEF")
+    step.add_argument("--net", action="append",
+                      help="time this net only, repeated for more than one (default: every net clkbuf_8 drives)")
+    step.add_argument("--csv", help="write one row per net, sink and edge to this file")
+    step.add_argument("spef", help="SPEF of one net or of the whole design")
     step.add_argument("verilog", help="structural Verilog of the same design")
     step.set_defaults(handler=do_dcalc)
 

@@ -333,10 +333,15 @@ def _operating_conditions(library: Group, reader: _Reader) -> dict[str, dict]:
 def _voltage_map(library: Group, reader: _Reader) -> dict[str, float]:
     supplies = {}
     for value in library.get_attributes("voltage_map"):
-        if (len(value) != 2 or isinstance(value[1], bool)
+        if (not isinstance(value, list) or len(value) != 2 or isinstance(value[1], bool)
                 or not isinstance(value[1], (int, float)) or not math.isfinite(value[1])):
             reader.fail("", f"attribute voltage_map is garbled: {value!r}")
-        name = value[0].value if isinstance(value[0], EscapedString) else str(value[0])
+
+        # The parser reads a bare true or false as a word, so we refuse those by spelling
+        quoted = isinstance(value[0], EscapedString)
+        name = value[0].value if quoted else value[0]
+        if not isinstance(name, str) or not name or (not quoted and name.lower() in ("true", "false")):
+            reader.fail("", f"attribute voltage_map has a supply that is not a name: {value!r}")
         if name in supplies:
             reader.fail("", f"voltage_map {name} appears twice")
         supplies[name] = float(value[1])
@@ -589,6 +594,27 @@ def receiver_capacitances(header: LibraryHeader, cell: str) -> dict[str, dict[st
 
 
 # ENTRY POINTS
+
+_CELL = re.compile(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)\s*\{', re.M)
+
+
+def cell_names(path) -> tuple[str, ...]:
+    """The cells of a Liberty file in file order, found without parsing the whole library."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise LibertyError(f"{path}: not a text file") from None
+    names = _CELL.findall(text)
+    if not names:
+        raise LibertyError(f"{path}: no cell group")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise LibertyError(f"{path}: cell {repeated[0]} appears twice")
+    return tuple(names)
+
 
 def read_header(path, cells=CELLS, cache_dir=Path("build/liberty")) -> LibraryHeader:
     path = Path(path).resolve()

@@ -164,7 +164,7 @@ def planned_counts(cases: dict[str, Case], written: LibraryHeader, tables: ceff.
     for the case's tree and input slew."""
     simulated = 0.0
     for case in cases.values():
-        tree = spef.read_file(case.spef)
+        tree = nets.case_tree(case)
         slew = nets.case_slew(case, tables, corner)
         _, times = nldm.input_edge(written, slew / written.time_scale)
         simulated += reference.timing(tree, written, tables, slew, float(times[-1]))[1]
@@ -207,7 +207,7 @@ def calibrate(cases: dict[str, Case], references: dict[str, dict], written: Libr
     tuning = {name: case for name, case in cases.items() if case.split == "tuning"}
     if not tuning:
         raise CompareError("no tuning cases to calibrate on")
-    trees = {name: spef.read_file(case.spef) for name, case in tuning.items()}
+    trees = {name: nets.case_tree(case) for name, case in tuning.items()}
     chosen = {}
     for edge in EDGES:
         best = None

@@ -1,11 +1,12 @@
 import dataclasses
+import functools
 import json
 import time
 from datetime import datetime, timezone
 from pathlib import Path
 
 from . import ceff, characterise, corners, kit, ngspice, reference, spef, verilog
-from .cases import Case
+from .cases import Case, case_name, read_designs, read_split
 from .liberty import LibraryHeader
 
 EDGES = ("rise", "fall")
@@ -83,7 +84,7 @@ def run_references(corner: str, cases: dict[str, Case], written: LibraryHeader, 
     prepared = {}
     for name, case in cases.items():
         result_path(corner, name, root).unlink(missing_ok=True)
-        tree = spef.read_file(case.spef)
+        tree = case_tree(case)
         slew = case_slew(case, tables, corner)
         states = reference.sink_states(tree, receivers)
         deck, placed = reference.case_deck(f"{corner}_{name}", tree, written, header_text, tables, slew, states,
@@ -115,7 +116,7 @@ def model_results(cases: dict[str, Case], written: LibraryHeader, corner: str,
     tables = ceff.driver_tables(written)
     results = {}
     for name, case in cases.items():
-        tree = spef.read_file(case.spef)
+        tree = case_tree(case)
         try:
             results[name] = ceff.net_delays(tree, written, corner, case_slew(case, tables, corner), tables,
                                             calibration)
@@ -162,3 +163,102 @@ def join_netlist(tree: spef.RcTree, module: verilog.Module) -> spef.RcTree:
     if driver.cell != kit.DRIVER:
         raise NetsError(f"net {tree.net}: driven by {driver.cell}, not {kit.DRIVER}")
     return dataclasses.replace(tree, driver=driver, loads=loads)
+
+
+# NET SELECTION
+
+@dataclasses.dataclass(frozen=True)
+class Selection:
+    """The nets that the loop times, joined to the Verilog, and the others with the reason for each."""
+
+    timed: dict[str, spef.RcTree]
+    skipped: dict[str, str]
+
+    def reasons(self) -> dict[str, int]:
+        counts = {}
+        for reason in self.skipped.values():
+            counts[reason] = counts.get(reason, 0) + 1
+        return dict(sorted(counts.items(), key=lambda item: (-item[1], item[0])))
+
+
+def skip_reason(design: spef.Design, net: str, module: verilog.Module, cells) -> str | None:
+    """Why the loop can't time a net of the design, or None where it can."""
+    instances = {instance.name: instance.cell for instance in module.instances}
+
+    def cell(connection: spef.Connection) -> str:
+        if connection.instance not in instances:
+            raise NetsError(f"net {net}: SPEF pin {connection.name} names instance {connection.instance}, "
+                            f"which module {module.name} lacks")
+        if connection.cell and connection.cell != instances[connection.instance]:
+            raise NetsError(f"net {net}: SPEF gives {connection.instance} cell {connection.cell}, "
+                            f"the Verilog {instances[connection.instance]}")
+        return instances[connection.instance]
+
+    drivers = design.drivers(net)
+    if not drivers:
+        return "no driver"
+    if len(drivers) > 1:
+        return "more than one driver"
+    if drivers[0].port:
+        return "driven by a port"
+    if cell(drivers[0]) != kit.DRIVER:
+        return f"driven by {cell(drivers[0])}"
+    for load in design.loads(net):
+        if load.port:
+            return f"port {load.name} on the net"
+        if cell(load) not in cells:
+            return f"a pin of {cell(load)}, which the library lacks"
+    return None
+
+
+def select(design: spef.Design, module: verilog.Module, cells, names=None) -> Selection:
+    """Every net that clkbuf_8 drives into cells of the library, or the nets named, each of which must be timed."""
+    if names is not None:
+        absent = [name for name in names if name not in design.nets]
+        if absent:
+            raise NetsError(f"net {absent[0]} is not in {design.source}")
+    timed, skipped = {}, {}
+    for net in (design.nets if names is None else dict.fromkeys(names)):
+        reason = skip_reason(design, net, module, cells)
+        if reason is None:
+            timed[net] = join_netlist(design.tree(net), module)
+        elif names is not None:
+            raise NetsError(f"net {net} can't be timed: {reason}")
+        else:
+            skipped[net] = reason
+    return Selection(timed, skipped)
+
+
+# LISTED CASES
+
+@functools.lru_cache(maxsize=None)
+def _design(path: Path) -> spef.Design:
+    return spef.read_design_file(path)
+
+
+@functools.lru_cache(maxsize=None)
+def _module(path: Path) -> verilog.Module:
+    return verilog.top(verilog.read_file(path))
+
+
+def listed_cases(trees: Path, routed: Path, cells=kit.CELLS) -> dict[str, Case]:
+    """The generated cases, then every net of each routed design that the loop times."""
+    listed = read_split(trees)
+    for design in read_designs(routed):
+        selection = select(_design(design.spef), _module(design.verilog), cells)
+        if not selection.timed:
+            raise NetsError(f"routed design {design.name}: no net that {kit.DRIVER} drives")
+        for net in selection.timed:
+            name = case_name(design.name, net)
+            if name in listed:
+                raise NetsError(f"routed design {design.name}: net {net} gives case {name}, "
+                                f"which another case has taken")
+            listed[name] = Case(name, design.spef, design.verilog, design.split, net)
+    return listed
+
+
+def case_tree(case: Case) -> spef.RcTree:
+    """The case's tree, a file of one net or a net of a routed design joined to its Verilog."""
+    if case.net is None:
+        return spef.read_file(case.spef)
+    return join_netlist(_design(case.spef).tree(case.net), _module(case.verilog))

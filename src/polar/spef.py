@@ -130,6 +130,35 @@ class RcTree:
 
 # WRITER
 
+_PLAIN = re.compile(r"[A-Za-z0-9_]")
+_UNWRITABLE = re.compile(r'[\s"]')
+
+
+def _escape_characters(name: str) -> str:
+    if not name or _UNWRITABLE.search(name):
+        raise SpefError(f"name {name!r} can't be written in SPEF")
+    characters = []
+    for position, character in enumerate(name):
+        divider = character == "/" and not (position and name[position - 1] == "/")
+        characters.append(character if _PLAIN.fullmatch(character) or divider else "\\" + character)
+    return "".join(characters)
+
+
+def escape(name: str) -> str:
+    """A name as SPEF writes it, every character but a letter, a digit, _ and the divider / escaped.
+
+    A second / in a row is escaped too, since // starts a comment, and a name that would read
+    as a number has its first character escaped.
+    """
+    written = _escape_characters(name)
+    return "\\" + written if _NUMBER.fullmatch(name) else written
+
+
+def _escape_node(name: str) -> str:
+    head, colon, tail = name.rpartition(":")
+    return f"{_escape_characters(head)}:{_escape_characters(tail)}" if colon else escape(name)
+
+
 def _number(value: float) -> str:
     return f"{value:.9g}"
 
@@ -156,13 +185,13 @@ def write(tree: RcTree, units: Units = Units(), generator: str | None = None, na
     def node(name: str) -> str:
         head, colon, tail = name.rpartition(":")
         if colon and head in names:
-            return f"{names[head]}:{tail}"
-        return name
+            return f"{names[head]}:{_escape_characters(tail)}"
+        return _escape_node(name)
 
     def internal(name: str) -> str:
         head, colon, tail = name.rpartition(":")
         if colon and head == tree.net and tree.net in names:
-            return f"{names[tree.net]}:{tail}"
+            return f"{names[tree.net]}:{_escape_characters(tail)}"
         return node(name)
 
     farads = units.farads
@@ -189,14 +218,14 @@ def write(tree: RcTree, units: Units = Units(), generator: str | None = None, na
     ]
     if names:
         lines.append("*NAME_MAP")
-        lines += [f"{short} {name}" for name, short in names.items()]
+        lines += [f"{short} {escape(name)}" for name, short in names.items()]
         lines.append("")
     if tree.ports:
         lines.append("*PORTS")
-        lines += [f"{name} {direction}" for name, direction in tree.ports]
+        lines += [f"{escape(name)} {direction}" for name, direction in tree.ports]
         lines.append("")
 
-    lines.append(f"*D_NET {names.get(tree.net, tree.net)} {_number(tree.total_capacitance / farads)}")
+    lines.append(f"*D_NET {names.get(tree.net, escape(tree.net))} {_number(tree.total_capacitance / farads)}")
     lines.append("*CONN")
     for connection in (tree.driver, *tree.loads):
         kind = "*P" if connection.port else "*I"
@@ -246,20 +275,26 @@ _STAGES = {"*NAME_MAP": 1, "*PORTS": 2, "*D_NET": 3}
 _SECTIONS = ("*CONN", "*CAP", "*RES", "*INDUC")
 
 
-class _Reader:
-    def __init__(self, source: str):
-        self.source = source
-        self.line = (0, "")
-        self.stage = 0
-        self.section = None
-        self.header = {}
-        self.units = {}
-        self.names = {}
-        self.ports = []
-        self.net = None
-        self.net_line = None
+def _delimited(token: str) -> bool:
+    """Whether a name holds an unescaped pin delimiter, so that an escaped colon is never taken for one."""
+    position = 0
+    while position < len(token):
+        if token[position] == "\\":
+            position += 2
+            continue
+        if token[position] == ":" and position:
+            return True
+        position += 1
+    return False
+
+
+class _Net:
+    def __init__(self, name: str, line: tuple[int, str]):
+        self.name = name
+        self.line = line
         self.conn_line = None
-        self.driver = None
+        self.ended = False
+        self.drivers = []
         self.loads = []
         self.pins = {}
         self.ground = {}
@@ -267,9 +302,24 @@ class _Reader:
         self.resistors = []
         self.first = {}
         self.joined = {}
-        self.capacitor_ids = set()
-        self.resistor_ids = set()
-        self.inductor_ids = set()
+        self.problem = None
+        self.ids = {section: set() for section in ("*CAP", "*RES", "*INDUC")}
+
+
+class _Reader:
+    def __init__(self, source: str, many: bool = False):
+        self.source = source
+        self.many = many
+        self.line = (0, "")
+        self.stage = 0
+        self.section = None
+        self.header = {}
+        self.units = {}
+        self.bus = "[]"
+        self.names = {}
+        self.ports = []
+        self.nets = {}
+        self.net = None
 
     def fail(self, message: str, line: tuple[int, str] | None = None):
         number, text = line or self.line
@@ -293,10 +343,35 @@ class _Reader:
             number = int(match.group(1))
             if number not in self.names:
                 self.fail(f"*{number} is not in the *NAME_MAP")
-            return self.names[number] + (f":{match.group(2)}" if match.group(2) else "")
+            return self.names[number] + (f":{self.unescape(match.group(2), token)}" if match.group(2) else "")
         if token.startswith("*") or '"' in token or _NUMBER.fullmatch(token):
             self.fail(f"{token} is not a name")
-        return token
+        return self.unescape(token)
+
+    def unescape(self, token: str, shown: str | None = None) -> str:
+        """The name with each escaped character taken as itself and the bus brackets as [ and ]."""
+        characters = []
+        position = 0
+        while position < len(token):
+            character = token[position]
+            if character == "\\":
+                if position + 1 == len(token):
+                    self.fail(f"{self.where()}: name {shown or token} ends in a backslash that escapes nothing")
+                characters.append(token[position + 1])
+                position += 2
+                continue
+            if character in self.bus:
+                character = "[]"[self.bus.index(character)]
+            characters.append(character)
+            position += 1
+        return "".join(characters)
+
+    def where(self) -> str:
+        if self.section in ("*NAME_MAP", "*PORTS"):
+            return self.section
+        if self.net is not None and not self.net.ended and self.section != "*D_NET":
+            return f"net {self.net.name}"
+        return "*D_NET"
 
     def attributes(self, tokens: list[str]) -> str | None:
         cell = None
@@ -331,7 +406,7 @@ class _Reader:
 
     def feed(self, tokens: list[str]) -> None:
         word, rest = tokens[0], tokens[1:]
-        if self.stage == 4:
+        if self.stage == 4 and not (self.many and word == "*D_NET"):
             if word == "*D_NET":
                 self.fail("a second *D_NET; we read one net per file")
             self.fail("text after *END")
@@ -349,6 +424,7 @@ class _Reader:
             if self.stage != 3 or rest:
                 self.fail("*END out of place")
             self.stage = 4
+            self.net.ended = True
         elif _KEYWORD.fullmatch(word):
             self.fail(f"unknown keyword {word}")
         elif self.section == "*NAME_MAP" and _INDEX.fullmatch(word) and ":" not in word and len(rest) == 1:
@@ -388,6 +464,9 @@ class _Reader:
             if len(rest) > 2 or not 1 <= len(joined) <= 2 or joined[0] not in "[{(<:." \
                     or (len(joined) == 2 and joined[1] not in "]})>"):
                 self.fail(f"{word} takes an opening and a closing bracket")
+
+            # A one-character delimiter has no closing bracket, so its names are left as written
+            self.bus = joined if len(joined) == 2 else "[]"
         else:
             if len(rest) != 2:
                 self.fail(f"{word} takes a multiplier and a unit name")
@@ -402,9 +481,14 @@ class _Reader:
 
     def enter(self, word: str, rest: list[str]) -> None:
         stage = _STAGES[word]
-        if self.stage == stage:
-            self.fail(f"a second {word}" + ("; we read one net per file" if word == "*D_NET" else ""))
-        if self.stage > stage:
+        if word == "*D_NET" and self.stage >= 3:
+            if not self.many:
+                self.fail("a second *D_NET; we read one net per file")
+            if self.stage == 3:
+                self.fail(f"*D_NET {self.net.name} has no *END", self.net.line)
+        elif self.stage == stage:
+            self.fail(f"a second {word}")
+        elif self.stage > stage:
             self.fail(f"{word} out of order")
         self.stage = stage
         self.section = word
@@ -417,9 +501,12 @@ class _Reader:
                 self.fail(f"no {unit} before *D_NET")
         if len(rest) != 2:
             self.fail("*D_NET takes a net name and a total capacitance")
-        self.net = self.name(rest[0])
+        name = self.name(rest[0])
         self.value(rest[1], "total capacitance")
-        self.net_line = self.line
+        if name in self.nets:
+            self.fail(f"a second *D_NET of net {name}")
+        self.net = _Net(name, self.line)
+        self.nets[name] = self.net
 
     def open_section(self, word: str, rest: list[str]) -> None:
         if self.stage != 3:
@@ -432,7 +519,7 @@ class _Reader:
             self.fail(f"{word} after {self.section}")
         self.section = word
         if word == "*CONN":
-            self.conn_line = self.line
+            self.net.conn_line = self.line
 
     def direction(self, token: str) -> None:
         if token not in DIRECTIONS:
@@ -443,63 +530,63 @@ class _Reader:
             self.fail("garbled line")
         name = self.name(rest[0])
         port = word == "*P"
-        if not port and not name.rpartition(":")[0]:
+        if not port and not (name.rpartition(":")[0] and _delimited(rest[0])):
             self.fail(f"instance pin {name} has no instance")
         self.direction(rest[1])
         connection = Connection(name, rest[1], self.attributes(rest[2:]), port)
-        if name in self.pins:
+        net = self.net
+        if name in net.pins:
             self.fail(f"pin {name} appears twice in *CONN")
-        self.pins[name] = self.line
+        net.pins[name] = self.line
         if connection.direction == ("I" if port else "O"):
-            if self.driver:
-                self.fail(f"a second driver; {self.driver.name} drives net {self.net}")
-            self.driver = connection
+            net.drivers.append((connection, self.line))
         else:
-            self.loads.append(connection)
+            net.loads.append(connection)
 
     def coordinates(self, rest: list[str]) -> None:
         if len(rest) != 4 or rest[1] != "*C":
             self.fail("garbled line")
         name = self.name(rest[0])
-        if name.rpartition(":")[0] != self.net:
-            self.fail(f"*N {name} is not an internal node of net {self.net}")
+        if name.rpartition(":")[0] != self.net.name:
+            self.fail(f"*N {name} is not an internal node of net {self.net.name}")
         self.attributes(rest[1:])
 
     def ours(self, name: str) -> bool:
-        return name in self.pins or name.rpartition(":")[0] == self.net
+        return name in self.net.pins or name.rpartition(":")[0] == self.net.name
 
     def node(self, token: str) -> str:
         name = self.name(token)
         if not self.ours(name):
-            self.fail(f"pin {name} is not in *CONN of net {self.net}")
-        self.first.setdefault(name, self.line)
+            self.fail(f"pin {name} is not in *CONN of net {self.net.name}")
+        self.net.first.setdefault(name, self.line)
         return name
 
     def element(self, number: int, rest: list[str]) -> None:
-        ids = {"*CAP": self.capacitor_ids, "*RES": self.resistor_ids, "*INDUC": self.inductor_ids}[self.section]
+        net = self.net
+        ids = net.ids[self.section]
         if number in ids:
             self.fail(f"a second {self.section} element {number}")
         ids.add(number)
         if self.section == "*CAP" and len(rest) == 2:
             farads = self.value(rest[1], "capacitance") * self.units["*C_UNIT"]
             name = self.node(rest[0])
-            self.ground[name] = self.ground.get(name, 0.0) + farads
+            net.ground[name] = net.ground.get(name, 0.0) + farads
         elif self.section == "*CAP" and len(rest) == 3:
             farads = self.value(rest[2], "capacitance") * self.units["*C_UNIT"]
             ends = [self.name(token) for token in rest[:2]]
             ours = [self.ours(end) for end in ends]
             if all(ours):
-                self.fail(f"both ends of a coupling capacitor are on net {self.net}")
+                self.fail(f"both ends of a coupling capacitor are on net {net.name}")
             if not any(ours):
-                self.fail(f"neither end of a coupling capacitor is on net {self.net}")
+                self.fail(f"neither end of a coupling capacitor is on net {net.name}")
             name, other = ends if ours[0] else ends[::-1]
-            self.first.setdefault(name, self.line)
-            self.coupling.append((name, other, farads))
+            net.first.setdefault(name, self.line)
+            net.coupling.append((name, other, farads))
         elif self.section == "*RES" and len(rest) == 3:
             ohms = self.value(rest[2], "resistance") * self.units["*R_UNIT"]
             ends = [self.node(token) for token in rest[:2]]
             self.join(*ends)
-            self.resistors.append((ends[0], ends[1], ohms))
+            net.resistors.append((ends[0], ends[1], ohms))
         elif self.section == "*INDUC" and len(rest) == 3:
             for token in rest[:2]:
                 self.name(token)
@@ -508,73 +595,131 @@ class _Reader:
             self.fail("garbled line")
 
     def join(self, first: str, second: str) -> None:
+        # A net that is not a tree fails only when its tree is asked for, so that a whole
+        # design reads while nets we do not time carry loops
+        net = self.net
+
         def root(name: str) -> str:
-            while self.joined.get(name, name) != name:
-                name = self.joined[name]
+            while net.joined.get(name, name) != name:
+                name = net.joined[name]
             return name
 
         if first == second:
-            self.fail(f"resistor joins {first} to itself")
-        if root(first) == root(second):
-            self.fail(f"resistor closes a loop between {first} and {second}")
-        self.joined[root(first)] = root(second)
+            net.problem = net.problem or (f"resistor joins {first} to itself", self.line)
+        elif root(first) == root(second):
+            net.problem = net.problem or (f"resistor closes a loop between {first} and {second}", self.line)
+        else:
+            net.joined[root(first)] = root(second)
 
-    # TREE
+    # DESIGN
 
-    def tree(self) -> RcTree:
-        if self.driver is None:
-            self.fail(f"no driver on net {self.net}: no *CONN pin of direction O and no input port",
-                      self.conn_line or self.net_line)
-        driver = self.driver.name
+    def design(self) -> "Design":
+        return Design(self.source, self.header.get("*DESIGN", ['""'])[0][1:-1], tuple(self.ports), dict(self.nets))
+
+
+@dataclass(frozen=True)
+class Design:
+    """Every net of a SPEF file, each read into its tree only when asked for."""
+
+    source: str
+    name: str
+    ports: tuple[tuple[str, str], ...]
+    _nets: dict = field(repr=False, compare=False)
+
+    @property
+    def nets(self) -> tuple[str, ...]:
+        return tuple(self._nets)
+
+    def _net(self, net: str) -> _Net:
+        try:
+            return self._nets[net]
+        except KeyError:
+            raise SpefError(f"{self.source}: no net {net}") from None
+
+    def drivers(self, net: str) -> tuple[Connection, ...]:
+        """The pins of direction O and the input ports of the net, in *CONN order."""
+        return tuple(connection for connection, _ in self._net(net).drivers)
+
+    def loads(self, net: str) -> tuple[Connection, ...]:
+        return tuple(self._net(net).loads)
+
+    def tree(self, net: str) -> RcTree:
+        record = self._net(net)
+
+        def fail(message: str, line: tuple[int, str]):
+            number, text = line
+            raise SpefError(f"{self.source} line {number}: {message}" + (f": {text}" if text else ""))
+
+        if record.problem:
+            fail(*record.problem)
+        if not record.drivers:
+            fail(f"no driver on net {net}: no *CONN pin of direction O and no input port",
+                 record.conn_line or record.line)
+        if len(record.drivers) > 1:
+            fail(f"a second driver; {record.drivers[0][0].name} drives net {net}", record.drivers[1][1])
+        driver = record.drivers[0][0]
         adjacent = {}
-        for position, (first, second, _) in enumerate(self.resistors):
+        for position, (first, second, _) in enumerate(record.resistors):
             adjacent.setdefault(first, []).append((position, second))
             adjacent.setdefault(second, []).append((position, first))
 
         # Take the next resistor in file order that reaches a new node, so that a tree
         # the writer wrote, in any parent-first order, reads back in its own order.
-        nodes, parent, resistance = [driver], [-1], [0.0]
-        index = {driver: 0}
-        frontier = [(position, name, 0) for position, name in adjacent.get(driver, [])]
+        nodes, parent, resistance = [driver.name], [-1], [0.0]
+        index = {driver.name: 0}
+        frontier = [(position, name, 0) for position, name in adjacent.get(driver.name, [])]
         heapq.heapify(frontier)
         while frontier:
             position, name, up = heapq.heappop(frontier)
             index[name] = len(nodes)
             nodes.append(name)
             parent.append(up)
-            resistance.append(self.resistors[position][2])
+            resistance.append(record.resistors[position][2])
             for step, neighbour in adjacent[name]:
                 if neighbour not in index:
                     heapq.heappush(frontier, (step, neighbour, index[name]))
 
-        for load in self.loads:
+        for load in record.loads:
             if load.name not in adjacent:
-                self.fail(f"no resistor reaches pin {load.name}", self.pins[load.name])
+                fail(f"no resistor reaches pin {load.name}", record.pins[load.name])
             if load.name not in index:
-                self.fail(f"pin {load.name} has no resistive path to the driver {driver}", self.first[load.name])
-        for name, line in sorted(self.first.items(), key=lambda item: item[1][0]):
+                fail(f"pin {load.name} has no resistive path to the driver {driver.name}", record.first[load.name])
+        for name, line in sorted(record.first.items(), key=lambda item: item[1][0]):
             if name not in index:
-                self.fail(f"node {name} has no resistive path to the driver {driver}", line)
+                fail(f"node {name} has no resistive path to the driver {driver.name}", line)
 
         return RcTree(
-            net=self.net,
+            net=net,
             nodes=tuple(nodes),
             parent=tuple(parent),
             resistance=tuple(resistance),
-            ground=tuple(self.ground.get(name, 0.0) for name in nodes),
-            driver=self.driver,
-            loads=tuple(self.loads),
-            coupling=tuple(Coupling(index[name], other, farads) for name, other, farads in self.coupling),
-            design=self.header.get("*DESIGN", ['""'])[0][1:-1],
-            ports=tuple(self.ports),
+            ground=tuple(record.ground.get(name, 0.0) for name in nodes),
+            driver=driver,
+            loads=tuple(record.loads),
+            coupling=tuple(Coupling(index[name], other, farads) for name, other, farads in record.coupling),
+            design=self.name,
+            ports=self.ports,
         )
+
+
+def _comment(token: str) -> int:
+    """Where an unescaped // starts in a token, or -1."""
+    position = 0
+    while position < len(token) - 1:
+        if token[position] == "\\":
+            position += 2
+        elif token.startswith("//", position):
+            return position
+        else:
+            position += 1
+    return -1
 
 
 def _tokens(line: str) -> list[str]:
     tokens = []
     for match in _TOKEN.finditer(line):
         token = match.group()
-        comment = -1 if token.startswith('"') else token.find("//")
+        comment = -1 if token.startswith('"') else _comment(token)
         if comment >= 0:
             if comment:
                 tokens.append(token[:comment])
@@ -583,22 +728,10 @@ def _tokens(line: str) -> list[str]:
     return tokens
 
 
-def read(text: str, source: str = "<text>") -> RcTree:
-    """The one net of a SPEF text as an RcTree, in seconds, farads and ohms.
-
-    Node 0 is the driver pin, the one *CONN pin of direction O or input port. Each
-    other node follows in the file order of the resistor that first reaches it from
-    the nodes already placed, so parents come first. Loads keep their *CONN order. A
-    coupling capacitor is grounded at full value on its end on this net.
-
-    *INDUC, *N coordinates, the *CONN attributes other than *D, the *D_NET total and
-    the header strings other than *DESIGN are checked for form and then ignored. A
-    line we do not read, or a net that is not a tree reaching every pin from its
-    driver, raises SpefError naming the source and line.
-    """
+def _read(text: str, source: str, many: bool) -> Design:
     if not text.strip():
         raise SpefError(f"{source}: empty file")
-    reader = _Reader(source)
+    reader = _Reader(source, many)
     lines = text.splitlines()
     for number, line in enumerate(lines, 1):
         tokens = _tokens(line)
@@ -608,16 +741,50 @@ def read(text: str, source: str = "<text>") -> RcTree:
     if reader.stage < 3:
         reader.fail("no *D_NET before the end of the file", (len(lines), ""))
     if reader.stage == 3:
-        reader.fail(f"*D_NET {reader.net} has no *END", reader.net_line)
-    return reader.tree()
+        reader.fail(f"*D_NET {reader.net.name} has no *END", reader.net.line)
+    return reader.design()
 
 
-def read_file(path: Path) -> RcTree:
+def read(text: str, source: str = "<text>") -> RcTree:
+    """The one net of a SPEF text as an RcTree, in seconds, farads and ohms.
+
+    Node 0 is the driver pin, the one *CONN pin of direction O or input port. Each
+    other node follows in the file order of the resistor that first reaches it from
+    the nodes already placed, so parents come first. Loads keep their *CONN order. A
+    coupling capacitor is grounded at full value on its end on this net. Names are
+    held unescaped, with the bus brackets as [ and ].
+
+    *INDUC, *N coordinates, the *CONN attributes other than *D, the *D_NET total and
+    the header strings other than *DESIGN are checked for form and then ignored. A
+    line we do not read, or a net that is not a tree reaching every pin from its
+    driver, raises SpefError naming the source and line.
+    """
+    design = _read(text, source, many=False)
+    return design.tree(design.nets[0])
+
+
+def read_design(text: str, source: str = "<text>") -> Design:
+    """Every net of a SPEF text, as a design's extraction holds them.
+
+    Every line is read and checked as by read. A net's tree is built, and a loop, a
+    floating node or a second driver found, only when that net's tree is asked for.
+    """
+    return _read(text, source, many=True)
+
+
+def _text(path: Path) -> str:
     path = Path(path)
     if not path.is_file():
         raise SpefError(f"{path}: SPEF file not found")
     try:
-        text = path.read_text()
+        return path.read_text()
     except UnicodeDecodeError:
         raise SpefError(f"{path}: not a text file") from None
-    return read(text, str(path))
+
+
+def read_file(path: Path) -> RcTree:
+    return read(_text(path), str(path))
+
+
+def read_design_file(path: Path) -> Design:
+    return read_design(_text(path), str(path))

@@ -16,6 +16,7 @@ KEYWORDS = UNREAD | {"module", "endmodule", "assign", *DIRECTIONS, *NETS}
 DIRECTIVES = ("timescale", "default_nettype", "resetall", "celldefine", "endcelldefine")
 
 _BIT = re.compile(r"1'[sS]?[bBoOdDhH]([01xXzZ?])")
+_SELECT = re.compile(r"(.+)\[(\d+)\]")
 _TOKEN = re.compile(r"""
     (?P<space>\s+) | (?P<comment>//[^\n]*) | (?P<block>/\*) | (?P<attribute>\(\*(?!\s*\)))
   | (?P<escaped>\\\S+) | (?P<directive>`[A-Za-z_]\w*)
@@ -241,6 +242,15 @@ class _Parser:
             self.directions[name] = kind
         if self.vectors.get(name, vector) != vector:
             self.fail(f"{name} is declared with two widths")
+
+        # An escaped scalar \bus[3] and bit 3 of a vector bus read as one name, so a module
+        # that declares both is refused rather than joined
+        bit = _SELECT.fullmatch(name)
+        if vector is None and bit and int(bit.group(2)) in (self.vectors.get(bit.group(1)) or ()):
+            self.fail(f"{name} is declared both as a net and as a bit of vector {bit.group(1)}")
+        for index in vector or ():
+            if self.vectors.get(f"{name}[{index}]", ()) is None:
+                self.fail(f"{name}[{index}] is declared both as a net and as a bit of vector {name}")
         self.vectors[name] = vector
         bits = [name] if vector is None else [f"{name}[{index}]" for index in vector]
         self.bits[kind if kind in DIRECTIONS else "wire"] += bits

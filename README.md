@@ -12,8 +12,8 @@ The receiver side, the driver's tables, the sinks' clock arcs, the wire models a
 - Each sink's function in Liberty (`ff`, `latch`, `statetable` with `clock_gating_integrated_cell`, `test_cell`), its pins, ranges and area.
 - A Yosys mapping test of a small design of our cells with every Liberty that the build writes.
 - The Liberty header front end, the ngspice runner, the CBCM bench, the direct reference deck, the AC reference deck, the leakage test and the Liberty writer.
-- The one-net SPEF reader and writer, 22 clock-tree cases with their Verilog and a tuning and held-out split, and the Elmore delay, moments, two-pole response and pi model of each net.
-- CCS receiver capacitances of every measured input pin in the written Liberty, the effective-capacitance loop `polar.ceff`, `polar dcalc` for any one-net SPEF with its structural Verilog, and one transistor-level reference deck per case.
+- The SPEF reader and writer, for one net or a whole design with escaped and bused names, 22 clock-tree cases with their Verilog and a tuning and held-out split, the 19 clock nets of a block routed by the OpenROAD flow as further held-out cases, and the Elmore delay, moments, two-pole response and pi model of each net.
+- CCS receiver capacitances of every measured input pin in the written Liberty, the effective-capacitance loop `polar.ceff`, `polar dcalc` for a design's SPEF and structural Verilog as the flow writes them, and one transistor-level reference deck per case.
 - One signoff bench per written cell, the planted faults X1 to X5, and a swapped `cell_rise` and `cell_fall` of the sink arcs.
 
 The ss corner, the sinks' constraints and reset and set arcs, the STA layer and playback are not built yet. Each stands as a row on `signoff/pending`. `doc/receivers.md` describes the receiver bench and the side state of every pin, `doc/driver.md` the driver's tables and their refinement, `doc/sinks.md` the sinks' clock arcs and the Yosys mapping, `doc/wires.md` the SPEF front end, the cases and the wire models, and `doc/nets.md` the loop, the reference decks and the per-sink gate.
@@ -28,7 +28,7 @@ The ss corner, the sinks' constraints and reset and set arcs, the STA layer and 
 6. `polar driver` measures clkbuf_8's tables with `polar.nldm` and `spice/nldm.sp`, one ngspice process per input transition of the kit's grid and of its midpoints, every load in a `.control` loop, and refines the grid.
 7. `polar sinks` measures the sinks' clock arcs with `polar.sinks` and `spice/sinks.sp`, one ngspice process per cell running every state of its arcs in each tran, over the doubled grid, and refines each arc's grid as the driver's.
 8. `polar.libwrite` writes `build/lib/tt/polar_hd__tt_025C_1v80.lib`, with the driver's and the sinks' arcs where no cell of their grids misses the arc bound, and each measured input's receiver capacitances.
-9. `polar wires` reads every case of `tests/cases/trees/` with `polar.spef`, reduces it with `polar.wire` using the pin capacitances of the written Liberty, and plays the models back against the whole tree in ngspice through `polar.rcdeck`, one deck per case and no device models.
+9. `polar wires` reads every case of `tests/cases/trees/` and every clkbuf_8 net of the routed designs in `tests/cases/routed/designs.toml` with `polar.spef`, reduces it with `polar.wire` using the pin capacitances of the written Liberty, and plays the models back against the whole tree in ngspice through `polar.rcdeck`, one deck per case and no device models.
 10. `polar reference` runs `spice/reference.sp` for every case through `polar.reference`, one deck per case with both edges, the driver and every sink as transistor netlists.
 11. `polar.ceff` gives every sink its delay and slew from the written Liberty, with the Rd factors of `src/polar/data/calibration.toml`, which `polar calibrate` chooses on the tuning trees. `polar check` and `polar report` run it on every case.
 12. `polar report` writes `reports/tt/receivers.md`, `reports/tt/driver.md`, `reports/tt/sinks.md`, `reports/tt/wires.md` and `reports/tt/nets.md`. After `make study` it writes the receivers' report to `reports/tt/study/receivers.md`.
@@ -46,7 +46,9 @@ Set `PDK_ROOT` to the folder that holds `sky130A`, then run
 
 `make study` runs the settled window, the leakage copy, the AC reference and the plain view on every pin, and writes `reports/tt/study/receivers.md`. It overwrites the receiver results of the build, and `make check` builds them again on the sample.
 
-After `make lib`, `polar dcalc --corner tt --input-slew PS NET.spef NET.v` times one net of your own, a one-net SPEF that clkbuf_8 drives with the design's structural Verilog, and `--csv FILE` writes its rows (`doc/nets.md`).
+After `make lib`, `polar dcalc --corner tt --input-slew PS DESIGN.spef DESIGN.v` times the nets of your own design that clkbuf_8 drives, from the flow's SPEF (one net or the whole design) and structural Verilog. `--net NET` times only the nets named, and `--csv FILE` writes the rows. The nets it skips are counted by reason (`doc/nets.md`).
+
+`make routed` runs the OpenROAD flow on `tests/cases/routed/` in `build/flow` and copies its SPEF and Verilog into `tests/fixtures/routed/` (`doc/wires.md`).
 
 ## Tools and packages
 
@@ -57,6 +59,7 @@ After `make lib`, `polar dcalc --corner tt --input-slew PS NET.spef NET.v` times
 | OpenSTA (`sta`) | reading the written Liberty within the sign-off run, and every case's SPEF and Verilog with our Liberty in `tests/test_cases.py` |
 | Yosys | reading the written Liberty within the sign-off run, and mapping `tests/cases/designs/` with every written Liberty in `tests/test_yosys.py` |
 | sky130A kit under `$PDK_ROOT` | Liberty, cell SPICE, LEF, the technology LEF's wire values and the combined device models |
+| OpenROAD flow under `$FLOW_HOME` | `make routed` only, to write the routed fixture again. CI reads the committed files |
 
 The package needs Python 3.11 or later with numpy, scipy, liberty-parser and matplotlib, and pytest for the tests. All of them are served from PyPI, so no substitute is needed.
 
@@ -72,7 +75,7 @@ The package needs Python 3.11 or later with numpy, scipy, liberty-parser and mat
 | `reports/` | reports per corner, each naming the run that made it |
 | `doc/` | engineering notes and the design review table |
 | `sta/` | Tcl for OpenSTA |
-| `tests/` | pytest, with the inputs we write in `tests/cases/`, the clock-tree cases in `tests/cases/trees/` and the planted faults in `tests/faults/` |
+| `tests/` | pytest, with the inputs we write in `tests/cases/`, the clock-tree cases in `tests/cases/trees/`, the routed block's source and flow configuration in `tests/cases/routed/`, the flow's SPEF and Verilog of it in `tests/fixtures/routed/` and the planted faults in `tests/faults/` |
 | `Makefile`, `.ci/run` | the build and the CI entry |
 | `build/` | everything a run makes, not committed |
 

@@ -59,6 +59,8 @@ The cases of `doc/wires.md` are joined by three families.
 
 Every other case runs at the corner's reference slew, 50 ps at tt.
 
+The routed fixture of `doc/wires.md` adds the `routed` family. Every net of it that `polar dcalc` times is a held-out case, named after the design and the net (`clock_block_clknet_0_clk`), so A8, the wire playback and the reference decks cover a tree that the flow built.
+
 ## Checks
 
 | Check | Where | What |
@@ -73,9 +75,23 @@ Every other case runs at the corner's reference slew, 50 ps at tt.
 
 ## Command
 
-    polar dcalc --corner tt --input-slew 50 [--liberty LIB] [--csv FILE] NET.spef NET.v
+    polar dcalc --corner tt --input-slew 50 [--liberty LIB] [--net NET]... [--csv FILE] DESIGN.spef DESIGN.v
 
-prints, for each edge, the net's total capacitance, pi model and its class, Rd, Ceff, pin delay and slew and flags, then one row per sink and edge with the delay, slew and Elmore-only delay in ps. `--csv` writes the same rows with the net figures on each. The SPEF must hold one net that clkbuf_8 drives, and the Verilog any flat structural netlist of the same design. The two must name the same pins on the net, and a cell or pin that our Liberty lacks fails with its name.
+reads a SPEF of one net or of a whole design, as the flow writes it, with the design's flat structural Verilog. It times every net that clkbuf_8 drives into cells of our Liberty, or only the nets that `--net` names, in one process. For each net and edge it prints the total capacitance, pi model and its class, Rd, Ceff, pin delay and slew and flags, then one row per sink and edge with the delay, slew and Elmore-only delay in ps. `--csv` writes the same rows with the net figures on each.
+
+Every other net is skipped, and the last lines count the skipped nets by reason.
+
+| Reason | Example |
+|---|---|
+| driven by a port | the clock input |
+| driven by another cell | a flop's output, a clock gate's GCLK |
+| a pin of a cell that our Liberty lacks | a clock tree's dummy inverter |
+| a port on the net | a clock output port |
+| no driver, more than one driver | |
+
+A net named by `--net` that is not in the SPEF, or that would be skipped, fails naming it and the reason. So does a run that finds no net to time. The SPEF and the Verilog must name the same pins on every timed net, and a cell that the two files give differently fails with both names.
+
+On the routed fixture, 118 nets of which 19 are timed, the command took 0.9 to 1.3 s after imports in local runs, or 15 to 22 nets per second. The imports take about 1.4 s more.
 
 ## Planted fault
 

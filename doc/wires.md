@@ -4,13 +4,22 @@ A clock net comes to us as one-net SPEF with a structural Verilog netlist. `pola
 
 ## SPEF front end
 
-- We read the header with its four unit lines, `*NAME_MAP`, `*PORTS` and one `*D_NET` with `*CONN`, `*CAP` and `*RES`. Every unit line's multiplier and unit is applied, and the tree is held in seconds, farads and ohms.
+- We read the header with its four unit lines, `*NAME_MAP`, `*PORTS` and the `*D_NET` groups with `*CONN`, `*CAP` and `*RES`. Every unit line's multiplier and unit is applied, and the tree is held in seconds, farads and ohms.
+- `spef.read` takes a file of one net and refuses a second `*D_NET`. `spef.read_design` takes the whole design that the flow extracts, reads and checks every line, and builds a net's tree only when it is asked for. So a loop, a floating node or a second driver fails only for a net that we time.
 - Node 0 is the driver pin, the one `*CONN` entry of direction O or an input port. Each other node hangs from the resistor that first joins it to the nodes already placed, in file order, so a tree reads back in the order it was written.
 - A coupling capacitor is grounded at full value on the node of this net, as OpenSTA does by default. Its far end is kept for writing.
 - A zero-ohm resistor is legal. A sink attached at the driver node is written that way.
 - A loop, a floating node, a second driver, a missing or unknown unit, a pin absent from `*CONN`, a negative value, a triplet and any garbled line fail with the source and line named, and nothing half-read is returned.
 - `*INDUC`, the `*C`, `*L` and `*S` parts of `*CONN`, and the `*D_NET` total are checked for form and not used.
 - The writer gives the same format back, with a name map and a first comment line naming the generator.
+
+## Names
+
+OpenROAD writes the Verilog instance `\g_icg[3].u_icg` as `g_icg\[3\]\.u_icg` in SPEF, and a bused net as `clknet_1_1__leaf_gclk\[3\]`. Both readers hold every name in its unescaped form, and the netlist is joined on those.
+
+- SPEF. A backslash gives the next character as itself, in `*NAME_MAP` entries, in names written out and in the pin after `*N:`. A pin's name is the text after the last colon. Unescaped bus brackets of `*BUS_DELIMITER` are read as `[` and `]`, so `en[1]`, `en\[1\]` and, under `< >`, `en<1>` are one name. A name that ends in a lone backslash fails, naming the net (or the `*NAME_MAP` or `*PORTS` section) and the name.
+- Verilog. An escaped identifier is the text after its backslash, so `\clk ` and `clk` are one net, and bit 3 of `wire [3:0] gclk` is `gclk[3]`. A module that declares both `\gclk[3] ` and a vector `gclk` holding bit 3 is refused, since the two would read as one net.
+- The writer escapes every character but a letter, a digit, `_` and the divider `/`. It also escapes the second of two `/` in a row, since `//` starts a comment, and the first character of a name that would read as a number. A name holding white space or a quote can't be written, and is refused by name.
 
 ## Cases
 
@@ -31,6 +40,19 @@ A clock net comes to us as one-net SPEF with a structural Verilog netlist. `pola
 The split alternates within each family, tuning first. Any fitted constant may be chosen on the tuning set only, and `split.toml` lists both sets.
 
 `tests/test_cases.py` runs OpenSTA on every case with our committed Liberty (`sta/annotation.tcl`). It must read with no warning or error, report 0 partially annotated drivers, list as unannotated only the input port and the sinks' output pins (OpenSTA lists every output pin of a net without parasitics, connected or not), and give the same wire capacitance as our tree. OpenSTA keeps capacitance in single precision, so that comparison allows half the printed digit plus the rounding of each capacitor.
+
+## Routed fixture
+
+`tests/fixtures/routed/` holds the SPEF and the Verilog that the OpenROAD flow wrote for `clock_block`, a block of our cells whose source and flow configuration are in `tests/cases/routed/`. `make routed` runs the flow in `build/flow` and copies the two files back unedited. clkbuf_8 is the flow's only clock buffer, and its clock gates are instantiated in generate loops, so the files carry escaped and bused names.
+
+| Item | Count |
+|---|---|
+| Sinks | 40 dfrtp_4, 8 edfxtp_1, 2 sdfbbp_1, 4 dlxtn_1, 3 sdlclkp_2, 1 dlclkp_4 |
+| clkbuf_8 placed by the clock tree | 23, up to five deep under the clock port and two deep under each clock gate |
+| Nets in the SPEF | 118 |
+| Nets that `polar dcalc` times | 19 |
+
+The clock tree also hangs a dummy inverter (`inv_1`, `clkinv_1`, `clkinv_2`) on four of its clkbuf_8 nets. Our Liberty has no inverter, so those four nets are skipped, and with them the leaves of the latches and of sdfbbp_1. `tests/cases/routed/designs.toml` lists the design, and every net that `polar dcalc` times is a held-out case.
 
 ## Wire models
 
