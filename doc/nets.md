@@ -91,7 +91,7 @@ Every other net is skipped, and the last lines count the skipped nets by reason.
 
 A net named by `--net` that is not in the SPEF, or that would be skipped, fails naming it and the reason. So does a run that finds no net to time. The SPEF and the Verilog must name the same pins on every timed net, and a cell that the two files give differently fails with both names.
 
-On the routed fixture, 118 nets of which 19 are timed, the command took 0.9 to 1.3 s after imports in local runs, or 15 to 22 nets per second. The imports take about 1.4 s more.
+On the routed fixture, 118 nets of which 19 are timed, five runs on one core with the Liberty of the two-core CI build of a clean clone at 35a26ce took 1.03 to 1.64 s after imports, 11.6 to 18.4 nets per second, and 3.4 to 4.5 s wall with the imports. Most of the time after imports goes into the loop's root searches.
 
 ## Planted fault
 
