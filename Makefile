@@ -7,6 +7,9 @@ JOBS ?= $(shell nproc)
 # and PYTHONPATH=src so that a fault's copy of the project runs its own source.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := src
+
+# One BLAS thread a process, since the loop's eigensolver threads would fight the ngspice runs for the cores
+export OPENBLAS_NUM_THREADS := 1
 POLAR := python -m polar
 
 .PHONY: setup lib study cases routed check clean
@@ -26,6 +29,7 @@ lib: setup
 	$(POLAR) lib --corner $(CORNER)
 	$(POLAR) wires --corner $(CORNER) -j $(JOBS)
 	$(POLAR) reference --corner $(CORNER) -j $(JOBS)
+	$(POLAR) loop --corner $(CORNER) -j $(JOBS)
 	$(POLAR) report --corner $(CORNER)
 
 # Every study on every pin, with the receiver report under reports/CORNER/study

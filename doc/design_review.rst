@@ -3,7 +3,7 @@ Design review
 
 This table keeps the failing cases found in "Design review of the first plan". Each row gives the case, its severity, the fix made in the architecture or the reason for none, and the test or run that covers it. Where the part that holds the fix is not built yet, the last column names its row on ``signoff/pending`` instead.
 
-Later work that changes the architecture gets the same review, and its failing cases join this table as new rows. Rows R11 to R15 come from the review of the Thevenin driver, in "Cases from a second review of the plan". Rows R16 to R20 come from the review of the sink arcs, the CI sample and the STA order. Rows N1 and N2 are failing cases that our own transistor-level decks showed while the effective-capacitance loop landed, with the change made to the loop.
+Later work that changes the architecture gets the same review, and its failing cases join this table as new rows. Rows R11 to R15 come from the review of the Thevenin driver, in "Cases from a second review of the plan". Rows R16 to R20 come from the review of the sink arcs, the CI sample and the STA order. Rows N1 and N2 are failing cases that our own transistor-level decks showed while the effective-capacitance loop landed, with the change made to the loop. Rows R21 to R24 come from the review of the loop with two effective capacitances, and R25 to R28 from the review of the whole-tree waveforms, in "Cases from a third review of the plan". Where the tuning trees then showed the planned fix to miss, the row says what was built instead.
 
 When a part lands, the last column of its rows changes from the pending key to the test or run that now covers it, and the key leaves ``signoff/pending`` in the same change.
 
@@ -95,7 +95,7 @@ When a part lands, the last column of its rows changes from the pending key to t
      - Our transistor-level decks of the spine and lopsided trees, with Rd from the delay slope as R11 gives it. The far tail of the pin was too slow, and the sink slews of ``spine_c`` on the fall edge were off by up to 5.4 bounds. clkbuf_8's output stage is a saturated current source over most of the swing (a DC sweep of the extracted netlist gave 1.07 mA at 0 V falling to 0.18 mA at 1.7 V for the pull-up), so its tail resistance is far below the resistance that its delay slope gives. A linear-capacitor copy of the ``spine_c`` deck showed the same miss, so the driver model and not the receivers caused it. These runs were local explorations on this build's decks and are not part of the build.
      - high
      - Rd is scaled by one factor per corner, driver and edge, chosen by ``polar calibrate`` on the tuning trees only (the factor of least worst per-sink ratio from 0.30 to 1.50), and written with its generator in ``src/polar/data/calibration.toml``. A driver with no factor takes 1, so the ideal-driver tests of R10 and R11 run the unscaled rule. The model's form was chosen while looking at every tree's errors, and the factors on the tuning trees alone.
-     - The per-sink gate ``per_sink_held_out_worst_ratio`` of ``polar check`` on the held-out trees, with the tuning trees' worst printed beside. ``tests/test_ceff.py`` and ``tests/test_netcheck.py`` for the calibration file and the choice of factor.
+     - Replaced by R22. The factors and ``polar calibrate`` are gone, and the driver's measured output current takes their place.
    * - N2
      - Rising sink slews on the trees with many sinks came out up to 7% fast with each sink loaded by its full-swing pin capacitance (``random_d``, ``balanced_b``). A linear-capacitor copy of the ``balanced_b`` deck agreed with the model within 1.4%, so the cause is the receivers. Their C(V) peaks between about 0.7 and 1.0 V, inside the slew window, and the mean over the window is above the full-swing figure. These runs were local explorations on this build's decks and are not part of the build.
      - high
@@ -126,3 +126,43 @@ When a part lands, the last column of its rows changes from the pending key to t
      - medium
      - The predicted shift is computed at every level from the pin's own ramp, R is chosen from the smallest predicted shift (at VDD on the fall branch, at 0 on the rise branch), and the 10% check is made at every level. In a local build with the check at every level, a clean figure from the separate sweep process moved the shift of sdlclkp_2 CLK by up to 11% where the cell switches, so the copy holds its own clean instance.
      - ``tests/test_cbcm.py`` (hand figures at V = 0, V = VDD and 0.9 V on both branches, each level just inside and just past 10%, and a 2 fF capacitor with a 1 Mohm leak to each rail in ngspice at every level), ``tests/test_compare.py`` (the gate's worst level in both orders), and the A6 gates of ``polar check`` on the CI sample.
+   * - R21
+     - Pi of 28 fF, 1.6 kohm and 148 fF, falling edge, with Rd read from the table at each part's own Ceff. Rd jumps at the 74.49 fF grid load and Ceff2 cycles without converging in 50 steps.
+     - high
+     - Rd stays fixed once per net and edge, and now only classifies the pi and sets the merge floor of R25. Ceff2 is no longer iterated. It is read once from the whole tree's waveform, so it cannot cycle at a grid load, and Ceff1 is iterated with the table read at Ceff1 only.
+     - ``tests/test_ceff.py`` (a lumped load on a grid load of the table, both edges), and ``grid_load_ceff_share_from_load`` of ``polar check``, whose cases were regenerated so that Ceff1 sits on the 74.49 and 21.32 fF loads.
+   * - R22
+     - Same pi, rising edge. The source fitted at Ceff2 into the pi is at 0.744 of the swing when the table places the 80% crossing, and a model shifted in time to join leaves the far capacitor at the wrong level.
+     - high
+     - Built first as planned, a rail behind a tail resistance solved with Ceff2 from the whole tree's delay crossing. On the tuning trees that tail left pin slews 15 to 20% slow on ``spine_c`` and 25 to 42% slow on the shielded tuning trees, with the tail resistance at 0.997 (rise) and 0.975 (fall) of Rd on ``spine_c``. A DC sweep of the extracted clkbuf_8 showed why. Its output current at the delay threshold matches Rd, but at 80% of the swing it is 56% (rise) and 79% (fall) above the resistor's. So the driver is now that measured current (``polar.outputcurrent``, one sweep a corner) in straight pieces, each a linear source solved on the whole tree from the state that the last left, with an apparent output capacitance at the pin that makes a lumped load give the table's slew. The source starts so that a lumped Ceff1 crosses the delay threshold at the table's delay.
+     - ``tests/test_ceff.py`` (a lumped load gives the table's delay and slew on both edges), ``tests/test_modal.py`` (the state carried across a join against closed forms), and the per-sink gate.
+   * - R23
+     - Same pi, falling edge. A window to the "upper" slew threshold ends before the delay crossing, so a change on it does nothing on falling edges.
+     - medium
+     - Ceff2 is the charge from the pin's delay crossing to the later slew threshold of the edge, ``slew_upper`` rising and ``slew_lower`` falling, over that span of the swing.
+     - ``tests/test_ceff.py`` (Ceff2 against a hand figure of the charge, on both edges and with 10 and 90% thresholds).
+   * - R24
+     - The joined waveform falls back to a 0.1 ps grid for every sink, 178 s for one evaluation of the cases.
+     - medium
+     - Every waveform is a chain of linear pieces on the whole tree, each a sum of exponentials from a known state, and every crossing is bracketed on samples and found by root search. The grid integrator of merged poles is gone with the cascade that needed it.
+     - ``tests/test_modal.py`` (the whole tree against ngspice within 0.1 ps, with and without a join), and the loop's time in ``polar loop``'s run summary.
+   * - R25
+     - ``resistor_a`` and ``resistor_b`` have 0 F at the driver pin, and ``driver_a`` and ``driver_b`` hang a sink on the pin by 0 ohm, so the capacitance matrix is singular.
+     - high
+     - Branches below 1e-6 of Rd are merged into their parent, nodes below 1e-9 of the total capacitance are removed by Kron reduction and follow the state and the source directly, and a crossing may fall on a jump.
+     - ``tests/test_modal.py`` (the four trees against hand figures, a node split into a 0 F node and a 0 ohm branch equal to the original, and cases just inside and past both floors).
+   * - R26
+     - ``spine_c`` rise. The source fitted into a lumped Ceff1 crosses 50% on the whole tree 19.5 ps after the table's delay.
+     - high
+     - The source starts so that a lumped Ceff1 crosses the delay threshold at the table's delay, Ceff1 is matched on the pi's charge by then, and the whole tree's own delay crossing is the pin delay.
+     - ``tests/test_ceff.py`` (the tree's delay crossing within a tenth of the bound of the table's delay on ``spine_c`` and ``last_interval_b``, both edges). All four are expected failures, the tree crossing 3.7 to 37.8 ps after the table's delay, since the pin delay is now the tree's own crossing and not the table's. They stand on ``signoff/pending`` as ``brief:R26-table-delay``, and the per-sink gate covers the delays themselves.
+   * - R27
+     - Worked pi of 28 fF, 1.6 kohm and 148 fF, rising. Three readings of the placement give a tail resistance of 1.22, 0.844 or 0.611 of Rd.
+     - high
+     - The placement of the third reading was built, and gave 0.848 (rise) and 0.801 (fall) of Rd on the worked pi at 50 ps, in a local run during this change. With the measured current of R22 there is no tail resistance to place, and the one reported is the current's resistance to the rail at the delay threshold.
+     - No test, since the placement is no longer in the loop.
+   * - R28
+     - A new decomposition and a sampled root search for each trial tail resistance took 30 s for the 36 edges that decompose.
+     - low
+     - There is no trial. The tree is decomposed once a piece of the current, each case is solved once a build by ``polar loop`` and stored, and ``polar check`` and ``polar report`` read the stored results.
+     - ``polar loop``'s run summary, with each case's process time. The closing figures of the change that built it name its run.

@@ -1,3 +1,4 @@
+import dataclasses
 import importlib.util
 import math
 import os
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from polar import spef
+from polar import ceff, spef, wire
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -24,6 +25,7 @@ make_cases = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(make_cases)
 
 NAMES = [case.name for case in make_cases.cases()]
+SHIELDED = [case.name for case in make_cases.cases() if case.family == "shielded"]
 
 # Every output pin of each sink, connected or not
 OUTPUT_PINS = {
@@ -37,8 +39,13 @@ OUTPUT_PINS = {
 
 
 @pytest.fixture(scope="module")
-def built():
-    return make_cases.build(make_cases.read_layers(make_cases.technology_lef()))
+def header():
+    return make_cases.read_liberty(LIBERTY)
+
+
+@pytest.fixture(scope="module")
+def built(header):
+    return make_cases.build(make_cases.read_layers(make_cases.technology_lef()), header)
 
 
 def tool(name: str) -> str:
@@ -158,17 +165,155 @@ def test_wire_segments_keep_length_totals(built):
 
 def test_trees_stay_in_range(built):
     for name, (case, builder, tree) in built.items():
-        wire = tree.total_capacitance
+        # Shielded trees have their own rule below
+        if case.family == "shielded":
+            continue
+        capacitance = tree.total_capacitance
         largest = max(make_cases.path_resistance(tree))
         if case.family == "resistor":
-            assert wire == 0 and len(tree.sinks) == 1, name
+            assert capacitance == 0 and len(tree.sinks) == 1, name
         elif case.family == "last_interval":
-            assert 300e-15 <= wire <= 700e-15, name
+            assert 300e-15 <= capacitance <= 700e-15, name
         else:
-            assert 3e-15 <= wire <= 150e-15, name
+            assert 3e-15 <= capacitance <= 150e-15, name
         assert 10 <= largest <= 1000, name
     assert max(max(make_cases.path_resistance(tree)) for _, _, tree in built.values()) > 900
     assert {load.cell for _, _, tree in built.values() for load in tree.loads} == set(make_cases.kit.SINKS)
+
+
+# SHIELDED TREES
+
+def shielded_figures(built, header, name: str) -> dict[str, "make_cases.Shielding"]:
+    tree = built[name][2]
+    return {edge: make_cases.shielding(name, tree, make_cases.edge_pins(name, tree, header, edge))
+            for edge in wire.EDGES}
+
+
+@pytest.mark.parametrize("name", SHIELDED)
+def test_shielded_capacitance_behind_resistance(built, header, name):
+    for edge, figures in shielded_figures(built, header, name).items():
+        assert figures.share >= make_cases.SHIELDED_SHARE, (
+            f"{name} {edge}: {figures.share:.1%} of the capacitance behind {make_cases.SHIELD_RESISTANCE:.0f} ohm")
+
+
+@pytest.mark.parametrize("name", SHIELDED)
+def test_shielded_near_sink(built, header, name):
+    for edge, figures in shielded_figures(built, header, name).items():
+        assert figures.nearest <= make_cases.NEAR_RESISTANCE, (
+            f"{name} {edge}: nearest sink at {figures.nearest:.1f} ohm")
+
+
+@pytest.mark.parametrize("name", SHIELDED)
+def test_shielded_wire_resistance(built, header, name):
+    low, high = make_cases.WIRE_RESISTANCE
+    for edge, figures in shielded_figures(built, header, name).items():
+        assert low <= figures.wire_resistance <= high, (
+            f"{name} {edge}: total wire resistance {figures.wire_resistance:.1f} ohm")
+
+
+@pytest.mark.parametrize("name", SHIELDED)
+def test_shielded_total_inside_driver_loads(built, header, name):
+    loads = ceff.driver_tables(header).index_2
+    tree = built[name][2]
+    for edge in wire.EDGES:
+        total = float(wire.node_capacitance(tree, make_cases.edge_pins(name, tree, header, edge)).sum())
+        assert loads[0] <= total <= loads[-1], (
+            f"{name} {edge}: total {total * 1e15:.2f} fF outside {loads[0] * 1e15:.2f} to {loads[-1] * 1e15:.2f} fF")
+
+
+def test_shielded_family_has_each_kind_in_both_sets():
+    split = tomllib.loads((TREES / "split.toml").read_text())
+    assert SHIELDED == [f"shielded_{letter}" for letter in "abcdef"]
+    assert [name for name in split["tuning"] if name in SHIELDED] == ["shielded_a", "shielded_c", "shielded_e"]
+    assert [name for name in split["held_out"] if name in SHIELDED] == ["shielded_b", "shielded_d", "shielded_f"]
+    units = {case.name: case.units.capacitance[1] for case in make_cases.cases()}
+    assert {units[name] for name in SHIELDED} == {"PF", "FF"}
+
+
+def small_tree(near: float = 200.0, first: float = 900.0, second: float = 1100.0, spare: float = 0.0,
+               middle: float = 29e-15) -> spef.RcTree:
+    """s1 hangs off the driver by near, s2 at the end of first and second, and a bare wire of spare."""
+    driver = spef.Connection("drv:X", "O", cell=make_cases.kit.DRIVER)
+    loads = (spef.Connection("s1:CLK", "I", cell=make_cases.kit.SINKS[0]),
+             spef.Connection("s2:CLK", "I", cell=make_cases.kit.SINKS[0]))
+    return spef.RcTree(net="clk", nodes=("drv:X", "s1:CLK", "clk:1", "s2:CLK", "clk:2"), parent=(-1, 0, 0, 2, 0),
+                       resistance=(0.0, near, first, second, spare), ground=(0.0, 0.0, middle, 0.0, 0.0),
+                       driver=driver, loads=loads)
+
+
+def small_pins(near: float = 10e-15, far: float = 61e-15) -> dict[str, float]:
+    return {"s1:CLK": near, "s2:CLK": far}
+
+
+def test_shielding_figures_by_hand():
+    figures = make_cases.check_shielded("small", small_tree(), small_pins())
+    # s2's 61 fF of 100 fF sits at 2000 ohm, s1 at 200 ohm, 2200 ohm of branches
+    assert figures.share == pytest.approx(0.61, rel=1e-12, abs=0)
+    assert figures.nearest == 200.0
+    assert figures.wire_resistance == pytest.approx(2200.0, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("tree, pins", [
+    (small_tree(middle=30e-15), small_pins(far=60e-15)),
+    (small_tree(first=900.0, second=100.0, spare=1000.0), small_pins()),
+    (small_tree(near=300.0), small_pins()),
+    (small_tree(near=200.0, first=900.0, second=900.0), small_pins()),
+    (small_tree(near=200.0, first=900.0, second=3900.0), small_pins()),
+], ids=["share 60%", "far node at 1000 ohm", "near sink at 300 ohm", "total 2000 ohm", "total 5000 ohm"])
+def test_shielding_passes_on_each_limit(tree, pins):
+    make_cases.check_shielded("small", tree, pins)
+
+
+@pytest.mark.parametrize("tree, pins, message", [
+    (small_tree(middle=31e-15), small_pins(far=59e-15), "59.0% of the capacitance is behind 1000 ohm"),
+    (small_tree(first=900.0, second=99.9, spare=1000.0), small_pins(), "0.0% of the capacitance is behind"),
+    (small_tree(near=301.0), small_pins(), "nearest sink is 301.0 ohm from the driver"),
+    (small_tree(near=200.0, first=900.0, second=890.0), small_pins(), "total resistance is 1990.0 ohm"),
+    (small_tree(near=200.0, first=900.0, second=3910.0), small_pins(), "total resistance is 5010.0 ohm"),
+], ids=["share 59%", "far node at 999.9 ohm", "near sink at 301 ohm", "total 1990 ohm", "total 5010 ohm"])
+def test_shielding_fails_just_past_each_limit(tree, pins, message):
+    with pytest.raises(make_cases.CaseError, match="case small: .*" + re.escape(message)):
+        make_cases.check_shielded("small", tree, pins)
+
+
+@pytest.mark.parametrize("pins, message", [
+    ({"s1:CLK": 10e-15}, "no pin capacitance for sink s2:CLK"),
+    ({**small_pins(), "s3:CLK": 1e-15}, "given for s3:CLK, which is not a sink"),
+    (small_pins(far=float("nan")), "pin capacitance of s2:CLK is nan"),
+    (small_pins(far=-1e-15), "pin capacitance of s2:CLK is -1e-15"),
+    (small_pins(far="61f"), "pin capacitance of s2:CLK is '61f'"),
+])
+def test_shielding_refuses_missing_or_garbled_pins(pins, message):
+    with pytest.raises(make_cases.CaseError, match="case small: .*" + re.escape(message)):
+        make_cases.shielding("small", small_tree(), pins)
+
+
+def test_shielding_refuses_a_net_without_sinks_or_capacitance():
+    bare = dataclasses.replace(small_tree(), loads=())
+    with pytest.raises(make_cases.CaseError, match="case small: no sinks"):
+        make_cases.shielding("small", bare, {})
+    with pytest.raises(make_cases.CaseError, match="case small: total capacitance is 0.0"):
+        make_cases.shielding("small", small_tree(middle=0.0), small_pins(near=0.0, far=0.0))
+
+
+def test_liberty_missing_or_garbled_fails(tmp_path):
+    missing = tmp_path / "missing.lib"
+    with pytest.raises(make_cases.CaseError, match=re.escape(str(missing))):
+        make_cases.read_liberty(missing)
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text('library ("garbled") {\n  cell ("sky130_fd_sc_hd__dfrtp_4") {\n')
+    with pytest.raises(make_cases.CaseError, match=re.escape(str(garbled))):
+        make_cases.read_liberty(garbled)
+
+
+def test_generator_refuses_a_shielded_tree_that_misses(monkeypatch, tmp_path):
+    # spine_a's wire under the shielded family reaches 271 ohm at most
+    short = make_cases.Case("shielded_x", "shielded", make_cases.NANO,
+                            lambda layers: make_cases.spine(layers, 300.0, [4.0] * 6, 1))
+    monkeypatch.setattr(make_cases, "cases", lambda: [short])
+    with pytest.raises(make_cases.CaseError, match=r"case shielded_x \(rise\): 0\.0% of the capacitance"):
+        make_cases.main([str(tmp_path / "trees")])
+    assert not (tmp_path / "trees").exists()
 
 
 # OPENSTA OUTPUT

@@ -1,12 +1,14 @@
 import csv
+import json
 import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from invented import invented_header as make_header, rc_crossing
-from polar import ceff, liberty, nets, spef, verilog
+from polar import ceff, liberty, nets, outputcurrent, spef, verilog
 from polar.cases import Case, read_split
 from polar.cli import DCALC_COLUMNS, main
 from polar.libwrite import ArcTables, PinFigures, write_library
@@ -21,6 +23,8 @@ SPEF = TREES / "resistor_a.spef"
 VERILOG = TREES / "resistor_a.v"
 
 SOURCE = 500.0
+WIRE = 80.0
+VDD = 1.8
 SLEWS = [0, 10, 50, 200]
 LOADS = [0.5, 1, 2, 5, 10, 20, 50]
 TEMPLATE = "driver_template_4x7"
@@ -40,6 +44,24 @@ def buffer_arc() -> ArcTables:
     tables = {"cell_rise": delay, "cell_fall": delay, "rise_transition": slew, "fall_transition": slew}
     return ArcTables("X", "A", "positive_unate", "combinational", TEMPLATE, tuple(slew * 1e-3 for slew in SLEWS),
                      tuple(load * 1e-3 for load in LOADS), tables)
+
+
+# OUTPUT CURRENT
+
+def current_data(resistance: float) -> dict:
+    """An ideal rail behind the resistance, stored as polar driver stores clkbuf_8's swept current."""
+    voltages = np.linspace(0.0, 1.0, outputcurrent.INTERVALS + 1)
+    sweep = {"rise": (1 - voltages) * VDD / resistance, "fall": -voltages * VDD / resistance}
+    return {"cell": BUFFER, "corner": "tt", "vdd": VDD, "edges": outputcurrent.from_sweep(sweep, VDD)}
+
+
+def write_current(path: Path, resistance: float = SOURCE) -> Path:
+    path.write_text(json.dumps(current_data(resistance)))
+    return path
+
+
+def ideal_current(resistance: float = SOURCE) -> outputcurrent.OutputCurrent:
+    return outputcurrent.check(current_data(resistance), "ideal rail")
 
 
 # LIBRARY
@@ -73,9 +95,12 @@ def run(tmp_path, monkeypatch, capsys, library):
     # The Liberty cache goes under the working folder, so we work in tmp_path
     monkeypatch.chdir(tmp_path)
 
-    def dcalc(spef_path=SPEF, verilog_path=VERILOG, slew="50", csv_path=None):
+    current = write_current(tmp_path / "output_current.json")
+
+    def dcalc(spef_path=SPEF, verilog_path=VERILOG, slew="50", csv_path=None, current_path=current):
         csv_path = csv_path or tmp_path / "dcalc.csv"
-        code = main(["dcalc", "--corner", "tt", "--input-slew", slew, "--liberty", str(library), "--csv",
+        options = ["--output-current", str(current_path)] if current_path else []
+        code = main(["dcalc", "--corner", "tt", "--input-slew", slew, "--liberty", str(library), *options, "--csv",
                      str(csv_path), str(spef_path), str(verilog_path)])
         captured = capsys.readouterr()
         return code, captured.out, captured.err
@@ -95,11 +120,15 @@ def edited(tmp_path: Path, source: Path, *changes) -> Path:
 
 # NORMAL RUN
 
+EDGE_FIGURES = ("total", "rd", "ceff1", "ceff2", "tail", "output", "pin_delay", "pin_slew")
+
+
 def edge_line(out: str, edge: str) -> dict[str, float]:
-    match = re.search(rf"^{edge}: total (\S+) fF, .* Rd (\S+) ohm, Ceff (\S+) fF, pin delay (\S+) ps, "
-                      rf"pin slew (\S+) ps, flags: (.*)$", out, re.M)
+    match = re.search(rf"^{edge}: total (\S+) fF, .* Rd (\S+) ohm, Ceff1 (\S+) fF, Ceff2 (\S+) fF, "
+                      rf"tail (\S+) ohm, output (\S+) fF, pin delay (\S+) ps, pin slew (\S+) ps, flags: (.*)$",
+                      out, re.M)
     assert match, f"no {edge} line in {out!r}"
-    return dict(zip(("total", "rd", "ceff", "pin_delay", "pin_slew"), map(float, match.groups()[:5])))
+    return dict(zip(EDGE_FIGURES, map(float, match.groups()[:len(EDGE_FIGURES)])))
 
 
 def test_dcalc_prints_both_edges(run, tmp_path):
@@ -109,11 +138,12 @@ def test_dcalc_prints_both_edges(run, tmp_path):
     for edge in ("rise", "fall"):
         figures = edge_line(out, edge)
         assert figures["total"] == pytest.approx(TOTAL[edge] / FEMTO, abs=1e-3)
-        assert 0 < figures["ceff"] <= figures["total"]
+        assert 0 < figures["ceff1"] <= figures["total"]
+        assert figures["output"] > 0
 
-        # The CLI reads the package's calibration, so Rd is 500 ohm times its tt factor of clkbuf_8
-        factor = ceff.calibration_factor("tt", BUFFER, edge)
-        assert figures["rd"] == pytest.approx(SOURCE * factor, abs=0.5)
+        # The tables are a ramp behind 500 ohm and the current is a rail behind 500 ohm
+        assert figures["rd"] == pytest.approx(SOURCE, abs=0.5)
+        assert figures["tail"] == pytest.approx(SOURCE, abs=0.05)
     assert f"wrote {tmp_path / 'dcalc.csv'}" in out
 
 
@@ -131,7 +161,11 @@ def test_dcalc_writes_one_row_per_sink_and_edge(run, tmp_path):
                 assert math.isfinite(float(row[column])), column
         assert float(row["input_slew_ps"]) == 50.0
         assert float(row["total_ff"]) == pytest.approx(TOTAL[row["edge"]] / FEMTO, abs=1e-4)
+        assert 0 < float(row["ceff1_ff"]) <= float(row["total_ff"])
+        assert float(row["tail_ohm"]) == pytest.approx(SOURCE, abs=0.01)
+        assert float(row["output_ff"]) > 0
         assert float(row["delay_ps"]) > float(row["pin_delay_ps"])
+        assert float(row["two_pole_delay_ps"]) > float(row["pin_delay_ps"])
         assert row["load"] == ceff.ONE_POLE
 
 
@@ -147,22 +181,48 @@ def test_input_slew_just_above_zero_runs(run):
 
 # HAND FIGURES
 
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_one_resistor_pin_delay_is_the_table_at_the_total(library, tmp_path, edge):
-    # Factor 1 from an empty calibration file. 80 ohm against 500 ohm shields little, so the
-    # pin sees nearly the total, and the table is exact at 50 ps
-    calibration = tmp_path / "calibration.toml"
-    calibration.write_text("")
+def one_resistor(library, tmp_path, edge, input_slew) -> tuple[ceff.EdgeResult, ceff.DriverTables]:
     header = liberty.read_header(library, [BUFFER, FLOP], tmp_path / "cache")
-    tree = spef.read_file(SPEF)
     tables = ceff.driver_tables(header)
-    result = ceff.net_delays(tree, header, "tt", 50 * PS, tables, calibration)[edge]
+    return ceff.net_delays(spef.read_file(SPEF), header, ideal_current(), input_slew, tables)[edge], tables
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_one_resistor_pin_delay_is_the_table_at_ceff1(library, tmp_path, edge):
+    # 80 ohm against 500 ohm shields little, so Ceff1 is nearly the total, and the table is
+    # exact at 50 ps. We measured the pin 0.19% (rise) and 0.16% (fall) late on the table.
+    result, tables = one_resistor(library, tmp_path, edge, 50 * PS)
     assert result.total_capacitance == pytest.approx(TOTAL[edge], rel=1e-9, abs=0)
     assert result.driver_resistance == pytest.approx(SOURCE, rel=1e-3, abs=0)
+    assert 0.99 * TOTAL[edge] < result.ceff <= TOTAL[edge]
     table_delay = tables.value("delay", edge, 50 * PS, TOTAL[edge], "hand")
     hand_delay = rc_crossing(0.5, SOURCE * TOTAL[edge], 50 * PS / 0.6) - 50 * PS / 1.2
     assert table_delay == pytest.approx(hand_delay, rel=0.01, abs=0)
-    assert result.pin_delay == pytest.approx(table_delay, rel=0.01, abs=0)
+    assert result.table_delay == pytest.approx(tables.value("delay", edge, 50 * PS, result.ceff, "hand"),
+                                               rel=1e-9, abs=0)
+    assert result.pin_delay == pytest.approx(result.table_delay, rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_one_resistor_near_a_step_is_the_closed_form(library, tmp_path, edge):
+    # The rail behind 500 ohm is the tables' own source, so near a step the driver brings no
+    # capacitance and the whole tree is one pole behind 580 ohm, the pin starting at 80/580
+    result, _ = one_resistor(library, tmp_path, edge, 0.001 * PS)
+    constant = (SOURCE + WIRE) * TOTAL[edge]
+    (sink,) = result.sinks
+    assert result.output_capacitance < 1e-3 * TOTAL[edge]
+    assert result.pin_delay == pytest.approx(constant * math.log(2 * SOURCE / (SOURCE + WIRE)), rel=0.01, abs=0)
+    assert result.pin_slew == pytest.approx(constant * math.log(4), rel=0.01, abs=0)
+    assert sink.delay == pytest.approx(constant * math.log(2), rel=0.01, abs=0)
+    assert sink.slew == pytest.approx(constant * math.log(4), rel=0.01, abs=0)
+    assert result.tail_resistance == pytest.approx(SOURCE, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_one_resistor_ceff2_is_nearly_the_total(library, tmp_path, edge):
+    result, _ = one_resistor(library, tmp_path, edge, 50 * PS)
+    assert result.second_capacitance == pytest.approx(TOTAL[edge], rel=0.05, abs=0)
+    assert "Ceff2 beyond the table" not in result.flags
 
 
 def test_library_tables_are_the_hand_ramp(library, tmp_path):
@@ -265,6 +325,30 @@ def test_input_slew_not_positive(run, tmp_path, slew):
     assert not (tmp_path / "dcalc.csv").exists()
 
 
+def test_missing_output_current_fails_naming_it(run, tmp_path):
+    failed(run(current_path=tmp_path / "absent.json"), f"{tmp_path / 'absent.json'}: no output current")
+    assert not (tmp_path / "dcalc.csv").exists()
+
+
+def test_build_output_current_is_the_default(run, tmp_path):
+    # We work in tmp_path, whose build holds no output current
+    failed(run(current_path=None), f"{Path('build/results/tt/driver/output_current.json')}: no output current")
+
+
+def test_output_current_not_json_fails_naming_it(run, tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text("{")
+    failed(run(current_path=path), f"{path}: not JSON")
+
+
+def test_output_current_that_grows_towards_the_rail_fails(run, tmp_path):
+    data = current_data(SOURCE)
+    data["edges"]["fall"]["currents"][40] = data["edges"]["fall"]["currents"][38]
+    path = tmp_path / "rising.json"
+    path.write_text(json.dumps(data))
+    failed(run(current_path=path), str(path), "fall current does not fall towards the rail between 0.39 and 0.4")
+
+
 # INPUT SLEW OF A CASE
 
 def slew_tables(index_1, time_scale=1.0) -> ceff.DriverTables:
@@ -325,10 +409,11 @@ def clkbuf_8_nets() -> tuple[set[str], set[str]]:
 @pytest.fixture
 def run_routed(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
+    current = write_current(tmp_path / "output_current.json", 1000.0)
 
     def dcalc(*options):
-        code = main(["dcalc", "--corner", "tt", "--input-slew", "50", "--liberty", str(COMMITTED), *options,
-                     str(ROUTED_SPEF), str(ROUTED_VERILOG)])
+        code = main(["dcalc", "--corner", "tt", "--input-slew", "50", "--liberty", str(COMMITTED),
+                     "--output-current", str(current), *options, str(ROUTED_SPEF), str(ROUTED_VERILOG)])
         captured = capsys.readouterr()
         return code, captured.out, captured.err
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from invented import invented_header
-from polar import ceff, kit, netcheck, ngspice, spef, wire
+from polar import ceff, kit, netcheck, ngspice, wire
 from polar.cases import Case
 from polar.compare import CompareError, Counts
 from polar.liberty import CellReference, PinReference
@@ -14,8 +14,9 @@ PS = 1e-12
 FF = 1e-15
 EDGES = ("rise", "fall")
 SINK_CELL = "sky130_fd_sc_hd__dfrtp_4"
-REFUSED = "case balanced_b: net clk: rise Ceff did not converge in 50 steps (last 2e-14 F)"
+REFUSED = "case balanced_b: net clk: rise Ceff1 did not converge in 50 steps (last 2e-14 F)"
 
+TOTAL = 40 * FF
 SLEWS = [10 * PS, 50 * PS, 200 * PS, 800 * PS]
 LOADS = [1 * FF, 5 * FF, 20 * FF, 50 * FF]
 
@@ -24,26 +25,32 @@ def case(name, split="held_out"):
     return Case(name, Path(f"{name}.spef"), Path(f"{name}.v"), split)
 
 
-def sink(name="s0:CLK", delay=100 * PS, slew=80 * PS, elmore_delay=None):
+def sink(name="s0:CLK", delay=100 * PS, slew=80 * PS, elmore_delay=None, two_pole_delay=None, two_pole_slew=None):
+    """Elmore-only and two-pole figures at the sink's own unless given."""
     return ceff.SinkResult(name, SINK_CELL, "CLK", delay, slew, 1 * PS,
-                           delay if elmore_delay is None else elmore_delay, "closed form")
+                           delay if elmore_delay is None else elmore_delay,
+                           delay if two_pole_delay is None else two_pole_delay,
+                           slew if two_pole_slew is None else two_pole_slew)
 
 
-def model(*sinks, input_slew=50 * PS, ceff_value=30 * FF):
-    """Both edges alike."""
+def model(*sinks, input_slew=50 * PS, ceff_value=30 * FF, fall_ceff=None, pin_slew=70 * PS, fall_pin_slew=None):
+    """Both edges alike unless the fall is given its own Ceff1 or pin slew."""
     sinks = sinks or (sink(),)
+    ceffs = {"rise": ceff_value, "fall": ceff_value if fall_ceff is None else fall_ceff}
+    pin_slews = {"rise": pin_slew, "fall": pin_slew if fall_pin_slew is None else fall_pin_slew}
     return {edge: ceff.EdgeResult(
-        net="clk", edge=edge, input_slew=input_slew, total_capacitance=40 * FF,
+        net="clk", edge=edge, input_slew=input_slew, total_capacitance=TOTAL,
         pi=wire.PiModel(10 * FF, 100.0, 30 * FF), load=ceff.Load(ceff.PI, 10 * FF, 100.0, 30 * FF),
-        driver_resistance=300.0, ceff=ceff_value, steps=3, source=ceff.Source(300.0, 20 * PS, 40 * PS, False),
-        table_delay=60 * PS, table_slew=70 * PS, pin_delay=60 * PS, pin_slew=70 * PS, sinks=tuple(sinks))
+        driver_resistance=300.0, ceff=ceffs[edge], steps=3, output_capacitance=12 * FF, start=-5 * PS,
+        table_delay=60 * PS, table_slew=70 * PS, second_capacitance=36 * FF, tail_resistance=450.0,
+        join=60 * PS, later=95 * PS, pin_delay=60 * PS, pin_slew=pin_slews[edge], sinks=tuple(sinks))
         for edge in EDGES}
 
 
-def reference(name, sinks=("s0:CLK",), delay=100 * PS, slew=80 * PS, input_slew=50 * PS):
+def reference(name, sinks=("s0:CLK",), delay=100 * PS, slew=80 * PS, input_slew=50 * PS, pin_slew=70 * PS):
     """Shaped as polar.reference.case_result writes it, each sink at the same figures on both edges."""
     return {"case": name, "input_slew": input_slew,
-            "edges": {edge: {"pin": {"delay": 60 * PS, "slew": 70 * PS},
+            "edges": {edge: {"pin": {"delay": 60 * PS, "slew": pin_slew},
                              "sinks": {sink_name: {"cell": SINK_CELL, "pin": "CLK", "state": "low", "delay": delay,
                                                    "slew": slew} for sink_name in sinks}}
                       for edge in EDGES}}
@@ -179,6 +186,68 @@ def test_elmore_items_take_the_elmore_delay():
     assert [where for value, where in items] == ["balanced_a s0:CLK rise delay", "balanced_a s0:CLK fall delay"]
 
 
+def test_two_pole_items_take_the_two_pole_figures():
+    # The sink's own figures are exact, its two-pole delay 3 ps late and slew 4.9 ps early
+    items = netcheck.two_pole_items(*one_case(sink(two_pole_delay=103 * PS, two_pole_slew=75.1 * PS)), "held_out")
+    assert [value for value, where in items] == [pytest.approx(value, rel=1e-6, abs=0) for value in
+                                                 (0.6, 1.225, 0.6, 1.225)]
+    assert [where for value, where in items] == ["balanced_a s0:CLK rise delay", "balanced_a s0:CLK rise slew",
+                                                 "balanced_a s0:CLK fall delay", "balanced_a s0:CLK fall slew"]
+
+
+def test_two_pole_is_reported_beside_and_not_gated():
+    models, references, cases = one_case(sink(two_pole_delay=103 * PS))
+    models["balanced_t"] = model(sink(two_pole_slew=81 * PS))
+    references["balanced_t"] = reference("balanced_t")
+    cases["balanced_t"] = case("balanced_t", "tuning")
+    assert netcheck.accuracy_gate(models, references, cases).value == 0
+    lines = netcheck.study_lines(models, references, cases)
+    assert lines[2] == "two_pole_held_out_worst_ratio = 0.6  (study, not gated, at balanced_a s0:CLK rise delay)"
+    assert lines[4] == "two_pole_tuning_worst_ratio = 0.25  (study, not gated, at balanced_t s0:CLK rise slew)"
+
+
+# PIN SLEW
+
+def test_pin_slew_items_by_case_and_edge():
+    # 77 ps against 70 ps is 10% slow, 66.5 ps 5% fast
+    models = {"balanced_a": model(fall_pin_slew=77 * PS), "balanced_b": model(pin_slew=66.5 * PS)}
+    references = {name: reference(name) for name in models}
+    items = netcheck.pin_slew_items(models, references, {name: case(name) for name in models})
+    assert [where for value, where in items] == ["balanced_a rise pin slew", "balanced_a fall pin slew",
+                                                 "balanced_b rise pin slew", "balanced_b fall pin slew"]
+    assert [value for value, where in items] == [0, pytest.approx(0.1, rel=1e-6, abs=0),
+                                                 pytest.approx(-0.05, rel=1e-6, abs=0),
+                                                 pytest.approx(-0.05, rel=1e-6, abs=0)]
+
+
+def test_pin_slew_reads_each_edge_of_the_reference():
+    models, references, cases = one_case()
+    references["balanced_a"]["edges"]["fall"]["pin"]["slew"] = 56 * PS
+    items = netcheck.pin_slew_items(models, references, cases)
+    assert items == [(0, "balanced_a rise pin slew"),
+                     (pytest.approx(0.25, rel=1e-6, abs=0), "balanced_a fall pin slew")]
+
+
+@pytest.mark.parametrize("slew", [0.0, -70 * PS, math.nan])
+def test_pin_slew_reference_not_positive_fails(slew):
+    models, references, cases = one_case(pin_slew=slew)
+    with pytest.raises(CompareError, match="balanced_a rise pin slew: reference slew"):
+        netcheck.pin_slew_items(models, references, cases)
+
+
+def test_pin_slew_reference_garbled_fails():
+    models, references, cases = one_case()
+    references["balanced_a"]["edges"]["fall"]["pin"]["slew"] = "fast"
+    with pytest.raises(CompareError, match="not a number"):
+        netcheck.pin_slew_items(models, references, cases)
+
+
+def test_pin_slew_leaves_a_refused_case_out():
+    models, references, cases = with_refused()
+    assert [where for value, where in netcheck.pin_slew_items(models, references, cases)] == \
+        ["balanced_a rise pin slew", "balanced_a fall pin slew"]
+
+
 # REFUSED CASES
 
 def with_refused(split="held_out"):
@@ -292,6 +361,60 @@ def test_refused_grid_load_case_fails():
 def test_no_grid_load_case_fails():
     with pytest.raises(CompareError, match="grid_load"):
         netcheck.grid_load_gate({"balanced_a": model()}, {"balanced_a": case("balanced_a")}, tables())
+
+
+# SHIELDED
+
+def shielded_gate(*shares):
+    """One shielded case a pair of Ceff1 shares of the total, rise then fall."""
+    names = [f"shielded_{index}" for index in range(len(shares))]
+    models = {name: model(ceff_value=rise * TOTAL, fall_ceff=fall * TOTAL) for name, (rise, fall) in zip(names, shares)}
+    return netcheck.shielded_gate(models, {name: case(name) for name in names})
+
+
+def test_shielded_below_the_share_passes():
+    gate = shielded_gate((0.399, 0.399))
+    assert gate.passed and gate.value == 0 and gate.limit == 0
+    assert gate.where == "1 cases below 0.4 of the total on an edge"
+
+
+def test_shielded_just_past_the_share_fails():
+    gate = shielded_gate((0.401, 0.401))
+    assert gate.value == 1 and not gate.passed
+    assert gate.where == "shielded_0 Ceff1 0.401 (rise) and 0.401 (fall) of the total"
+
+
+@pytest.mark.parametrize("shares", [(0.399, 0.7), (0.7, 0.399)])
+def test_shielded_on_one_edge_is_enough(shares):
+    assert shielded_gate(shares).passed
+
+
+@pytest.mark.parametrize("shares", [(0.401, 0.7), (0.7, 0.401)])
+def test_shielded_past_the_share_on_both_edges_fails(shares):
+    gate = shielded_gate(shares)
+    assert gate.value == 1 and f"{shares[0]:.3f} (rise) and {shares[1]:.3f} (fall)" in gate.where
+
+
+def test_shielded_misses_are_counted():
+    gate = shielded_gate((0.5, 0.5), (0.2, 0.6), (0.45, 0.41))
+    assert gate.value == 2
+    assert gate.where.startswith("shielded_0 Ceff1 ") and ", shielded_2 Ceff1 0.450 (rise) and 0.410" in gate.where
+
+
+def test_refused_shielded_case_is_a_miss():
+    gate = netcheck.shielded_gate({"shielded_a": REFUSED, "shielded_b": model(ceff_value=0.2 * TOTAL)},
+                                  {"shielded_a": case("shielded_a"), "shielded_b": case("shielded_b")})
+    assert gate.value == 1 and not gate.passed and gate.where == REFUSED
+
+
+def test_no_shielded_case_fails():
+    with pytest.raises(CompareError, match="shielded"):
+        netcheck.shielded_gate({"balanced_a": model()}, {"balanced_a": case("balanced_a")})
+
+
+def test_shielded_case_without_a_model_fails():
+    with pytest.raises(CompareError, match="case shielded_a: no model result"):
+        netcheck.shielded_gate({}, {"shielded_a": case("shielded_a")})
 
 
 # PLAN AND COUNT GATES
@@ -419,96 +542,77 @@ def test_runs_not_a_list_fails():
         netcheck.count_gates(summary, PLANNED, PLAN)
 
 
-# CALIBRATION
-
-def calibrated(monkeypatch, ratio):
-    """calibrate on one tuning case, whose worst ratio is ratio(edge, factor)."""
-    monkeypatch.setattr(ceff, "driver_tables", lambda written: tables())
-    monkeypatch.setattr(spef, "read_file", lambda path: path)
-
-    def edge_worst(name, case, tree, reference, written, tables, corner, edge, factor):
-        return ratio(edge, round(factor, 2)), f"{name} s0:CLK {edge} delay at {factor:.2f}"
-
-    monkeypatch.setattr(netcheck, "_edge_worst", edge_worst)
-    cases = {"balanced_a": case("balanced_a", "tuning"), "balanced_b": case("balanced_b")}
-    return netcheck.calibrate(cases, {"balanced_a": reference("balanced_a")}, None, "tt")
-
-
-def test_calibration_picks_the_least_worst_factor(monkeypatch):
-    best = {"rise": 0.7, "fall": 1.2}
-    chosen = calibrated(monkeypatch, lambda edge, factor: 0.1 + abs(factor - best[edge]))
-    assert chosen["rise"] == (0.7, pytest.approx(0.1, rel=1e-6, abs=0), "balanced_a s0:CLK rise delay at 0.70")
-    assert chosen["fall"][0] == 1.2 and chosen["fall"][1] == pytest.approx(0.1, rel=1e-6, abs=0)
-
-
-@pytest.mark.parametrize("tied, nearer", [((0.8, 1.1), 1.1), ((0.95, 1.3), 0.95)])
-def test_calibration_tie_goes_to_the_factor_nearer_one(monkeypatch, tied, nearer):
-    chosen = calibrated(monkeypatch, lambda edge, factor: 0.5 if factor in tied else 2.0)
-    assert chosen["rise"][:2] == (nearer, 0.5) and chosen["fall"][:2] == (nearer, 0.5)
-
-
-def test_refused_factor_is_unbounded_and_the_search_goes_on(monkeypatch):
-    def ratio(edge, factor):
-        if factor == 0.7:
-            raise ceff.CeffError("net clk: rise Ceff did not converge in 50 steps")
-        return 0.3 if factor == 0.5 else 1.0
-
-    chosen = calibrated(monkeypatch, ratio)
-    assert chosen["rise"] == (0.5, 0.3, "balanced_a s0:CLK rise delay at 0.50")
-
-
-def test_every_factor_refused_fails(monkeypatch):
-    def ratio(edge, factor):
-        raise ceff.CeffError("net clk: rise Ceff did not converge in 50 steps")
-
-    with pytest.raises(CompareError):
-        calibrated(monkeypatch, ratio)
-
-
-def test_no_tuning_case_fails(monkeypatch):
-    monkeypatch.setattr(ceff, "driver_tables", lambda written: tables())
-    with pytest.raises(CompareError, match="no tuning cases"):
-        netcheck.calibrate({"balanced_a": case("balanced_a")}, {}, None, "tt")
-
-
-def test_calibration_text_reads_back(monkeypatch, tmp_path):
-    best = {"rise": 0.7, "fall": 1.2}
-    chosen = calibrated(monkeypatch, lambda edge, factor: 0.1 + abs(factor - best[edge]))
-    path = tmp_path / "calibration.toml"
-    path.write_text(netcheck.calibration_text("tt", kit.DRIVER, chosen, "polar calibrate --corner tt"))
-    assert ceff.read_calibration(path) == {("tt", kit.DRIVER): {"rise": 0.7, "fall": 1.2}}
-    assert "`polar calibrate --corner tt`" in path.read_text()
-
-
 # REPORT
 
 def report_inputs():
     models = {"grid_load_a": model(ceff_value=20 * FF),
-              "last_interval_a": model(sink(delay=102 * PS), input_slew=500 * PS)}
+              "last_interval_a": model(sink(delay=102 * PS, two_pole_delay=104 * PS), input_slew=500 * PS),
+              "shielded_a": model(ceff_value=12 * FF, fall_pin_slew=63 * PS)}
     references = {"grid_load_a": reference("grid_load_a"),
-                  "last_interval_a": reference("last_interval_a", input_slew=500 * PS)}
-    cases = {"grid_load_a": case("grid_load_a", "tuning"), "last_interval_a": case("last_interval_a")}
+                  "last_interval_a": reference("last_interval_a", input_slew=500 * PS),
+                  "shielded_a": reference("shielded_a")}
+    cases = {"grid_load_a": case("grid_load_a", "tuning"), "last_interval_a": case("last_interval_a"),
+             "shielded_a": case("shielded_a")}
     return models, references, cases
 
 
+LOOP = {"command": "polar loop --corner tt -j 2", "started": "loop start", "wall_seconds": 3.04, "workers": 2}
+
+
+def report_text(models, references, cases) -> str:
+    runs = [{"deck": f"tt_{name}", "tran_runs": 1, "simulated_ns": 0.25} for name in cases]
+    summary = {"command": "polar reference --corner tt -j 2", "started": "start", "wall_seconds": 12.0,
+               "workers": 2, **ngspice.totals(runs), "model_loads": len(runs), "cases": list(cases), "runs": runs}
+    return netcheck.report(models, references, summary, cases, tables(), "tt", "polar report --corner tt", LOOP)
+
+
 def test_family_rows_one_per_family_and_set():
-    # last_interval_a is 0.4 off on both delays and exact on both slews
+    # last_interval_a is 0.4 off on both delays, 0.8 on its two-pole delays and exact on both
+    # slews. shielded_a's fall pin slew is 10% fast.
     rows = netcheck.family_rows(*report_inputs())
-    assert rows == ["| grid_load | tuning | 0.00 | 0.00 | 0.00 | 0.00 | grid_load_a s0:CLK rise delay |",
-                    "| last_interval | held_out | 0.40 | 0.20 | 0.40 | 0.40 | last_interval_a s0:CLK rise delay |"]
+    assert rows == [
+        "| grid_load | tuning | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | +0.0% | grid_load_a s0:CLK rise delay |",
+        "| last_interval | held_out | 0.40 | 0.20 | 0.40 | 0.40 | 0.80 | +0.0% | last_interval_a s0:CLK rise delay |",
+        "| shielded | held_out | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | -10.0% | shielded_a s0:CLK rise delay |"]
+
+
+def test_family_rows_take_the_pin_slew_error_of_greatest_size():
+    # 5% one way on one edge and 10% the other way on the other, the 10% shown with its sign
+    models, references, cases = report_inputs()
+    for rise, fall, shown in ((73.5 * PS, 63 * PS, "-10.0%"), (63 * PS, 73.5 * PS, "-10.0%"),
+                              (77 * PS, 66.5 * PS, "+10.0%")):
+        models["shielded_a"] = model(ceff_value=12 * FF, pin_slew=rise, fall_pin_slew=fall)
+        assert netcheck.family_rows(models, references, cases)[2].split(" | ")[7] == shown
 
 
 def test_report_holds_the_gates_each_case_and_the_run():
-    models, references, cases = report_inputs()
-    runs = [{"deck": f"tt_{name}", "tran_runs": 1, "simulated_ns": 0.25} for name in cases]
-    summary = {"command": "polar reference --corner tt -j 2", "started": "start", "wall_seconds": 12.0,
-               "workers": 2, **ngspice.totals(runs), "model_loads": 2, "cases": list(cases), "runs": runs}
-    text = netcheck.report(models, references, summary, cases, tables(), "tt", "polar report --corner tt",
-                           {("tt", kit.DRIVER): {"rise": 0.7, "fall": 1.2}})
+    text = report_text(*report_inputs())
     assert text.startswith("# Clock nets at tt\n")
     assert "| per_sink_held_out_worst_ratio | 0.400 | 1 | last_interval_a s0:CLK rise delay |" in text
-    assert "### grid_load_a" in text and "### last_interval_a" in text
+    assert "| shielded_cases_outside | 0 | 0 | 1 cases below 0.4 of the total on an edge |" in text
+    assert "| two_pole_held_out_worst_ratio | 0.8 | not gated | study, not gated, at last_interval_a s0:CLK rise " \
+           "delay |" in text
+    assert "### grid_load_a" in text and "### last_interval_a" in text and "### shielded_a" in text
     assert "`polar reference --corner tt -j 2`" in text and "`polar report --corner tt`" in text
-    assert "Rd factors 0.70 (rise) and 1.20 (fall)" in text
-    assert ("2 ngspice processes, one deck per case with both edges, running 2 trans over 0.500 ns of "
+    assert "`polar loop --corner tt -j 2`, started loop start, which took 3.0 s on 2 workers" in text
+    assert "Rd factors" not in text and "calibrate" not in text
+    assert ("3 ngspice processes, one deck per case with both edges, running 3 trans over 0.750 ns of "
             "simulated time.") in text
+
+
+def test_report_families_and_nets_carry_the_new_columns():
+    text = report_text(*report_inputs())
+    assert ("| Family | Set | Worst ratio | Median ratio | Elmore-only worst | Elmore-only median "
+            "| Two-pole worst | Pin slew error, worst | Worst at |") in text
+    assert ("| Case | Set | Input slew | Edge | Total C (fF) | Ceff1 (fF) | Ceff2 (fF) | Rd (ohm) | Tail (ohm) "
+            "| Load | Pin delay, ours / deck | Pin slew, ours / deck | Flags |") in text
+    assert "| shielded_a | held_out | 50.0 | fall | 40.00 | 12.00 | 36.00 | 300 | 450 | pi | 60.0 / 60.0 " \
+           "| 63.0 / 70.0 | none |" in text
+
+
+@pytest.mark.parametrize("name", ["balanced_b", "shielded_b"])
+def test_report_with_a_refused_case_names_it(name):
+    models, references, cases = report_inputs()
+    models[name], references[name], cases[name] = REFUSED, reference(name), case(name)
+    text = report_text(models, references, cases)
+    assert f"| cases_refused_by_the_loop | 1 | 0 | {REFUSED} |" in text

@@ -178,6 +178,10 @@ def test_tran_just_past_the_step_limit_is_refused_before_start(tmp_path, monkeyp
     assert not (tmp_path / "step_limit").exists()
 
 
+def test_sweep_deck_needs_no_tran():
+    ngspice.check_steps(Deck("output_current", "", sweeps=2))
+
+
 def test_step_of_stop_over_the_limit_passes_despite_rounding():
     # 7 ns over 7 ns / 100000 comes back as 100000.00000000001 steps
     transient = Transient(7e-9, 7e-9 / ngspice.STEP_LIMIT)
@@ -186,7 +190,7 @@ def test_step_of_stop_over_the_limit_passes_despite_rounding():
 
 
 @pytest.mark.parametrize("transients, message", [
-    ((), "the deck declares no tran"),
+    ((), "the deck declares no tran and no sweep"),
     ((Transient(0.0, 1e-12),), "tran to 0.0 s at a maximum step of 1e-12 s is not a positive time"),
     ((Transient(-1e-9, 1e-12),), "tran to -1e-09 s at a maximum step of 1e-12 s is not a positive time"),
     ((Transient(1e-9, 0.0),), "tran to 1e-09 s at a maximum step of 0.0 s is not a positive time"),

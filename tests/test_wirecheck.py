@@ -1,4 +1,5 @@
 import json
+import re
 
 import pytest
 
@@ -69,6 +70,79 @@ def test_pi_garbled_figure_fails():
 def test_no_results_fail():
     with pytest.raises(CompareError):
         wirecheck.pi_gate({})
+
+
+# LISTED MISSES
+
+def listing(tmp_path, text: str):
+    path = tmp_path / "listed_misses.toml"
+    path.write_text(text)
+    return path
+
+
+def test_listing_reads_each_case_and_its_ratio(tmp_path):
+    path = listing(tmp_path, "[pi_playback]\nspine_b = 1.31\nrandom_c = 2\n")
+    assert wirecheck.read_listed(path) == {"spine_b": 1.31, "random_c": 2.0}
+
+
+def test_empty_listing_reads_as_none(tmp_path):
+    assert wirecheck.read_listed(listing(tmp_path, "[pi_playback]\n")) == {}
+
+
+@pytest.mark.parametrize("value", ["1", "0.99", "true", '"1.3"', "nan", "[1.3]"])
+def test_listed_ratio_not_over_the_bound_fails(tmp_path, value):
+    path = listing(tmp_path, f"[pi_playback]\nspine_b = {value}\n")
+    with pytest.raises(CompareError, match=re.escape(f"{path}: pi_playback.spine_b is ") + ".*, not a ratio over"):
+        wirecheck.read_listed(path)
+
+
+@pytest.mark.parametrize("text", ["", "[wire_playback]\nspine_b = 1.3\n", "pi_playback = 1.3\n"])
+def test_listing_without_the_table_fails(tmp_path, text):
+    path = listing(tmp_path, text)
+    with pytest.raises(CompareError, match=re.escape(f"{path}: no table pi_playback")):
+        wirecheck.read_listed(path)
+
+
+def test_listing_not_toml_fails(tmp_path):
+    path = listing(tmp_path, "[pi_playback\nspine_b = 1.3\n")
+    with pytest.raises(CompareError, match=re.escape(f"{path}: not TOML")):
+        wirecheck.read_listed(path)
+
+
+def test_missing_listing_fails(tmp_path):
+    with pytest.raises(CompareError, match=re.escape(f"{tmp_path / 'absent.toml'}: cannot read")):
+        wirecheck.read_listed(tmp_path / "absent.toml")
+
+
+def test_listed_case_is_left_out_of_the_gate():
+    results = {"listed": result(pi=110 * PS), "kept": result(pi=103 * PS)}
+    gate = wirecheck.pi_gate(results, {"listed": 2.0})
+    assert gate.passed and gate.value == pytest.approx(0.6, rel=1e-6, abs=0) and gate.where.startswith("kept ")
+
+
+def test_unlisted_case_stays_in_the_gate():
+    results = {"listed": result(pi=110 * PS), "kept": result(pi=106 * PS)}
+    gate = wirecheck.pi_gate(results, {"listed": 2.0})
+    assert not gate.passed and gate.value == pytest.approx(1.2, rel=1e-6, abs=0) and gate.where.startswith("kept ")
+    assert wirecheck.pi_gate(results).where.startswith("listed ")
+
+
+@pytest.mark.parametrize("delay, stale", [(104.95 * PS, 1), (105.05 * PS, 0)])
+def test_listed_case_within_the_bound_is_flagged(delay, stale):
+    # 4.95 ps off is 0.99 of the bound, 5.05 ps 1.01
+    gate = wirecheck.listed_gate({"listed": result(pi=delay), "kept": result()}, {"listed": 1.2})
+    assert (gate.value, gate.passed, gate.limit) == (stale, not stale, 0)
+    assert gate.where == ("listed within the bound at 0.990, listed rise pin delay" if stale else "1 listed misses")
+
+
+def test_listed_name_that_is_no_case_is_flagged():
+    gate = wirecheck.listed_gate({"kept": result()}, {"gone": 1.2, "kept": 1.2})
+    assert gate.value == 2 and gate.where == "gone is not a case, kept within the bound at 0.000, kept rise pin delay"
+
+
+def test_listed_lines_give_each_listed_case_its_ratio():
+    lines = wirecheck.listed_lines({"listed": result(pi=110 * PS), "kept": result()}, {"listed": 2.0, "gone": 1.2})
+    assert lines == ["pi_playback_listed_miss = 2  (listed, not gated, at listed rise pin delay)"]
 
 
 # STUDY FIGURES
@@ -200,12 +274,33 @@ def test_missing_total_fails(key):
 
 # REPORT AND FILES
 
-def test_report_names_the_run_and_every_sink(tmp_path):
-    cases = {"balanced_a": Case("balanced_a", tmp_path / "a.spef", tmp_path / "a.v", "tuning")}
+def report_text(tmp_path, monkeypatch, listed: str) -> str:
+    # The package's listing may not exist yet, so the report reads one of ours
+    path, read = listing(tmp_path, listed), wirecheck.read_listed
+    monkeypatch.setattr(wirecheck, "read_listed", lambda: read(path))
+    cases = {name: Case(name, tmp_path / f"{name}.spef", tmp_path / f"{name}.v", "tuning")
+             for name in ("balanced_a", "spine_b")}
     summary = {"command": "polar wires --corner tt -j 2", "started": "start", "wall_seconds": 1.0,
-               "workers": 2, "processes": 1}
-    text = wirecheck.report({"balanced_a": result()}, summary, cases, "tt", "polar report --corner tt")
+               "workers": 2, "processes": 2}
+    return wirecheck.report({"balanced_a": result(), "spine_b": result(pi=110 * PS)}, summary, cases, "tt",
+                            "polar report --corner tt")
+
+
+def test_report_names_the_run_and_every_sink(tmp_path, monkeypatch):
+    text = report_text(tmp_path, monkeypatch, "[pi_playback]\nspine_b = 2\n")
     assert "`polar wires --corner tt -j 2`" in text and "| s0:CLK | dfrtp_4 | 1.20 |" in text
+
+
+def test_report_gates_without_the_listed_case_and_shows_it(tmp_path, monkeypatch):
+    text = report_text(tmp_path, monkeypatch, "[pi_playback]\nspine_b = 2\n")
+    assert "| pi_playback_worst_ratio | 0.000 | 1 | balanced_a rise pin delay |" in text
+    assert "| pi_playback_listed_miss | 2 | not gated | listed miss, at spine_b rise pin delay |" in text
+
+
+def test_report_with_nothing_listed_gates_every_case(tmp_path, monkeypatch):
+    text = report_text(tmp_path, monkeypatch, "[pi_playback]\n")
+    assert "| pi_playback_worst_ratio | 2.000 | 1 | spine_b rise pin delay |" in text
+    assert "pi_playback_listed_miss" not in text
 
 
 def test_missing_result_file_fails(tmp_path):

@@ -1,14 +1,12 @@
 import math
-import tomllib
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
-from scipy.linalg import expm
 from scipy.optimize import brentq, minimize_scalar
 
-from . import kit, liberty, rcdeck, wire
+from . import kit, liberty, modal, rcdeck, wire
 from .rcdeck import Thresholds
+from .outputcurrent import OutputCurrent
 from .spef import RcTree
 from .table import Table, TableError
 
@@ -23,6 +21,11 @@ CLASSIFY_LIMIT = 1e-3
 TOLERANCE = 1e-3
 MAX_STEPS = 50
 
+# Fractions of the swing where the straight pieces of the output current meet, and the least
+# piece above a start
+CURRENT_BREAKS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98)
+CURRENT_GAP = 0.02
+
 # The slew grows with dt only in second order near dt = 0, so a slew within this share of
 # the step's would fit a dt of several ps from rounding alone. We take the step there.
 STEP_TOLERANCE = 1e-6
@@ -30,17 +33,9 @@ STEP_TOLERANCE = 1e-6
 # Resistances tried, evenly in log, before the least misfit is refined between two of them
 RESISTANCE_TRIALS = 48
 
-# A pin pole and a sink pole closer than this, relative, make the partial fractions of the
-# series transfer cancel badly, so that sink is integrated on a grid instead.
-POLE_MERGE = 1e-6
-GRID_STEP = 0.1e-12
 
-SETTLE_CONSTANTS = wire.SETTLE_CONSTANTS
 
 LUMPED, ONE_POLE, PI = "lumped", "one_pole", "pi"
-
-CALIBRATION = Path(__file__).parent / "data" / "calibration.toml"
-
 
 class CeffError(Exception):
     pass
@@ -125,40 +120,6 @@ def outside(tables: DriverTables, slew: float, load: float, what: str) -> list[s
     return flags
 
 
-# CALIBRATION
-
-def read_calibration(path: Path = CALIBRATION) -> dict[tuple[str, str], dict[str, float]]:
-    """Rd factors by corner and driver cell, each edge's chosen on the tuning trees."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CeffError(f"{path}: cannot read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CeffError(f"{path}: not TOML: {error}") from None
-    factors = {}
-    for corner, cells in data.items():
-        if not isinstance(cells, dict):
-            raise CeffError(f"{path}: {corner} is not a table of cells")
-        for cell, entry in cells.items():
-            if not isinstance(entry, dict):
-                raise CeffError(f"{path}: {corner}.{cell} is not a table")
-            edges = {}
-            for edge in EDGES:
-                value = entry.get(edge)
-                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                        or value <= 0:
-                    raise CeffError(f"{path}: {corner}.{cell}.{edge} is {value!r}, not a positive factor")
-                edges[edge] = float(value)
-            factors[(corner, cell)] = edges
-    return factors
-
-
-def calibration_factor(corner: str, cell: str, edge: str, path: Path = CALIBRATION) -> float:
-    """The driver's factor, or 1 for a driver that was never calibrated."""
-    return read_calibration(path).get((corner, cell), {}).get(edge, 1.0)
-
-
 # RECEIVER LOAD
 
 def window_capacitance(first: float, second: float, levels: Thresholds, edge: str) -> float:
@@ -191,84 +152,6 @@ def sink_loads(tree: RcTree, header: liberty.LibraryHeader, edge: str) -> tuple[
             continue
         loads[sink.name] = window_capacitance(pair[0], pair[1], levels, edge)
     return loads, flags
-
-
-# TRANSFER FUNCTIONS
-
-@dataclass(frozen=True)
-class Transfer:
-    """H(s) = direct + sum of residue / (s - pole), with H(0) = 1."""
-
-    direct: float
-    poles: tuple[float, ...]
-    residues: tuple[float, ...]
-
-    def __post_init__(self):
-        if len(self.poles) != len(self.residues):
-            raise CeffError(f"transfer: {len(self.poles)} poles and {len(self.residues)} residues")
-        for value in (self.direct, *self.poles, *self.residues):
-            if not math.isfinite(value):
-                raise CeffError(f"transfer: {value!r} among direct {self.direct!r}, poles {self.poles}, "
-                                f"residues {self.residues}")
-        if any(pole >= 0 for pole in self.poles):
-            raise CeffError(f"transfer: poles {self.poles} are not all negative")
-        if abs(self.at(0.0) - 1.0) > 1e-9:
-            raise CeffError(f"transfer: H(0) is {self.at(0.0)!r}, not 1")
-
-    def at(self, s: float) -> float:
-        return self.direct + sum(residue / (s - pole) for pole, residue in zip(self.poles, self.residues))
-
-    def ramp(self, times, transition: float) -> np.ndarray:
-        """Response to an input rising linearly from 0 at t = 0 to 1 at t = transition."""
-        times = np.asarray(times, dtype=float)
-        if transition == 0:
-            after = np.maximum(times, 0.0)
-            values = np.where(times >= 0, self.direct, 0.0)
-            for pole, residue in zip(self.poles, self.residues):
-                values = values + residue / pole * np.expm1(pole * after)
-            return values
-        during = np.clip(times, 0.0, transition)
-        late = np.maximum(times - transition, 0.0)
-        rising = times < transition
-        values = self.direct * during / transition
-        for pole, residue in zip(self.poles, self.residues):
-            early = np.expm1(pole * during) / (pole * transition) - during / transition
-            settled = np.exp(pole * late) * (np.expm1(pole * transition) / (pole * transition)) - 1.0
-            values = values + residue / pole * np.where(rising, early, settled)
-        return values
-
-    def settle(self, transition: float) -> float:
-        constants = [-1.0 / pole for pole in self.poles]
-        return transition + SETTLE_CONSTANTS * max(constants, default=0.0)
-
-    def crossing(self, fraction: float, transition: float) -> float:
-        """First time the ramp response reaches the fraction of its swing."""
-        if not self.poles:
-            return fraction * transition if self.direct > 0 else math.inf
-        found = wire.first_crossing(self.ramp, self.poles, transition, fraction)
-        if found is None:
-            raise CeffError(f"transfer never reaches {fraction:g} of the swing within {self.settle(transition):.6g} s")
-        return found
-
-
-def one_pole(constant: float) -> Transfer:
-    if constant == 0:
-        return Transfer(1.0, (), ())
-    pole = -1.0 / constant
-    return Transfer(0.0, (pole,), (-pole,))
-
-
-def _second_order(numerator: tuple[float, float], a1: float, a2: float) -> Transfer:
-    """(n0 + n1 s) / (1 + a1 s + a2 s^2) with distinct real roots."""
-    discriminant = a1 * a1 - 4.0 * a2
-    if not discriminant > 0:
-        raise CeffError(f"pi response: discriminant {discriminant!r} of 1 + {a1:g} s + {a2:g} s^2")
-    q = -0.5 * (a1 + math.sqrt(discriminant))
-    p1, p2 = q / a2, 1.0 / q
-    n0, n1 = numerator
-    k1 = (n0 + n1 * p1) / (a2 * (p1 - p2))
-    k2 = (n0 + n1 * p2) / (a2 * (p2 - p1))
-    return Transfer(0.0, (p1, p2), (k1, k2))
 
 
 # LOAD
@@ -306,32 +189,6 @@ def classify(pi: wire.PiModel, driver_resistance: float, net: str) -> Load:
     return Load(PI, pi.near, pi.resistance, pi.far)
 
 
-def pin_transfer(load: Load, driver_resistance: float) -> Transfer:
-    """From the Thevenin source to the driver pin."""
-    rd = driver_resistance
-    if load.kind == LUMPED:
-        return one_pole(rd * load.near)
-    if load.kind == ONE_POLE:
-        series = rd + load.resistance
-        pole = -1.0 / (series * load.far)
-        return Transfer(load.resistance / series, (pole,), (rd / (series * series * load.far),))
-    a1 = rd * (load.near + load.far) + load.resistance * load.far
-    a2 = rd * load.resistance * load.near * load.far
-    return _second_order((1.0, load.resistance * load.far), a1, a2)
-
-
-def far_transfer(load: Load, driver_resistance: float) -> Transfer:
-    """From the Thevenin source to the far capacitor."""
-    rd = driver_resistance
-    if load.kind == LUMPED:
-        return one_pole(rd * load.near)
-    if load.kind == ONE_POLE:
-        return one_pole((rd + load.resistance) * load.far)
-    a1 = rd * (load.near + load.far) + load.resistance * load.far
-    a2 = rd * load.resistance * load.near * load.far
-    return _second_order((1.0, 0.0), a1, a2)
-
-
 # THEVENIN SOURCE
 
 @dataclass(frozen=True)
@@ -358,8 +215,8 @@ def slope_loads(axis: list[float], total: float) -> tuple[float, float]:
 
 
 def driver_resistance(tables: DriverTables, edge: str, input_slew: float, total: float,
-                      levels: Thresholds, net: str, factor: float = 1.0) -> float:
-    """Rd of the one source that best meets the table at both grid loads around the total, times the factor.
+                      levels: Thresholds, net: str) -> float:
+    """Rd of the one source that best meets the table at both grid loads around the total.
 
     The source is fitted at the lower grid load, where a ramp shows most in the slew, and Rd
     is the resistance at which that source, into the upper grid load, gives the table's delay
@@ -368,8 +225,6 @@ def driver_resistance(tables: DriverTables, edge: str, input_slew: float, total:
     12% off for ramps of 50 to 200 ps into 200 fF, and matching only the delay difference
     is stationary at the true Rd, so it has no clean root.
     """
-    if not math.isfinite(factor) or factor <= 0:
-        raise CeffError(f"net {net}: {edge} driver resistance factor {factor!r}")
     if not math.isfinite(total) or total <= 0:
         raise CeffError(f"net {net}: total capacitance {total!r}")
     what = f"net {net} {edge} Rd"
@@ -401,7 +256,7 @@ def driver_resistance(tables: DriverTables, edge: str, input_slew: float, total:
                         f"{guess * 4:.4g} ohm for the table at {low:.6g} and {high:.6g} F")
     found = minimize_scalar(misfit, bounds=(trials[best - 1], trials[best + 1]), method="bounded",
                             options={"xatol": 1e-10})
-    resistance = factor * math.exp(found.x)
+    resistance = math.exp(found.x)
     return min(resistance, step_limit(tables.value("slew", edge, input_slew, total, what), total, levels, edge))
 
 
@@ -467,154 +322,153 @@ def fit_source(resistance: float, capacitance: float, delay: float, slew: float,
     return Source(resistance, start, transition, stepped)
 
 
-def charge(load: Load, source: Source, time: float) -> float:
-    """Charge into the load by this time, in farads times the normalised swing."""
+def later_fraction(levels: Thresholds, edge: str) -> float:
+    """The slew threshold that an edge reaches after its delay threshold, as a share of its swing."""
+    return _slew_span(levels, edge)[1]
+
+
+# OUTPUT CURRENT PIECES
+
+def current_pieces(current: OutputCurrent, edge: str, start_fraction: float,
+                   net: str) -> list[tuple[float, float, float, float]]:
+    """The driver's output current above a fraction of the swing as straight pieces, each a source
+    behind a resistance.
+
+    Each piece is given as the fractions of the swing where it starts and ends, its
+    resistance in ohms and its target as a fraction of the swing.
+    """
+    breaks = [start_fraction, *(value for value in CURRENT_BREAKS if value > start_fraction + CURRENT_GAP), 1.0]
+    amperes = [float(current.current(edge, value)) for value in breaks]
+    amperes[-1] = 0.0
+    pieces = []
+    for low, high, upper, lower in zip(breaks, breaks[1:], amperes, amperes[1:]):
+        if not upper > lower:
+            raise CeffError(f"net {net}: {edge} output current {upper!r} A at {low:g} of the swing does not "
+                            f"fall to {lower!r} A at {high:g}")
+        resistance = current.vdd * (high - low) / (upper - lower)
+        pieces.append((low, high, resistance, low + upper * resistance / current.vdd))
+    return pieces
+
+
+def current_time(current: OutputCurrent, edge: str, start_fraction: float, later: float, net: str) -> float:
+    """Seconds a farad that the output current takes from one fraction of the swing to a later one
+    into a lumped load."""
+    total = 0.0
+    for low, high, resistance, target in current_pieces(current, edge, start_fraction, net):
+        if low >= later:
+            break
+        total += resistance * math.log((target - low) / (target - min(high, later)))
+    return total
+
+
+def chain(first: modal.Waveform, join: float, pieces: list[tuple[float, float, float, float]],
+          network: modal.Network) -> modal.Waveform:
+    """The first waveform, then each piece from the pin's crossing of its fraction, the first at the join."""
+    waveform, begin = first, join
+    for number, (low, _, resistance, target) in enumerate(pieces):
+        if number:
+            begin = waveform.crossing(0, low)
+        waveform = modal.joined(waveform, begin, resistance, target=target, network=network)
+    return waveform
+
+
+# CURRENT SOURCE
+
+def output_capacitance(tables: DriverTables, current: OutputCurrent, edge: str, input_slew: float, load: float,
+                       levels: Thresholds, net: str) -> float:
+    """The driver's apparent capacitance at the pin, from the table's slew at this load.
+
+    A lumped load behind the measured output current and this capacitance gives the
+    table's slew. It holds the driver's own drain and overlap capacitance, and at small
+    loads also the time that the input and the first stage still take to settle.
+    """
+    lower, upper = _slew_span(levels, edge)
+    slew = tables.value("slew", edge, input_slew, load, f"net {net} {edge} output capacitance")
+    time = current_time(current, edge, lower, upper, net)
+    capacitance = slew * levels.derate / time - load
+    if not math.isfinite(capacitance) or capacitance < 0:
+        raise CeffError(f"net {net}: {edge} the table's slew {slew:.6g} s at {load:.6g} F is below the measured "
+                        f"current's {time * load:.6g} s, which leaves the driver no capacitance of its own")
+    return capacitance
+
+
+def with_pin(network: modal.Network, capacitance: float) -> modal.Network:
+    loaded = np.array(network.capacitance)
+    loaded[0] += capacitance
+    return modal.Network(network.net, network.group, network.conductance, loaded)
+
+
+def current_waveform(network: modal.Network, begin: float, pieces) -> modal.Waveform:
+    """The network from rest at begin, driven by the straight pieces of the output current in turn."""
+    resistance = pieces[0][2]
+    first = modal.Waveform(modal.modes(network, resistance), begin, 0.0)
+    return chain(first, begin, pieces, network)
+
+
+def pi_network(load: Load, net: str) -> modal.Network:
     if load.kind == LUMPED:
-        return load.near * float(pin_transfer(load, source.resistance).ramp(time - source.start, source.transition))
-    far = load.far * float(far_transfer(load, source.resistance).ramp(time - source.start, source.transition))
-    if load.kind == ONE_POLE:
-        return far
-    return far + load.near * float(pin_transfer(load, source.resistance).ramp(time - source.start,
-                                                                               source.transition))
+        return modal.Network(net, (0,), np.zeros((1, 1)), np.array([load.near]))
+    conductance = 1.0 / load.resistance
+    return modal.Network(net, (0, 1), np.array([[conductance, -conductance], [-conductance, conductance]]),
+                         np.array([load.near, load.far]))
 
-
-# LOOP
 
 @dataclass(frozen=True)
-class Iteration:
+class Drive:
     capacitance: float
-    source: Source
+    own: float
+    start: float
     steps: int
     table_delay: float
     table_slew: float
 
 
-def iterate(load: Load, resistance: float, tables: DriverTables, edge: str, input_slew: float,
-            levels: Thresholds, net: str, limit: int = MAX_STEPS) -> Iteration:
-    """Ceff whose lumped charge up to the delay threshold equals the pi model's over that time."""
-    fraction = levels.rising(levels.driver, edge)
+def iterate_current(load: Load, tables: DriverTables, current: OutputCurrent, edge: str, input_slew: float,
+                    levels: Thresholds, net: str, limit: int = MAX_STEPS) -> Drive:
+    """Ceff1, whose lumped charge at the delay threshold equals the pi's by the table's delay there.
+
+    The source is the driver's measured output current with its apparent capacitance at
+    Ceff1, started so that a lumped Ceff1 crosses the delay threshold at the table's delay.
+    """
+    middle = levels.rising(levels.driver, edge)
+    rest = current_time(current, edge, 0.0, middle, net)
+    pieces = current_pieces(current, edge, 0.0, net)
     capacitance = load.total
-    what = f"net {net} {edge} Ceff"
+    what = f"net {net} {edge} Ceff1"
     for step in range(1, limit + 1):
         delay = tables.value("delay", edge, input_slew, capacitance, what)
-        slew = tables.value("slew", edge, input_slew, capacitance, what)
-        if not slew > 0:
-            raise CeffError(f"net {net}: {edge} table slew {slew!r} s at Ceff {capacitance:.6g} F")
-        source = fit_source(resistance, capacitance, delay, slew, levels, edge, net)
-        updated = charge(load, source, delay) / fraction
+        own = output_capacitance(tables, current, edge, input_slew, capacitance, levels, net)
+        start = delay - (capacitance + own) * rest
+        try:
+            waveform = current_waveform(with_pin(pi_network(load, net), own), start, pieces)
+            updated = float(pi_network(load, net).capacitance @ waveform.nodes(delay)) / middle
+        except modal.ModalError as error:
+            raise CeffError(str(error)) from None
         if not math.isfinite(updated) or updated <= 0:
-            raise CeffError(f"net {net}: {edge} Ceff update gives {updated!r} F")
+            raise CeffError(f"net {net}: {edge} Ceff1 update gives {updated!r} F")
         if abs(updated - capacitance) < TOLERANCE * capacitance:
             delay = tables.value("delay", edge, input_slew, updated, what)
             slew = tables.value("slew", edge, input_slew, updated, what)
-            source = fit_source(resistance, updated, delay, slew, levels, edge, net)
-            return Iteration(updated, source, step, delay, slew)
+            own = output_capacitance(tables, current, edge, input_slew, updated, levels, net)
+            return Drive(updated, own, delay - (updated + own) * rest, step, delay, slew)
         capacitance = updated
-    raise CeffError(f"net {net}: {edge} Ceff did not converge in {limit} steps (last {capacitance:.6g} F)")
+    raise CeffError(f"net {net}: {edge} Ceff1 did not converge in {limit} steps (last {capacitance:.6g} F)")
 
 
-# WAVEFORMS
+# TWO-POLE STUDY
 
-def series(first: Transfer, response: wire.Response) -> Transfer | None:
-    """first times the sink's transfer, or None where a pole of each nearly meet."""
-    if not response.poles:
-        return first
-    for pole in first.poles:
-        for other in response.poles:
-            if abs(pole - other) < POLE_MERGE * max(abs(pole), abs(other)):
-                return None
-
-    def sink_at(s):
-        return sum(residue / (s - pole) for pole, residue in zip(response.poles, response.residues))
-
-    poles = [*first.poles, *response.poles]
-    residues = [residue * sink_at(pole) for pole, residue in zip(first.poles, first.residues)]
-    residues += [residue * first.at(pole) for pole, residue in zip(response.poles, response.residues)]
-    return Transfer(0.0, tuple(poles), tuple(residues))
-
-
-def _state_space(first: Transfer, response: wire.Response):
-    """Diagonal realisations of both transfers in cascade, as A, B, C."""
-    n, m = len(first.poles), len(response.poles)
-    a = np.zeros((n + m, n + m))
-    b = np.zeros(n + m)
-    c = np.zeros(n + m)
-    a[:n, :n] = np.diag(first.poles)
-    b[:n] = 1.0
-    # The sink's input is the pin voltage, direct part included
-    a[n:, n:] = np.diag(response.poles)
-    a[n:, :n] = np.outer(np.ones(m), first.residues)
-    b[n:] = first.direct
-    c[n:] = response.residues
-    return a, b, c
-
-
-def grid_crossings(first: Transfer, response: wire.Response, transition: float, fractions) -> list[float]:
-    """Crossings of the cascade's ramp response by exact integration on a grid of at most 0.1 ps."""
-    a, b, c = _state_space(first, response)
-    size = len(b)
-    end = first.settle(transition) + SETTLE_CONSTANTS * max(-1.0 / pole for pole in response.poles)
-    step = transition / math.ceil(transition / GRID_STEP) if transition > 0 else GRID_STEP
-    count = int(math.ceil(end / step)) + 1
-
-    # First-order hold is exact for the ramp, whose corners sit on the grid
-    block = np.zeros((size + 2, size + 2))
-    block[:size, :size] = a * step
-    block[:size, size] = b * step
-    block[size, size + 1] = 1.0
-    exponential = expm(block)
-    phi = exponential[:size, :size]
-    gamma_1 = exponential[:size, size + 1]
-    gamma_0 = exponential[:size, size] - gamma_1
-
-    ramp_steps = round(transition / step) if transition > 0 else 0
-    inputs = np.ones(count + 1)
-    if ramp_steps:
-        inputs[:ramp_steps + 1] = np.arange(ramp_steps + 1) / ramp_steps
-    state = np.zeros(size)
-    outputs = np.zeros(count)
-    for index in range(1, count):
-        state = phi @ state + gamma_0 * inputs[index - 1] + gamma_1 * inputs[index]
-        outputs[index] = c @ state
-    times = np.arange(count) * step
-    crossings = []
-    for fraction in fractions:
-        reached = np.flatnonzero(outputs >= fraction)
-        if reached.size == 0:
-            raise CeffError(f"grid response never reaches {fraction:g} of the swing within {end:.6g} s")
-        index = reached[0]
-        if index == 0:
-            crossings.append(0.0)
-            continue
-        low, high = outputs[index - 1], outputs[index]
-        crossings.append(float(times[index - 1] + (fraction - low) / (high - low) * step))
-    return crossings
-
-
-def _figures(crossings: list[float], start: float, levels: Thresholds) -> tuple[float, float]:
-    threshold, lower, upper = crossings
-    return start + threshold, (upper - lower) / levels.derate
-
-
-def waveform_figures(transfer: Transfer, source: Source, threshold: float, levels: Thresholds,
+def two_pole_figures(response: wire.Response, pin_delay: float, pin_slew: float, levels: Thresholds,
                      edge: str) -> tuple[float, float]:
-    """Crossing of the threshold, from the driver input's crossing, and slew."""
+    """A sink's two poles driven by the saturated ramp that has the pin's delay and slew."""
     lower, upper = _slew_span(levels, edge)
-    fractions = (levels.rising(threshold, edge), lower, upper)
-    return _figures([transfer.crossing(fraction, source.transition) for fraction in fractions], source.start,
-                    levels)
-
-
-def sink_figures(pin: Transfer, response: wire.Response, source: Source, levels: Thresholds,
-                 edge: str) -> tuple[float, float, str]:
-    cascade = series(pin, response)
-    if cascade is not None:
-        delay, slew = waveform_figures(cascade, source, levels.sink, levels, edge)
-        return delay, slew, "closed form"
-    lower, upper = _slew_span(levels, edge)
-    fractions = (levels.rising(levels.sink, edge), lower, upper)
-    delay, slew = _figures(grid_crossings(pin, response, source.transition, fractions), source.start, levels)
-    return delay, slew, "grid"
+    transition = pin_slew * levels.derate / (upper - lower)
+    start = pin_delay - levels.rising(levels.driver, edge) * transition
+    try:
+        crossings = [response.crossing(fraction, transition)
+                     for fraction in (levels.rising(levels.sink, edge), lower, upper)]
+    except wire.WireError as error:
+        raise CeffError(str(error)) from None
+    return start + crossings[0], (crossings[2] - crossings[1]) / levels.derate
 
 
 # NET RESULTS
@@ -628,7 +482,8 @@ class SinkResult:
     slew: float
     elmore: float
     elmore_delay: float
-    method: str
+    two_pole_delay: float
+    two_pole_slew: float
 
 
 @dataclass(frozen=True)
@@ -642,65 +497,102 @@ class EdgeResult:
     driver_resistance: float
     ceff: float
     steps: int
-    source: Source
+    output_capacitance: float
+    start: float
     table_delay: float
     table_slew: float
+    second_capacitance: float
+    tail_resistance: float
+    join: float
+    later: float
     pin_delay: float
     pin_slew: float
     sinks: tuple[SinkResult, ...]
-    factor: float = 1.0
     flags: tuple[str, ...] = field(default=())
 
 
-def edge_delays(tree: RcTree, model: wire.NetModel, tables: DriverTables, levels: Thresholds, edge: str,
-                input_slew: float, factor: float = 1.0, flags: tuple[str, ...] = ()) -> EdgeResult:
+def tree_figures(waveform: modal.Waveform, node: int, threshold: float, levels: Thresholds,
+                 edge: str) -> tuple[float, float]:
+    """Crossing of the threshold, from the driver input's crossing, and slew, of one node of the tree."""
+    lower, upper = _slew_span(levels, edge)
+    try:
+        crossings = [waveform.crossing(node, fraction) for fraction in (levels.rising(threshold, edge), lower, upper)]
+    except modal.ModalError as error:
+        raise CeffError(str(error)) from None
+    return crossings[0], (crossings[2] - crossings[1]) / levels.derate
+
+
+def edge_delays(tree: RcTree, model: wire.NetModel, tables: DriverTables, current: OutputCurrent,
+                levels: Thresholds, edge: str, input_slew: float, flags: tuple[str, ...] = ()) -> EdgeResult:
     net = tree.net
     if edge not in EDGES:
         raise CeffError(f"net {net}: edge {edge!r} is not rise or fall")
     if not math.isfinite(input_slew) or input_slew < 0:
         raise CeffError(f"net {net}: input slew {input_slew!r}")
+    capacitance = np.array(model.capacitance, dtype=float)
+    if capacitance.shape != (len(tree.nodes),):
+        raise CeffError(f"net {net}: the net model holds {capacitance.size} node capacitances for "
+                        f"{len(tree.nodes)} nodes")
     total = model.total_capacitance
-    resistance = driver_resistance(tables, edge, input_slew, total, levels, net, factor)
+    resistance = driver_resistance(tables, edge, input_slew, total, levels, net)
     load = classify(model.pi, resistance, net)
-    iteration = iterate(load, resistance, tables, edge, input_slew, levels, net)
-    flags = [*flags, *outside(tables, input_slew, total, "total capacitance"),
-             *outside(tables, input_slew, iteration.capacitance, "Ceff")]
-    if iteration.source.stepped:
-        flags.append("step source, the table slew is below a step's")
+    drive = iterate_current(load, tables, current, edge, input_slew, levels, net)
 
-    pin = pin_transfer(load, resistance)
-    pin_delay, pin_slew = waveform_figures(pin, iteration.source, levels.driver, levels, edge)
+    # Whole tree behind the measured current
+    middle, later = levels.rising(levels.driver, edge), later_fraction(levels, edge)
+    try:
+        network = modal.network(tree, capacitance, resistance)
+        waveform = current_waveform(with_pin(network, drive.own), drive.start,
+                                    current_pieces(current, edge, 0.0, net))
+        join = waveform.crossing(0, middle)
+        crossing = waveform.crossing(0, later)
+
+        # The tree's own charge, without the driver's apparent capacitance at the pin
+        held = network.capacitance @ waveform.nodes(crossing) - network.capacitance @ waveform.nodes(join)
+        second = float(held) / (later - middle)
+    except modal.ModalError as error:
+        raise CeffError(str(error)) from None
+    tail_resistance = (1.0 - middle) * current.vdd / float(current.current(edge, middle))
+
+    flags = [*flags, *outside(tables, input_slew, total, "total capacitance"),
+             *outside(tables, input_slew, drive.capacitance, "Ceff1"),
+             *outside(tables, input_slew, second, "Ceff2")]
+    if second < drive.capacitance:
+        flags.append("Ceff2 below Ceff1")
+
+    pin_delay, pin_slew = tree_figures(waveform, 0, levels.driver, levels, edge)
     sinks = []
     for connection, figures in zip(tree.sinks, model.sinks):
-        delay, slew, method = sink_figures(pin, figures.response, iteration.source, levels, edge)
-        for name, value in (("delay", delay), ("slew", slew)):
+        delay, slew = tree_figures(waveform, figures.node, levels.sink, levels, edge)
+        two_pole_delay, two_pole_slew = two_pole_figures(figures.response, pin_delay, pin_slew, levels, edge)
+        for name, value in (("delay", delay), ("slew", slew), ("two-pole delay", two_pole_delay),
+                            ("two-pole slew", two_pole_slew)):
             if not math.isfinite(value):
                 raise CeffError(f"net {net}: sink {connection.name} {edge} {name} is {value!r}")
         sinks.append(SinkResult(connection.name, connection.cell, connection.pin, delay, slew, figures.elmore,
-                                pin_delay + figures.elmore, method))
-    return EdgeResult(net, edge, input_slew, total, model.pi, load, resistance, iteration.capacitance,
-                      iteration.steps, iteration.source, iteration.table_delay, iteration.table_slew, pin_delay,
-                      pin_slew, tuple(sinks), factor, tuple(dict.fromkeys(flags)))
+                                pin_delay + figures.elmore, two_pole_delay, two_pole_slew))
+    return EdgeResult(net, edge, input_slew, total, model.pi, load, resistance, drive.capacitance, drive.steps,
+                      drive.own, drive.start, drive.table_delay, drive.table_slew, second, tail_resistance,
+                      join, crossing, pin_delay, pin_slew, tuple(sinks),
+                      tuple(dict.fromkeys(flags)))
 
 
-def net_delays(tree: RcTree, header: liberty.LibraryHeader, corner: str, input_slew: float,
-               tables: DriverTables | None = None, calibration: Path = CALIBRATION) -> dict[str, EdgeResult]:
+def net_delays(tree: RcTree, header: liberty.LibraryHeader, current: OutputCurrent, input_slew: float,
+               tables: DriverTables | None = None) -> dict[str, EdgeResult]:
     """Both edges of a net that our Liberty's clkbuf_8 drives, sinks loaded as our Liberty says."""
     if tree.driver.cell != kit.DRIVER:
         raise CeffError(f"net {tree.net}: driven by {tree.driver.cell or tree.driver.name}, not {kit.DRIVER}")
     tables = tables or driver_tables(header)
-    factors = read_calibration(calibration).get((corner, tables.cell), {})
-    return {edge: loaded_edge_delays(tree, header, tables, edge, input_slew, factors.get(edge, 1.0))
-            for edge in EDGES}
+    return {edge: loaded_edge_delays(tree, header, tables, current, edge, input_slew) for edge in EDGES}
 
 
-def loaded_edge_delays(tree: RcTree, header: liberty.LibraryHeader, tables: DriverTables, edge: str,
-                       input_slew: float, factor: float) -> EdgeResult:
-    """One edge of the net with its sinks loaded as our Liberty says and the given Rd factor."""
+def loaded_edge_delays(tree: RcTree, header: liberty.LibraryHeader, tables: DriverTables,
+                       current: OutputCurrent, edge: str, input_slew: float) -> EdgeResult:
+    """One edge of the net with its sinks loaded as our Liberty says."""
     loads, flags = sink_loads(tree, header, edge)
     try:
         model = wire.analyse(tree, loads)
     except wire.WireError as error:
         raise CeffError(str(error)) from None
-    return edge_delays(tree, model, tables, rcdeck.thresholds(header, edge), edge, input_slew, factor,
+    return edge_delays(tree, model, tables, current, rcdeck.thresholds(header, edge), edge, input_slew,
                        tuple(flags))

@@ -7,12 +7,12 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from . import (bench, cases, cbcm, ceff, characterise, compare, corners, drivercheck, kit, liberty, libwrite,
-               netcheck, netlist, nets, ngspice, nldm, rcdeck, reference, sinkcheck, sinks, spef, studies, table,
-               verilog, wire, wirecheck)
+               modal, netcheck, netlist, nets, ngspice, nldm, outputcurrent, rcdeck, reference, sinkcheck, sinks, spef,
+               studies, table, verilog, wire, wirecheck)
 
 ERRORS = (bench.BenchError, cbcm.MethodError, cbcm.StateError, ceff.CeffError, characterise.CharacteriseError,
           compare.CompareError, kit.KitError, liberty.LibertyError, libwrite.LibraryWriteError,
-          netlist.NetlistError, nets.NetsError, ngspice.SimulationError, nldm.NldmError, cases.CaseError,
+          modal.ModalError, outputcurrent.OutputError, netlist.NetlistError, nets.NetsError, ngspice.SimulationError, nldm.NldmError, cases.CaseError,
           rcdeck.PlaybackError, reference.ReferenceError, sinks.SinkError, spef.SpefError, studies.StudiesError,
           table.TableError, verilog.VerilogError, wire.WireError, KeyError)
 WRITTEN_VIEW = characterise.WRITTEN_VIEW
@@ -65,6 +65,8 @@ def do_characterise(arguments) -> int:
 
 def do_driver(arguments) -> int:
     summary = nldm.characterise(arguments.corner, arguments.jobs, command=command_line())
+    current = outputcurrent.characterise(arguments.corner, command=command_line())
+    print(f"output current sweeps = {len(current['edges'])} in {current['wall_seconds']} s")
     print(f"processes = {summary['processes']}")
     print(f"wall_seconds = {summary['wall_seconds']}")
     return 0
@@ -153,22 +155,21 @@ def do_reference(arguments) -> int:
     return 0
 
 
-def do_calibrate(arguments) -> int:
+def do_loop(arguments) -> int:
     written = liberty.read_header(library_path(arguments.corner), characterise.built_cells())
     listed = nets.listed_cases(CASES, ROUTED)
-    references = nets.read_references(arguments.corner, listed)
-    chosen = netcheck.calibrate(listed, references, written, arguments.corner)
-    text = netcheck.calibration_text(arguments.corner, kit.DRIVER, chosen, command_line())
-    ceff.CALIBRATION.write_text(text)
-    for edge, (factor, value, where) in chosen.items():
-        print(f"{edge}_factor = {factor:.2f}  (tuning worst ratio {value:.3f} at {where})")
-    print(f"wrote {ceff.CALIBRATION}")
+    summary = nets.run_loop(arguments.corner, listed, written, arguments.jobs, command=command_line())
+    refused = [name for name in listed if isinstance(nets.read_models(arguments.corner, {name: listed[name]})[name], str)]
+    print(f"cases = {len(listed)}, refused = {len(refused)}")
+    print(f"process_seconds = {summary['process_seconds']}")
+    print(f"wall_seconds = {summary['wall_seconds']}")
     return 0
 
 
-DCALC_COLUMNS = ("net", "edge", "sink", "cell", "pin", "delay_ps", "slew_ps", "elmore_delay_ps", "input_slew_ps",
-                 "total_ff", "ceff_ff", "rd_ohm", "load", "pi_near_ff", "pi_resistance_ohm", "pi_far_ff",
-                 "pin_delay_ps", "pin_slew_ps", "flags")
+DCALC_COLUMNS = ("net", "edge", "sink", "cell", "pin", "delay_ps", "slew_ps", "elmore_delay_ps", "two_pole_delay_ps",
+                 "two_pole_slew_ps", "input_slew_ps", "total_ff", "ceff1_ff", "ceff2_ff", "tail_ohm", "output_ff",
+                 "rd_ohm", "load", "pi_near_ff", "pi_resistance_ohm", "pi_far_ff", "pin_delay_ps", "pin_slew_ps",
+                 "flags")
 
 
 def dcalc_rows(results: dict[str, ceff.EdgeResult]) -> list[dict]:
@@ -179,8 +180,12 @@ def dcalc_rows(results: dict[str, ceff.EdgeResult]) -> list[dict]:
                 "net": result.net, "edge": edge, "sink": sink.name, "cell": sink.cell, "pin": sink.pin,
                 "delay_ps": f"{sink.delay * 1e12:.3f}", "slew_ps": f"{sink.slew * 1e12:.3f}",
                 "elmore_delay_ps": f"{sink.elmore_delay * 1e12:.3f}",
+                "two_pole_delay_ps": f"{sink.two_pole_delay * 1e12:.3f}",
+                "two_pole_slew_ps": f"{sink.two_pole_slew * 1e12:.3f}",
                 "input_slew_ps": f"{result.input_slew * 1e12:.3f}",
-                "total_ff": f"{result.total_capacitance * 1e15:.4f}", "ceff_ff": f"{result.ceff * 1e15:.4f}",
+                "total_ff": f"{result.total_capacitance * 1e15:.4f}", "ceff1_ff": f"{result.ceff * 1e15:.4f}",
+                "ceff2_ff": f"{result.second_capacitance * 1e15:.4f}", "tail_ohm": f"{result.tail_resistance:.2f}",
+                "output_ff": f"{result.output_capacitance * 1e15:.4f}",
                 "rd_ohm": f"{result.driver_resistance:.2f}", "load": result.load.kind,
                 "pi_near_ff": f"{result.pi.near * 1e15:.4f}", "pi_resistance_ohm": f"{result.pi.resistance:.3f}",
                 "pi_far_ff": f"{result.pi.far * 1e15:.4f}", "pin_delay_ps": f"{result.pin_delay * 1e12:.3f}",
@@ -197,7 +202,9 @@ def print_net(tree: spef.RcTree, module: verilog.Module, results: dict[str, ceff
         pi = result.pi
         print(f"{edge}: total {result.total_capacitance * 1e15:.3f} fF, pi {pi.near * 1e15:.3f} fF "
               f"{pi.resistance:.2f} ohm {pi.far * 1e15:.3f} fF taken as {result.load.kind.replace('_', ' ')}, "
-              f"Rd {result.driver_resistance:.1f} ohm, Ceff {result.ceff * 1e15:.3f} fF, "
+              f"Rd {result.driver_resistance:.1f} ohm, Ceff1 {result.ceff * 1e15:.3f} fF, "
+              f"Ceff2 {result.second_capacitance * 1e15:.3f} fF, tail {result.tail_resistance:.1f} ohm, "
+              f"output {result.output_capacitance * 1e15:.3f} fF, "
               f"pin delay {result.pin_delay * 1e12:.2f} ps, pin slew {result.pin_slew * 1e12:.2f} ps, "
               f"flags: {'; '.join(result.flags) or 'none'}")
     rows = dcalc_rows(results)
@@ -223,10 +230,12 @@ def do_dcalc(arguments) -> int:
         raise nets.NetsError(f"{design.source}: no net to time; skipped {reasons}")
     written = liberty.read_header(path, cells)
     tables = ceff.driver_tables(written)
+    current = outputcurrent.read_file(Path(arguments.output_current) if arguments.output_current
+                                      else outputcurrent.result_path(arguments.corner))
 
     rows = []
     for tree in selection.timed.values():
-        results = ceff.net_delays(tree, written, arguments.corner, arguments.input_slew * 1e-12, tables)
+        results = ceff.net_delays(tree, written, current, arguments.input_slew * 1e-12, tables)
         print_net(tree, module, results, arguments, path)
         rows += dcalc_rows(results)
         print()
@@ -262,7 +271,8 @@ def do_check(arguments) -> int:
     gates = [*compare.gates(results, chosen), compare.shipped_gate(results, WRITTEN_VIEW),
              *compare.receiver_gates(run, pins, chosen, (WRITTEN_VIEW, *STUDY_VIEWS), sweep),
              drivercheck.between_gate(driver), *drivercheck.count_gates(nldm.read_run(arguments.corner), driver_plan),
-             wirecheck.pi_gate(wires)]
+             wirecheck.pi_gate(wires, wirecheck.read_listed()),
+             wirecheck.listed_gate(wires, wirecheck.read_listed())]
     chosen_arcs = sinks.built_arcs()
     sink_results = sinks.read_results(arguments.corner, chosen_arcs)
     gates += [sinkcheck.between_gate(sink_results),
@@ -275,9 +285,10 @@ def do_check(arguments) -> int:
                                    wirecheck.planned_counts(trees, written, transition))
     tables = ceff.driver_tables(written)
     references = nets.read_references(arguments.corner, listed)
-    models = nets.model_results(listed, written, arguments.corner, strict=False)
+    models = nets.read_models(arguments.corner, listed)
     gates += [netcheck.accuracy_gate(models, references, listed), netcheck.refused_gate(models, listed),
               netcheck.last_interval_gate(models, listed, tables), netcheck.grid_load_gate(models, listed, tables),
+              netcheck.shielded_gate(models, listed),
               *netcheck.count_gates(nets.read_run(arguments.corner), listed,
                                     netcheck.planned_counts(listed, written, tables, arguments.corner))]
     for gate in gates:
@@ -291,7 +302,7 @@ def do_check(arguments) -> int:
         print(line)
     for line in sinkcheck.miss_lines(sink_results):
         print(line)
-    for line in wirecheck.study_lines(wires):
+    for line in wirecheck.listed_lines(wires, wirecheck.read_listed()) + wirecheck.study_lines(wires):
         print(line)
     for line in netcheck.study_lines(models, references, listed):
         print(line)
@@ -352,10 +363,10 @@ def do_report(arguments) -> int:
 
     if "nets" in parts:
         written = liberty.read_header(library_path(arguments.corner), characterise.built_cells())
-        text = netcheck.report(nets.model_results(listed, written, arguments.corner),
+        text = netcheck.report(nets.read_models(arguments.corner, listed),
                                nets.read_references(arguments.corner, listed), nets.read_run(arguments.corner),
                                listed, ceff.driver_tables(written), arguments.corner, command_line(),
-                               ceff.read_calibration())
+                               nets.read_loop_run(arguments.corner))
         path = folder / "nets.md"
         compare.write_report(text, path)
         print(f"wrote {path}")
@@ -409,10 +420,16 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
     step.set_defaults(handler=do_reference)
 
+    step = commands.add_parser("loop", help="the effective-capacitance loop on every case, stored for check and report")
+    step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
+    step.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
+    step.set_defaults(handler=do_loop)
+
     step = commands.add_parser("dcalc", help="per-sink delay and slew of the nets that clkbuf_8 drives")
     step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
     step.add_argument("--input-slew", type=float, required=True, help="driver input slew in ps")
     step.add_argument("--liberty", help="our written Liberty (default: the build's of the corner)")
+    step.add_argument("--output-current", help="clkbuf_8's measured output current (default: the build's of the corner)")
     step.add_argument("--top", help="module of the Verilog (default: the one no other instantiates)")
     step.add_argument("--net", action="append",
                       help="time this net only, repeated for more than one (default: every net clkbuf_8 drives)")
@@ -422,7 +439,6 @@ def parser() -> argparse.ArgumentParser:
     step.set_defaults(handler=do_dcalc)
 
     for name, handler, text in (("lib", do_lib, "write our Liberty from the results"),
-                                ("calibrate", do_calibrate, "choose the Rd factors on the tuning trees"),
                                 ("check", do_check, "run our own gates on the results"),
                                 ("report", do_report,
                                  "write reports/CORNER/receivers.md, driver.md, sinks.md, wires.md and nets.md")):

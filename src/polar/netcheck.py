@@ -1,7 +1,7 @@
 import math
 import statistics
 
-from . import ceff, compare, nets, nldm, reference, spef
+from . import ceff, compare, nets, nldm, reference
 from .cases import Case
 from .compare import CompareError, Counts, Gate, _get, _number, run_counts, short, worst
 from .liberty import LibraryHeader
@@ -17,8 +17,8 @@ RELATIVE_BOUND = 0.05
 # Ceff of the rising edge within this share of a grid load counts as on it
 GRID_LOAD_SHARE = 0.005
 
-# Rd factors tried by the calibration, as hundredths
-FACTOR_STEPS = range(30, 151, 5)
+# A shielded case keeps Ceff1 below this share of its total capacitance on at least one edge
+SHIELDED_SHARE = 0.4
 
 
 def error_ratio(value: float, reference: float) -> float:
@@ -83,6 +83,32 @@ def elmore_items(models, references, cases, split: str | None) -> list[tuple[flo
     return items
 
 
+def two_pole_items(models, references, cases, split: str | None) -> list[tuple[float, str]]:
+    """The pi and each sink's two poles from the first source, with no tail, against the reference."""
+    items = []
+    for name, edge, sink, figures in _pairs(models, references, cases, split):
+        for figure in FIGURES:
+            where = f"{name} {sink.name} {edge} {figure}"
+            measured = _number(_get(figures, [figure], where), where)
+            items.append((error_ratio(getattr(sink, f"two_pole_{figure}"), measured), where))
+    return items
+
+
+def pin_slew_items(models, references, cases) -> list[tuple[float, str]]:
+    """Relative error of the pin slew, by case and edge."""
+    items = []
+    for name in _chosen(cases, None):
+        if isinstance(models.get(name), str):
+            continue
+        for edge in EDGES:
+            where = f"{name} {edge} pin slew"
+            measured = _number(_get(references[name], ["edges", edge, "pin", "slew"], name), where)
+            if not measured > 0:
+                raise CompareError(f"{where}: reference slew {measured!r}")
+            items.append(((models[name][edge].pin_slew - measured) / measured, where))
+    return items
+
+
 # GATES
 
 def accuracy_gate(models, references, cases) -> Gate:
@@ -99,12 +125,33 @@ def refused_gate(models, cases) -> Gate:
 def study_lines(models, references, cases) -> list[str]:
     lines = []
     tuning, where = _worst(sink_items(models, references, cases, "tuning"), "tuning")
-    lines.append(f"per_sink_tuning_worst_ratio = {tuning:.4g}  (reported beside, the factors were chosen on "
+    lines.append(f"per_sink_tuning_worst_ratio = {tuning:.4g}  (reported beside, the loop's form was chosen on "
                  f"these trees, at {where})")
     for split in ("held_out", "tuning"):
         value, where = _worst(elmore_items(models, references, cases, split), split)
         lines.append(f"elmore_only_{split}_worst_ratio = {value:.4g}  (study, not gated, at {where})")
+        value, where = _worst(two_pole_items(models, references, cases, split), split)
+        lines.append(f"two_pole_{split}_worst_ratio = {value:.4g}  (study, not gated, at {where})")
     return lines
+
+
+def shielded_gate(models, cases) -> Gate:
+    """Shielded cases whose Ceff1 stays at or above the share of the total on both edges."""
+    chosen = [name for name, case in cases.items() if case.family == nets.SHIELDED]
+    if not chosen:
+        raise CompareError(f"no case of the {nets.SHIELDED} family")
+    misses = []
+    for name in chosen:
+        if name not in models:
+            raise CompareError(f"case {name}: no model result")
+        if isinstance(models[name], str):
+            misses.append(models[name])
+            continue
+        shares = {edge: models[name][edge].ceff / models[name][edge].total_capacitance for edge in EDGES}
+        if min(shares.values()) >= SHIELDED_SHARE:
+            misses.append(f"{name} Ceff1 {shares['rise']:.3f} (rise) and {shares['fall']:.3f} (fall) of the total")
+    where = ", ".join(misses) if misses else f"{len(chosen)} cases below {SHIELDED_SHARE:g} of the total on an edge"
+    return Gate("shielded_cases_outside", len(misses), where, 0)
 
 
 def last_interval_gate(models, cases, tables: ceff.DriverTables) -> Gate:
@@ -186,61 +233,6 @@ def count_gates(run: dict, cases, planned: Counts) -> list[Gate]:
     return compare.count_gates("reference", counted, planned)
 
 
-# CALIBRATION
-
-def _edge_worst(name: str, case: Case, tree: spef.RcTree, reference: dict, written: LibraryHeader,
-                tables: ceff.DriverTables, corner: str, edge: str, factor: float) -> tuple[float, str]:
-    result = ceff.loaded_edge_delays(tree, written, tables, edge, nets.case_slew(case, tables, corner), factor)
-    items = []
-    for sink in result.sinks:
-        figures = reference["edges"][edge]["sinks"][sink.name]
-        for figure in FIGURES:
-            items.append((error_ratio(getattr(sink, figure), figures[figure]),
-                          f"{name} {sink.name} {edge} {figure}"))
-    return worst(items)
-
-
-def calibrate(cases: dict[str, Case], references: dict[str, dict], written: LibraryHeader,
-              corner: str) -> dict[str, tuple[float, float, str]]:
-    """Per edge, the factor of least worst ratio over the tuning trees; a tie goes to the factor nearer 1."""
-    tables = ceff.driver_tables(written)
-    tuning = {name: case for name, case in cases.items() if case.split == "tuning"}
-    if not tuning:
-        raise CompareError("no tuning cases to calibrate on")
-    trees = {name: nets.case_tree(case) for name, case in tuning.items()}
-    chosen = {}
-    for edge in EDGES:
-        best = None
-        for step in FACTOR_STEPS:
-            factor = step / 100
-            try:
-                value, where = worst([_edge_worst(name, case, trees[name], references[name], written, tables,
-                                                  corner, edge, factor) for name, case in tuning.items()])
-            except ceff.CeffError as error:
-                value, where = math.inf, str(error)
-            key = (value, abs(factor - 1))
-            if best is None or key < best[0]:
-                best = (key, factor, where)
-        if not math.isfinite(best[0][0]):
-            raise CompareError(f"{edge}: the loop refused every factor on the tuning trees, the last at {best[2]}")
-        chosen[edge] = (best[1], best[0][0], best[2])
-    return chosen
-
-
-def calibration_text(corner: str, cell: str, chosen: dict[str, tuple[float, float, str]], command: str) -> str:
-    lines = [f"# Generated by `{command}` (polar.netcheck) from the reference run of the tuning trees. "
-             "Do not edit.",
-             f"# Each factor is the one of {FACTOR_STEPS.start / 100:.2f} to {(FACTOR_STEPS.stop - 1) / 100:.2f} "
-             f"in steps of {FACTOR_STEPS.step / 100:.2f} with the least worst per-sink ratio on those trees.",
-             f"[{corner}.{cell}]"]
-    for edge in EDGES:
-        lines.append(f"{edge} = {chosen[edge][0]:.2f}")
-    for edge in EDGES:
-        factor, value, where = chosen[edge]
-        lines.append(f"# {edge}: tuning worst ratio {value:.3f} at {where}")
-    return "\n".join(lines) + "\n"
-
-
 # REPORT
 
 def _ps(value: float) -> str:
@@ -261,21 +253,26 @@ def family_rows(models, references, cases) -> list[str]:
             if not chosen:
                 continue
             ours = sink_items(models, references, chosen, None)
+            if not ours:
+                rows.append(f"| {family} | {split} | refused | | | | | | {', '.join(chosen)} |")
+                continue
             elmore = elmore_items(models, references, chosen, None)
+            two_pole = two_pole_items(models, references, chosen, None)
+            pin = max(pin_slew_items(models, references, chosen), key=lambda item: abs(item[0]))
             value, where = worst(ours)
             rows.append(f"| {family} | {split} | {value:.2f} | "
                         f"{statistics.median(item[0] for item in ours):.2f} | "
-                        f"{worst(elmore)[0]:.2f} | {statistics.median(item[0] for item in elmore):.2f} | {where} |")
+                        f"{worst(elmore)[0]:.2f} | {statistics.median(item[0] for item in elmore):.2f} | "
+                        f"{worst(two_pole)[0]:.2f} | {100 * pin[0]:+.1f}% | {where} |")
     return rows
 
 
 def report(models, references, run: dict, cases: dict[str, Case], tables: ceff.DriverTables, corner: str,
-           command: str, calibration: dict) -> str:
+           command: str, loop: dict) -> str:
     gate = accuracy_gate(models, references, cases)
     others = [refused_gate(models, cases), last_interval_gate(models, cases, tables),
-              grid_load_gate(models, cases, tables)]
+              grid_load_gate(models, cases, tables), shielded_gate(models, cases)]
     counted = run_counts(run, "reference run summary")
-    factors = calibration.get((corner, tables.cell), {})
     lines = [
         f"# Clock nets at {corner}",
         "",
@@ -284,15 +281,17 @@ def report(models, references, run: dict, cases: dict[str, Case], tables: ceff.D
         f"{counted.processes} ngspice processes, one deck per case with both edges, running {counted.tran_runs} "
         f"trans over {counted.simulated_ns:.3f} ns of simulated time. `polar check` gates them against the plan.",
         "",
-        "Our figures come from `polar.ceff` on our written Liberty: the Thevenin driver fitted to our "
-        f"clkbuf_8 tables with Rd factors {factors.get('rise', 1.0):.2f} (rise) and "
-        f"{factors.get('fall', 1.0):.2f} (fall) from `polar calibrate` on the tuning trees, into the pi model, "
-        "and each sink's two-pole response, with each sink loaded by its receiver capacitance over the slew "
-        "window. The reference is our transistor-level deck of the same case: clkbuf_8's extracted netlist driven "
+        f"Our figures come from `{loop['command']}`, started {loop['started']}, which took "
+        f"{loop['wall_seconds']:.1f} s on {loop['workers']} workers. It runs `polar.ceff` on our written Liberty. "
+        "The driver is clkbuf_8's measured output current with an apparent capacitance that meets our tables' "
+        "slew, started so that a lumped Ceff1 meets their delay. Ceff1 is matched on the pi's charge, the whole "
+        "RC tree follows the same current, and every figure below is read from that whole-tree waveform. Each sink is loaded by its receiver capacitance "
+        "over the slew window. The reference is our transistor-level deck of the same case: clkbuf_8's extracted netlist driven "
         "by the library's driver waveform, the whole RC tree, and every sink as its extracted netlist in the "
         "state whose capacitance our Liberty carries. Delays run from the driver input's threshold crossing to "
         "the sink pin's, slews are between the slew thresholds over the derate, in ps. Elmore-only is the pin "
-        "delay of our model plus the sink's Elmore delay. A ratio is the error over max(2 ps, 5%).",
+        "delay of our model plus the sink's Elmore delay, and two-pole is the first source into the pi and "
+        "each sink's two poles. Both are reported, not gated. A ratio is the error over max(2 ps, 5%).",
         "",
         "## Gates and figures",
         "",
@@ -307,24 +306,31 @@ def report(models, references, run: dict, cases: dict[str, Case], tables: ceff.D
         lines.append(f"| {name} | {value} | not gated | {note.strip('()')} |")
 
     lines += ["", "## Families", "",
-              "| Family | Set | Worst ratio | Median ratio | Elmore-only worst | Elmore-only median | Worst at |",
-              "|---|---|---|---|---|---|---|", *family_rows(models, references, cases)]
+              "| Family | Set | Worst ratio | Median ratio | Elmore-only worst | Elmore-only median "
+              "| Two-pole worst | Pin slew error, worst | Worst at |",
+              "|---|---|---|---|---|---|---|---|---|", *family_rows(models, references, cases)]
 
     lines += ["", "## Nets", "",
-              "| Case | Set | Input slew | Edge | Total C (fF) | Ceff (fF) | Rd (ohm) | Load | Pin delay, ours / deck "
-              "| Pin slew, ours / deck | Flags |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| Case | Set | Input slew | Edge | Total C (fF) | Ceff1 (fF) | Ceff2 (fF) | Rd (ohm) | Tail (ohm) "
+              "| Load | Pin delay, ours / deck | Pin slew, ours / deck | Flags |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, case in cases.items():
+        if isinstance(models[name], str):
+            lines.append(f"| {name} | {case.split} | | | | | | | | | | | {models[name]} |")
+            continue
         for edge in EDGES:
             result, pin = models[name][edge], references[name]["edges"][edge]["pin"]
             lines.append(
                 f"| {name} | {case.split} | {_ps(result.input_slew)} | {edge} "
                 f"| {result.total_capacitance / FEMTO:.2f} | {result.ceff / FEMTO:.2f} "
-                f"| {result.driver_resistance:.0f} | {result.load.kind.replace('_', ' ')} "
+                f"| {result.second_capacitance / FEMTO:.2f} | {result.driver_resistance:.0f} "
+                f"| {result.tail_resistance:.0f} | {result.load.kind.replace('_', ' ')} "
                 f"| {_ps(result.pin_delay)} / {_ps(pin['delay'])} | {_ps(result.pin_slew)} / {_ps(pin['slew'])} "
                 f"| {'; '.join(result.flags) or 'none'} |")
 
     for name in cases:
+        if isinstance(models[name], str):
+            continue
         lines += ["", f"### {name}", "",
                   "| Sink | Cell | Edge | State | Delay, ours / deck | Error | Elmore-only error | Slew, ours / deck "
                   "| Error |",

@@ -1,11 +1,13 @@
 import dataclasses
 import functools
 import json
+import multiprocessing
 import time
+from concurrent.futures import ProcessPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import ceff, characterise, corners, kit, ngspice, reference, spef, verilog
+from . import ceff, characterise, corners, kit, ngspice, outputcurrent, reference, spef, verilog, wire
 from .cases import Case, case_name, read_designs, read_split
 from .liberty import LibraryHeader
 
@@ -14,6 +16,7 @@ EDGES = ("rise", "fall")
 # Families with a rule of their own
 LAST_INTERVAL = "last_interval"
 GRID_LOAD = "grid_load"
+SHIELDED = "shielded"
 
 
 class NetsError(Exception):
@@ -110,20 +113,112 @@ def run_references(corner: str, cases: dict[str, Case], written: LibraryHeader, 
 
 # MODEL
 
-def model_results(cases: dict[str, Case], written: LibraryHeader, corner: str,
-                  calibration: Path = ceff.CALIBRATION, strict: bool = True) -> dict[str, dict | str]:
+def _case_result(name: str, case: Case, written: LibraryHeader, corner: str, tables: ceff.DriverTables,
+                 current: outputcurrent.OutputCurrent, strict: bool) -> dict | str:
+    try:
+        return ceff.net_delays(case_tree(case), written, current, case_slew(case, tables, corner), tables)
+    except ceff.CeffError as error:
+        if strict:
+            raise NetsError(f"case {name}: {error}") from None
+        return f"case {name}: {error}"
+
+
+def model_results(cases: dict[str, Case], written: LibraryHeader, corner: str, strict: bool = True,
+                  current: outputcurrent.OutputCurrent | None = None) -> dict[str, dict | str]:
     """Both edges of each case; without strict, a case the loop refuses gives its error as text."""
     tables = ceff.driver_tables(written)
+    current = current or outputcurrent.read(corner)
+    return {name: _case_result(name, case, written, corner, tables, current, strict) for name, case in cases.items()}
+
+
+# STORED LOOP
+
+def loop_folder(corner: str, root: Path = Path("build")) -> Path:
+    return root / "results" / corner / "loop"
+
+
+def loop_path(corner: str, root: Path = Path("build")) -> Path:
+    return loop_folder(corner, root) / "run.json"
+
+
+def edge_data(result: ceff.EdgeResult) -> dict:
+    return dataclasses.asdict(result)
+
+
+def _numbers(item, where: str) -> None:
+    for field in dataclasses.fields(item):
+        value = getattr(item, field.name)
+        if field.type in (float, "float") and (isinstance(value, bool) or not isinstance(value, (int, float))):
+            raise NetsError(f"{where}: {field.name} is {value!r}, not a number")
+
+
+def edge_result(data: dict, where: str) -> ceff.EdgeResult:
+    if not isinstance(data, dict):
+        raise NetsError(f"{where}: not a stored loop result: {data!r}")
+    try:
+        fields = dict(data)
+        fields["pi"] = wire.PiModel(**fields["pi"])
+        fields["load"] = ceff.Load(**fields["load"])
+        fields["sinks"] = tuple(ceff.SinkResult(**sink) for sink in fields["sinks"])
+        fields["flags"] = tuple(fields["flags"])
+        result = ceff.EdgeResult(**fields)
+    except (KeyError, TypeError, ValueError) as error:
+        raise NetsError(f"{where}: not a stored loop result: {error}") from None
+    for item in (result, result.pi, result.load, *result.sinks):
+        _numbers(item, where)
+    return result
+
+
+def _run_case(arguments):
+    name, case, written, corner, current = arguments
+    started = time.process_time()
+    result = _case_result(name, case, written, corner, ceff.driver_tables(written), current, False)
+    return result, time.process_time() - started
+
+
+def run_loop(corner: str, cases: dict[str, Case], written: LibraryHeader, workers: int,
+             root: Path = Path("build"), command: str = "") -> dict:
+    """Every case through the loop once, stored for the check, the report and the tests."""
+    started = time.monotonic()
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    current = outputcurrent.read(corner, root)
+    folder = loop_folder(corner, root)
+    loop_path(corner, root).unlink(missing_ok=True)
+    jobs = [(name, case, written, corner, current) for name, case in cases.items()]
+    with ProcessPoolExecutor(max_workers=max(1, workers), mp_context=multiprocessing.get_context("fork")) as pool:
+        outcomes = list(pool.map(_run_case, jobs))
+    seconds = {}
+    for name, (result, spent) in zip(cases, outcomes):
+        data = {"case": name, "refused": result} if isinstance(result, str) else \
+            {"case": name, "edges": {edge: edge_data(item) for edge, item in result.items()}}
+        characterise.write_json(folder / f"{name}.json", data)
+        seconds[name] = round(spent, 2)
+    summary = {"command": command, "started": stamp, "corner": corner, "cases": list(cases), "workers": workers,
+               "wall_seconds": round(time.monotonic() - started, 1),
+               "process_seconds": round(sum(seconds.values()), 1), "case_seconds": seconds}
+    characterise.write_json(loop_path(corner, root), summary)
+    return summary
+
+
+def read_loop_run(corner: str, root: Path = Path("build")) -> dict:
+    return _read_json(loop_path(corner, root), "loop run summary")
+
+
+def read_models(corner: str, cases: dict[str, Case], root: Path = Path("build")) -> dict[str, dict | str]:
+    """The stored loop results of the cases, a refused case as its error."""
     results = {}
-    for name, case in cases.items():
-        tree = case_tree(case)
-        try:
-            results[name] = ceff.net_delays(tree, written, corner, case_slew(case, tables, corner), tables,
-                                            calibration)
-        except ceff.CeffError as error:
-            if strict:
-                raise NetsError(f"case {name}: {error}") from None
-            results[name] = f"case {name}: {error}"
+    for name in cases:
+        path = loop_folder(corner, root) / f"{name}.json"
+        data = _read_json(path, f"loop result for case {name}")
+        if data.get("case") != name:
+            raise NetsError(f"{path}: holds case {data.get('case')!r}, not {name}")
+        if "refused" in data:
+            results[name] = str(data["refused"])
+            continue
+        edges = data.get("edges")
+        if not isinstance(edges, dict) or sorted(edges) != sorted(EDGES):
+            raise NetsError(f"{path}: edges {sorted(edges) if isinstance(edges, dict) else edges!r}, not rise and fall")
+        results[name] = {edge: edge_result(edges[edge], f"{path} {edge}") for edge in EDGES}
     return results
 
 

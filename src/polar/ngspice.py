@@ -63,6 +63,7 @@ class Deck:
     max_points: int = 0
     files: dict[str, str] = field(default_factory=dict)
     transients: tuple[Transient, ...] = ()
+    sweeps: int = 0
 
     @property
     def runs(self) -> int:
@@ -103,8 +104,8 @@ def render(name: str, folder: Path = TEMPLATES, **fields) -> str:
 # STEP LIMIT
 
 def check_steps(deck: Deck, limit: int = STEP_LIMIT) -> None:
-    if not deck.transients:
-        raise SimulationError(f"{deck.name}: the deck declares no tran")
+    if not deck.transients and not deck.sweeps:
+        raise SimulationError(f"{deck.name}: the deck declares no tran and no sweep")
     for transient in deck.transients:
         numbers = (transient.stop, transient.max_step)
         if not all(isinstance(value, (int, float)) and np.isfinite(value) and value > 0 for value in numbers):

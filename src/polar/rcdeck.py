@@ -15,6 +15,9 @@ START = 10e-12
 MAX_STEP = 0.05e-12
 SETTLE = 12
 
+# A case that settles slowly takes a longer step, so that its tran keeps to this many steps
+STEPS = 50_000
+
 # Two-pole realisation: each pole is a unit transconductance into 1 kohm and a capacitor
 REALISATION_RESISTANCE = 1e3
 
@@ -230,16 +233,17 @@ def case_deck(case: str, tree: spef.RcTree, header: LibraryHeader, transition: f
         measures += edge_measures
 
     stop = stop_time(models, transition)
-    text = ngspice.render("rctree", case=case, circuits="\n".join(circuits), step=_value(MAX_STEP),
-                          stop=_value(stop), max_step=_value(MAX_STEP), measures="\n".join(measures))
+    step = max(MAX_STEP, stop / STEPS)
+    text = ngspice.render("rctree", case=case, circuits="\n".join(circuits), step=_value(step),
+                          stop=_value(stop), max_step=_value(step), measures="\n".join(measures))
     count = len(tree.sinks)
     loops = {f"{edge}_{kind}_{figure}": count for edge in EDGES for kind in ("tree", "model")
              for figure in ("delay", "slew")}
     scalars = tuple(f"{edge}_{kind}_pin_{figure}" for edge in EDGES for kind in ("full", "pi")
                     for figure in ("delay", "slew"))
     deck = ngspice.Deck(f"rctree_{case}", text, scalars=scalars, loops=loops,
-                        max_points=int(2 * stop / MAX_STEP) + 1000,
-                        transients=(ngspice.Transient(stop, MAX_STEP),))
+                        max_points=int(2 * stop / step) + 1000,
+                        transients=(ngspice.Transient(stop, step),))
     return deck, models
 
 

@@ -323,6 +323,7 @@ class NetModel:
     admittance: tuple[float, float, float]
     pi: PiModel
     sinks: tuple[SinkModel, ...]
+    capacitance: tuple[float, ...] = ()
 
 
 def analyse(tree: RcTree, pin_capacitance: dict[str, float]) -> NetModel:
@@ -344,7 +345,8 @@ def analyse(tree: RcTree, pin_capacitance: dict[str, float]) -> NetModel:
         except WireError as error:
             raise WireError(f"net {tree.net}: sink {sink.name}: {error}") from None
         sinks.append(SinkModel(sink.name, node, float(delays[node]), (m1, m2, m3), response))
-    return NetModel(tree.net, float(capacitance.sum()), admittance, pi, tuple(sinks))
+    return NetModel(tree.net, float(capacitance.sum()), admittance, pi, tuple(sinks),
+                    tuple(float(value) for value in capacitance))
 
 
 def slowest(model: NetModel) -> SinkModel:

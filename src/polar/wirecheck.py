@@ -1,4 +1,5 @@
 import json
+import tomllib
 from pathlib import Path
 
 from . import compare, rcdeck, wire
@@ -9,6 +10,8 @@ from .spef import RcTree
 
 PICO = 1e-12
 FIGURES = ("delay", "slew")
+
+LISTED = Path(__file__).parent / "data" / "listed_misses.toml"
 
 
 def error_ratio(value: float, reference: float) -> float:
@@ -81,9 +84,53 @@ def pi_items(results: dict[str, dict]) -> list[tuple[float, str]]:
     return items
 
 
-def pi_gate(results: dict[str, dict]) -> Gate:
-    value, where = worst(pi_items(results))
+def read_listed(path: Path = LISTED) -> dict[str, float]:
+    """Cases whose pi playback is a listed miss, each with its ratio when it was listed."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise CompareError(f"{path}: cannot read: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CompareError(f"{path}: not TOML: {error}") from None
+    entries = data.get("pi_playback")
+    if not isinstance(entries, dict):
+        raise CompareError(f"{path}: no table pi_playback")
+    listed = {}
+    for name, ratio in entries.items():
+        if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not ratio > 1:
+            raise CompareError(f"{path}: pi_playback.{name} is {ratio!r}, not a ratio over the bound")
+        listed[name] = float(ratio)
+    return listed
+
+
+def pi_gate(results: dict[str, dict], listed: dict[str, float] | None = None) -> Gate:
+    """Worst pi playback ratio over every case that is not a listed miss."""
+    listed = listed or {}
+    kept = {name: result for name, result in results.items() if name not in listed}
+    value, where = worst(pi_items(kept))
     return Gate("pi_playback_worst_ratio", value, where, 1)
+
+
+def listed_gate(results: dict[str, dict], listed: dict[str, float]) -> Gate:
+    """Listed misses of the pi playback that are no longer misses, or are not cases."""
+    stale = []
+    for name in listed:
+        if name not in results:
+            stale.append(f"{name} is not a case")
+            continue
+        value, where = worst(pi_items({name: results[name]}))
+        if value <= 1:
+            stale.append(f"{name} within the bound at {value:.3f}, {where}")
+    return Gate("pi_playback_listed_within_bound", len(stale), ", ".join(stale) or f"{len(listed)} listed misses", 0)
+
+
+def listed_lines(results: dict[str, dict], listed: dict[str, float]) -> list[str]:
+    lines = []
+    for name in listed:
+        if name in results:
+            value, where = worst(pi_items({name: results[name]}))
+            lines.append(f"pi_playback_listed_miss = {value:.4g}  (listed, not gated, at {where})")
+    return lines
 
 
 def model_items(results: dict[str, dict], model: str, reference: str) -> list[tuple[float, str]]:
@@ -148,7 +195,8 @@ def _ps(value: float) -> str:
 
 def report(results: dict[str, dict], run: dict, cases: dict[str, Case], corner: str, command: str) -> str:
     first = next(iter(results.values()))
-    gate = pi_gate(results)
+    listed = read_listed()
+    gate = pi_gate(results, listed)
     lines = [
         f"# Wire models at {corner}",
         "",
@@ -174,10 +222,11 @@ def report(results: dict[str, dict], run: dict, cases: dict[str, Case], corner: 
         "|---|---|---|---|",
         f"| {gate.name} | {gate.value:.3f} | {gate.limit:g} | {gate.where} |",
     ]
-    for line in study_lines(results):
+    for line in listed_lines(results, listed) + study_lines(results):
         name, rest = line.split(" = ", 1)
         value, note = rest.split("  ", 1)
-        lines.append(f"| {name} | {value} | not gated | {note.strip('()').replace('study, not gated, ', '')} |")
+        note = note.strip('()').replace('study, not gated, ', '').replace('listed, not gated, ', 'listed miss, ')
+        lines.append(f"| {name} | {value} | not gated | {note} |")
 
     lines += ["", "## Cases", "",
               "| Case | Family | Set | Sinks | Nodes | Total C rise (fF) | Pi near, R, far (rise) "

@@ -2,17 +2,19 @@ import argparse
 import math
 import re
 import sys
+import tempfile
 from collections.abc import Callable
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from polar import kit
+from polar import kit, liberty, wire
 from polar.spef import Connection, Coupling, RcTree, Units, write
 
 GENERATOR = "tests/cases/make_cases.py"
 TREES = Path(__file__).resolve().parent / "trees"
+LIBERTY = Path(__file__).resolve().parents[2] / "lib" / "polar_hd__tt_025C_1v80.lib"
 
 NET = "clk"
 INPUT = "clk_in"
@@ -246,20 +248,92 @@ def driver_node(layers, branch: list[tuple[str, float]], stubs: list[float], off
     return builder
 
 
-def random_tree(layers, seed: int, count: int, longest: float) -> Builder:
-    """Each new sink hangs on a branch of random layer and length from a random existing wire node."""
-    generator = np.random.default_rng(seed)
-    builder = Builder(layers)
+def grow(builder: Builder, generator: np.random.Generator, root: int, count: int, longest: float) -> None:
+    """Each new sink hangs on a branch of random layer and length from root or a wire node grown after it."""
     for _ in range(count):
-        candidates = [position for position, name in enumerate(builder.nodes)
-                      if position == 0 or name.startswith(f"{NET}:")]
+        candidates = [root] + [position for position in range(root + 1, len(builder.nodes))
+                               if builder.nodes[position].startswith(f"{NET}:")]
         start = candidates[int(generator.integers(len(candidates)))]
         layer = ("met2", "met3")[int(generator.integers(2))]
         length = round(float(generator.uniform(10.0, longest)), 1)
         cell = kit.SINKS[int(generator.integers(len(kit.SINKS)))]
         stub = round(float(generator.uniform(1.0, 6.0)), 1)
         builder.sink(builder.wire(start, layer, length), cell, stub)
+
+
+def random_tree(layers, seed: int, count: int, longest: float) -> Builder:
+    builder = Builder(layers)
+    grow(builder, np.random.default_rng(seed), 0, count, longest)
     return builder
+
+
+def far_random(layers, seed: int, near: list[float], trunk: list[tuple[str, float]], count: int,
+               longest: float, offset: int) -> Builder:
+    """Near sinks on stubs at the driver, a trunk, then a random tree grown from the trunk's end."""
+    builder = Builder(layers)
+    for length, cell in zip(near, mix(len(near), offset)):
+        builder.sink(0, cell, length)
+    end = 0
+    for layer, length in trunk:
+        end = builder.wire(end, layer, length)
+    grow(builder, np.random.default_rng(seed), end, count, longest)
+    return builder
+
+
+# SHIELDING
+
+# Shielded rule, in ohms and shares of the net's capacitance
+SHIELD_RESISTANCE = 1000.0
+SHIELDED_SHARE = 0.6
+NEAR_RESISTANCE = 300.0
+WIRE_RESISTANCE = (2000.0, 5000.0)
+
+
+@dataclass(frozen=True)
+class Shielding:
+    share: float
+    nearest: float
+    wire_resistance: float
+
+
+def path_resistance(tree: RcTree) -> list[float]:
+    totals = [0.0] * len(tree.nodes)
+    for node in range(1, len(tree.nodes)):
+        totals[node] = totals[tree.parent[node]] + tree.resistance[node]
+    return totals
+
+
+def shielding(name: str, tree: RcTree, pins: dict[str, float]) -> Shielding:
+    """Share of the capacitance, pins included, behind SHIELD_RESISTANCE, nearest sink and summed branch R."""
+    try:
+        capacitance = wire.node_capacitance(tree, pins)
+    except wire.WireError as error:
+        raise CaseError(f"case {name}: {error}") from None
+    if not tree.sinks:
+        raise CaseError(f"case {name}: no sinks")
+    total = float(capacitance.sum())
+    if not total > 0:
+        raise CaseError(f"case {name}: total capacitance is {total!r}")
+
+    paths = path_resistance(tree)
+    behind = sum(float(value) for value, path in zip(capacitance, paths) if path >= SHIELD_RESISTANCE)
+    nearest = min(paths[tree.index(sink.name)] for sink in tree.sinks)
+    return Shielding(behind / total, nearest, float(sum(tree.resistance)))
+
+
+def check_shielded(name: str, tree: RcTree, pins: dict[str, float]) -> Shielding:
+    figures = shielding(name, tree, pins)
+    low, high = WIRE_RESISTANCE
+    if figures.share < SHIELDED_SHARE:
+        raise CaseError(f"case {name}: {figures.share:.1%} of the capacitance is behind "
+                        f"{SHIELD_RESISTANCE:.0f} ohm, below {SHIELDED_SHARE:.0%}")
+    if figures.nearest > NEAR_RESISTANCE:
+        raise CaseError(f"case {name}: the nearest sink is {figures.nearest:.1f} ohm from the driver, "
+                        f"beyond {NEAR_RESISTANCE:.0f} ohm")
+    if not low <= figures.wire_resistance <= high:
+        raise CaseError(f"case {name}: the wire's total resistance is {figures.wire_resistance:.1f} ohm, "
+                        f"outside {low:.0f} to {high:.0f} ohm")
+    return figures
 
 
 # CASES
@@ -313,13 +387,26 @@ def cases() -> list[Case]:
 
         # The trunk lengths put the rising edge's Ceff on the 74.49 fF and 21.32 fF loads of the driver's grid
         Case("grid_load_a", "grid_load", PICO, lambda layers: lopsided(
-            layers, [3.0], [("met3", 511.0)], [("met2", 120.0, [4.0] * 8)], 1)),
-        Case("grid_load_b", "grid_load", NANO, lambda layers: spine(layers, 95.4, [3.0] * 4, 2)),
+            layers, [3.0], [("met3", 498.4)], [("met2", 120.0, [4.0] * 8)], 1)),
+        Case("grid_load_b", "grid_load", NANO, lambda layers: spine(layers, 93.4, [3.0] * 4, 2)),
 
         Case("random_a", "random", PICO, lambda layers: random_tree(layers, 7, 5, 40.0)),
         Case("random_b", "random", NANO, lambda layers: random_tree(layers, 19, 9, 120.0)),
         Case("random_c", "random", NANO, lambda layers: random_tree(layers, 31, 14, 100.0)),
         Case("random_d", "random", PICO, lambda layers: random_tree(layers, 43, 20, 90.0)),
+
+        Case("shielded_a", "shielded", NANO, lambda layers: spine(
+            layers, 2900.0, [2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0] * 2, 0)),
+        Case("shielded_b", "shielded", PICO, lambda layers: lopsided(
+            layers, [10.0], [("met2", 800.0)], [("met2", 2000.0, [3.0, 6.0] * 5)], 3)),
+        Case("shielded_c", "shielded", PICO, lambda layers: lopsided(
+            layers, [4.0, 10.0], [("met2", 1600.0)], [("met2", 360.0, [3.0, 5.0, 7.0, 9.0])] * 3, 4)),
+        Case("shielded_d", "shielded", NANO, lambda layers: lopsided(
+            layers, [3.0], [("met2", 1550.0), ("met3", 150.0)], [("met2", 300.0, [2.0, 4.0, 6.0])] * 4, 2)),
+        Case("shielded_e", "shielded", NANO, lambda layers: far_random(
+            layers, 23, [4.0], [("met2", 1550.0)], 10, 250.0, 0)),
+        Case("shielded_f", "shielded", PICO, lambda layers: far_random(
+            layers, 11, [3.0, 8.0], [("met2", 1450.0)], 16, 200.0, 3)),
     ]
 
 
@@ -359,18 +446,33 @@ def split_toml(tuning: list[str], held_out: list[str]) -> str:
             f"held_out = {listing(held_out)}\n")
 
 
-def path_resistance(tree: RcTree) -> list[float]:
-    totals = [0.0] * len(tree.nodes)
-    for node in range(1, len(tree.nodes)):
-        totals[node] = totals[tree.parent[node]] + tree.resistance[node]
-    return totals
+def read_liberty(path: Path = LIBERTY) -> liberty.LibraryHeader:
+    # Parse into a scratch cache, because the default cache sits under build/ and the generator writes only cases
+    with tempfile.TemporaryDirectory() as cache:
+        try:
+            return liberty.read_header(path, liberty.cell_names(path), cache_dir=Path(cache))
+        except liberty.LibertyError as error:
+            raise CaseError(str(error)) from None
 
 
-def build(layers: dict[str, Layer]) -> dict[str, tuple[Case, Builder, RcTree]]:
+def edge_pins(name: str, tree: RcTree, header: liberty.LibraryHeader, edge: str) -> dict[str, float]:
+    try:
+        return wire.pin_capacitances(tree, header, edge)
+    except wire.WireError as error:
+        raise CaseError(f"case {name}: {error}") from None
+
+
+def build(layers: dict[str, Layer], header: liberty.LibraryHeader) -> dict[str, tuple[Case, Builder, RcTree]]:
     built = {}
     for case in cases():
         builder = case.build(layers)
-        built[case.name] = (case, builder, builder.tree(case.name))
+        tree = builder.tree(case.name)
+
+        # Shielded rule on each edge's pins
+        if case.family == "shielded":
+            for edge in wire.EDGES:
+                check_shielded(f"{case.name} ({edge})", tree, edge_pins(case.name, tree, header, edge))
+        built[case.name] = (case, builder, tree)
     return built
 
 
@@ -380,7 +482,7 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
 
     layers = read_layers(technology_lef())
-    built = build(layers)
+    built = build(layers, read_liberty())
     arguments.folder.mkdir(parents=True, exist_ok=True)
     for name, (case, builder, tree) in built.items():
         (arguments.folder / f"{name}.spef").write_text(write(tree, case.units, generator=GENERATOR))

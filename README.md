@@ -12,7 +12,7 @@ The receiver side, the driver's tables, the sinks' clock arcs, the wire models a
 - Each sink's function in Liberty (`ff`, `latch`, `statetable` with `clock_gating_integrated_cell`, `test_cell`), its pins, ranges and area.
 - A Yosys mapping test of a small design of our cells with every Liberty that the build writes.
 - The Liberty header front end, the ngspice runner, the CBCM bench, the direct reference deck, the AC reference deck, the leakage test and the Liberty writer.
-- The SPEF reader and writer, for one net or a whole design with escaped and bused names, 22 clock-tree cases with their Verilog and a tuning and held-out split, the 19 clock nets of a block routed by the OpenROAD flow as further held-out cases, and the Elmore delay, moments, two-pole response and pi model of each net.
+- The SPEF reader and writer, for one net or a whole design with escaped and bused names, 28 clock-tree cases with their Verilog and a tuning and held-out split, the 19 clock nets of a block routed by the OpenROAD flow as further held-out cases, and the Elmore delay, moments, two-pole response and pi model of each net.
 - CCS receiver capacitances of every measured input pin in the written Liberty, the effective-capacitance loop `polar.ceff`, `polar dcalc` for a design's SPEF and structural Verilog as the flow writes them, and one transistor-level reference deck per case.
 - One signoff bench per written cell, the planted faults X1 to X5, and a swapped `cell_rise` and `cell_fall` of the sink arcs.
 
@@ -25,12 +25,12 @@ The ss corner, the sinks' constraints and reset and set arcs, the STA layer and 
 3. `polar.cbcm` fills `spice/cbcm.sp` for a pin, and `polar.ngspice` runs it in a fresh folder under `build/runs/`. One ngspice process carries all states, branches and windows of a pin. The pin level steps across the swing, and the charge of each edge is integrated in the circuit. Every deck declares its trans, and the runner refuses one whose stop time over its maximum step is past its step limit before ngspice starts, and a run whose count of trans differs from the declared one.
 4. C(V) is the Savitzky-Golay derivative of Q(V). The pin capacitance of an edge is the integral of C(V) over the swing divided by VDD. `rise_capacitance` and `fall_capacitance` take the greatest over the side states, and the ranges take the least and greatest.
 5. `spice/direct.sp` drives the pin with one ramp and integrates its current over the same window, as the reference for gate A5. A copy of the edge-window deck with a leakage resistor is gate A6. `spice/ac.sp` gives ngspice's small-signal capacitance at DC bias, which is compared with the settled C(V) at three levels of each curve. These three run on the extracted view only, and in CI only on the pins of the sample in `src/polar/data/ci_sample.toml`, as does the settled window. The plain view runs the sweep alone, on the same sample. `make study` runs every study on every pin.
-6. `polar driver` measures clkbuf_8's tables with `polar.nldm` and `spice/nldm.sp`, one ngspice process per input transition of the kit's grid and of its midpoints, every load in a `.control` loop, and refines the grid.
+6. `polar driver` measures clkbuf_8's tables with `polar.nldm` and `spice/nldm.sp`, one ngspice process per input transition of the kit's grid and of its midpoints, every load in a `.control` loop, and refines the grid. It also sweeps clkbuf_8's output current with the input settled, one DC sweep an edge in `spice/output.sp` (`polar.outputcurrent`).
 7. `polar sinks` measures the sinks' clock arcs with `polar.sinks` and `spice/sinks.sp`, one ngspice process per cell running every state of its arcs in each tran, over the doubled grid, and refines each arc's grid as the driver's.
 8. `polar.libwrite` writes `build/lib/tt/polar_hd__tt_025C_1v80.lib`, with the driver's and the sinks' arcs where no cell of their grids misses the arc bound, and each measured input's receiver capacitances.
 9. `polar wires` reads every case of `tests/cases/trees/` and every clkbuf_8 net of the routed designs in `tests/cases/routed/designs.toml` with `polar.spef`, reduces it with `polar.wire` using the pin capacitances of the written Liberty, and plays the models back against the whole tree in ngspice through `polar.rcdeck`, one deck per case and no device models.
 10. `polar reference` runs `spice/reference.sp` for every case through `polar.reference`, one deck per case with both edges, the driver and every sink as transistor netlists.
-11. `polar.ceff` gives every sink its delay and slew from the written Liberty, with the Rd factors of `src/polar/data/calibration.toml`, which `polar calibrate` chooses on the tuning trees. `polar check` and `polar report` run it on every case.
+11. `polar loop` gives every sink of every case its delay and slew from the written Liberty and clkbuf_8's measured output current, on the whole RC tree (`doc/nets.md`), and stores them for `polar check` and `polar report`.
 12. `polar report` writes `reports/tt/receivers.md`, `reports/tt/driver.md`, `reports/tt/sinks.md`, `reports/tt/wires.md` and `reports/tt/nets.md`. After `make study` it writes the receivers' report to `reports/tt/study/receivers.md`.
 
 ## Fresh machine
@@ -40,7 +40,7 @@ Set `PDK_ROOT` to the folder that holds `sky130A`, then run
     make lib
     make check
 
-`make lib` creates `.venv`, installs the package with `pip install -e '.[test]'`, and runs `polar netlists`, `polar characterise --corner tt --view extracted --view plain`, `polar driver --corner tt`, `polar sinks --corner tt`, `polar lib --corner tt`, `polar wires --corner tt`, `polar reference --corner tt` and `polar report --corner tt`. It writes the Liberty and the reports above. `make cases` writes the clock-tree cases again from `tests/cases/make_cases.py`, which reads the kit's technology LEF.
+`make lib` creates `.venv`, installs the package with `pip install -e '.[test]'`, and runs `polar netlists`, `polar characterise --corner tt --view extracted --view plain`, `polar driver --corner tt`, `polar sinks --corner tt`, `polar lib --corner tt`, `polar wires --corner tt`, `polar reference --corner tt`, `polar loop --corner tt` and `polar report --corner tt`. It writes the Liberty and the reports above. `make cases` writes the clock-tree cases again from `tests/cases/make_cases.py`, which reads the kit's technology LEF.
 
 `make check` does the same, then runs pytest, `polar check --corner tt` and `signoff run signoff/polar.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which runs `make check` on a clean clone. `polar check` also holds each bench to its planned counts of processes, tran runs and simulated nanoseconds.
 
@@ -68,7 +68,7 @@ The package needs Python 3.11 or later with numpy, scipy, liberty-parser and mat
 | Path | Contents |
 |---|---|
 | `src/polar/` | the package (distribution polar-dcalc, import name polar), one module per stage |
-| `src/polar/data/` | cell descriptions for the writer, side states for the receiver bench and the sink arcs, the CI sample of the studies, and the loop's Rd factors (generated by `polar calibrate`) |
+| `src/polar/data/` | cell descriptions for the writer, side states for the receiver bench and the sink arcs, the CI sample of the studies, and the cases whose pi playback is a listed miss |
 | `spice/` | deck templates with named fields |
 | `signoff/` | `polar.toml`, the locked `polar.limits.toml`, and `pending` |
 | `lib/` | committed copy of the written Liberty |
