@@ -154,7 +154,7 @@ When a part lands, the last column of its rows changes from the pending key to t
    * - R26
      - ``spine_c`` rise. The source fitted into a lumped Ceff1 crosses 50% on the whole tree 19.5 ps after the table's delay.
      - high
-     - The source starts so that a lumped Ceff1 crosses the delay threshold at the table's delay, Ceff1 is matched on the pi's charge by then, and the whole tree's own delay crossing is the pin delay.
+     - The source starts so that a lumped Ceff1 crosses the delay threshold at the table's delay, Ceff1 is matched on the pi's charge by then, and the whole tree's own delay crossing is the pin delay. We tried the planned start, with the pi crossing at the table's delay. In a local run both starts gave the per-sink gate within 0.01 of each other (0.982 at the routed fixture), but the planned one put an ideal driver's pin delay 4% early on the R10 pi (13.87 ps against 14.48 ps in ngspice), where the lumped start is exact. So we kept the lumped start.
      - ``tests/test_ceff.py`` (the tree's delay crossing within a tenth of the bound of the table's delay on ``spine_c`` and ``last_interval_b``, both edges). All four are expected failures, the tree crossing 3.7 to 37.8 ps after the table's delay, since the pin delay is now the tree's own crossing and not the table's. They stand on ``signoff/pending`` as ``brief:R26-table-delay``, and the per-sink gate covers the delays themselves.
    * - R27
      - Worked pi of 28 fF, 1.6 kohm and 148 fF, rising. Three readings of the placement give a tail resistance of 1.22, 0.844 or 0.611 of Rd.

@@ -31,7 +31,6 @@ TREES = ROOT / "tests" / "cases" / "trees"
 ROUTED = ROOT / "tests" / "cases" / "routed" / "designs.toml"
 
 # The pieces' logarithms sum to two ulps over R ln 4, so an exactly ideal driver falls just below zero
-ROUNDING = "output_capacitance refuses the ideal driver's own capacitance of -2.5e-29 F at 80 fF as negative"
 
 
 # IDEAL DRIVER
@@ -103,8 +102,21 @@ def ideal_circuit(tmp_path, own: float) -> dict[str, float]:
 
 
 def exactly_ideal():
-    """The driver's own capacitance of 0, which output_capacitance refuses, and of 10 fF."""
-    return [pytest.param(0.0, marks=pytest.mark.xfail(strict=True, raises=ceff.CeffError, reason=ROUNDING)), OWN]
+    """The driver's own capacitance of 0, which the pieces' rounding leaves a hair below zero, and of 10 fF."""
+    return [0.0, OWN]
+
+
+@pytest.mark.parametrize("share, refused", [(0.9e-9, False), (1.1e-9, True)])
+def test_own_capacitance_rounding_limit(share, refused):
+    # 80 fF with the driver's own capacitance that far below zero
+    load = 80.0
+    tables = step_tables(-share * load, loads=[load / 2, load, 2 * load])
+    if refused:
+        with pytest.raises(ceff.CeffError, match="no capacitance of its own"):
+            ceff.output_capacitance(tables, linear_current(), "rise", 20 * PICO, load * FEMTO, LEVELS, "ideal")
+    else:
+        assert ceff.output_capacitance(tables, linear_current(), "rise", 20 * PICO, load * FEMTO, LEVELS,
+                                       "ideal") == 0.0
 
 
 @pytest.mark.parametrize("own", exactly_ideal())
@@ -538,3 +550,13 @@ def test_driver_table_of_one_load_fails():
     header = dataclasses.replace(header, cells={"one_load": reference}, templates={"one_load_2x1": template})
     with pytest.raises(ceff.CeffError, match="one_load cell_rise has an axis of one point"):
         ceff.driver_tables(header, "one_load")
+
+
+# MISMATCHED CURRENT
+
+def test_current_of_another_cell_fails(library, measured, listed):
+    other = OutputCurrent("sky130_fd_sc_hd__clkbuf_4", measured.corner, measured.vdd, measured.fractions,
+                          measured.currents)
+    tree = nets.case_tree(listed["resistor_a"])
+    with pytest.raises(ceff.CeffError, match="clkbuf_4's, the tables sky130_fd_sc_hd__clkbuf_8's"):
+        ceff.net_delays(tree, library, other, 50 * PICO)

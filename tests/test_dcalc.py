@@ -349,6 +349,14 @@ def test_output_current_that_grows_towards_the_rail_fails(run, tmp_path):
     failed(run(current_path=path), str(path), "fall current does not fall towards the rail between 0.39 and 0.4")
 
 
+
+def test_output_current_of_another_corner_fails(run, tmp_path):
+    data = current_data(SOURCE)
+    data["corner"] = "ss"
+    path = tmp_path / "ss.json"
+    path.write_text(json.dumps(data))
+    failed(run(current_path=path), "the output current was measured at ss, not at tt")
+
 # INPUT SLEW OF A CASE
 
 def slew_tables(index_1, time_scale=1.0) -> ceff.DriverTables:

@@ -15,6 +15,9 @@ BUFFER = "sky130_fd_sc_hd__clkbuf_8"
 FLOP = "sky130_fd_sc_hd__dfrtp_4"
 VDD = 1.8
 TREES = Path(__file__).resolve().parent / "cases" / "trees"
+ROUTED = Path(__file__).resolve().parent / "cases" / "routed" / "designs.toml"
+LIBRARY = Path(__file__).resolve().parent.parent / "lib" / "polar_hd__tt_025C_1v80.lib"
+BUILD = Path(__file__).resolve().parent.parent / "build"
 COMMITTED = Path(__file__).resolve().parents[1] / "lib" / "polar_hd__tt_025C_1v80.lib"
 REFUSED = "case resistor_z: net clk: driven by sky130_fd_sc_hd__clkbuf_4, not sky130_fd_sc_hd__clkbuf_8"
 
@@ -237,3 +240,12 @@ def test_missing_loop_run_summary_fails(tmp_path):
     path = nets.loop_path("tt", tmp_path)
     with pytest.raises(nets.NetsError, match=whole(path, ": no loop run summary")):
         nets.read_loop_run("tt", tmp_path)
+
+
+def test_current_of_another_corner_fails():
+    listed = nets.listed_cases(TREES, ROUTED)
+    header = liberty.read_header(LIBRARY, liberty.cell_names(LIBRARY))
+    measured = outputcurrent.read("tt", BUILD)
+    other = outputcurrent.OutputCurrent(measured.cell, "ss", measured.vdd, measured.fractions, measured.currents)
+    with pytest.raises(nets.NetsError, match="measured at ss, the cases run at tt"):
+        nets.model_results({"resistor_a": listed["resistor_a"]}, header, "tt", current=other)

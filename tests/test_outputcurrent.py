@@ -109,8 +109,6 @@ def test_check_refuses(name):
         outputcurrent.check(changed, "refused")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="check writes the current as np.float64(0.0) A, the repr of a numpy scalar")
 def test_refusal_gives_the_current_in_amperes():
     with pytest.raises(OutputError, match=re.escape("rise current 0.0 A at 0.8 of the swing")):
         outputcurrent.check(edited("rise", "currents", [1e-3, 0.5e-3, 0.0, -1e-6]), "refused")

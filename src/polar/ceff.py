@@ -21,6 +21,9 @@ CLASSIFY_LIMIT = 1e-3
 TOLERANCE = 1e-3
 MAX_STEPS = 50
 
+# Share of the load within which a negative apparent capacitance is taken as 0
+OWN_ROUNDING = 1e-9
+
 # Fractions of the swing where the straight pieces of the output current meet, and the least
 # piece above a start
 CURRENT_BREAKS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98)
@@ -386,6 +389,11 @@ def output_capacitance(tables: DriverTables, current: OutputCurrent, edge: str, 
     slew = tables.value("slew", edge, input_slew, load, f"net {net} {edge} output capacitance")
     time = current_time(current, edge, lower, upper, net)
     capacitance = slew * levels.derate / time - load
+
+    # The pieces' time rounds a few ulps over an exact one, so a driver of no capacitance of
+    # its own comes out a hair below zero
+    if -OWN_ROUNDING * load <= capacitance < 0:
+        capacitance = 0.0
     if not math.isfinite(capacitance) or capacitance < 0:
         raise CeffError(f"net {net}: {edge} the table's slew {slew:.6g} s at {load:.6g} F is below the measured "
                         f"current's {time * load:.6g} s, which leaves the driver no capacitance of its own")
@@ -429,10 +437,14 @@ def iterate_current(load: Load, tables: DriverTables, current: OutputCurrent, ed
 
     The source is the driver's measured output current with its apparent capacitance at
     Ceff1, started so that a lumped Ceff1 crosses the delay threshold at the table's delay.
+    Placing the start on the lumped load, not on the pi, keeps it where the driver itself
+    starts, so that a driver that is exactly a current and a capacitance gives its exact
+    waveform into any load.
     """
     middle = levels.rising(levels.driver, edge)
     rest = current_time(current, edge, 0.0, middle, net)
     pieces = current_pieces(current, edge, 0.0, net)
+    charged = pi_network(load, net).capacitance
     capacitance = load.total
     what = f"net {net} {edge} Ceff1"
     for step in range(1, limit + 1):
@@ -441,7 +453,7 @@ def iterate_current(load: Load, tables: DriverTables, current: OutputCurrent, ed
         start = delay - (capacitance + own) * rest
         try:
             waveform = current_waveform(with_pin(pi_network(load, net), own), start, pieces)
-            updated = float(pi_network(load, net).capacitance @ waveform.nodes(delay)) / middle
+            updated = float(charged @ waveform.nodes(delay)) / middle
         except modal.ModalError as error:
             raise CeffError(str(error)) from None
         if not math.isfinite(updated) or updated <= 0:
@@ -583,6 +595,8 @@ def net_delays(tree: RcTree, header: liberty.LibraryHeader, current: OutputCurre
     if tree.driver.cell != kit.DRIVER:
         raise CeffError(f"net {tree.net}: driven by {tree.driver.cell or tree.driver.name}, not {kit.DRIVER}")
     tables = tables or driver_tables(header)
+    if current.cell != tables.cell:
+        raise CeffError(f"net {tree.net}: the output current is {current.cell}'s, the tables {tables.cell}'s")
     return {edge: loaded_edge_delays(tree, header, tables, current, edge, input_slew) for edge in EDGES}
 
 

@@ -232,6 +232,9 @@ def do_dcalc(arguments) -> int:
     tables = ceff.driver_tables(written)
     current = outputcurrent.read_file(Path(arguments.output_current) if arguments.output_current
                                       else outputcurrent.result_path(arguments.corner))
+    if current.corner != arguments.corner:
+        raise outputcurrent.OutputError(f"the output current was measured at {current.corner}, "
+                                        f"not at {arguments.corner}")
 
     rows = []
     for tree in selection.timed.values():

@@ -128,6 +128,8 @@ def model_results(cases: dict[str, Case], written: LibraryHeader, corner: str, s
     """Both edges of each case; without strict, a case the loop refuses gives its error as text."""
     tables = ceff.driver_tables(written)
     current = current or outputcurrent.read(corner)
+    if current.corner != corner:
+        raise NetsError(f"the output current was measured at {current.corner}, the cases run at {corner}")
     return {name: _case_result(name, case, written, corner, tables, current, strict) for name, case in cases.items()}
 
 

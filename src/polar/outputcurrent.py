@@ -59,7 +59,7 @@ def check(data: dict, where: str) -> OutputCurrent:
             raise OutputError(f"{where}: {edge} fractions do not rise from 0 to 1")
         if np.any(y[:-1] <= 0):
             position = int(np.flatnonzero(y[:-1] <= 0)[0])
-            raise OutputError(f"{where}: {edge} current {y[position]!r} A at {x[position]:g} of the swing "
+            raise OutputError(f"{where}: {edge} current {float(y[position])!r} A at {x[position]:g} of the swing "
                               "does not drive the pin towards the rail")
         if np.any(np.diff(y) >= 0):
             position = int(np.flatnonzero(np.diff(y) >= 0)[0])

@@ -8,7 +8,7 @@ The driver is clkbuf_8's static output current with its input settled, measured 
 
 A lumped load C behind that current takes C times a fixed time per farad between two fractions of the swing. The table's slew at C is then met exactly when the pin also carries an apparent capacitance of the driver's own, the table's slew over that time less C. It holds the drain and overlap capacitance at the pin, and at small loads also the time that the input and the first stage still take to settle. On the grid loads of our tt Liberty at 50 ps it runs from 15.4 fF (rise) and 25.7 fF (fall) at the smallest load to 7.0 and 9.7 fF at the largest, in a local run of `ceff.output_capacitance` on this change's build.
 
-Time zero is the driver input's crossing of its input threshold. The source starts so that a lumped load crosses the output threshold at the table's delay.
+Time zero is the driver input's crossing of its input threshold. The source starts so that a lumped Ceff1 crosses the output threshold at the table's delay there. That is where the driver itself starts to move, so a driver that is exactly a current and a capacitance gives its exact waveform into any load.
 
 ## The loop
 
@@ -18,7 +18,7 @@ Time zero is the driver input's crossing of its input threshold. The source star
 4. The same source drives the whole tree, the apparent capacitance at the pin. The pin delay is the tree's own crossing of the output threshold, and every crossing of the pin and of each sink is read from this waveform.
 5. Ceff2 is the charge that the tree takes from the pin's delay crossing to the later slew threshold of the edge (`slew_upper` rising, `slew_lower` falling), over that span of the swing. It is reported and flagged where it is below Ceff1 or beyond the table. The tail resistance that we report is the measured current's resistance to the rail at the output threshold.
 
-Each piece of the source is solved on the whole tree from the state that the last one left, by the tree's modal decomposition. Branches below 1e-6 of Rd are merged into their parent, and nodes below 1e-9 of the total capacitance are removed by Kron reduction and follow the others. Each node's voltage is a sum of exponentials within a piece, and each crossing is bracketed on samples and found by root search, with no time grid. `polar loop` solves every case once a build, stores both edges in `build/results/CORNER/loop/`, and `polar check` and `polar report` read them.
+Each piece of the source is solved on the whole tree from the state that the last one left, by the tree's modal decomposition. Branches below 1e-6 of Rd are merged into their parent, and nodes below 1e-9 of the total capacitance are removed by Kron reduction and follow the others. Each node's voltage is a sum of exponentials within a piece, and each crossing is bracketed on samples and found by root search, with no time grid. `polar loop` solves every case once a build, stores both edges in `build/results/CORNER/loop/`, and `polar check` and `polar report` read them. In the local build of this change it took 40.5 s of process time over the 47 cases on 6 workers (7.3 s wall), 5.5 s for `last_interval_a`, the largest, and 3.5 s for the 19 routed nets together.
 
 Two figures are reported beside and not gated. The Elmore-only delay of a sink is the pin delay plus its Elmore delay. The two-pole figure drives the sink's two-pole response by the saturated ramp that has the pin's delay and slew.
 
@@ -102,7 +102,7 @@ Every other net is skipped, and the last lines count the skipped nets by reason.
 
 A net named by `--net` that is not in the SPEF, or that would be skipped, fails naming it and the reason. So does a run that finds no net to time. The SPEF and the Verilog must name the same pins on every timed net, and a cell that the two files give differently fails with both names.
 
-On the routed fixture, 118 nets of which 19 are timed, five runs on one core with the Liberty of the two-core CI build of a clean clone at 35a26ce took 1.03 to 1.64 s after imports, 11.6 to 18.4 nets per second, with the loop of that build. The loop of this change has not been timed on the fixture by `polar dcalc` yet. `polar loop` gives each case's process time in its run summary.
+On the routed fixture, 118 nets of which 19 are timed, three runs on one core with the committed Liberty and the output current of a local build of this change took 3.70 to 4.41 s after imports, 4.3 to 5.1 nets per second. The loop before this change did 11.6 to 18.4 nets per second on the same fixture. Most of the time goes into the thirteen pieces of the current, each a decomposition and a root search on the tree. `polar loop` gives each case's process time in its run summary.
 
 ## Planted fault
 
