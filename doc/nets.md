@@ -18,7 +18,7 @@ Time zero is the driver input's crossing of its input threshold. The source star
 4. The same source drives the whole tree, the apparent capacitance at the pin. The pin delay is the tree's own crossing of the output threshold, and every crossing of the pin and of each sink is read from this waveform.
 5. Ceff2 is the charge that the tree takes from the pin's delay crossing to the later slew threshold of the edge (`slew_upper` rising, `slew_lower` falling), over that span of the swing. It is reported and flagged where it is below Ceff1 or beyond the table. The tail resistance that we report is the measured current's resistance to the rail at the output threshold.
 
-Each piece of the source is solved on the whole tree from the state that the last one left, by the tree's modal decomposition. Branches below 1e-6 of Rd are merged into their parent, and nodes below 1e-9 of the total capacitance are removed by Kron reduction and follow the others. Each node's voltage is a sum of exponentials within a piece, and each crossing is bracketed on samples and found by root search, with no time grid. `polar loop` solves every case once a build, stores both edges in `build/results/CORNER/loop/`, and `polar check` and `polar report` read them. In the local build of this change it took 40.5 s of process time over the 47 cases on 6 workers (7.3 s wall), 5.5 s for `last_interval_a`, the largest, and 3.5 s for the 19 routed nets together.
+Each piece of the source is solved on the whole tree from the state that the last one left, by the tree's modal decomposition. Branches below 1e-6 of Rd are merged into their parent, and nodes below 1e-9 of the total capacitance are removed by Kron reduction and follow the others. Each node's voltage is a sum of exponentials within a piece, and each crossing is bracketed on samples and found by root search, with no time grid. `polar loop` solves every case once a build, stores both edges in `build/results/CORNER/loop/`, and `polar check` and `polar report` read them. In the two-core CI run of a clean clone at bc9cf71 it took 42.3 s of process time over the 47 cases on 2 workers (21.3 s wall), 5.1 s for `last_interval_a`, the largest, and 4.4 s for the 19 routed nets together.
 
 Two figures are reported beside and not gated. The Elmore-only delay of a sink is the pin delay plus its Elmore delay. The two-pole figure drives the sink's two-pole response by the saturated ramp that has the pin's delay and slew.
 
