@@ -11,9 +11,9 @@ from . import (bench, cases, cbcm, ceff, characterise, compare, corners, driverc
                studies, table, verilog, wire, wirecheck)
 
 ERRORS = (bench.BenchError, cbcm.MethodError, cbcm.StateError, ceff.CeffError, characterise.CharacteriseError,
-          compare.CompareError, kit.KitError, liberty.LibertyError, libwrite.LibraryWriteError,
-          modal.ModalError, outputcurrent.OutputError, netlist.NetlistError, nets.NetsError, ngspice.SimulationError, nldm.NldmError, cases.CaseError,
-          rcdeck.PlaybackError, reference.ReferenceError, sinks.SinkError, spef.SpefError, studies.StudiesError,
+          compare.CompareError, kit.KitError, liberty.LibertyError, libwrite.LibraryWriteError, modal.ModalError,
+          outputcurrent.OutputError, netlist.NetlistError, nets.NetsError, ngspice.SimulationError, nldm.NldmError,
+          cases.CaseError, rcdeck.PlaybackError, reference.ReferenceError, sinks.SinkError, spef.SpefError, studies.StudiesError,
           table.TableError, verilog.VerilogError, wire.WireError, KeyError)
 WRITTEN_VIEW = characterise.WRITTEN_VIEW
 STUDY_VIEWS = ("plain",)
@@ -159,7 +159,7 @@ def do_loop(arguments) -> int:
     written = liberty.read_header(library_path(arguments.corner), characterise.built_cells())
     listed = nets.listed_cases(CASES, ROUTED)
     summary = nets.run_loop(arguments.corner, listed, written, arguments.jobs, command=command_line())
-    refused = [name for name in listed if isinstance(nets.read_models(arguments.corner, {name: listed[name]})[name], str)]
+    refused = [name for name, result in nets.read_models(arguments.corner, listed).items() if isinstance(result, str)]
     print(f"cases = {len(listed)}, refused = {len(refused)}")
     print(f"process_seconds = {summary['process_seconds']}")
     print(f"wall_seconds = {summary['wall_seconds']}")
@@ -267,6 +267,7 @@ def do_check(arguments) -> int:
     failed = 0
     listed = nets.listed_cases(CASES, ROUTED)
     wires = wirecheck.read_results(arguments.corner, listed)
+    listed_misses = wirecheck.read_listed()
     driver = nldm.read_result(arguments.corner)
     header = liberty.load(kit.KIT, arguments.corner)
     sweep = characterise.corner_sweep(arguments.corner, header)
@@ -274,8 +275,7 @@ def do_check(arguments) -> int:
     gates = [*compare.gates(results, chosen), compare.shipped_gate(results, WRITTEN_VIEW),
              *compare.receiver_gates(run, pins, chosen, (WRITTEN_VIEW, *STUDY_VIEWS), sweep),
              drivercheck.between_gate(driver), *drivercheck.count_gates(nldm.read_run(arguments.corner), driver_plan),
-             wirecheck.pi_gate(wires, wirecheck.read_listed()),
-             wirecheck.listed_gate(wires, wirecheck.read_listed())]
+             wirecheck.pi_gate(wires, listed_misses), wirecheck.listed_gate(wires, listed_misses)]
     chosen_arcs = sinks.built_arcs()
     sink_results = sinks.read_results(arguments.corner, chosen_arcs)
     gates += [sinkcheck.between_gate(sink_results),
@@ -305,7 +305,7 @@ def do_check(arguments) -> int:
         print(line)
     for line in sinkcheck.miss_lines(sink_results):
         print(line)
-    for line in wirecheck.listed_lines(wires, wirecheck.read_listed()) + wirecheck.study_lines(wires):
+    for line in wirecheck.listed_lines(wires, listed_misses) + wirecheck.study_lines(wires):
         print(line)
     for line in netcheck.study_lines(models, references, listed):
         print(line)

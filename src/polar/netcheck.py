@@ -135,15 +135,22 @@ def study_lines(models, references, cases) -> list[str]:
     return lines
 
 
-def shielded_gate(models, cases) -> Gate:
-    """Shielded cases whose Ceff1 stays at or above the share of the total on both edges."""
-    chosen = [name for name, case in cases.items() if case.family == nets.SHIELDED]
+def _family(models, cases, family: str) -> list[str]:
+    """The cases of one family, each with a model result or its refusal."""
+    chosen = [name for name, case in cases.items() if case.family == family]
     if not chosen:
-        raise CompareError(f"no case of the {nets.SHIELDED} family")
-    misses = []
+        raise CompareError(f"no case of the {family} family")
     for name in chosen:
         if name not in models:
             raise CompareError(f"case {name}: no model result")
+    return chosen
+
+
+def shielded_gate(models, cases) -> Gate:
+    """Shielded cases whose Ceff1 stays at or above the share of the total on both edges."""
+    chosen = _family(models, cases, nets.SHIELDED)
+    misses = []
+    for name in chosen:
         if isinstance(models[name], str):
             misses.append(models[name])
             continue
@@ -156,14 +163,10 @@ def shielded_gate(models, cases) -> Gate:
 
 def last_interval_gate(models, cases, tables: ceff.DriverTables) -> Gate:
     """Cases of the last-interval family whose input slew or Ceff is not inside the last interval."""
-    chosen = [name for name, case in cases.items() if case.family == nets.LAST_INTERVAL]
-    if not chosen:
-        raise CompareError(f"no case of the {nets.LAST_INTERVAL} family")
+    chosen = _family(models, cases, nets.LAST_INTERVAL)
     slews, loads = tables.index_1, tables.index_2
     misses = []
     for name in chosen:
-        if name not in models:
-            raise CompareError(f"case {name}: no model result")
         if isinstance(models[name], str):
             misses.append(models[name])
             continue
@@ -188,13 +191,9 @@ def nearest_load(value: float, loads: list[float]) -> tuple[float, float]:
 
 
 def grid_load_gate(models, cases, tables: ceff.DriverTables) -> Gate:
-    chosen = [name for name, case in cases.items() if case.family == nets.GRID_LOAD]
-    if not chosen:
-        raise CompareError(f"no case of the {nets.GRID_LOAD} family")
+    chosen = _family(models, cases, nets.GRID_LOAD)
     items = []
     for name in chosen:
-        if name not in models:
-            raise CompareError(f"case {name}: no model result")
         if isinstance(models[name], str):
             items.append((math.inf, models[name]))
             continue
