@@ -3,7 +3,7 @@ from dataclasses import replace
 
 from scipy.optimize import brentq
 
-from polar.liberty import THRESHOLDS, DriverWaveform, LibraryHeader, Table
+from polar.library.liberty import THRESHOLDS, DriverWaveform, LibraryHeader, Table
 
 
 def invented_header(**changes) -> LibraryHeader:

@@ -4,11 +4,11 @@ import numpy as np
 import pytest
 from scipy.signal import savgol_filter
 
-from polar import ngspice
-from polar.ac import (ACError, FREQUENCY_SHARE, LEVEL_OFFSET, STATE_TOLERANCE, WINDOW_HALF, ac_curves,
-                      ac_deck, choose_levels, compare, kernel_mean, kernel_weights, run_ac)
-from polar.cbcm import CellStates, Edge, Instance, Setup, State, Sweep
-from polar.netlist import Subcircuit
+from polar.run import ngspice
+from polar.run.netlist import Subcircuit
+from polar.receiver.ac import (ACError, FREQUENCY_SHARE, LEVEL_OFFSET, STATE_TOLERANCE, WINDOW_HALF, ac_curves,
+                               ac_deck, choose_levels, compare, kernel_mean, kernel_weights, run_ac)
+from polar.receiver.cbcm import CellStates, Edge, Instance, Setup, State, Sweep
 
 FEMTO = 1e-15
 STEP = 0.005

@@ -3,12 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from polar.bench import BenchError, a5, direct_ratios, worst_ratio, written_figures
-from polar.liberty import LibertyError
+from polar.library.liberty import LibertyError
+from polar.receiver.bench import BenchError, direct_ratios, signoff, worst_ratio, written_figures
 
 FEMTO = 1e-15
 WRITTEN = Path(__file__).parent / "cases" / "compare" / "written.lib"
-CELL = "sky130_fd_sc_hd__dfrtp_4"
 
 
 def direct(rise: float, fall: float) -> dict:
@@ -106,7 +105,7 @@ def test_written_figures_refuse_pin_without_rise_capacitance(tmp_path):
 # SIGNOFF ENVIRONMENT
 
 @pytest.mark.parametrize("value", [None, ""])
-def test_a5_names_missing_header_variable(monkeypatch, tmp_path, value):
+def test_signoff_names_missing_header_variable(monkeypatch, tmp_path, value):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
@@ -116,4 +115,4 @@ def test_a5_names_missing_header_variable(monkeypatch, tmp_path, value):
     else:
         monkeypatch.setenv("SIGNOFF_HEADER", value)
     with pytest.raises(BenchError, match="SIGNOFF_HEADER is not set"):
-        a5(CELL)
+        signoff()

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from polar import ceff, spef, wire
+from polar.net import ceff, spef, wire
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

@@ -1,12 +1,12 @@
 import numpy as np
 import pytest
 
-from polar import ngspice
-from polar.cbcm import (BRANCHES, EDGE_BRANCHES, FILTER_POINTS, CellStates, Edge, Instance, LeakagePlan,
-                        MethodError, Setup, State, Sweep, bound, capacitance_curve, direct_figures, error_ratio,
-                        leak_shifts, leakage_margins, leakage_plan, leakage_window, pin_capacitance, pwl_source,
-                        summarise, sweep_deck, sweep_figures, sweep_windows)
-from polar.netlist import Subcircuit
+from polar.run import ngspice
+from polar.run.netlist import Subcircuit
+from polar.receiver.cbcm import (BRANCHES, EDGE_BRANCHES, FILTER_POINTS, CellStates, Edge, Instance, LeakagePlan,
+                                 MethodError, Setup, State, Sweep, bound, capacitance_curve, direct_figures,
+                                 error_ratio, leak_shifts, leakage_margins, leakage_plan, leakage_window,
+                                 pin_capacitance, pwl_source, summarise, sweep_deck, sweep_figures, sweep_windows)
 
 FEMTO = 1e-15
 EDGE = Edge(np.array([0.0, 0.5, 1.0]), np.array([0.0, 41.65e-12, 83.3e-12]))

@@ -9,12 +9,16 @@ from scipy.linalg import expm
 from scipy.optimize import brentq
 
 from invented import invented_header, rc_crossing
-from polar import ceff, corners, liberty, nets, ngspice, outputcurrent, rcdeck, wire
-from polar.outputcurrent import OutputCurrent
-from polar.rcdeck import Thresholds
-from polar.spef import Connection, RcTree
-from polar.table import Table
+from polar.run import corners, ngspice
+from polar.library import liberty
+from polar.library.table import Table
+from polar.tables import outputcurrent
+from polar.tables.outputcurrent import OutputCurrent
+from polar.net import ceff, nets, rcdeck, wire
+from polar.net.rcdeck import Thresholds
+from polar.net.spef import Connection, RcTree
 
+CORNER = corners.corner("tt")
 FEMTO = 1e-15
 PICO = 1e-12
 LEVELS = Thresholds(driver=0.5, sink=0.5, lower=0.2, upper=0.8, derate=1.0)
@@ -311,7 +315,7 @@ def delay_miss(case: str, edge: str, figure: float, limit: float):
 def test_tree_delay_crossing_is_the_table_delay(library, measured, listed, case, edge):
     tables = ceff.driver_tables(library)
     tree = nets.case_tree(listed[case])
-    result = ceff.net_delays(tree, library, measured, nets.case_slew(listed[case], tables, "tt"), tables)[edge]
+    result = ceff.net_delays(tree, library, measured, nets.case_slew(listed[case], tables, CORNER), tables)[edge]
     bound = 0.1 * max(2 * PICO, 0.05 * result.table_delay)
     assert abs(result.join - result.table_delay) <= bound
 
@@ -322,7 +326,7 @@ def grid_result(library, measured, edge):
     tables = ceff.driver_tables(library)
     load = tables.index_2[4]
     tree, model = lumped_net(load)
-    slew = corners.corner("tt").reference_slew
+    slew = CORNER.reference_slew
     return tables, load, slew, ceff.edge_delays(tree, model, tables, measured, rcdeck.thresholds(library, edge),
                                                 edge, slew)
 

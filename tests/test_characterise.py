@@ -4,11 +4,13 @@ from types import SimpleNamespace
 
 import pytest
 
-from polar import cbcm, kit
-from polar.characterise import (CharacteriseError, built_cells, full_charge, leakage_instances, pin_figures,
-                                read_results, read_run, receiver_figures, studied_states)
-from polar.studies import Studies
-from polar.libwrite import PinFigures
+from polar.run import kit
+from polar.library.libwrite import PinFigures
+from polar.receiver import cbcm
+from polar.receiver.cbcm import built_cells
+from polar.receiver.characterise import (CharacteriseError, full_charge, leakage_instances, pin_figures, read_results,
+                                         read_run, receiver_figures, studied_states)
+from polar.receiver.studies import Studies
 
 FEMTO = 1e-15
 CELL = "sky130_fd_sc_hd__dfrtp_4"

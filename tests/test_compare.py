@@ -2,10 +2,11 @@ import math
 
 import pytest
 
-from polar.cbcm import BRANCHES, EDGE_BRANCHES, EDGE_OF
-from polar.compare import (CompareError, ac_gate, cell_misses, direct_gate, gates, histogram, largest_error,
-                           leakage_gates, median_error, report, shipped_gate, shipped_items, worst)
-from polar.studies import Studies
+from polar.run.gates import CompareError, worst
+from polar.receiver.cbcm import BRANCHES, EDGE_BRANCHES, EDGE_OF
+from polar.receiver.compare import (ac_gate, cell_misses, direct_gate, gates, histogram, largest_error, leakage_gates,
+                                    median_error, report, shipped_gate, shipped_items)
+from polar.receiver.studies import Studies
 
 FEMTO = 1e-15
 CELL = "sky130_fd_sc_hd__dfrtp_4"

@@ -8,12 +8,16 @@ import numpy as np
 import pytest
 
 from invented import invented_header as make_header, rc_crossing
-from polar import ceff, liberty, nets, outputcurrent, spef, verilog
-from polar.cases import Case, read_split
+from polar.run import corners
+from polar.library import liberty
+from polar.library.libwrite import ArcTables, PinFigures, write_library
+from polar.library.table import Table
+from polar.tables import outputcurrent
+from polar.net import ceff, nets, spef, verilog
+from polar.net.cases import Case, read_split
 from polar.cli import DCALC_COLUMNS, main
-from polar.libwrite import ArcTables, PinFigures, write_library
-from polar.table import Table
 
+CORNER = corners.corner("tt")
 PS = 1e-12
 FEMTO = 1e-15
 BUFFER = "sky130_fd_sc_hd__clkbuf_8"
@@ -370,28 +374,28 @@ def case(name: str) -> Case:
 
 def test_last_interval_takes_the_midpoint_of_the_last_interval():
     tables = slew_tables([10 * PS, 50 * PS, 200 * PS, 800 * PS])
-    assert nets.case_slew(case("last_interval_a"), tables, "tt") == pytest.approx(500 * PS, rel=1e-6, abs=0)
+    assert nets.case_slew(case("last_interval_a"), tables, CORNER) == pytest.approx(500 * PS, rel=1e-6, abs=0)
 
 
 def test_last_interval_in_library_units():
     tables = slew_tables([0.01, 0.05, 0.2], time_scale=1e-9)
-    assert nets.case_slew(case("last_interval_b"), tables, "tt") == pytest.approx(125 * PS, rel=1e-6, abs=0)
+    assert nets.case_slew(case("last_interval_b"), tables, CORNER) == pytest.approx(125 * PS, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name", ["balanced_a", "grid_load_a", "resistor_a", "spine_b"])
 def test_other_families_take_the_corner_slew(name):
     tables = slew_tables([10 * PS, 50 * PS, 200 * PS, 800 * PS])
-    assert nets.case_slew(case(name), tables, "tt") == 50 * PS
+    assert nets.case_slew(case(name), tables, CORNER) == 50 * PS
 
 
 def test_last_interval_of_one_point_raises():
     with pytest.raises(nets.NetsError, match=f"{BUFFER}: input-transition axis .* has no interval"):
-        nets.case_slew(case("last_interval_a"), slew_tables([50 * PS]), "tt")
+        nets.case_slew(case("last_interval_a"), slew_tables([50 * PS]), CORNER)
 
 
 def test_unknown_corner_raises():
     with pytest.raises(KeyError, match="unknown corner 'nocorner'"):
-        nets.case_slew(case("balanced_a"), slew_tables([10 * PS, 50 * PS]), "nocorner")
+        nets.case_slew(case("balanced_a"), slew_tables([10 * PS, 50 * PS]), corners.corner("nocorner"))
 
 
 # WHOLE ROUTED DESIGN

@@ -4,11 +4,12 @@ import numpy as np
 import pytest
 
 from invented import invented_header
-from polar import ngspice, nldm
-from polar.compare import CompareError, Counts
-from polar.drivercheck import (between_gate, between_items, count_gates, kit_errors, medians, miss_lines,
-                               planned_counts, report)
-from polar.nldm import KINDS, Added, CellMiss, Grid, NldmError
+from polar.run import ngspice
+from polar.run.gates import CompareError, Counts
+from polar.tables import nldm
+from polar.tables.drivercheck import (between_gate, between_items, count_gates, kit_errors, medians, miss_lines,
+                                      planned_counts, report)
+from polar.tables.nldm import KINDS, Added, CellMiss, Grid, NldmError
 
 PS = 1e-12
 ERRORS = (CompareError, NldmError)

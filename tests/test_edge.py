@@ -3,8 +3,9 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from polar import corners, liberty
-from polar.cbcm import Edge, reference_edge
+from polar.run import corners
+from polar.library import liberty
+from polar.receiver.cbcm import Edge, reference_edge
 
 PICO = 1e-12
 

@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from polar import characterise, kit, liberty, ngspice
-from polar.libwrite import read_descriptions
-from polar.netlist import SUPPLIES, read_subcircuit
+from polar.run import corners, files, kit, ngspice
+from polar.run.netlist import SUPPLIES, read_subcircuit
+from polar.library import liberty
+from polar.library.libwrite import read_descriptions
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__sdfbbp_1"
@@ -262,8 +263,8 @@ def clear_preset_deck(vdd: float, header_text: str) -> ngspice.Deck:
 
 @pytest.fixture(scope="module")
 def clear_preset(tmp_path_factory):
-    header = liberty.load(kit.KIT, "tt", cache_dir=ROOT / "build" / "liberty")
-    deck = clear_preset_deck(header.nom_voltage, characterise.header_lines("tt", header))
+    header = liberty.load(kit.KIT, corners.corner("tt"), cache_dir=ROOT / "build" / "liberty")
+    deck = clear_preset_deck(header.nom_voltage, files.header_lines(corners.corner("tt"), header))
     result = ngspice.run(deck, root=tmp_path_factory.mktemp("functions"))
     return header.nom_voltage, result
 

@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from polar import kit, liberty
-from polar.kit import CELLS, KIT, KitError
-from polar.liberty import THRESHOLDS, LibertyError, Table, read_header
+from polar.run import corners, kit
+from polar.run.kit import CELLS, KIT, KitError
+from polar.library import liberty
+from polar.library.liberty import THRESHOLDS, LibertyError, Table, read_header
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 SMALL = CASES / "small.lib"
@@ -247,7 +248,7 @@ def test_kit_driver_table_matches_text(kit_header, kit_text):
 def test_kit_cache_hit_does_not_parse(kit_header, kit_path, kit_cache, no_parser):
     assert (kit_cache / f"{kit_path.stem}.json").is_file()
     assert read_header(kit_path, CELLS, kit_cache) == kit_header
-    assert liberty.load(KIT, "tt", cache_dir=kit_cache) == kit_header
+    assert liberty.load(KIT, corners.corner("tt"), cache_dir=kit_cache) == kit_header
 
 
 def test_unknown_kit_names_path(tmp_path):
@@ -255,7 +256,7 @@ def test_unknown_kit_names_path(tmp_path):
     with pytest.raises(KitError, match=re.escape(expected)):
         kit.liberty_path("nokit", "tt_025C_1v80")
     with pytest.raises(KitError, match=re.escape(expected)):
-        liberty.load("nokit", "tt", cache_dir=tmp_path)
+        liberty.load("nokit", corners.corner("tt"), cache_dir=tmp_path)
 
 
 # HAND-MADE LIBERTY

@@ -8,9 +8,9 @@ from pathlib import Path
 import pytest
 
 from invented import invented_header as make_header
-from polar.liberty import THRESHOLDS, DriverWaveform, Table, read_header, receiver_capacitances
-from polar.libwrite import (DEFAULT_NAME, ArcTables, LibraryWriteError, PinFigures, read_descriptions,
-                            render_library, write_library)
+from polar.library.liberty import THRESHOLDS, DriverWaveform, Table, read_header, receiver_capacitances
+from polar.library.libwrite import (DEFAULT_NAME, ArcTables, LibraryWriteError, PinFigures, read_descriptions,
+                                    render_library, write_library)
 
 BUFFER = "sky130_fd_sc_hd__clkbuf_8"
 FLOP = "sky130_fd_sc_hd__dfrtp_4"

@@ -7,9 +7,10 @@ from scipy.integrate import quad
 from scipy.linalg import expm
 from scipy.special import lambertw
 
-from polar import modal, ngspice, rcdeck, spef, wire
-from polar.modal import ModalError
-from polar.spef import Connection, RcTree
+from polar.run import ngspice
+from polar.net import modal, rcdeck, spef, wire
+from polar.net.modal import ModalError
+from polar.net.spef import Connection, RcTree
 
 TREES = Path(__file__).parent / "cases" / "trees"
 

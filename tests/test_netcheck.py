@@ -4,11 +4,12 @@ from pathlib import Path
 import pytest
 
 from invented import invented_header
-from polar import ceff, kit, netcheck, ngspice, wire
-from polar.cases import Case
-from polar.compare import CompareError, Counts
-from polar.liberty import CellReference, PinReference
-from polar.table import Table
+from polar.run import corners, kit, ngspice
+from polar.run.gates import CompareError, Counts
+from polar.library.liberty import CellReference, PinReference
+from polar.library.table import Table
+from polar.net import ceff, netcheck, wire
+from polar.net.cases import Case
 
 PS = 1e-12
 FF = 1e-15
@@ -48,7 +49,7 @@ def model(*sinks, input_slew=50 * PS, ceff_value=30 * FF, fall_ceff=None, pin_sl
 
 
 def reference(name, sinks=("s0:CLK",), delay=100 * PS, slew=80 * PS, input_slew=50 * PS, pin_slew=70 * PS):
-    """Shaped as polar.reference.case_result writes it, each sink at the same figures on both edges."""
+    """Shaped as polar.net.reference.case_result writes it, each sink at the same figures on both edges."""
     return {"case": name, "input_slew": input_slew,
             "edges": {edge: {"pin": {"delay": 60 * PS, "slew": pin_slew},
                              "sinks": {sink_name: {"cell": SINK_CELL, "pin": "CLK", "state": "low", "delay": delay,
@@ -458,7 +459,7 @@ def gate_values(summary: dict) -> list[float]:
 
 
 def test_plan_is_one_tran_per_case_to_its_stop():
-    planned = netcheck.planned_counts(PLANNED, HEADER, flat_tables(), "tt")
+    planned = netcheck.planned_counts(PLANNED, HEADER, flat_tables(), corners.corner("tt"))
     assert (planned.processes, planned.tran_runs) == (2, 2)
     assert planned.simulated_ns == pytest.approx(0.284228 + 0.352978, rel=1e-9, abs=0)
 

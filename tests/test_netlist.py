@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from polar import kit
-from polar.netlist import NetlistError, read_subcircuit, view_folder
+from polar.run import kit
+from polar.run.netlist import NetlistError, read_subcircuit, view_folder
 
 CASES = Path(__file__).parent / "cases" / "netlist"
 CELLS = CASES / "cells.spice"

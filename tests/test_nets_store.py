@@ -5,9 +5,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from polar import ceff, characterise, liberty, nets, outputcurrent, wire
-from polar.cases import Case
+from polar.run import corners, files
+from polar.library import liberty
+from polar.tables import outputcurrent
+from polar.net import ceff, nets, wire
+from polar.net.cases import Case
 
+CORNER = corners.corner("tt")
 PS = 1e-12
 FF = 1e-15
 EDGES = ("rise", "fall")
@@ -53,7 +57,7 @@ def written(tmp_path_factory) -> liberty.LibraryHeader:
 def net_result(written) -> dict[str, ceff.EdgeResult]:
     current = outputcurrent.check(ideal_current(), "ideal rail")
     case = Case("resistor_a", TREES / "resistor_a.spef", TREES / "resistor_a.v", "tuning")
-    return nets.model_results({"resistor_a": case}, written, "tt", current=current)["resistor_a"]
+    return nets.model_results({"resistor_a": case}, written, CORNER, current=current)["resistor_a"]
 
 
 def through_json(data: dict) -> dict:
@@ -93,7 +97,7 @@ def test_round_trip_keeps_the_types():
 
 def store(root: Path, name: str, data: dict) -> Path:
     path = nets.loop_folder("tt", root) / f"{name}.json"
-    characterise.write_json(path, data)
+    files.write_json(path, data)
     return path
 
 
@@ -216,9 +220,9 @@ def loop_cases(tmp_path: Path) -> dict[str, Case]:
 
 
 def test_loop_run_stores_each_case_and_its_summary(tmp_path, written, net_result):
-    characterise.write_json(outputcurrent.result_path("tt", tmp_path), ideal_current())
+    files.write_json(outputcurrent.result_path("tt", tmp_path), ideal_current())
     listed = loop_cases(tmp_path)
-    summary = nets.run_loop("tt", listed, written, 1, tmp_path, "polar loop --corner tt -j 1")
+    summary = nets.run_loop(CORNER, listed, written, 1, tmp_path, "polar loop --corner tt -j 1")
     assert (summary["command"], summary["corner"], summary["cases"], summary["workers"]) == \
         ("polar loop --corner tt -j 1", "tt", ["resistor_a", "resistor_z"], 1)
     assert sorted(summary["case_seconds"]) == ["resistor_a", "resistor_z"]
@@ -232,7 +236,7 @@ def test_loop_run_stores_each_case_and_its_summary(tmp_path, written, net_result
 def test_loop_run_without_an_output_current_fails_naming_it(tmp_path, written):
     path = outputcurrent.result_path("tt", tmp_path)
     with pytest.raises(outputcurrent.OutputError, match=whole(path, ": no output current")):
-        nets.run_loop("tt", loop_cases(tmp_path), written, 1, tmp_path)
+        nets.run_loop(CORNER, loop_cases(tmp_path), written, 1, tmp_path)
     assert not nets.loop_path("tt", tmp_path).exists()
 
 
@@ -248,4 +252,4 @@ def test_current_of_another_corner_fails():
     measured = outputcurrent.read("tt", BUILD)
     other = outputcurrent.OutputCurrent(measured.cell, "ss", measured.vdd, measured.fractions, measured.currents)
     with pytest.raises(nets.NetsError, match="measured at ss, the cases run at tt"):
-        nets.model_results({"resistor_a": listed["resistor_a"]}, header, "tt", current=other)
+        nets.model_results({"resistor_a": listed["resistor_a"]}, header, CORNER, current=other)

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from polar import ngspice
-from polar.ngspice import Deck, SimulationError, Transient, parse
+from polar.run import ngspice
+from polar.run.ngspice import Deck, SimulationError, Transient, parse
 
 CASES = Path(__file__).parent / "cases" / "ngspice"
 DECK = Deck("case_deck", "", scalars=("gain",), loops={"q": 3}, max_points=100)

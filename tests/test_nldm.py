@@ -8,10 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from polar import liberty, ngspice, nldm
-from polar.liberty import LibertyError, read_header
-from polar.netlist import Subcircuit
-from polar.nldm import NldmError, Sampled
+from polar.run import corners, ngspice
+from polar.run.netlist import Subcircuit
+from polar.library import liberty
+from polar.library.liberty import LibertyError, read_header
+from polar.tables import nldm
+from polar.tables.nldm import NldmError, Sampled
 
 SMALL = Path(__file__).parent / "cases" / "liberty" / "small.lib"
 
@@ -209,7 +211,7 @@ def test_characterise_on_a_fresh_root_gets_past_clearing_old_results(kit_header,
     monkeypatch.setattr(nldm, "header_lines", lambda *arguments, **options: "* header")
     monkeypatch.setattr(ngspice, "run_all", run_all)
     with pytest.raises(Started):
-        nldm.characterise("tt", 1, root=tmp_path)
+        nldm.characterise(corners.corner("tt"), 1, root=tmp_path)
     assert not nldm.results_folder("tt", tmp_path).exists()
 
 

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from polar import kit, netlist, ngspice, nldm
+from polar.run import kit, netlist, ngspice
+from polar.tables import nldm
 
 TRANSITION = 0.0531329
 LOAD = 0.0213205

@@ -7,8 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from polar import ceff, kit, liberty, outputcurrent, rcdeck
-from polar.outputcurrent import INTERVALS, OutputError
+from polar.run import corners, kit
+from polar.library import liberty
+from polar.tables import outputcurrent
+from polar.tables.outputcurrent import INTERVALS, OutputError
+from polar.net import ceff, rcdeck
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "lib" / "polar_hd__tt_025C_1v80.lib"
@@ -46,7 +49,7 @@ def test_sweep_lines_read_every_point():
 
 def test_deck_starts_with_its_title():
     header = liberty.read_header(LIBRARY, liberty.cell_names(LIBRARY))
-    deck = outputcurrent.deck("tt", header, BUILD)
+    deck = outputcurrent.deck(corners.corner("tt"), header, BUILD)
     assert deck.text.splitlines()[0] == f"Output current of {kit.DRIVER} at tt"
     assert (deck.loops, deck.sweeps) == ({"rise": INTERVALS + 1, "fall": INTERVALS + 1}, 2)
     assert f"dc vrise_x 0 1.8 {1.8 / INTERVALS:.6g}" in deck.text

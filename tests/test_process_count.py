@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from polar.cbcm import Edge, Sweep
-from polar.compare import CompareError, Counts, receiver_gates, receiver_plan
-from polar.studies import Studies
+from polar.run.gates import CompareError, Counts
+from polar.receiver.cbcm import Edge, Sweep
+from polar.receiver.compare import receiver_gates, receiver_plan
+from polar.receiver.studies import Studies
 
 BUFFER = "sky130_fd_sc_hd__clkbuf_8"
 FLOP = "sky130_fd_sc_hd__dfrtp_4"

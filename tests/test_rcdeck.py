@@ -3,9 +3,10 @@ import math
 
 import pytest
 
-from polar import ngspice, rcdeck, wire
-from polar.rcdeck import PlaybackError
-from polar.spef import Connection, RcTree
+from polar.run import ngspice
+from polar.net import rcdeck, wire
+from polar.net.rcdeck import PlaybackError
+from polar.net.spef import Connection, RcTree
 
 PS = 1e-12
 DRIVER = Connection("drv:X", "O", "sky130_fd_sc_hd__clkbuf_8")

@@ -6,12 +6,14 @@ import numpy as np
 import pytest
 
 from invented import invented_header
-from polar import cbcm, ceff, ngspice, reference, spef
-from polar.liberty import CellReference, LibraryHeader, PinReference
-from polar.netlist import NetlistError
-from polar.reference import ReferenceError
-from polar.spef import Connection, RcTree
-from polar.table import Table
+from polar.run import ngspice
+from polar.run.netlist import NetlistError
+from polar.library.liberty import CellReference, LibraryHeader, PinReference
+from polar.library.table import Table
+from polar.receiver import cbcm
+from polar.net import ceff, reference, spef
+from polar.net.reference import ReferenceError
+from polar.net.spef import Connection, RcTree
 
 PS = 1e-12
 FEMTO = 1e-15

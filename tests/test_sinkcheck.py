@@ -3,11 +3,12 @@ from dataclasses import asdict
 
 import pytest
 
-from polar import ngspice, nldm, sinks
-from polar.compare import CompareError, Counts
-from polar.nldm import KINDS, CellMiss, NldmError
-from polar.sinkcheck import (between_gate, count_gates, kit_medians, left_out, miss_lines, planned_counts,
-                             report)
+from polar.run import ngspice
+from polar.run.gates import CompareError, Counts
+from polar.tables import nldm, sinks
+from polar.tables.nldm import KINDS, CellMiss, NldmError
+from polar.tables.sinkcheck import (between_gate, count_gates, kit_medians, left_out, miss_lines, planned_counts,
+                                    report)
 
 PS = 1e-12
 FLOP = "sky130_fd_sc_hd__dfrtp_4"

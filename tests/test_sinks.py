@@ -6,12 +6,13 @@ import numpy as np
 import pytest
 
 from invented import invented_header
-from polar import kit, ngspice, nldm, sinks
-from polar.libwrite import ArcTables
-from polar.netlist import Subcircuit, read_subcircuit
-from polar.nldm import CellMiss, Grid
-from polar.sinks import Arc, ArcState, Axes, Point, SinkError
-from polar.table import Table
+from polar.run import kit, ngspice
+from polar.run.netlist import Subcircuit, read_subcircuit
+from polar.library.libwrite import ArcTables
+from polar.library.table import Table
+from polar.tables import nldm, sinks
+from polar.tables.nldm import CellMiss, Grid
+from polar.tables.sinks import Arc, ArcState, Axes, Point, SinkError
 
 PS = 1e-12
 EXTRACTED = Path(__file__).parents[1] / "build" / "netlist" / "extracted"

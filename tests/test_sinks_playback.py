@@ -3,9 +3,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from polar import netlist, ngspice, sinks
-from polar.characterise import header_lines
+from polar.run import corners, netlist, ngspice
+from polar.run.files import header_lines
+from polar.tables import sinks
 
+CORNER = corners.corner("tt")
 FLOP = "sky130_fd_sc_hd__dfrtp_4"
 WITHIN = 0.5e-12
 START = 20e-12
@@ -65,7 +67,7 @@ def test_clock_to_q_against_a_second_deck(header, flop, tmp_path):
     transition = grid.index_1[0]
     load = grid.index_2[1] * header.capacitance_scale
 
-    deck, placed = sinks.cell_deck("sink_point", header, header_lines("tt", header), subcircuit, arcs, axes)
+    deck, placed = sinks.cell_deck("sink_point", header, header_lines(CORNER, header), subcircuit, arcs, axes)
     ours = ngspice.run(deck, tmp_path)
     states = {item.state.name: item for item in placed}
     cell_rise = ours.loops[sinks.figure_name(states["d1"], "Q", "delay")][2]
@@ -84,7 +86,7 @@ def test_clock_to_q_against_a_second_deck(header, flop, tmp_path):
     vdd = header.nom_voltage
     pct = header.thresholds
     text = SECOND_DECK.format(
-        header=header_lines("tt", header), netlist=Path(subcircuit.path).resolve(), vdd=vdd, start=START,
+        header=header_lines(CORNER, header), netlist=Path(subcircuit.path).resolve(), vdd=vdd, start=START,
         end=START + ramp, nodes=" ".join(PORTS[port] for port in subcircuit.ports), cell=FLOP, load=load,
         ic="\n".join([*ic, ".ic v(q)=0"]), input=pct["input_threshold_pct_rise"] / 100 * vdd,
         output=pct["output_threshold_pct_rise"] / 100 * vdd, lower=pct["slew_lower_threshold_pct_rise"] / 100 * vdd,
@@ -106,4 +108,4 @@ def test_bench_deck_of_one_load_is_refused(header, flop):
     axes.index_1 = axes.index_1[:1]
     axes.loads = {key: loads[:1] for key, loads in axes.loads.items()}
     with pytest.raises(sinks.SinkError, match="1 load"):
-        sinks.cell_deck("sink_one_point", header, header_lines("tt", header), subcircuit, arcs, axes)
+        sinks.cell_deck("sink_one_point", header, header_lines(CORNER, header), subcircuit, arcs, axes)

@@ -3,10 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from polar import netlist, ngspice, sinks
-from polar.characterise import header_lines
-from polar.sinks import SinkError
+from polar.run import corners, netlist, ngspice
+from polar.run.files import header_lines
+from polar.tables import sinks
+from polar.tables.sinks import SinkError
 
+CORNER = corners.corner("tt")
 FLOP = "sky130_fd_sc_hd__dfrtp_4"
 GATE = "sky130_fd_sc_hd__dlclkp_4"
 SCAN_GATE = "sky130_fd_sc_hd__sdlclkp_2"
@@ -47,7 +49,7 @@ def bench(header, cell: str, path: Path, rows: int, columns: int):
     axes.index_1 = axes.index_1[:rows]
     axes.loads = {key: loads[:columns] for key, loads in axes.loads.items()}
     subcircuit = netlist.read_subcircuit(netlist.netlist_path("extracted", cell), cell)
-    deck, placed = sinks.cell_deck(f"states_{cell.split('__')[-1]}", header, header_lines("tt", header),
+    deck, placed = sinks.cell_deck(f"states_{cell.split('__')[-1]}", header, header_lines(CORNER, header),
                                    subcircuit, arcs, axes)
     return arcs, axes, deck, placed
 

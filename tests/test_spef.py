@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from polar.spef import (Connection, Coupling, RcTree, SpefError, Units, escape, read, read_design, read_design_file,
-                        read_file, write)
+from polar.net.spef import (Connection, Coupling, RcTree, SpefError, Units, escape, read, read_design, read_design_file,
+                            read_file, write)
 
 CASES = Path(__file__).parent / "cases" / "spef"
 SMALL = CASES / "small.spef"

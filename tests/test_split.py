@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from polar.cases import ROUTED, Case, CaseError, Design, case_name, family, read_designs, read_split
+from polar.net.cases import ROUTED, Case, CaseError, Design, case_name, family, read_designs, read_split
 
 
 def folder_with(tmp_path, text, names=("balanced_a", "balanced_b")):

@@ -3,10 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from polar import kit
-from polar.cbcm import (STATES, Instance, StateError, cell_states, check_states, confirm_lines,
-                        instance_lines, load_states)
-from polar.netlist import Subcircuit, read_subcircuit
+from polar.run import kit
+from polar.run.netlist import Subcircuit, read_subcircuit
+from polar.receiver.cbcm import (STATES, Instance, StateError, cell_states, check_states, confirm_lines,
+                                 instance_lines, load_states)
 
 CASES = Path(__file__).parent / "cases" / "cbcm" / "states"
 CHECKS = CASES / "checks.toml"

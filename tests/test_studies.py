@@ -1,6 +1,6 @@
 import pytest
 
-from polar.studies import SAMPLE, StudiesError, every_pin, read_sample, studies_for
+from polar.receiver.studies import SAMPLE, StudiesError, every_pin, read_sample, studies_for
 
 BUFFER = "sky130_fd_sc_hd__clkbuf_8"
 FLOP = "sky130_fd_sc_hd__dfrtp_4"

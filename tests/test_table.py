@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from polar import liberty
-from polar.table import Table, TableError
+from polar.library import liberty
+from polar.library.table import Table, TableError
 
 K2 = Path(__file__).parent / "cases" / "tables" / "k2_5x7.toml"
 

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from polar import spef
-from polar.verilog import Instance, VerilogError, read, read_file, top
+from polar.net import spef
+from polar.net.verilog import Instance, VerilogError, read, read_file, top
 
 TREES = Path(__file__).parent / "cases" / "trees"
 ROUTED = Path(__file__).parent / "fixtures" / "routed"

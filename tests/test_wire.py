@@ -5,10 +5,12 @@ import numpy as np
 import pytest
 from scipy.linalg import eigh
 
-from polar import kit, liberty, ngspice, spef, wire
-from polar.spef import Connection, Coupling, RcTree
-from polar.wire import (M2_GUARD, NO_DELAY, POLE_GUARD, POLE_SIGN, NetModel, PiModel, Response,
-                        SinkModel, WireError)
+from polar.run import kit, ngspice
+from polar.library import liberty
+from polar.net import spef, wire
+from polar.net.spef import Connection, Coupling, RcTree
+from polar.net.wire import (M2_GUARD, NO_DELAY, POLE_GUARD, POLE_SIGN, NetModel, PiModel, Response,
+                            SinkModel, WireError)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "wire"

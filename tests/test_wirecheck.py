@@ -4,11 +4,12 @@ import re
 import pytest
 
 from invented import invented_header
-from polar import ngspice, wirecheck
-from polar.cases import Case
-from polar.compare import CompareError, Counts
-from polar.liberty import CellReference, PinReference
-from polar.spef import Connection, RcTree
+from polar.run import ngspice
+from polar.run.gates import CompareError, Counts
+from polar.library.liberty import CellReference, PinReference
+from polar.net import wirecheck
+from polar.net.cases import Case
+from polar.net.spef import Connection, RcTree
 
 PS = 1e-12
 

@@ -6,12 +6,15 @@ import time
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import (bench, cases, cbcm, ceff, characterise, compare, corners, drivercheck, kit, liberty, libwrite,
-               modal, netcheck, netlist, nets, ngspice, nldm, outputcurrent, rcdeck, reference, sinkcheck, sinks, spef,
-               studies, table, verilog, wire, wirecheck)
+from .run import corners, files, gates, kit, netlist, ngspice
+from .run.corners import Corner
+from .library import liberty, libwrite, table
+from .receiver import bench, cbcm, characterise, compare, studies
+from .tables import drivercheck, nldm, outputcurrent, sinkcheck, sinks
+from .net import cases, ceff, modal, netcheck, nets, rcdeck, reference, spef, verilog, wire, wirecheck
 
 ERRORS = (bench.BenchError, cbcm.MethodError, cbcm.StateError, ceff.CeffError, characterise.CharacteriseError,
-          compare.CompareError, kit.KitError, liberty.LibertyError, libwrite.LibraryWriteError, modal.ModalError,
+          gates.CompareError, kit.KitError, liberty.LibertyError, libwrite.LibraryWriteError, modal.ModalError,
           outputcurrent.OutputError, netlist.NetlistError, nets.NetsError, ngspice.SimulationError, nldm.NldmError,
           cases.CaseError, rcdeck.PlaybackError, reference.ReferenceError, sinks.SinkError, spef.SpefError, studies.StudiesError,
           table.TableError, verilog.VerilogError, wire.WireError, KeyError)
@@ -29,13 +32,13 @@ def cell_pins(cells) -> dict[str, list[str]]:
 
 def planned_studies(scope: str, cells=None) -> studies.Studies:
     """The studies of a scope over every built cell, kept to the cells given."""
-    built = characterise.built_cells()
+    built = cbcm.built_cells()
     chosen = studies.studies_for(scope, cell_pins(built))
     return chosen.within(cells) if cells is not None else chosen
 
 
-def library_path(corner: str, root: Path = Path("build")) -> Path:
-    return root / "lib" / corner / f"{libwrite.LIBRARY_PREFIX}{corners.corner(corner).liberty_corner}.lib"
+def library_path(corner: Corner, root: Path = Path("build")) -> Path:
+    return root / "lib" / corner.name / f"{libwrite.LIBRARY_PREFIX}{corner.liberty_corner}.lib"
 
 
 def command_line() -> str:
@@ -45,7 +48,7 @@ def command_line() -> str:
 # COMMANDS
 
 def do_netlists(arguments) -> int:
-    cells = characterise.built_cells()
+    cells = cbcm.built_cells()
     for view in netlist.VIEWS:
         written = netlist.build_view(view, cells)
         print(f"wrote {len(written)} netlists to {netlist.view_folder(view)}")
@@ -53,10 +56,11 @@ def do_netlists(arguments) -> int:
 
 
 def do_characterise(arguments) -> int:
-    cells = arguments.cells or characterise.built_cells()
+    corner = corners.corner(arguments.corner)
+    cells = arguments.cells or cbcm.built_cells()
     views = arguments.view or [WRITTEN_VIEW]
     chosen = planned_studies(SCOPES[arguments.studies], cells)
-    summary = characterise.characterise(arguments.corner, views, cells, chosen, arguments.jobs,
+    summary = characterise.characterise(corner, views, cells, chosen, arguments.jobs,
                                         command=command_line())
     print(f"processes = {summary['processes']}")
     print(f"wall_seconds = {summary['wall_seconds']}")
@@ -64,8 +68,9 @@ def do_characterise(arguments) -> int:
 
 
 def do_driver(arguments) -> int:
-    summary = nldm.characterise(arguments.corner, arguments.jobs, command=command_line())
-    current = outputcurrent.characterise(arguments.corner, command=command_line())
+    corner = corners.corner(arguments.corner)
+    summary = nldm.characterise(corner, arguments.jobs, command=command_line())
+    current = outputcurrent.characterise(corner, command=command_line())
     print(f"output current sweeps = {len(current['edges'])} in {current['wall_seconds']} s")
     print(f"processes = {summary['processes']}")
     print(f"wall_seconds = {summary['wall_seconds']}")
@@ -73,7 +78,8 @@ def do_driver(arguments) -> int:
 
 
 def do_sinks(arguments) -> int:
-    summary = sinks.characterise(arguments.corner, arguments.jobs, arguments.cells or None, command=command_line())
+    corner = corners.corner(arguments.corner)
+    summary = sinks.characterise(corner, arguments.jobs, arguments.cells or None, command=command_line())
     print(f"processes = {summary['processes']}")
     print(f"tran_runs = {summary['tran_runs']}")
     print(f"wall_seconds = {summary['wall_seconds']}")
@@ -81,9 +87,10 @@ def do_sinks(arguments) -> int:
 
 
 def do_lib(arguments) -> int:
-    cells = characterise.built_cells()
-    results = characterise.read_results(arguments.corner, WRITTEN_VIEW, cells)
-    header = liberty.load(kit.KIT, arguments.corner)
+    corner = corners.corner(arguments.corner)
+    cells = cbcm.built_cells()
+    results = characterise.read_results(corner.name, WRITTEN_VIEW, cells)
+    header = liberty.load(kit.KIT, corner)
     figures = {}
     for cell, result in results.items():
         misses = compare.cell_misses(result)
@@ -94,7 +101,7 @@ def do_lib(arguments) -> int:
         figures[cell] = characterise.pin_figures(result, header)
 
     arcs = {}
-    driver = nldm.arc_tables(nldm.read_result(arguments.corner), header)
+    driver = nldm.arc_tables(nldm.read_result(corner.name), header)
     if driver is None:
         print(f"left out {nldm.DRIVER} {nldm.INPUT} to {nldm.OUTPUT}: a grid cell misses the arc bound")
     elif nldm.DRIVER in figures:
@@ -102,13 +109,13 @@ def do_lib(arguments) -> int:
     for cell in sinks.built_arcs():
         if cell not in figures:
             continue
-        written, left = sinks.arc_tables(sinks.read_result(arguments.corner, cell), header)
+        written, left = sinks.arc_tables(sinks.read_result(corner.name, cell), header)
         for related_pin, pin, ratio in left:
             print(f"left out {cell} {related_pin} to {pin}: a grid cell misses the arc bound, "
                   f"{ratio:.3g} of it")
         if written:
             arcs[cell] = written
-    path = library_path(arguments.corner)
+    path = library_path(corner)
     name = path.stem
     libwrite.write_library(header, figures, cells, path, library_name=name, arcs=arcs)
     print(f"wrote {path} with {len(figures)} cells and {sum(map(len, arcs.values()))} arcs")
@@ -119,36 +126,37 @@ def do_wires(arguments) -> int:
     started = time.monotonic()
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     corner = corners.corner(arguments.corner)
-    header = liberty.load(kit.KIT, arguments.corner)
-    written = liberty.read_header(library_path(arguments.corner), characterise.built_cells())
+    header = liberty.load(kit.KIT, corner)
+    written = liberty.read_header(library_path(corner), cbcm.built_cells())
     transition = rcdeck.ramp_transition(header, corner.reference_slew)
     listed = nets.listed_cases(CASES, ROUTED)
     trees = {name: nets.case_tree(case) for name, case in listed.items()}
 
-    folder = wirecheck.results_folder(arguments.corner)
-    wirecheck.run_path(arguments.corner).unlink(missing_ok=True)
+    folder = wirecheck.results_folder(corner.name)
+    wirecheck.run_path(corner.name).unlink(missing_ok=True)
     for name in listed:
         (folder / f"{name}.json").unlink(missing_ok=True)
     results, entries = rcdeck.run_cases(trees, header, written, transition, arguments.jobs,
-                                        Path("build/runs") / f"{arguments.corner}_wires")
+                                        Path("build/runs") / f"{corner.name}_wires")
     for name, result in results.items():
-        characterise.write_json(folder / f"{name}.json", result)
+        files.write_json(folder / f"{name}.json", result)
 
     summary = {
-        "command": command_line(), "started": stamp, "corner": arguments.corner, "cases": list(listed),
+        "command": command_line(), "started": stamp, "corner": corner.name, "cases": list(listed),
         "workers": arguments.jobs, "wall_seconds": round(time.monotonic() - started, 1),
         **ngspice.totals(entries), "model_loads": 0,
         "runs": sorted(entries, key=lambda entry: entry["deck"]),
     }
-    characterise.write_json(wirecheck.run_path(arguments.corner), summary)
+    files.write_json(wirecheck.run_path(corner.name), summary)
     print(f"processes = {summary['processes']}")
     print(f"wall_seconds = {summary['wall_seconds']}")
     return 0
 
 
 def do_reference(arguments) -> int:
-    written = liberty.read_header(library_path(arguments.corner), characterise.built_cells())
-    summary = nets.run_references(arguments.corner, nets.listed_cases(CASES, ROUTED), written, arguments.jobs,
+    corner = corners.corner(arguments.corner)
+    written = liberty.read_header(library_path(corner), cbcm.built_cells())
+    summary = nets.run_references(corner, nets.listed_cases(CASES, ROUTED), written, arguments.jobs,
                                   command=command_line())
     print(f"processes = {summary['processes']}")
     print(f"wall_seconds = {summary['wall_seconds']}")
@@ -156,10 +164,11 @@ def do_reference(arguments) -> int:
 
 
 def do_loop(arguments) -> int:
-    written = liberty.read_header(library_path(arguments.corner), characterise.built_cells())
+    corner = corners.corner(arguments.corner)
+    written = liberty.read_header(library_path(corner), cbcm.built_cells())
     listed = nets.listed_cases(CASES, ROUTED)
-    summary = nets.run_loop(arguments.corner, listed, written, arguments.jobs, command=command_line())
-    refused = [name for name, result in nets.read_models(arguments.corner, listed).items() if isinstance(result, str)]
+    summary = nets.run_loop(corner, listed, written, arguments.jobs, command=command_line())
+    refused = [name for name, result in nets.read_models(corner.name, listed).items() if isinstance(result, str)]
     print(f"cases = {len(listed)}, refused = {len(refused)}")
     print(f"process_seconds = {summary['process_seconds']}")
     print(f"wall_seconds = {summary['wall_seconds']}")
@@ -220,9 +229,10 @@ def do_dcalc(arguments) -> int:
         print(f"polar dcalc: input slew {arguments.input_slew} ps is not positive", file=sys.stderr)
         return 1
     started = time.monotonic()
+    corner = corners.corner(arguments.corner)
     design = spef.read_design_file(Path(arguments.spef))
     module = verilog.top(verilog.read_file(Path(arguments.verilog)), arguments.top)
-    path = Path(arguments.liberty) if arguments.liberty else library_path(arguments.corner)
+    path = Path(arguments.liberty) if arguments.liberty else library_path(corner)
     cells = liberty.cell_names(path)
     selection = nets.select(design, module, cells, arguments.net)
     reasons = ", ".join(f"{count} {reason}" for reason, count in selection.reasons().items())
@@ -231,10 +241,10 @@ def do_dcalc(arguments) -> int:
     written = liberty.read_header(path, cells)
     tables = ceff.driver_tables(written)
     current = outputcurrent.read_file(Path(arguments.output_current) if arguments.output_current
-                                      else outputcurrent.result_path(arguments.corner))
-    if current.corner != arguments.corner:
+                                      else outputcurrent.result_path(corner.name))
+    if current.corner != corner.name:
         raise outputcurrent.OutputError(f"the output current was measured at {current.corner}, "
-                                        f"not at {arguments.corner}")
+                                        f"not at {corner.name}")
 
     rows = []
     for tree in selection.timed.values():
@@ -258,43 +268,44 @@ def do_dcalc(arguments) -> int:
 
 
 def do_check(arguments) -> int:
-    cells = characterise.built_cells()
-    results = characterise.read_results(arguments.corner, WRITTEN_VIEW, cells)
-    study = {view: characterise.read_results(arguments.corner, view, cells) for view in STUDY_VIEWS}
-    run = characterise.read_run(arguments.corner)
+    corner = corners.corner(arguments.corner)
+    cells = cbcm.built_cells()
+    results = characterise.read_results(corner.name, WRITTEN_VIEW, cells)
+    study = {view: characterise.read_results(corner.name, view, cells) for view in STUDY_VIEWS}
+    run = characterise.read_run(corner.name)
     pins = cell_pins(cells)
     chosen = planned_studies("sample")
     failed = 0
     listed = nets.listed_cases(CASES, ROUTED)
-    wires = wirecheck.read_results(arguments.corner, listed)
+    wires = wirecheck.read_results(corner.name, listed)
     listed_misses = wirecheck.read_listed()
-    driver = nldm.read_result(arguments.corner)
-    header = liberty.load(kit.KIT, arguments.corner)
-    sweep = characterise.corner_sweep(arguments.corner, header)
+    driver = nldm.read_result(corner.name)
+    header = liberty.load(kit.KIT, corner)
+    sweep = characterise.corner_sweep(corner, header)
     driver_plan = drivercheck.planned_counts(nldm.kit_grid(header), header)
-    gates = [*compare.gates(results, chosen), compare.shipped_gate(results, WRITTEN_VIEW),
+    found = [*compare.gates(results, chosen), compare.shipped_gate(results, WRITTEN_VIEW),
              *compare.receiver_gates(run, pins, chosen, (WRITTEN_VIEW, *STUDY_VIEWS), sweep),
-             drivercheck.between_gate(driver), *drivercheck.count_gates(nldm.read_run(arguments.corner), driver_plan),
+             drivercheck.between_gate(driver), *drivercheck.count_gates(nldm.read_run(corner.name), driver_plan),
              wirecheck.pi_gate(wires, listed_misses), wirecheck.listed_gate(wires, listed_misses)]
     chosen_arcs = sinks.built_arcs()
-    sink_results = sinks.read_results(arguments.corner, chosen_arcs)
-    gates += [sinkcheck.between_gate(sink_results),
-              *sinkcheck.count_gates(sinks.read_run(arguments.corner),
+    sink_results = sinks.read_results(corner.name, chosen_arcs)
+    found += [sinkcheck.between_gate(sink_results),
+              *sinkcheck.count_gates(sinks.read_run(corner.name),
                                      sinkcheck.planned_counts(header, chosen_arcs), list(chosen_arcs))]
-    written = liberty.read_header(library_path(arguments.corner), cells)
+    written = liberty.read_header(library_path(corner), cells)
     trees = {name: nets.case_tree(case) for name, case in listed.items()}
-    transition = rcdeck.ramp_transition(header, corners.corner(arguments.corner).reference_slew)
-    gates += wirecheck.count_gates(wirecheck.read_run(arguments.corner), listed,
+    transition = rcdeck.ramp_transition(header, corner.reference_slew)
+    found += wirecheck.count_gates(wirecheck.read_run(corner.name), listed,
                                    wirecheck.planned_counts(trees, written, transition))
     tables = ceff.driver_tables(written)
-    references = nets.read_references(arguments.corner, listed)
-    models = nets.read_models(arguments.corner, listed)
-    gates += [netcheck.accuracy_gate(models, references, listed), netcheck.refused_gate(models, listed),
+    references = nets.read_references(corner.name, listed)
+    models = nets.read_models(corner.name, listed)
+    found += [netcheck.accuracy_gate(models, references, listed), netcheck.refused_gate(models, listed),
               netcheck.last_interval_gate(models, listed, tables), netcheck.grid_load_gate(models, listed, tables),
               netcheck.shielded_gate(models, listed),
-              *netcheck.count_gates(nets.read_run(arguments.corner), listed,
-                                    netcheck.planned_counts(listed, written, tables, arguments.corner))]
-    for gate in gates:
+              *netcheck.count_gates(nets.read_run(corner.name), listed,
+                                    netcheck.planned_counts(listed, written, tables, corner))]
+    for gate in found:
         print(gate.line())
         failed += not gate.passed
 
@@ -309,7 +320,7 @@ def do_check(arguments) -> int:
         print(line)
     for line in netcheck.study_lines(models, references, listed):
         print(line)
-    for gate in gates:
+    for gate in found:
         if not gate.passed:
             print(f"failed gate: {gate.name}")
     print(f"POLAR CHECK {'FAIL' if failed else 'PASS'}")
@@ -322,62 +333,65 @@ def do_report(arguments) -> int:
     if unknown:
         print(f"polar report: {unknown[0]} is not one of {', '.join(REPORTS)}", file=sys.stderr)
         return 1
-    folder = Path("reports") / arguments.corner
+    corner = corners.corner(arguments.corner)
+    folder = Path("reports") / corner.name
     if "receivers" in parts:
-        cells = characterise.built_cells()
-        results = characterise.read_results(arguments.corner, WRITTEN_VIEW, cells)
-        study = {view: characterise.read_results(arguments.corner, view, cells) for view in STUDY_VIEWS}
-        run = characterise.read_run(arguments.corner)
+        cells = cbcm.built_cells()
+        results = characterise.read_results(corner.name, WRITTEN_VIEW, cells)
+        study = {view: characterise.read_results(corner.name, view, cells) for view in STUDY_VIEWS}
+        run = characterise.read_run(corner.name)
         scope = (run.get("studies") or {}).get("scope")
         chosen = studies.studies_for(scope, cell_pins(cells))
 
         # The every-pin figures of make study go beside the CI sample's, not over them
         where = folder / "study" if chosen.scope == "every pin" else folder
-        text = compare.report(results, study, run, chosen, arguments.corner, command_line(), where)
+        text = compare.report(results, study, run, chosen, corner.name, command_line(), where)
         path = where / "receivers.md"
-        compare.write_report(text, path)
+        gates.write_report(text, path)
         print(f"wrote {path}")
 
     if "driver" in parts:
-        header = liberty.load(kit.KIT, arguments.corner)
-        text = drivercheck.report(nldm.read_result(arguments.corner), nldm.read_run(arguments.corner), header,
-                                  arguments.corner, command_line())
+        header = liberty.load(kit.KIT, corner)
+        text = drivercheck.report(nldm.read_result(corner.name), nldm.read_run(corner.name), header,
+                                  corner.name, command_line())
         path = folder / "driver.md"
-        compare.write_report(text, path)
+        gates.write_report(text, path)
         print(f"wrote {path}")
 
     if "sinks" in parts:
-        header = liberty.load(kit.KIT, arguments.corner)
+        header = liberty.load(kit.KIT, corner)
         chosen = sinks.built_arcs()
-        text = sinkcheck.report(sinks.read_results(arguments.corner, chosen), sinks.read_run(arguments.corner),
-                                header, arguments.corner, command_line())
+        text = sinkcheck.report(sinks.read_results(corner.name, chosen), sinks.read_run(corner.name),
+                                header, corner.name, command_line())
         path = folder / "sinks.md"
-        compare.write_report(text, path)
+        gates.write_report(text, path)
         print(f"wrote {path}")
 
     listed = nets.listed_cases(CASES, ROUTED)
     if "wires" in parts:
-        wires = wirecheck.read_results(arguments.corner, listed)
-        text = wirecheck.report(wires, wirecheck.read_run(arguments.corner), listed, arguments.corner,
+        wires = wirecheck.read_results(corner.name, listed)
+        text = wirecheck.report(wires, wirecheck.read_run(corner.name), listed, corner.name,
                                 command_line())
         path = folder / "wires.md"
-        compare.write_report(text, path)
+        gates.write_report(text, path)
         print(f"wrote {path}")
 
     if "nets" in parts:
-        written = liberty.read_header(library_path(arguments.corner), characterise.built_cells())
-        text = netcheck.report(nets.read_models(arguments.corner, listed),
-                               nets.read_references(arguments.corner, listed), nets.read_run(arguments.corner),
-                               listed, ceff.driver_tables(written), arguments.corner, command_line(),
-                               nets.read_loop_run(arguments.corner))
+        written = liberty.read_header(library_path(corner), cbcm.built_cells())
+        text = netcheck.report(nets.read_models(corner.name, listed),
+                               nets.read_references(corner.name, listed), nets.read_run(corner.name),
+                               listed, ceff.driver_tables(written), corner.name, command_line(),
+                               nets.read_loop_run(corner.name))
         path = folder / "nets.md"
-        compare.write_report(text, path)
+        gates.write_report(text, path)
         print(f"wrote {path}")
     return 0
 
 
 def do_bench(arguments) -> int:
-    figures = bench.BENCHES[arguments.bench](arguments.cell)
+    settings = bench.signoff()
+    corner = corners.corner(settings.corner)
+    figures = bench.BENCHES[arguments.bench](arguments.cell, settings, corner)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

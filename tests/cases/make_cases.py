@@ -9,8 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from polar import kit, liberty, wire
-from polar.spef import Connection, Coupling, RcTree, Units, write
+from polar.run import kit
+from polar.library import liberty
+from polar.net import wire
+from polar.net.spef import Connection, Coupling, RcTree, Units, write
 
 GENERATOR = "tests/cases/make_cases.py"
 TREES = Path(__file__).resolve().parent / "trees"

@@ -2,9 +2,10 @@ import math
 
 import numpy as np
 
-from . import compare, nldm
-from .compare import CompareError, Counts, Gate, _get, _number, run_counts, worst
-from .liberty import LibraryHeader
+from ..run import gates
+from ..run.gates import CompareError, Counts, Gate, _get, _number, run_counts, worst
+from ..library.liberty import LibraryHeader
+from . import nldm
 
 PICO = 1e-12
 FEMTO = 1e-15
@@ -43,7 +44,7 @@ def count_gates(run: dict, planned: Counts) -> list[Gate]:
     rows = run.get("rows")
     if isinstance(rows, bool) or rows != planned.processes or counted.processes < planned.processes:
         raise CompareError(f"{where}: {counted.processes} runs of {rows!r} rows, the grid plans {planned.processes}")
-    return compare.count_gates("driver", counted, planned)
+    return gates.count_gates("driver", counted, planned)
 
 
 def between_items(result: dict, relative: float = nldm.ARC_RELATIVE,

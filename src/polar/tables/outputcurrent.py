@@ -1,4 +1,3 @@
-import json
 import time
 from dataclasses import dataclass
 from datetime import datetime, timezone
@@ -6,8 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, liberty, netlist, ngspice
-from .characterise import header_lines, write_json
+from ..run import kit, netlist, ngspice
+from ..run.corners import Corner
+from ..run.files import header_lines, read_json, write_json
+from ..library import liberty
 from .nldm import DRIVER, instance_line
 
 EDGES = ("rise", "fall")
@@ -79,16 +80,16 @@ def sweep_lines(edge: str) -> str:
     return "\n".join(lines)
 
 
-def deck(corner_name: str, header: liberty.LibraryHeader, root: Path = Path("build")) -> ngspice.Deck:
+def deck(corner: Corner, header: liberty.LibraryHeader, root: Path = Path("build")) -> ngspice.Deck:
     path = netlist.netlist_path("extracted", DRIVER, root)
     subcircuit = netlist.read_subcircuit(path, DRIVER)
     vdd = header.nom_voltage
-    text = ngspice.render("output", title=f"{DRIVER} at {corner_name}", header=header_lines(corner_name, header),
+    text = ngspice.render("output", title=f"{DRIVER} at {corner.name}", header=header_lines(corner, header),
                           netlist=str(path.resolve()), vdd=f"{vdd:g}", step=f"{vdd / INTERVALS:.6g}",
                           rise_instance=instance_line(subcircuit, "rise_a", "rise_x", f"rise_{DRIVER}"),
                           fall_instance=instance_line(subcircuit, "fall_a", "fall_x", f"fall_{DRIVER}"),
                           rise_lines=sweep_lines("rise"), fall_lines=sweep_lines("fall"))
-    return ngspice.Deck(f"{corner_name}_output_current", text, loops={edge: INTERVALS + 1 for edge in EDGES},
+    return ngspice.Deck(f"{corner.name}_output_current", text, loops={edge: INTERVALS + 1 for edge in EDGES},
                         sweeps=2)
 
 
@@ -105,14 +106,14 @@ def from_sweep(loops: dict[str, np.ndarray], vdd: float) -> dict:
     return {edge: {"fractions": fractions.tolist(), "currents": values.tolist()} for edge, values in edges.items()}
 
 
-def characterise(corner_name: str, root: Path = Path("build"), command: str = "") -> dict:
+def characterise(corner: Corner, root: Path = Path("build"), command: str = "") -> dict:
     started = time.monotonic()
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    header = liberty.load(kit.KIT, corner_name)
-    path = result_path(corner_name, root)
+    header = liberty.load(kit.KIT, corner)
+    path = result_path(corner.name, root)
     path.unlink(missing_ok=True)
-    result = ngspice.run(deck(corner_name, header, root), root / "runs" / f"{corner_name}_driver")
-    data = {"cell": DRIVER, "corner": corner_name, "view": "extracted", "vdd": header.nom_voltage,
+    result = ngspice.run(deck(corner, header, root), root / "runs" / f"{corner.name}_driver")
+    data = {"cell": DRIVER, "corner": corner.name, "view": "extracted", "vdd": header.nom_voltage,
             "command": command, "started": stamp, "wall_seconds": round(time.monotonic() - started, 1),
             "edges": from_sweep(result.loops, header.nom_voltage),
             "run": ngspice.entry(result)}
@@ -129,13 +130,7 @@ def result_path(corner: str, root: Path = Path("build")) -> Path:
 
 def read_file(path: Path) -> OutputCurrent:
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError:
-        raise OutputError(f"{path}: no output current") from None
-    except json.JSONDecodeError as error:
-        raise OutputError(f"{path}: not JSON: {error}") from None
-    return check(data, str(path))
+    return check(read_json(path, OutputError, "no output current"), str(path))
 
 
 def read(corner: str, root: Path = Path("build")) -> OutputCurrent:

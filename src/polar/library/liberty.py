@@ -10,8 +10,9 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, Group, WithUnit
 
-from . import corners, kit
-from .kit import CELLS
+from ..run import kit
+from ..run.corners import Corner
+from ..run.kit import CELLS
 from .table import Table, TableError, check_axis
 
 
@@ -639,6 +640,6 @@ def read_header(path, cells=CELLS, cache_dir=Path("build/liberty")) -> LibraryHe
     return header
 
 
-def load(kit_name: str, corner_name: str, cells=CELLS, cache_dir=Path("build/liberty")) -> LibraryHeader:
-    path = kit.liberty_path(kit_name, corners.corner(corner_name).liberty_corner)
+def load(kit_name: str, corner: Corner, cells=CELLS, cache_dir=Path("build/liberty")) -> LibraryHeader:
+    path = kit.liberty_path(kit_name, corner.liberty_corner)
     return read_header(path, cells, cache_dir)

@@ -1,4 +1,3 @@
-import json
 import os
 import time
 from concurrent.futures import Executor, ThreadPoolExecutor
@@ -8,8 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ac, cbcm, corners, kit, liberty, netlist, ngspice
-from .libwrite import PinFigures
+from ..run import kit, netlist, ngspice
+from ..run.corners import Corner
+from ..run.files import header_lines, label, read_json, short, write_json
+from ..library import liberty
+from ..library.libwrite import PinFigures
+from . import ac, cbcm
 from .studies import Studies
 
 RESULTS = Path("build/results")
@@ -22,7 +25,7 @@ class CharacteriseError(Exception):
 
 @dataclass
 class Job:
-    corner: str
+    corner: Corner
     view: str
     cells: list[str]
     workers: int
@@ -31,45 +34,21 @@ class Job:
     processes: list[dict] = field(default_factory=list)
 
 
-def built_cells(states: Path = cbcm.STATES) -> list[str]:
-    described = cbcm.load_states(states)
-    return [cell for cell in kit.CELLS if cell in described]
-
-
-def short(cell: str) -> str:
-    return cell.split("__", 1)[-1]
-
-
-def label(*parts: str) -> str:
-    return "_".join(parts).lower()
-
-
 def results_folder(corner: str, view: str, root: Path = Path("build")) -> Path:
     return root / "results" / corner / view
 
 
-# DECK HEADER
+# SETUP
 
-def header_lines(corner_name: str, header: liberty.LibraryHeader) -> str:
-    corner = corners.corner(corner_name)
-    return "\n".join([
-        f".lib \"{kit.models_path()}\" {corner.models_section}",
-        f".temp {header.nom_temperature:g}",
-        f".param vdd={header.nom_voltage:g}",
-        ".option seed=1",
-    ])
-
-
-def corner_sweep(corner_name: str, header: liberty.LibraryHeader, settled: bool = True) -> cbcm.Sweep:
-    corner = corners.corner(corner_name)
+def corner_sweep(corner: Corner, header: liberty.LibraryHeader, settled: bool = True) -> cbcm.Sweep:
     edge = cbcm.reference_edge(header, corner.reference_slew)
     return cbcm.Sweep(vdd=header.nom_voltage, edge=edge, settled_window=corner.settled_window, settled=settled)
 
 
-def make_setup(corner_name: str, view: str, cell: str, header: liberty.LibraryHeader,
+def make_setup(corner: Corner, view: str, cell: str, header: liberty.LibraryHeader,
                header_text: str, netlist_file: Path) -> cbcm.Setup:
-    sweep = corner_sweep(corner_name, header)
-    return cbcm.Setup(corner_name, view, header_text, netlist_file, header.nom_voltage, sweep)
+    sweep = corner_sweep(corner, header)
+    return cbcm.Setup(corner.name, view, header_text, netlist_file, header.nom_voltage, sweep)
 
 
 def pin_setup(setup: cbcm.Setup, studied: bool) -> cbcm.Setup:
@@ -139,10 +118,10 @@ def run_pin(job: Job, setup: cbcm.Setup, cell: str, subcircuit: netlist.Subcircu
     setup = pin_setup(setup, studied)
     levels = setup.sweep.levels
     branches = setup.sweep.branches
-    stem = label(job.corner, job.view, short(cell), pin)
+    stem = label(job.corner.name, job.view, short(cell), pin)
 
     instances = clean_instances(states, pin)
-    deck = cbcm.sweep_deck(f"{stem}_sweep", f"{cell} {pin}, {job.corner}, {job.view}", setup,
+    deck = cbcm.sweep_deck(f"{stem}_sweep", f"{cell} {pin}, {job.corner.name}, {job.view}", setup,
                            subcircuit, states.outputs, instances)
     result = ngspice.run(deck, runs)
     cbcm.confirm_state(result, instances, setup.vdd, deck.name)
@@ -160,7 +139,7 @@ def run_pin(job: Job, setup: cbcm.Setup, cell: str, subcircuit: netlist.Subcircu
     plans, chosen = plan_leakage(summary, figures, setup.sweep)
     leaky, clean = leakage_instances(states, pin, plans, chosen)
     instances = [*leaky, *clean.values()]
-    deck = cbcm.sweep_deck(f"{stem}_leakage", f"{cell} {pin} with leakage, {job.corner}, {job.view}",
+    deck = cbcm.sweep_deck(f"{stem}_leakage", f"{cell} {pin} with leakage, {job.corner.name}, {job.view}",
                            setup, subcircuit, states.outputs, instances)
     result = ngspice.run(deck, runs)
     cbcm.confirm_state(result, instances, setup.vdd, deck.name)
@@ -180,8 +159,8 @@ def run_pin(job: Job, setup: cbcm.Setup, cell: str, subcircuit: netlist.Subcircu
 def run_direct(job: Job, setup: cbcm.Setup, cell: str, subcircuit: netlist.Subcircuit,
                states: cbcm.CellStates, runs: Path) -> dict:
     instances = all_instances(states)
-    deck = cbcm.direct_deck(label(job.corner, job.view, short(cell), "direct"),
-                            f"{cell}, {job.corner}, {job.view}", setup, subcircuit, states.outputs,
+    deck = cbcm.direct_deck(label(job.corner.name, job.view, short(cell), "direct"),
+                            f"{cell}, {job.corner.name}, {job.view}", setup, subcircuit, states.outputs,
                             instances)
     result = ngspice.run(deck, runs)
     cbcm.confirm_state(result, instances, setup.vdd, deck.name)
@@ -216,12 +195,12 @@ def compare_ac(setup: cbcm.Setup, pins: dict[str, dict], reference: dict) -> dic
 NOT_STUDIED = "outside the CI sample"
 
 
-def cell_result(job: Job, cell: str, setup: cbcm.Setup, pins: dict[str, dict], direct: dict | None,
-                reference: dict | None = None, skipped: list[str] = ()) -> dict:
+def cell_result(job: Job, cell: str, setup: cbcm.Setup, kit_header: liberty.LibraryHeader, pins: dict[str, dict],
+                direct: dict | None, reference: dict | None = None, skipped: list[str] = ()) -> dict:
     """Figures of the pins run in this view, and the pins that the view's study left out."""
-    shipped = liberty.input_capacitances(liberty.load(kit.KIT, job.corner), cell)
+    shipped = liberty.input_capacitances(kit_header, cell)
     result = {
-        "cell": cell, "corner": job.corner, "view": job.view, "vdd": setup.vdd,
+        "cell": cell, "corner": job.corner.name, "view": job.view, "vdd": setup.vdd,
         "edge_window": setup.sweep.edge_window, "settled_window": setup.sweep.settled_window,
         "levels": len(setup.sweep.levels), "studies": job.studies.scope, "pins": {},
         "not_run": {pin: NOT_STUDIED for pin in skipped},
@@ -258,25 +237,11 @@ def cell_result(job: Job, cell: str, setup: cbcm.Setup, pins: dict[str, dict], d
     return result
 
 
-def write_json(path: Path, data: dict) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(json.dumps(data, indent=1))
-    os.replace(partial, path)
-
-
 def read_results(corner: str, view: str, cells, root: Path = Path("build")) -> dict[str, dict]:
     folder = results_folder(corner, view, root)
-    results = {}
-    for cell in cells:
-        path = folder / f"{cell}.json"
-        if not path.is_file():
-            raise CharacteriseError(f"{path}: no results for {cell}; run polar characterise")
-        try:
-            results[cell] = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise CharacteriseError(f"{path}: garbled results: {error}") from None
-    return results
+    return {cell: read_json(folder / f"{cell}.json", CharacteriseError,
+                            f"no results for {cell}; run polar characterise", "garbled results")
+            for cell in cells}
 
 
 def run_path(corner: str, root: Path = Path("build")) -> Path:
@@ -284,13 +249,8 @@ def run_path(corner: str, root: Path = Path("build")) -> Path:
 
 
 def read_run(corner: str, root: Path = Path("build")) -> dict:
-    path = run_path(corner, root)
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: no run summary; run polar characterise")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise CharacteriseError(f"{path}: garbled run summary: {error}") from None
+    return read_json(run_path(corner, root), CharacteriseError, "no run summary; run polar characterise",
+                     "garbled run summary")
 
 
 # ENTRY POINT
@@ -305,7 +265,7 @@ def _cost(prepared: dict, studies: Studies, key: tuple) -> int:
     return count * (len(states.pins[pin]) if pin else 1)
 
 
-def characterise(corner: str, views, cells, studies: Studies, workers: int | None = None,
+def characterise(corner: Corner, views, cells, studies: Studies, workers: int | None = None,
                  root: Path = Path("build"), executor: Executor | None = None, command: str = "") -> dict:
     cells, views = list(cells), list(views)
     unknown = [view for view in views if view not in netlist.VIEWS]
@@ -317,11 +277,11 @@ def characterise(corner: str, views, cells, studies: Studies, workers: int | Non
 
     header = liberty.load(kit.KIT, corner)
     header_text = header_lines(corner, header)
-    run_path(corner, root).unlink(missing_ok=True)
+    run_path(corner.name, root).unlink(missing_ok=True)
 
     prepared = {}
     for view in views:
-        folder = results_folder(corner, view, root)
+        folder = results_folder(corner.name, view, root)
         for cell in cells:
             (folder / f"{cell}.json").unlink(missing_ok=True)
             path = netlist.netlist_path(view, cell, root)
@@ -336,7 +296,7 @@ def characterise(corner: str, views, cells, studies: Studies, workers: int | Non
     swept = {}
     for (view, cell), (subcircuit, states, setup) in prepared.items():
         viewed = replace(job, view=view)
-        runs = root / "runs" / label(corner, view)
+        runs = root / "runs" / label(corner.name, view)
         swept[(view, cell)] = [pin for pin in states.pins if view == WRITTEN_VIEW or studies.studied(cell, pin)]
         for pin in swept[(view, cell)]:
             tasks.append(((view, cell, pin), run_pin, (viewed, setup, cell, subcircuit, states, pin, runs)))
@@ -360,16 +320,16 @@ def characterise(corner: str, views, cells, studies: Studies, workers: int | Non
         skipped = [pin for pin in states.pins if pin not in pins]
         direct = done.get((view, cell, None))
         reference = done.get((view, cell, "ac"))
-        write_json(results_folder(corner, view, root) / f"{cell}.json",
-                   cell_result(replace(job, view=view), cell, setup, pins, direct, reference, skipped))
+        write_json(results_folder(corner.name, view, root) / f"{cell}.json",
+                   cell_result(replace(job, view=view), cell, setup, header, pins, direct, reference, skipped))
 
     summary = {
-        "command": command, "started": stamp, "corner": corner, "views": views, "cells": cells,
+        "command": command, "started": stamp, "corner": corner.name, "views": views, "cells": cells,
         "studies": studies.record(), "workers": job.workers, "wall_seconds": round(time.monotonic() - started, 1),
         **ngspice.totals(job.processes), "model_loads": len(job.processes),
         "runs": sorted(job.processes, key=lambda entry: entry["deck"]),
     }
-    write_json(run_path(corner, root), summary)
+    write_json(run_path(corner.name, root), summary)
     return summary
 
 

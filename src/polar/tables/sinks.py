@@ -1,4 +1,3 @@
-import json
 import math
 import time
 import tomllib
@@ -8,11 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, liberty, netlist, ngspice, nldm
-from .characterise import header_lines, short, write_json
-from .libwrite import ArcTables
+from ..run import kit, netlist, ngspice
+from ..run.corners import Corner
+from ..run.files import header_lines, read_json, short, write_json
+from ..library import liberty
+from ..library.libwrite import ArcTables
+from . import nldm
 
-ARCS = Path(__file__).parent / "data" / "arcs.toml"
+ARCS = Path(__file__).parents[1] / "data" / "arcs.toml"
 EDGES = ("rise", "fall")
 KINDS = nldm.KINDS
 DELAY = nldm.DELAY
@@ -603,12 +605,7 @@ def run_path(corner: str, root: Path = Path("build")) -> Path:
 
 
 def _read_json(path: Path, what: str) -> dict:
-    if not path.is_file():
-        raise SinkError(f"{path}: no {what}; run polar sinks")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise SinkError(f"{path}: garbled {what}: {error}") from None
+    return read_json(path, SinkError, f"no {what}; run polar sinks", f"garbled {what}")
 
 
 def read_result(corner: str, cell: str, root: Path = Path("build")) -> dict:
@@ -678,44 +675,44 @@ def built_arcs(cells=None, path: Path = ARCS) -> dict[str, list[Arc]]:
     return {cell: table[cell] for cell in chosen}
 
 
-def characterise(corner_name: str, workers: int, cells=None, root: Path = Path("build"),
+def characterise(corner: Corner, workers: int, cells=None, root: Path = Path("build"),
                  command: str = "") -> dict:
     started = time.monotonic()
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    header = liberty.load(kit.KIT, corner_name)
-    header_text = header_lines(corner_name, header)
+    header = liberty.load(kit.KIT, corner)
+    header_text = header_lines(corner, header)
     chosen = built_arcs(cells)
 
-    run_path(corner_name, root).unlink(missing_ok=True)
+    run_path(corner.name, root).unlink(missing_ok=True)
     prepared = {}
     for cell, arcs in chosen.items():
-        result_path(corner_name, cell, root).unlink(missing_ok=True)
+        result_path(corner.name, cell, root).unlink(missing_ok=True)
         subcircuit = netlist.read_subcircuit(netlist.netlist_path("extracted", cell, root), cell)
         axes = cell_axes(header, cell, arcs)
-        deck, placed = cell_deck(f"{corner_name}_sinks_{short(cell)}", header, header_text, subcircuit, arcs, axes)
+        deck, placed = cell_deck(f"{corner.name}_sinks_{short(cell)}", header, header_text, subcircuit, arcs, axes)
         prepared[cell] = (deck, placed, axes)
 
     # The largest decks go first, so that no worker is left with one at the end
     order = sorted(prepared, key=lambda cell: -len(prepared[cell][1]))
     results = ngspice.run_all([prepared[cell][0] for cell in order], workers,
-                              root=root / "runs" / f"{corner_name}_sinks")
+                              root=root / "runs" / f"{corner.name}_sinks")
 
     entries = []
     for cell, result in zip(order, results):
         _, placed, axes = prepared[cell]
-        data = cell_result(result, cell, corner_name, chosen[cell], placed, axes, header)
-        write_json(result_path(corner_name, cell, root), data)
+        data = cell_result(result, cell, corner.name, chosen[cell], placed, axes, header)
+        write_json(result_path(corner.name, cell, root), data)
         entry = ngspice.entry(result, cell=cell, instances=len(placed))
         entry["declared_ns"] = entry["simulated_ns"]
         entry["simulated_ns"] = simulated_seconds(result) * 1e9
         entries.append(entry)
 
     summary = {
-        "command": command, "started": stamp, "corner": corner_name, "workers": workers,
+        "command": command, "started": stamp, "corner": corner.name, "workers": workers,
         "wall_seconds": round(time.monotonic() - started, 1), **ngspice.totals(entries),
         "model_loads": len(results), "cells": list(chosen), "runs": entries,
     }
-    write_json(run_path(corner_name, root), summary)
+    write_json(run_path(corner.name, root), summary)
     return summary
 
 

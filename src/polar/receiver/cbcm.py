@@ -5,10 +5,10 @@ from pathlib import Path
 import numpy as np
 from scipy.signal import savgol_filter
 
-from . import ngspice
-from .netlist import SUPPLIES, Subcircuit
+from ..run import kit, ngspice
+from ..run.netlist import SUPPLIES, Subcircuit
 
-STATES = Path(__file__).parent / "data" / "states.toml"
+STATES = Path(__file__).parents[1] / "data" / "states.toml"
 
 LEVEL_STEP = 0.005
 FILTER_POINTS = 51
@@ -115,6 +115,11 @@ def cell_states(cell: str, path: Path = STATES) -> CellStates:
     if cell not in cells:
         raise StateError(f"{path}: no states for {cell}")
     return cells[cell]
+
+
+def built_cells(states: Path = STATES) -> list[str]:
+    described = load_states(states)
+    return [cell for cell in kit.CELLS if cell in described]
 
 
 def check_states(states: CellStates, subcircuit: Subcircuit) -> None:

@@ -1,17 +1,18 @@
-import json
 import tomllib
 from pathlib import Path
 
-from . import compare, rcdeck, wire
+from ..run import gates
+from ..run.files import read_json, short
+from ..run.gates import CompareError, Counts, Gate, _get, _number, run_counts, worst
+from ..library.liberty import LibraryHeader
+from . import rcdeck, wire
 from .cases import Case
-from .compare import CompareError, Counts, Gate, _get, _number, run_counts, short, worst
-from .liberty import LibraryHeader
 from .spef import RcTree
 
 PICO = 1e-12
 FIGURES = ("delay", "slew")
 
-LISTED = Path(__file__).parent / "data" / "listed_misses.toml"
+LISTED = Path(__file__).parents[1] / "data" / "listed_misses.toml"
 
 
 def error_ratio(value: float, reference: float) -> float:
@@ -29,26 +30,13 @@ def run_path(corner: str, root: Path = Path("build")) -> Path:
 
 
 def read_results(corner: str, cases: dict[str, Case], root: Path = Path("build")) -> dict[str, dict]:
-    results = {}
-    for name in cases:
-        path = results_folder(corner, root) / f"{name}.json"
-        try:
-            results[name] = json.loads(path.read_text())
-        except OSError:
-            raise CompareError(f"{path}: no wire result for case {name}") from None
-        except json.JSONDecodeError as error:
-            raise CompareError(f"{path}: not JSON: {error}") from None
-    return results
+    return {name: read_json(results_folder(corner, root) / f"{name}.json", CompareError,
+                            f"no wire result for case {name}")
+            for name in cases}
 
 
 def read_run(corner: str, root: Path = Path("build")) -> dict:
-    path = run_path(corner, root)
-    try:
-        return json.loads(path.read_text())
-    except OSError:
-        raise CompareError(f"{path}: no wire run summary") from None
-    except json.JSONDecodeError as error:
-        raise CompareError(f"{path}: not JSON: {error}") from None
+    return read_json(run_path(corner, root), CompareError, "no wire run summary")
 
 
 def _sinks(results: dict[str, dict]):
@@ -184,7 +172,7 @@ def count_gates(run: dict, cases, planned: Counts) -> list[Gate]:
         raise CompareError(f"{where} gives model_loads = {model_loads!r}, planned 0")
     if counted.processes < planned.processes:
         raise CompareError(f"{where}: {counted.processes} runs for {planned.processes} planned")
-    return compare.count_gates("wire", counted, planned)
+    return gates.count_gates("wire", counted, planned)
 
 
 # REPORT

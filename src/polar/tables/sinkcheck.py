@@ -1,8 +1,9 @@
 import math
 
-from . import compare, drivercheck, nldm, sinks
-from .compare import CompareError, Counts, Gate, _get, _number, run_counts, worst
-from .liberty import LibraryHeader
+from ..run import gates
+from ..run.gates import CompareError, Counts, Gate, _get, _number, run_counts, worst
+from ..library.liberty import LibraryHeader
+from . import drivercheck, nldm, sinks
 
 PICO = 1e-12
 FEMTO = 1e-15
@@ -53,7 +54,7 @@ def count_gates(run: dict, planned: Counts, cells) -> list[Gate]:
         raise CompareError(f"{where}: model_loads = {model_loads!r} but {counted.processes} runs are listed")
     if run.get("cells") != list(cells):
         raise CompareError(f"{where}: ran the cells {run.get('cells')!r}, the plan is {list(cells)}")
-    return compare.count_gates("sink", counted, planned)
+    return gates.count_gates("sink", counted, planned)
 
 
 def between_items(results: dict[str, dict]) -> list[tuple[float, str]]:

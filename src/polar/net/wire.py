@@ -4,8 +4,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from polar import liberty
-from polar.spef import RcTree
+from ..library import liberty
+from .spef import RcTree
 
 ONE_POLE_LIMIT = 1e-6
 

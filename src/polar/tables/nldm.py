@@ -1,4 +1,3 @@
-import json
 import math
 import time
 from dataclasses import asdict, dataclass, field
@@ -7,10 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cbcm, kit, liberty, netlist, ngspice
-from .characterise import header_lines, write_json
-from .libwrite import TIMING_KINDS, ArcTables
-from .table import Table
+from ..run import kit, netlist, ngspice
+from ..run.corners import Corner
+from ..run.files import header_lines, read_json, write_json
+from ..library import liberty
+from ..library.libwrite import TIMING_KINDS, ArcTables
+from ..library.table import Table
+from ..receiver import cbcm
 
 KINDS = TIMING_KINDS
 EDGES = ("rise", "fall")
@@ -442,12 +444,7 @@ def run_path(corner: str, root: Path = Path("build")) -> Path:
 
 
 def _read_json(path: Path, what: str) -> dict:
-    if not path.is_file():
-        raise NldmError(f"{path}: no {what}; run polar driver")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise NldmError(f"{path}: garbled {what}: {error}") from None
+    return read_json(path, NldmError, f"no {what}; run polar driver", f"garbled {what}")
 
 
 def read_result(corner: str, root: Path = Path("build")) -> dict:
@@ -468,29 +465,29 @@ def sampled_from(result: dict) -> Sampled:
 
 # ENTRY POINT
 
-def characterise(corner_name: str, workers: int, root: Path = Path("build"), command: str = "") -> dict:
+def characterise(corner: Corner, workers: int, root: Path = Path("build"), command: str = "") -> dict:
     started = time.monotonic()
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    header = liberty.load(kit.KIT, corner_name)
+    header = liberty.load(kit.KIT, corner)
     grid = kit_grid(header)
     path = netlist.netlist_path("extracted", DRIVER, root)
     subcircuit = netlist.read_subcircuit(path, DRIVER)
-    header_text = header_lines(corner_name, header)
+    header_text = header_lines(corner, header)
 
-    result_path(corner_name, root).unlink(missing_ok=True)
-    run_path(corner_name, root).unlink(missing_ok=True)
+    result_path(corner.name, root).unlink(missing_ok=True)
+    run_path(corner.name, root).unlink(missing_ok=True)
     index_1, index_2 = doubled(grid.index_1), doubled(grid.index_2)
     loads = [load * header.capacitance_scale for load in index_2]
-    decks = [row_deck(f"{corner_name}_driver_row_{row:02d}", header, header_text, subcircuit, transition, loads)
+    decks = [row_deck(f"{corner.name}_driver_row_{row:02d}", header, header_text, subcircuit, transition, loads)
              for row, transition in enumerate(index_1)]
-    results = ngspice.run_all(decks, workers, root=root / "runs" / f"{corner_name}_driver")
+    results = ngspice.run_all(decks, workers, root=root / "runs" / f"{corner.name}_driver")
 
     values = {kind: np.array([result.loops[kind] for result in results]) for kind in KINDS}
     sampled = Sampled(index_1, index_2, values)
     refinement = refine(sampled)
 
     data = {
-        "cell": DRIVER, "corner": corner_name, "view": "extracted", "arc": [INPUT, OUTPUT],
+        "cell": DRIVER, "corner": corner.name, "view": "extracted", "arc": [INPUT, OUTPUT],
         "grid": {"index_1": list(grid.index_1), "index_2": list(grid.index_2)},
         "time_scale": header.time_scale, "capacitance_scale": header.capacitance_scale,
         "index_1": index_1, "index_2": index_2,
@@ -499,15 +496,15 @@ def characterise(corner_name: str, workers: int, root: Path = Path("build"), com
                        "added": [asdict(entry) for entry in refinement.added],
                        "misses": [asdict(entry) for entry in refinement.misses]},
     }
-    write_json(result_path(corner_name, root), data)
+    write_json(result_path(corner.name, root), data)
 
     entries = [ngspice.entry(result) for result in results]
     summary = {
-        "command": command, "started": stamp, "corner": corner_name, "cell": DRIVER, "workers": workers,
+        "command": command, "started": stamp, "corner": corner.name, "cell": DRIVER, "workers": workers,
         "wall_seconds": round(time.monotonic() - started, 1),
         **ngspice.totals(entries), "model_loads": len(results), "rows": len(index_1), "runs": entries,
     }
-    write_json(run_path(corner_name, root), summary)
+    write_json(run_path(corner.name, root), summary)
     return summary
 
 

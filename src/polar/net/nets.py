@@ -1,15 +1,19 @@
 import dataclasses
 import functools
-import json
 import multiprocessing
 import time
 from concurrent.futures import ProcessPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import ceff, characterise, corners, kit, ngspice, outputcurrent, reference, spef, verilog, wire
+from ..run import kit, ngspice
+from ..run.corners import Corner
+from ..run.files import header_lines, read_json, write_json
+from ..library.liberty import LibraryHeader
+from ..receiver import cbcm, characterise
+from ..tables import outputcurrent
+from . import ceff, reference, spef, verilog, wire
 from .cases import Case, case_name, read_designs, read_split
-from .liberty import LibraryHeader
 
 EDGES = ("rise", "fall")
 
@@ -33,10 +37,10 @@ def last_interval_slew(tables: ceff.DriverTables) -> float:
     return (axis[-2] + axis[-1]) / 2
 
 
-def case_slew(case: Case, tables: ceff.DriverTables, corner: str) -> float:
+def case_slew(case: Case, tables: ceff.DriverTables, corner: Corner) -> float:
     if case.family == LAST_INTERVAL:
         return last_interval_slew(tables)
-    return corners.corner(corner).reference_slew
+    return corner.reference_slew
 
 
 # FILES
@@ -54,12 +58,7 @@ def run_path(corner: str, root: Path = Path("build")) -> Path:
 
 
 def _read_json(path: Path, what: str) -> dict:
-    try:
-        return json.loads(path.read_text())
-    except OSError:
-        raise NetsError(f"{path}: no {what}") from None
-    except json.JSONDecodeError as error:
-        raise NetsError(f"{path}: not JSON: {error}") from None
+    return read_json(path, NetsError, f"no {what}")
 
 
 def read_references(corner: str, cases: dict[str, Case], root: Path = Path("build")) -> dict[str, dict]:
@@ -73,47 +72,47 @@ def read_run(corner: str, root: Path = Path("build")) -> dict:
 
 # REFERENCE RUN
 
-def run_references(corner: str, cases: dict[str, Case], written: LibraryHeader, workers: int,
+def run_references(corner: Corner, cases: dict[str, Case], written: LibraryHeader, workers: int,
                    root: Path = Path("build"), command: str = "") -> dict:
     """One transistor-level deck per case, both edges, every sink in the state our Liberty carries."""
     started = time.monotonic()
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     tables = ceff.driver_tables(written)
-    receivers = characterise.read_results(corner, characterise.WRITTEN_VIEW, characterise.built_cells(), root)
-    header_text = characterise.header_lines(corner, written)
+    receivers = characterise.read_results(corner.name, characterise.WRITTEN_VIEW, cbcm.built_cells(), root)
+    header_text = header_lines(corner, written)
 
-    folder = results_folder(corner, root)
-    run_path(corner, root).unlink(missing_ok=True)
+    folder = results_folder(corner.name, root)
+    run_path(corner.name, root).unlink(missing_ok=True)
     prepared = {}
     for name, case in cases.items():
-        result_path(corner, name, root).unlink(missing_ok=True)
+        result_path(corner.name, name, root).unlink(missing_ok=True)
         tree = case_tree(case)
         slew = case_slew(case, tables, corner)
         states = reference.sink_states(tree, receivers)
-        deck, placed = reference.case_deck(f"{corner}_{name}", tree, written, header_text, tables, slew, states,
+        deck, placed = reference.case_deck(f"{corner.name}_{name}", tree, written, header_text, tables, slew, states,
                                            root)
         prepared[name] = (tree, slew, deck, placed)
 
     results = ngspice.run_all([item[2] for item in prepared.values()], workers,
-                              root=root / "runs" / f"{corner}_nets")
+                              root=root / "runs" / f"{corner.name}_nets")
     for (name, (tree, slew, _, placed)), result in zip(prepared.items(), results):
-        characterise.write_json(result_path(corner, name, root),
+        write_json(result_path(corner.name, name, root),
                                 reference.case_result(name, tree, placed, result, written, slew))
 
     entries = [ngspice.entry(result, case=name) for name, result in zip(prepared, results)]
     summary = {
-        "command": command, "started": stamp, "corner": corner, "cases": list(cases), "workers": workers,
+        "command": command, "started": stamp, "corner": corner.name, "cases": list(cases), "workers": workers,
         "wall_seconds": round(time.monotonic() - started, 1),
         **ngspice.totals(entries), "model_loads": len(results), "runs": entries,
     }
     folder.mkdir(parents=True, exist_ok=True)
-    characterise.write_json(run_path(corner, root), summary)
+    write_json(run_path(corner.name, root), summary)
     return summary
 
 
 # MODEL
 
-def _case_result(name: str, case: Case, written: LibraryHeader, corner: str, tables: ceff.DriverTables,
+def _case_result(name: str, case: Case, written: LibraryHeader, corner: Corner, tables: ceff.DriverTables,
                  current: outputcurrent.OutputCurrent, strict: bool) -> dict | str:
     try:
         return ceff.net_delays(case_tree(case), written, current, case_slew(case, tables, corner), tables)
@@ -123,13 +122,13 @@ def _case_result(name: str, case: Case, written: LibraryHeader, corner: str, tab
         return f"case {name}: {error}"
 
 
-def model_results(cases: dict[str, Case], written: LibraryHeader, corner: str, strict: bool = True,
+def model_results(cases: dict[str, Case], written: LibraryHeader, corner: Corner, strict: bool = True,
                   current: outputcurrent.OutputCurrent | None = None) -> dict[str, dict | str]:
     """Both edges of each case; without strict, a case the loop refuses gives its error as text."""
     tables = ceff.driver_tables(written)
-    current = current or outputcurrent.read(corner)
-    if current.corner != corner:
-        raise NetsError(f"the output current was measured at {current.corner}, the cases run at {corner}")
+    current = current or outputcurrent.read(corner.name)
+    if current.corner != corner.name:
+        raise NetsError(f"the output current was measured at {current.corner}, the cases run at {corner.name}")
     return {name: _case_result(name, case, written, corner, tables, current, strict) for name, case in cases.items()}
 
 
@@ -178,14 +177,14 @@ def _run_case(arguments):
     return result, time.process_time() - started
 
 
-def run_loop(corner: str, cases: dict[str, Case], written: LibraryHeader, workers: int,
+def run_loop(corner: Corner, cases: dict[str, Case], written: LibraryHeader, workers: int,
              root: Path = Path("build"), command: str = "") -> dict:
     """Every case through the loop once, stored for the check, the report and the tests."""
     started = time.monotonic()
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    current = outputcurrent.read(corner, root)
-    folder = loop_folder(corner, root)
-    loop_path(corner, root).unlink(missing_ok=True)
+    current = outputcurrent.read(corner.name, root)
+    folder = loop_folder(corner.name, root)
+    loop_path(corner.name, root).unlink(missing_ok=True)
     jobs = [(name, case, written, corner, current) for name, case in cases.items()]
     with ProcessPoolExecutor(max_workers=max(1, workers), mp_context=multiprocessing.get_context("fork")) as pool:
         outcomes = list(pool.map(_run_case, jobs))
@@ -193,12 +192,12 @@ def run_loop(corner: str, cases: dict[str, Case], written: LibraryHeader, worker
     for name, (result, spent) in zip(cases, outcomes):
         data = {"case": name, "refused": result} if isinstance(result, str) else \
             {"case": name, "edges": {edge: edge_data(item) for edge, item in result.items()}}
-        characterise.write_json(folder / f"{name}.json", data)
+        write_json(folder / f"{name}.json", data)
         seconds[name] = round(spent, 2)
-    summary = {"command": command, "started": stamp, "corner": corner, "cases": list(cases), "workers": workers,
+    summary = {"command": command, "started": stamp, "corner": corner.name, "cases": list(cases), "workers": workers,
                "wall_seconds": round(time.monotonic() - started, 1),
                "process_seconds": round(sum(seconds.values()), 1), "case_seconds": seconds}
-    characterise.write_json(loop_path(corner, root), summary)
+    write_json(loop_path(corner.name, root), summary)
     return summary
 
 

@@ -1,10 +1,14 @@
 import math
 import statistics
 
-from . import ceff, compare, nets, nldm, reference
+from ..run import gates
+from ..run.corners import Corner
+from ..run.files import short
+from ..run.gates import CompareError, Counts, Gate, _get, _number, run_counts, worst
+from ..library.liberty import LibraryHeader
+from ..tables import nldm
+from . import ceff, nets, reference
 from .cases import Case
-from .compare import CompareError, Counts, Gate, _get, _number, run_counts, short, worst
-from .liberty import LibraryHeader
 
 PICO = 1e-12
 FEMTO = 1e-15
@@ -205,7 +209,7 @@ def grid_load_gate(models, cases, tables: ceff.DriverTables) -> Gate:
 
 
 def planned_counts(cases: dict[str, Case], written: LibraryHeader, tables: ceff.DriverTables,
-                   corner: str) -> Counts:
+                   corner: Corner) -> Counts:
     """One deck and one tran per case, holding both edges, to the stop time of reference.timing
     for the case's tree and input slew."""
     simulated = 0.0
@@ -229,7 +233,7 @@ def count_gates(run: dict, cases, planned: Counts) -> list[Gate]:
                            "one model load per deck")
     if counted.processes < planned.processes:
         raise CompareError(f"{where}: {counted.processes} runs for {planned.processes} planned")
-    return compare.count_gates("reference", counted, planned)
+    return gates.count_gates("reference", counted, planned)
 
 
 # REPORT
@@ -281,7 +285,7 @@ def report(models, references, run: dict, cases: dict[str, Case], tables: ceff.D
         f"trans over {counted.simulated_ns:.3f} ns of simulated time. `polar check` gates them against the plan.",
         "",
         f"Our figures come from `{loop['command']}`, started {loop['started']}, which took "
-        f"{loop['wall_seconds']:.1f} s on {loop['workers']} workers. It runs `polar.ceff` on our written Liberty. "
+        f"{loop['wall_seconds']:.1f} s on {loop['workers']} workers. It runs `polar.net.ceff` on our written Liberty. "
         "The driver is clkbuf_8's measured output current with an apparent capacitance that meets our tables' "
         "slew, started so that a lumped Ceff1 meets their delay. Ceff1 is matched on the pi's charge, the whole "
         "RC tree follows the same current, and every figure below is read from that whole-tree waveform. Each sink is loaded by its receiver capacitance "

@@ -2,8 +2,11 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cbcm, ceff, kit, netlist, ngspice, nldm, rcdeck, spef, wire
-from .liberty import LibraryHeader
+from ..run import kit, netlist, ngspice
+from ..library.liberty import LibraryHeader
+from ..receiver import cbcm
+from ..tables import nldm
+from . import ceff, rcdeck, spef, wire
 
 EDGES = ("rise", "fall")
 

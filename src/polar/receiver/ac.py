@@ -2,8 +2,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cbcm, ngspice
-from .netlist import Subcircuit
+from ..run import ngspice
+from ..run.files import label, short
+from ..run.netlist import Subcircuit
+from . import cbcm
 
 WINDOW_HALF = 25
 LEVEL_OFFSET = 0.4
@@ -50,10 +52,6 @@ def kernel_mean(values, index: int, half: int = WINDOW_HALF) -> float:
 
 
 # DECK
-
-def label(*parts: str) -> str:
-    return "_".join(parts).lower()
-
 
 def recorded_nodes(instance: cbcm.Instance, outputs) -> dict[str, str]:
     """Each storage node and output of an instance, with its ngspice vector."""
@@ -317,7 +315,7 @@ def run_ac(setup: cbcm.Setup, cell: str, subcircuit: Subcircuit, states: cbcm.Ce
            runs: Path) -> tuple[dict, ngspice.Result]:
     instances = [cbcm.Instance(label(pin, state.name), pin, state)
                  for pin, pin_states in states.pins.items() for state in pin_states]
-    deck = ac_deck(label(setup.corner, setup.view, cell.split("__", 1)[-1], "ac"),
+    deck = ac_deck(label(setup.corner, setup.view, short(cell), "ac"),
                    f"{cell}, {setup.corner}, {setup.view}", setup, subcircuit, states.outputs, instances)
     result = ngspice.run(deck, runs)
     curves = {}

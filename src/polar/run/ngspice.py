@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-TEMPLATES = Path(__file__).resolve().parents[2] / "spice"
+TEMPLATES = Path(__file__).resolve().parents[3] / "spice"
 SEED = 1
 
 SPICEINIT = f"""set ngbehavior=hsa

@@ -2,7 +2,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-SAMPLE = Path(__file__).parent / "data" / "ci_sample.toml"
+SAMPLE = Path(__file__).parents[1] / "data" / "ci_sample.toml"
 SCOPES = ("sample", "every pin")
 
 

@@ -4,11 +4,13 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
-from . import kit, liberty, modal, rcdeck, wire
+from ..run import kit
+from ..library import liberty
+from ..library.table import Table, TableError
+from ..tables.outputcurrent import OutputCurrent
+from . import modal, rcdeck, wire
 from .rcdeck import Thresholds
-from .outputcurrent import OutputCurrent
 from .spef import RcTree
-from .table import Table, TableError
 
 EDGES = ("rise", "fall")
 DELAY_KIND = {"rise": "cell_rise", "fall": "cell_fall"}

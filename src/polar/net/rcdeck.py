@@ -2,8 +2,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ngspice, spef, wire
-from .liberty import LibraryHeader
+from ..run import ngspice
+from ..library.liberty import LibraryHeader
+from . import spef, wire
 
 EDGES = ("rise", "fall")
 

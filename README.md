@@ -7,29 +7,29 @@ POLAR (pin-capacitance, order-reduced load, arrival reckoner) is a clock-net del
 The receiver side, the driver's tables, the sinks' clock arcs, the wire models and the effective-capacitance loop are built. We measure the pin capacitance of every input of the driver and the six sinks by charge-based capacitance measurement (CBCM), and the delay and slew tables of the driver and of the sinks' clock arcs on refined grids, and carry them through sign-off in CI. Clock nets are read from SPEF and reduced to wire models, and every sink gets its delay and slew from a Thevenin driver fitted to our tables, checked against our own transistor-level deck of each net.
 
 - Every input pin of the seven cells at the tt corner, on the extracted netlist view, which the written library carries, and on the plain view as a study.
-- clkbuf_8's A to X `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` at tt on the extracted view, on the kit's grid with points added where bilinear interpolation misses, and the table lookup `polar.table`.
+- clkbuf_8's A to X `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` at tt on the extracted view, on the kit's grid with points added where bilinear interpolation misses, and the table lookup `polar.library.table`.
 - The sinks' clock arcs at tt on the extracted view, CLK to Q (and Q_N), GATE_N to Q, D to Q through the open latch and CLK to GCLK, each the slowest over its side states, on the kit's grid of the arc with points added as for the driver.
 - Each sink's function in Liberty (`ff`, `latch`, `statetable` with `clock_gating_integrated_cell`, `test_cell`), its pins, ranges and area.
 - A Yosys mapping test of a small design of our cells with every Liberty that the build writes.
 - The Liberty header front end, the ngspice runner, the CBCM bench, the direct reference deck, the AC reference deck, the leakage test and the Liberty writer.
 - The SPEF reader and writer, for one net or a whole design with escaped and bused names, 28 clock-tree cases with their Verilog and a tuning and held-out split, the 19 clock nets of a block routed by the OpenROAD flow as further held-out cases, and the Elmore delay, moments, two-pole response and pi model of each net.
-- CCS receiver capacitances of every measured input pin in the written Liberty, the effective-capacitance loop `polar.ceff`, `polar dcalc` for a design's SPEF and structural Verilog as the flow writes them, and one transistor-level reference deck per case.
+- CCS receiver capacitances of every measured input pin in the written Liberty, the effective-capacitance loop `polar.net.ceff`, `polar dcalc` for a design's SPEF and structural Verilog as the flow writes them, and one transistor-level reference deck per case.
 - One signoff bench per written cell, the planted faults X1 to X5, and a swapped `cell_rise` and `cell_fall` of the sink arcs.
 
 The ss corner, the sinks' constraints and reset and set arcs, the STA layer and playback are not built yet. Each stands as a row on `signoff/pending`. `doc/receivers.md` describes the receiver bench and the side state of every pin, `doc/driver.md` the driver's tables and their refinement, `doc/sinks.md` the sinks' clock arcs and the Yosys mapping, `doc/wires.md` the SPEF front end, the cases and the wire models, and `doc/nets.md` the loop, the reference decks and the per-sink gate.
 
 ## Data flow
 
-1. `polar.liberty` reads the kit Liberty of the corner (units, thresholds, slew derate, operating conditions, driver waveform, grids) and caches it as JSON under `build/liberty/`.
-2. `polar netlists` builds the netlist views with `polar.netlist`. `extracted` holds copies of what `signoff extract` writes, and `plain` holds each cell cut from the kit's cell SPICE. The written library is characterised on the extracted view, the netlist that signoff simulates. `polar characterise` reads the copies as they are, so a planted netlist fault in a copy is characterised.
-3. `polar.cbcm` fills `spice/cbcm.sp` for a pin, and `polar.ngspice` runs it in a fresh folder under `build/runs/`. One ngspice process carries all states, branches and windows of a pin. The pin level steps across the swing, and the charge of each edge is integrated in the circuit. Every deck declares its trans, and the runner refuses one whose stop time over its maximum step is past its step limit before ngspice starts, and a run whose count of trans differs from the declared one.
+1. `polar.library.liberty` reads the kit Liberty of the corner (units, thresholds, slew derate, operating conditions, driver waveform, grids) and caches it as JSON under `build/liberty/`.
+2. `polar netlists` builds the netlist views with `polar.run.netlist`. `extracted` holds copies of what `signoff extract` writes, and `plain` holds each cell cut from the kit's cell SPICE. The written library is characterised on the extracted view, the netlist that signoff simulates. `polar characterise` reads the copies as they are, so a planted netlist fault in a copy is characterised.
+3. `polar.receiver.cbcm` fills `spice/cbcm.sp` for a pin, and `polar.run.ngspice` runs it in a fresh folder under `build/runs/`. One ngspice process carries all states, branches and windows of a pin. The pin level steps across the swing, and the charge of each edge is integrated in the circuit. Every deck declares its trans, and the runner refuses one whose stop time over its maximum step is past its step limit before ngspice starts, and a run whose count of trans differs from the declared one.
 4. C(V) is the Savitzky-Golay derivative of Q(V). The pin capacitance of an edge is the integral of C(V) over the swing divided by VDD. `rise_capacitance` and `fall_capacitance` take the greatest over the side states, and the ranges take the least and greatest.
 5. `spice/direct.sp` drives the pin with one ramp and integrates its current over the same window, as the reference for gate A5. A copy of the edge-window deck with a leakage resistor is gate A6. `spice/ac.sp` gives ngspice's small-signal capacitance at DC bias, which is compared with the settled C(V) at three levels of each curve. These three run on the extracted view only, and in CI only on the pins of the sample in `src/polar/data/ci_sample.toml`, as does the settled window. The plain view runs the sweep alone, on the same sample. `make study` runs every study on every pin.
-6. `polar driver` measures clkbuf_8's tables with `polar.nldm` and `spice/nldm.sp`, one ngspice process per input transition of the kit's grid and of its midpoints, every load in a `.control` loop, and refines the grid. It also sweeps clkbuf_8's output current with the input settled, one DC sweep an edge in `spice/output.sp` (`polar.outputcurrent`).
-7. `polar sinks` measures the sinks' clock arcs with `polar.sinks` and `spice/sinks.sp`, one ngspice process per cell running every state of its arcs in each tran, over the doubled grid, and refines each arc's grid as the driver's.
-8. `polar.libwrite` writes `build/lib/tt/polar_hd__tt_025C_1v80.lib`, with the driver's and the sinks' arcs where no cell of their grids misses the arc bound, and each measured input's receiver capacitances.
-9. `polar wires` reads every case of `tests/cases/trees/` and every clkbuf_8 net of the routed designs in `tests/cases/routed/designs.toml` with `polar.spef`, reduces it with `polar.wire` using the pin capacitances of the written Liberty, and plays the models back against the whole tree in ngspice through `polar.rcdeck`, one deck per case and no device models.
-10. `polar reference` runs `spice/reference.sp` for every case through `polar.reference`, one deck per case with both edges, the driver and every sink as transistor netlists.
+6. `polar driver` measures clkbuf_8's tables with `polar.tables.nldm` and `spice/nldm.sp`, one ngspice process per input transition of the kit's grid and of its midpoints, every load in a `.control` loop, and refines the grid. It also sweeps clkbuf_8's output current with the input settled, one DC sweep an edge in `spice/output.sp` (`polar.tables.outputcurrent`).
+7. `polar sinks` measures the sinks' clock arcs with `polar.tables.sinks` and `spice/sinks.sp`, one ngspice process per cell running every state of its arcs in each tran, over the doubled grid, and refines each arc's grid as the driver's.
+8. `polar.library.libwrite` writes `build/lib/tt/polar_hd__tt_025C_1v80.lib`, with the driver's and the sinks' arcs where no cell of their grids misses the arc bound, and each measured input's receiver capacitances.
+9. `polar wires` reads every case of `tests/cases/trees/` and every clkbuf_8 net of the routed designs in `tests/cases/routed/designs.toml` with `polar.net.spef`, reduces it with `polar.net.wire` using the pin capacitances of the written Liberty, and plays the models back against the whole tree in ngspice through `polar.net.rcdeck`, one deck per case and no device models.
+10. `polar reference` runs `spice/reference.sp` for every case through `polar.net.reference`, one deck per case with both edges, the driver and every sink as transistor netlists.
 11. `polar loop` gives every sink of every case its delay and slew from the written Liberty and clkbuf_8's measured output current, on the whole RC tree (`doc/nets.md`), and stores them for `polar check` and `polar report`.
 12. `polar report` writes `reports/tt/receivers.md`, `reports/tt/driver.md`, `reports/tt/sinks.md`, `reports/tt/wires.md` and `reports/tt/nets.md`. After `make study` it writes the receivers' report to `reports/tt/study/receivers.md`.
 
@@ -67,7 +67,12 @@ The package needs Python 3.11 or later with numpy, scipy, liberty-parser and mat
 
 | Path | Contents |
 |---|---|
-| `src/polar/` | the package (distribution polar-dcalc, import name polar), one module per stage |
+| `src/polar/` | the package (distribution polar-dcalc, import name polar), with only the command line (`cli`, `__main__`) at its top |
+| `src/polar/run/` | the kit's files, the corners, the ngspice runner, the netlist views, the deck header and result files, and the gates and run counts that every check shares |
+| `src/polar/library/` | the Liberty reader (`liberty`), the table lookup (`table`) and our Liberty writer (`libwrite`) |
+| `src/polar/receiver/` | the receiver bench: CBCM, the AC reference, characterisation, the signoff bench, the studies and the receiver gates and report |
+| `src/polar/tables/` | the driver's tables and output current, the sinks' clock arcs, and their checks |
+| `src/polar/net/` | SPEF and Verilog, the cases, the wire models and their playback, the modal solve, the effective-capacitance loop, the reference decks and the net and wire checks |
 | `src/polar/data/` | cell descriptions for the writer, side states for the receiver bench and the sink arcs, the CI sample of the studies, and the cases whose pi playback is a listed miss |
 | `spice/` | deck templates with named fields |
 | `signoff/` | `polar.toml`, the locked `polar.limits.toml`, and `pending` |
@@ -78,6 +83,8 @@ The package needs Python 3.11 or later with numpy, scipy, liberty-parser and mat
 | `tests/` | pytest, with the inputs we write in `tests/cases/`, the clock-tree cases in `tests/cases/trees/`, the routed block's source and flow configuration in `tests/cases/routed/`, the flow's SPEF and Verilog of it in `tests/fixtures/routed/` and the planted faults in `tests/faults/` |
 | `Makefile`, `.ci/run` | the build and the CI entry |
 | `build/` | everything a run makes, not committed |
+
+The package's folders are listed from lowest to highest. A module imports only from its own folder and the folders listed before it, and the tables folder does not import `polar.receiver.characterise`. `tests/test_layout.py` fails on any other import.
 
 ## Sign-off
 

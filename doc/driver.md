@@ -1,10 +1,10 @@
 # Driver tables
 
-We measure the four NLDM tables of `clkbuf_8` A to X (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) at tt on the extracted view, the netlist that signoff simulates. The written library carries them in one `timing` group of pin X (related_pin A, positive_unate, combinational) with its own `lu_table_template`, named after its final grid. The effective-capacitance loop looks them up through `polar.table`, in the library's units.
+We measure the four NLDM tables of `clkbuf_8` A to X (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) at tt on the extracted view, the netlist that signoff simulates. The written library carries them in one `timing` group of pin X (related_pin A, positive_unate, combinational) with its own `lu_table_template`, named after its final grid. The effective-capacitance loop looks them up through `polar.library.table`, in the library's units.
 
 ## Grid
 
-The grid is the kit's own. `polar.nldm` reads `index_1` (input transition) and `index_2` (output load) of the kit's clkbuf_8 A to X tables through the Liberty front end, and refuses tables that do not share one grid. The kit's templates carry placeholder indices, so each table's own indices are used.
+The grid is the kit's own. `polar.tables.nldm` reads `index_1` (input transition) and `index_2` (output load) of the kit's clkbuf_8 A to X tables through the Liberty front end, and refuses tables that do not share one grid. The kit's templates carry placeholder indices, so each table's own indices are used.
 
 We run the doubled grid: every grid point, the arithmetic midpoint of every interval on both axes, and every cell centre. On the kit's 7 by 7 grid that is 13 input transitions by 13 loads. The midpoints are the refinement's samples and its candidate points, so refinement needs no second round of runs.
 
@@ -46,7 +46,7 @@ After the runs, `nldm.refine` starts from the kit grid and adds midpoints one at
 | Lookup (K2) | `tests/test_table.py` | a committed 5 by 7 table with four different corners, off the grid in both axes, in the last interval of each axis, beyond each end and far from the diagonal, each against a hand figure |
 | Arcs and reference | `signoff run` | signoff simulates the written tables again at a grid point and between points, and compares them with the kit's tt tables by median |
 
-`polar.table` does what OpenSTA's table model does. Inside the grid it is bilinear, and beyond either end it extends the outer interval linearly. Its docstring gives the source that we read.
+`polar.library.table` does what OpenSTA's table model does. Inside the grid it is bilinear, and beyond either end it extends the outer interval linearly. Its docstring gives the source that we read.
 
 ## Against the kit
 
@@ -54,4 +54,4 @@ Our tables are faster than the kit's on rise, by up to about a fifth at the larg
 
 ## Planted fault
 
-X3, `tests/faults/x3_table_transposed.patch`, makes `polar.table` bracket the first coordinate on `index_2` and the second on `index_1`, so a two-axis table is read as its transpose without an index error. Its `[[fault]]` entry runs the far-from-diagonal test of the 5 by 7 table, which must fail on its value, and a second entry runs `polar check`, whose per-sink gate must fail (`doc/nets.md`).
+X3, `tests/faults/x3_table_transposed.patch`, makes `polar.library.table` bracket the first coordinate on `index_2` and the second on `index_1`, so a two-axis table is read as its transpose without an index error. Its `[[fault]]` entry runs the far-from-diagonal test of the 5 by 7 table, which must fail on its value, and a second entry runs `polar check`, whose per-sink gate must fail (`doc/nets.md`).

@@ -1,6 +1,6 @@
 # Clock nets
 
-`polar.ceff` gives every sink of a clock net that clkbuf_8 drives its delay and slew at the library's thresholds. It reads our written Liberty for the driver's four tables, the thresholds and each sink's receiver capacitance, takes the pi model from `polar.wire`, and solves the whole RC tree with `polar.modal`. `polar.reference` builds our transistor-level deck of the same net, and `polar check` compares the two on every sink of the held-out trees.
+`polar.net.ceff` gives every sink of a clock net that clkbuf_8 drives its delay and slew at the library's thresholds. It reads our written Liberty for the driver's four tables, the thresholds and each sink's receiver capacitance, takes the pi model from `polar.net.wire`, and solves the whole RC tree with `polar.net.modal`. `polar.net.reference` builds our transistor-level deck of the same net, and `polar check` compares the two on every sink of the held-out trees.
 
 ## The driver
 
@@ -12,7 +12,7 @@ Time zero is the driver input's crossing of its input threshold. The source star
 
 ## The loop
 
-1. Each sink is loaded with its receiver capacitance over the slew window of the edge (below), and `polar.wire` reduces the tree to its pi model at the driver pin.
+1. Each sink is loaded with its receiver capacitance over the slew window of the edge (below), and `polar.net.wire` reduces the tree to its pi model at the driver pin.
 2. Rd is fixed once per net and edge from the table around the total capacitance, as the resistance of the one Thevenin ramp that best meets the table at the grid loads on either side. It classifies the pi (below) and sets the merge floor of the tree, and it takes no part in the waveforms.
 3. Ceff1 starts at the total. At each Ceff1 the source starts where a lumped Ceff1 with its apparent capacitance crosses the output threshold at the table's delay, drives the pi from rest, and the new Ceff1 is the pi's charge at the table's delay over the threshold. The loop stops when Ceff1 moves by less than 0.1%, and fails naming the net after 50 steps.
 4. The same source drives the whole tree, the apparent capacitance at the pin. The pin delay is the tree's own crossing of the output threshold, and every crossing of the pin and of each sink is read from this waveform.

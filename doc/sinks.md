@@ -44,7 +44,7 @@ The refinement is the driver's (`doc/driver.md`). Midpoints are added where bili
 | Delay | related pin at `input_threshold_pct` of its edge to the output at `output_threshold_pct` |
 | Slew | between `slew_lower_threshold_pct` and `slew_upper_threshold_pct`, divided by `slew_derate_from_library` |
 
-After the run, `polar.sinks` checks each run's window and step against the rule from the printed figures of the run before, and that each run's own delay plus slew fits inside its window. Either miss fails the bench and names the run.
+After the run, `polar.tables.sinks` checks each run's window and step against the rule from the printed figures of the run before, and that each run's own delay plus slew fits inside its window. Either miss fails the bench and names the run.
 
 ## Checks
 

@@ -1,6 +1,6 @@
 # Clock nets and wire models
 
-A clock net comes to us as one-net SPEF with a structural Verilog netlist. `polar.spef` reads it into an `RcTree` rooted at the driver pin, and `polar.wire` reduces the tree to an Elmore delay, three moments and a two-pole response per sink, and to a pi model at the driver. `polar wires` plays the models back against the whole tree in ngspice for every case in `tests/cases/trees/`, and `reports/tt/wires.md` gives the figures of the run that made it.
+A clock net comes to us as one-net SPEF with a structural Verilog netlist. `polar.net.spef` reads it into an `RcTree` rooted at the driver pin, and `polar.net.wire` reduces the tree to an Elmore delay, three moments and a two-pole response per sink, and to a pi model at the driver. `polar wires` plays the models back against the whole tree in ngspice for every case in `tests/cases/trees/`, and `reports/tt/wires.md` gives the figures of the run that made it.
 
 ## SPEF front end
 
@@ -61,7 +61,7 @@ Each sink's pin capacitance is added at its node by edge from our written Libert
 - Elmore delay is the sum over the path of R times the capacitance downstream.
 - The moments m1 to m3 of each node's transfer function come from path tracing, two passes over the tree per moment, with m1 equal to minus the Elmore delay.
 - The two-pole response matches m1 to m3 (Pade [1/2]). It falls back to one pole at minus the Elmore delay's inverse where |m2 - m1^2| is below 1e-6 of m1^2 before the solve, where |p1 - p2| is below 1e-6 of |p1| after it, or where the poles are not both real and negative. The response records which guard fired. A sink whose Elmore delay is 0 has no poles and follows the driver pin.
-- The pi model is O'Brien and Savarino's, from the admittance moments y1 to y3. A net with y2 and y3 both 0 is a lumped capacitor. On a one-resistor net the near capacitance comes out a few rounding steps either side of 0, so a near capacitance within 1e-12 of the total is set to 0, and anything more negative is an error. `polar.ceff` classes nearly degenerate pi models before its loop (`doc/nets.md`).
+- The pi model is O'Brien and Savarino's, from the admittance moments y1 to y3. A net with y2 and y3 both 0 is a lumped capacitor. On a one-resistor net the near capacitance comes out a few rounding steps either side of 0, so a near capacitance within 1e-12 of the total is set to 0, and anything more negative is an error. `polar.net.ceff` classes nearly degenerate pi models before its loop (`doc/nets.md`).
 - Ramp and step responses of a two-pole model are written in closed form, and a crossing is found by a scan and brentq.
 
 ## Playback in ngspice
