@@ -30,6 +30,7 @@ lib: setup
 	$(POLAR) wires --corner $(CORNER) -j $(JOBS)
 	$(POLAR) reference --corner $(CORNER) -j $(JOBS)
 	$(POLAR) loop --corner $(CORNER) -j $(JOBS)
+	$(POLAR) sta --corner $(CORNER) -j $(JOBS)
 	$(POLAR) report --corner $(CORNER)
 
 # Every study on every pin, with the receiver report under reports/CORNER/study

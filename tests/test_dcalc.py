@@ -101,9 +101,10 @@ def run(tmp_path, monkeypatch, capsys, library):
 
     current = write_current(tmp_path / "output_current.json")
 
-    def dcalc(spef_path=SPEF, verilog_path=VERILOG, slew="50", csv_path=None, current_path=current):
+    def dcalc(spef_path=SPEF, verilog_path=VERILOG, slew="50", csv_path=None, current_path=current, sdf_path=None):
         csv_path = csv_path or tmp_path / "dcalc.csv"
         options = ["--output-current", str(current_path)] if current_path else []
+        options += ["--sdf", str(sdf_path)] if sdf_path else []
         code = main(["dcalc", "--corner", "tt", "--input-slew", slew, "--liberty", str(library), *options, "--csv",
                      str(csv_path), str(spef_path), str(verilog_path)])
         captured = capsys.readouterr()
@@ -171,6 +172,23 @@ def test_dcalc_writes_one_row_per_sink_and_edge(run, tmp_path):
         assert float(row["delay_ps"]) > float(row["pin_delay_ps"])
         assert float(row["two_pole_delay_ps"]) > float(row["pin_delay_ps"])
         assert row["load"] == ceff.ONE_POLE
+
+
+def test_dcalc_writes_the_sdf_of_the_net(run, tmp_path):
+    code, out, err = run(sdf_path=tmp_path / "net.sdf")
+    assert (code, err) == (0, "")
+    rows = {(row["edge"], row["sink"]): row for row in csv.DictReader(open(tmp_path / "dcalc.csv", newline=""))}
+    text = (tmp_path / "net.sdf").read_text()
+    pin = [float(rows[(edge, "s1:CLK")]["pin_delay_ps"]) for edge in ("rise", "fall")]
+    wire = [float(rows[(edge, "s1:CLK")]["delay_ps"]) - value for edge, value in zip(("rise", "fall"), pin)]
+    match = re.search(r"\(IOPATH A X \((\S+)::\S+\) \((\S+)::\S+\)\)", text)
+    assert match and [float(value) for value in match.groups()] == pytest.approx(pin, abs=1.5e-3)
+    match = re.search(r"\(INTERCONNECT drv/X s1/CLK \((\S+)::\S+\) \((\S+)::\S+\)\)", text)
+    assert match and [float(value) for value in match.groups()] == pytest.approx(wire, abs=2.5e-3)
+
+    # The library of this test carries no arc of the flop, so its clock arc is left out and named
+    assert "(posedge CLK)" not in text
+    assert "left out of the SDF: the arcs of s1/CLK, which has no arc in" in out
 
 
 def test_dcalc_sink_lines(run):

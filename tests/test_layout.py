@@ -6,7 +6,7 @@ import pytest
 PACKAGE = Path(__file__).resolve().parents[1] / "src" / "polar"
 
 # Lowest first. The top of the package, "", holds only the command line.
-LAYERS = ("run", "library", "receiver", "tables", "net", "")
+LAYERS = ("run", "library", "receiver", "tables", "net", "sta", "")
 TOP = ("cli", "__main__")
 BARRED = {"tables": ("polar.receiver.characterise",)}
 

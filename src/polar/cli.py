@@ -12,18 +12,19 @@ from .library import liberty, libwrite, table
 from .receiver import bench, cbcm, characterise, compare, studies
 from .tables import drivercheck, nldm, outputcurrent, sinkcheck, sinks
 from .net import cases, ceff, modal, netcheck, nets, rcdeck, reference, spef, verilog, wire, wirecheck
+from .sta import opensta, sdf, stacheck
 
 ERRORS = (bench.BenchError, cbcm.MethodError, cbcm.StateError, ceff.CeffError, characterise.CharacteriseError,
           gates.CompareError, kit.KitError, liberty.LibertyError, libwrite.LibraryWriteError, modal.ModalError,
           outputcurrent.OutputError, netlist.NetlistError, nets.NetsError, ngspice.SimulationError, nldm.NldmError,
           cases.CaseError, rcdeck.PlaybackError, reference.ReferenceError, sinks.SinkError, spef.SpefError, studies.StudiesError,
-          table.TableError, verilog.VerilogError, wire.WireError, KeyError)
+          table.TableError, verilog.VerilogError, wire.WireError, opensta.OpenStaError, sdf.SdfError, KeyError)
 WRITTEN_VIEW = characterise.WRITTEN_VIEW
 STUDY_VIEWS = ("plain",)
 CASES = Path("tests/cases/trees")
 ROUTED = Path("tests/cases/routed/designs.toml")
 SCOPES = {"sample": "sample", "every-pin": "every pin"}
-REPORTS = ("receivers", "driver", "sinks", "wires", "nets")
+REPORTS = ("receivers", "driver", "sinks", "wires", "nets", "sta")
 
 
 def cell_pins(cells) -> dict[str, list[str]]:
@@ -175,6 +176,18 @@ def do_loop(arguments) -> int:
     return 0
 
 
+def do_sta(arguments) -> int:
+    corner = corners.corner(arguments.corner)
+    path = library_path(corner)
+    written = liberty.read_header(path, cbcm.built_cells())
+    timed = opensta.tree_cases(nets.listed_cases(CASES, ROUTED))
+    summary = opensta.run_cases(corner.name, timed, path, written, nets.read_models(corner.name, timed),
+                                arguments.jobs, command=command_line())
+    print(f"processes = {summary['processes']}")
+    print(f"wall_seconds = {summary['wall_seconds']}")
+    return 0
+
+
 DCALC_COLUMNS = ("net", "edge", "sink", "cell", "pin", "delay_ps", "slew_ps", "elmore_delay_ps", "two_pole_delay_ps",
                  "two_pole_slew_ps", "input_slew_ps", "total_ff", "ceff1_ff", "ceff2_ff", "tail_ohm", "output_ff",
                  "rd_ohm", "load", "pi_near_ff", "pi_resistance_ohm", "pi_far_ff", "pin_delay_ps", "pin_slew_ps",
@@ -246,11 +259,19 @@ def do_dcalc(arguments) -> int:
         raise outputcurrent.OutputError(f"the output current was measured at {current.corner}, "
                                         f"not at {corner.name}")
 
-    rows = []
+    rows, timing = [], []
+    drivers = {tree.driver.instance for tree in selection.timed.values()}
     for tree in selection.timed.values():
         results = ceff.net_delays(tree, written, current, arguments.input_slew * 1e-12, tables)
         print_net(tree, module, results, arguments, path)
         rows += dcalc_rows(results)
+        if arguments.sdf:
+            loads, unknown = sdf.output_loads(tree, written, module, design)
+            for output, reason in unknown.items():
+                if output.split("/")[0] not in drivers:
+                    print(f"left out of the SDF: the arcs of {output}, which {reason}")
+            figures = sdf.arc_figures(tree, results, written, loads, left_out=unknown)
+            timing.append(sdf.net_timing(tree, results, figures, written))
         print()
     seconds = time.monotonic() - started
     print(f"timed {len(selection.timed)} of {len(design.nets)} nets in {seconds:.2f} s after imports, "
@@ -264,6 +285,9 @@ def do_dcalc(arguments) -> int:
             writer.writeheader()
             writer.writerows(rows)
         print(f"wrote {arguments.csv}")
+    if arguments.sdf:
+        sdf.write(sdf.joined(timing, module.name), Path(arguments.sdf))
+        print(f"wrote {arguments.sdf}")
     return 0
 
 
@@ -305,6 +329,9 @@ def do_check(arguments) -> int:
               netcheck.shielded_gate(models, listed),
               *netcheck.count_gates(nets.read_run(corner.name), listed,
                                     netcheck.planned_counts(listed, written, tables, corner))]
+    timed = opensta.tree_cases(listed)
+    collected = stacheck.collect(timed, models, references, opensta.read_results(corner.name, timed), written)
+    found += [*stacheck.gates(collected), stacheck.count_gate(opensta.read_run(corner.name), timed)]
     for gate in found:
         print(gate.line())
         failed += not gate.passed
@@ -318,7 +345,7 @@ def do_check(arguments) -> int:
         print(line)
     for line in wirecheck.listed_lines(wires, listed_misses) + wirecheck.study_lines(wires):
         print(line)
-    for line in netcheck.study_lines(models, references, listed):
+    for line in netcheck.study_lines(models, references, listed) + stacheck.study_lines(collected):
         print(line)
     for gate in found:
         if not gate.passed:
@@ -385,6 +412,17 @@ def do_report(arguments) -> int:
         path = folder / "nets.md"
         gates.write_report(text, path)
         print(f"wrote {path}")
+
+    if "sta" in parts:
+        written = liberty.read_header(library_path(corner), cbcm.built_cells())
+        timed = opensta.tree_cases(listed)
+        collected = stacheck.collect(timed, nets.read_models(corner.name, timed),
+                                     nets.read_references(corner.name, timed),
+                                     opensta.read_results(corner.name, timed), written)
+        text = stacheck.report(collected, opensta.read_run(corner.name), corner.name, command_line())
+        path = folder / "sta.md"
+        gates.write_report(text, path)
+        print(f"wrote {path}")
     return 0
 
 
@@ -442,6 +480,11 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
     step.set_defaults(handler=do_loop)
 
+    step = commands.add_parser("sta", help="OpenSTA's three calculators on every generated case, and our SDF read back")
+    step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
+    step.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="OpenSTA processes at once")
+    step.set_defaults(handler=do_sta)
+
     step = commands.add_parser("dcalc", help="per-sink delay and slew of the nets that clkbuf_8 drives")
     step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
     step.add_argument("--input-slew", type=float, required=True, help="driver input slew in ps")
@@ -451,6 +494,7 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--net", action="append",
                       help="time this net only, repeated for more than one (default: every net clkbuf_8 drives)")
     step.add_argument("--csv", help="write one row per net, sink and edge to this file")
+    step.add_argument("--sdf", help="write the driver, wire and sink clock arcs of the timed nets as SDF 3.0")
     step.add_argument("spef", help="SPEF of one net or of the whole design")
     step.add_argument("verilog", help="structural Verilog of the same design")
     step.set_defaults(handler=do_dcalc)
@@ -458,7 +502,7 @@ def parser() -> argparse.ArgumentParser:
     for name, handler, text in (("lib", do_lib, "write our Liberty from the results"),
                                 ("check", do_check, "run our own gates on the results"),
                                 ("report", do_report,
-                                 "write reports/CORNER/receivers.md, driver.md, sinks.md, wires.md and nets.md")):
+                                 "write reports/CORNER/receivers.md, driver.md, sinks.md, wires.md, nets.md and sta.md")):
         step = commands.add_parser(name, help=text)
         step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
         step.set_defaults(handler=handler)

@@ -14,9 +14,10 @@ The receiver side, the driver's tables, the sinks' clock arcs, the wire models a
 - The Liberty header front end, the ngspice runner, the CBCM bench, the direct reference deck, the AC reference deck, the leakage test and the Liberty writer.
 - The SPEF reader and writer, for one net or a whole design with escaped and bused names, 28 clock-tree cases with their Verilog and a tuning and held-out split, the 19 clock nets of a block routed by the OpenROAD flow as further held-out cases, and the Elmore delay, moments, two-pole response and pi model of each net.
 - CCS receiver capacitances of every measured input pin in the written Liberty, the effective-capacitance loop `polar.net.ceff`, `polar dcalc` for a design's SPEF and structural Verilog as the flow writes them, and one transistor-level reference deck per case.
+- The STA layer. OpenSTA times every generated case with our Liberty under dmp_ceff_elmore, dmp_ceff_two_pole and arnoldi, each arc is compared with ours (figure A3), and our SDF of each case is read back by OpenSTA. `polar dcalc --sdf` writes the SDF of a user's nets.
 - One signoff bench per written cell, the planted faults X1 to X5, and a swapped `cell_rise` and `cell_fall` of the sink arcs.
 
-The ss corner, the sinks' constraints and reset and set arcs, the STA layer and playback are not built yet. Each stands as a row on `signoff/pending`. `doc/receivers.md` describes the receiver bench and the side state of every pin, `doc/driver.md` the driver's tables and their refinement, `doc/sinks.md` the sinks' clock arcs and the Yosys mapping, `doc/wires.md` the SPEF front end, the cases and the wire models, and `doc/nets.md` the loop, the reference decks and the per-sink gate.
+The ss corner, the sinks' constraints and reset and set arcs, and the playback of OpenSTA's `write_path_spice` decks are not built yet. Each stands as a row on `signoff/pending`. `doc/receivers.md` describes the receiver bench and the side state of every pin, `doc/driver.md` the driver's tables and their refinement, `doc/sinks.md` the sinks' clock arcs and the Yosys mapping, `doc/wires.md` the SPEF front end, the cases and the wire models, `doc/nets.md` the loop, the reference decks and the per-sink gate, and `doc/sta.md` the STA layer and the SDF.
 
 ## Data flow
 
@@ -31,7 +32,8 @@ The ss corner, the sinks' constraints and reset and set arcs, the STA layer and 
 9. `polar wires` reads every case of `tests/cases/trees/` and every clkbuf_8 net of the routed designs in `tests/cases/routed/designs.toml` with `polar.net.spef`, reduces it with `polar.net.wire` using the pin capacitances of the written Liberty, and plays the models back against the whole tree in ngspice through `polar.net.rcdeck`, one deck per case and no device models.
 10. `polar reference` runs `spice/reference.sp` for every case through `polar.net.reference`, one deck per case with both edges, the driver and every sink as transistor netlists.
 11. `polar loop` gives every sink of every case its delay and slew from the written Liberty and clkbuf_8's measured output current, on the whole RC tree (`doc/nets.md`), and stores them for `polar check` and `polar report`.
-12. `polar report` writes `reports/tt/receivers.md`, `reports/tt/driver.md`, `reports/tt/sinks.md`, `reports/tt/wires.md` and `reports/tt/nets.md`. After `make study` it writes the receivers' report to `reports/tt/study/receivers.md`.
+12. `polar sta` writes each generated case's SDF under `build/sdf/tt/` with `polar.sta.sdf`, and runs `sta/dcalc.tcl` once per case and calculator and `sta/readback.tcl` once per case through `polar.sta.opensta`. Their figures are stored for `polar check` and `polar report`.
+13. `polar report` writes `reports/tt/receivers.md`, `reports/tt/driver.md`, `reports/tt/sinks.md`, `reports/tt/wires.md`, `reports/tt/nets.md` and `reports/tt/sta.md`. After `make study` it writes the receivers' report to `reports/tt/study/receivers.md`.
 
 ## Fresh machine
 
@@ -40,13 +42,13 @@ Set `PDK_ROOT` to the folder that holds `sky130A`, then run
     make lib
     make check
 
-`make lib` creates `.venv`, installs the package with `pip install -e '.[test]'`, and runs `polar netlists`, `polar characterise --corner tt --view extracted --view plain`, `polar driver --corner tt`, `polar sinks --corner tt`, `polar lib --corner tt`, `polar wires --corner tt`, `polar reference --corner tt`, `polar loop --corner tt` and `polar report --corner tt`. It writes the Liberty and the reports above. `make cases` writes the clock-tree cases again from `tests/cases/make_cases.py`, which reads the kit's technology LEF.
+`make lib` creates `.venv`, installs the package with `pip install -e '.[test]'`, and runs `polar netlists`, `polar characterise --corner tt --view extracted --view plain`, `polar driver --corner tt`, `polar sinks --corner tt`, `polar lib --corner tt`, `polar wires --corner tt`, `polar reference --corner tt`, `polar loop --corner tt`, `polar sta --corner tt` and `polar report --corner tt`. It writes the Liberty and the reports above. `make cases` writes the clock-tree cases again from `tests/cases/make_cases.py`, which reads the kit's technology LEF.
 
 `make check` does the same, then runs pytest, `polar check --corner tt` and `signoff run signoff/polar.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which runs `make check` on a clean clone. `polar check` also holds each bench to its planned counts of processes, tran runs and simulated nanoseconds.
 
 `make study` runs the settled window, the leakage copy, the AC reference and the plain view on every pin, and writes `reports/tt/study/receivers.md`. It overwrites the receiver results of the build, and `make check` builds them again on the sample.
 
-After `make lib`, `polar dcalc --corner tt --input-slew PS DESIGN.spef DESIGN.v` times the nets of your own design that clkbuf_8 drives, from the flow's SPEF (one net or the whole design) and structural Verilog. `--net NET` times only the nets named, and `--csv FILE` writes the rows. The nets it skips are counted by reason (`doc/nets.md`).
+After `make lib`, `polar dcalc --corner tt --input-slew PS DESIGN.spef DESIGN.v` times the nets of your own design that clkbuf_8 drives, from the flow's SPEF (one net or the whole design) and structural Verilog. `--net NET` times only the nets named, `--csv FILE` writes the rows, and `--sdf FILE` writes the nets' driver, wire and sink clock arcs as SDF 3.0. The nets it skips are counted by reason (`doc/nets.md`).
 
 `make routed` runs the OpenROAD flow on `tests/cases/routed/` in `build/flow` and copies its SPEF and Verilog into `tests/fixtures/routed/` (`doc/wires.md`).
 
@@ -56,7 +58,7 @@ After `make lib`, `polar dcalc --corner tt --input-slew PS DESIGN.spef DESIGN.v`
 |---|---|
 | ngspice 45 | every simulation |
 | `signoff` | `signoff extract` for the extracted view, and the sign-off run |
-| OpenSTA (`sta`) | reading the written Liberty within the sign-off run, and every case's SPEF and Verilog with our Liberty in `tests/test_cases.py` |
+| OpenSTA (`sta`) | reading the written Liberty within the sign-off run, every case's SPEF and Verilog with our Liberty in `tests/test_cases.py`, and `polar sta` |
 | Yosys | reading the written Liberty within the sign-off run, and mapping `tests/cases/designs/` with every written Liberty in `tests/test_yosys.py` |
 | sky130A kit under `$PDK_ROOT` | Liberty, cell SPICE, LEF, the technology LEF's wire values and the combined device models |
 | OpenROAD flow under `$FLOW_HOME` | `make routed` only, to write the routed fixture again. CI reads the committed files |
@@ -73,13 +75,14 @@ The package needs Python 3.11 or later with numpy, scipy, liberty-parser and mat
 | `src/polar/receiver/` | the receiver bench: CBCM, the AC reference, characterisation, the signoff bench, the studies and the receiver gates and report |
 | `src/polar/tables/` | the driver's tables and output current, the sinks' clock arcs, and their checks |
 | `src/polar/net/` | SPEF and Verilog, the cases, the wire models and their playback, the modal solve, the effective-capacitance loop, the reference decks and the net and wire checks |
+| `src/polar/sta/` | OpenSTA's runs and the reader of their output, the SDF writer, and the STA comparison and its report |
 | `src/polar/data/` | cell descriptions for the writer, side states for the receiver bench and the sink arcs, the CI sample of the studies, and the cases whose pi playback is a listed miss |
 | `spice/` | deck templates with named fields |
 | `signoff/` | `polar.toml`, the locked `polar.limits.toml`, and `pending` |
 | `lib/` | committed copy of the written Liberty |
 | `reports/` | reports per corner, each naming the run that made it |
 | `doc/` | engineering notes and the design review table |
-| `sta/` | Tcl for OpenSTA |
+| `sta/` | Tcl for OpenSTA, `dcalc.tcl` for the calculators and `readback.tcl` for our SDF |
 | `tests/` | pytest, with the inputs we write in `tests/cases/`, the clock-tree cases in `tests/cases/trees/`, the routed block's source and flow configuration in `tests/cases/routed/`, the flow's SPEF and Verilog of it in `tests/fixtures/routed/` and the planted faults in `tests/faults/` |
 | `Makefile`, `.ci/run` | the build and the CI entry |
 | `build/` | everything a run makes, not committed |
@@ -101,7 +104,7 @@ The last line of a run is its verdict. Only a last line of `SIGNOFF PASS` is sig
 
 A part that lands removes its row in the same change.
 
-Our own gates run in `polar check --corner tt` on what the build has just made. It fails on a miss or a missing result of A5 (CBCM against the direct charge integral), A6 (the leakage test), the AC comparison of the settled C(V), or A4 (median error against the kit's pin capacitances on the extracted view), the driver's and the sink arcs' samples between grid points against their refined tables (worst error over max(2 ps, 5%)), the pi model against the whole tree at the driver pin (the same ratio), every sink's delay and slew against our transistor-level decks of the held-out trees (A8, the same ratio), a case that the loop refuses, the last-interval and grid-load cases away from their intervals and loads, and when the build ran more ngspice processes than it plans. The plan is a sweep per pin in each view, a leakage copy per pin and a direct and an AC deck per cell in the extracted view, one process per row of the driver's doubled grid, one process per sink with a tran per point of its doubled grid, and two decks per clock-tree case, one without devices for the wire models and one with them for the reference. The plain view's median, the two-pole errors, the tuning trees' per-sink ratio and the Elmore-only ratios are printed beside and are not gated.
+Our own gates run in `polar check --corner tt` on what the build has just made. It fails on a miss or a missing result of A5 (CBCM against the direct charge integral), A6 (the leakage test), the AC comparison of the settled C(V), or A4 (median error against the kit's pin capacitances on the extracted view), the driver's and the sink arcs' samples between grid points against their refined tables (worst error over max(2 ps, 5%)), the pi model against the whole tree at the driver pin (the same ratio), every sink's delay and slew against our transistor-level decks of the held-out trees (A8, the same ratio), a case that the loop refuses, the last-interval and grid-load cases away from their intervals and loads, A3 (median error of each arc kind against OpenSTA's dmp_ceff_elmore, and a case whose output under it is refused), our SDF read back by OpenSTA beyond its printed digit, and when the build ran more ngspice or OpenSTA processes than it plans. The plan is a sweep per pin in each view, a leakage copy per pin and a direct and an AC deck per cell in the extracted view, one process per row of the driver's doubled grid, one process per sink with a tran per point of its doubled grid, and two decks per clock-tree case, one without devices for the wire models and one with them for the reference. OpenSTA runs once per generated case and calculator, and once more to read back the case's SDF. The plain view's median, the two-pole errors, the tuning trees' per-sink ratio, the Elmore-only ratios and A3 under dmp_ceff_two_pole and arnoldi are printed beside and are not gated.
 
 The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project and its build, each under a `[[fault]]` entry in `signoff/polar.toml`, and each must fail the bench or test that it names.
 
@@ -121,6 +124,7 @@ The planted faults are patches in `tests/faults/` that signoff applies to a copy
 - `reports/tt/sinks.md` gives the sink arcs' bench counts and single-core minutes, each arc's final grid, points added and worst sample between grid points, the side states run and how often each was the slowest, the median errors against the kit's tables, and the run that made it.
 - `reports/tt/wires.md` gives, per case and sink, the Elmore, two-pole and ngspice delays and slews for the same ramp, each case's pi model with its playback at the driver pin, and the run that made it.
 - `reports/tt/nets.md` gives, per case and sink, our delay and slew beside the transistor-level deck's with the error and the Elmore-only error, the worst and median per family and set, each net's Ceff, Rd and pin figures, and the run that made it.
+- `reports/tt/sta.md` gives A3 per calculator and arc kind with its histogram, the outputs refused, the arcs where OpenSTA and we part against the transistor-level decks, each driver arc beside the deck's, the SDF read back, and the run that made it.
 - `build/runs/` holds one folder per ngspice run, with its deck, `.spiceinit`, standard output and standard error.
 - `build/signoff/polar/` holds signoff's `report.json` and each tool's script and log. Every sign-off run empties it first.
 - `doc/design_review.rst` lists the failing cases of the design review, each with the test that covers it or its pending row.
