@@ -193,3 +193,12 @@ def test_clock_port_is_the_input_that_drives_the_driver():
                          "  sky130_fd_sc_hd__clkbuf_8 drv (.A(b), .X(clk));\nendmodule\n")["inner"]
     with pytest.raises(opensta.OpenStaError, match="not driven by one input port"):
         opensta.clock_port(inner, tree)
+
+
+def test_an_escaped_name_in_the_unannotated_list_matches_the_net_pin():
+    text = READBACK.replace(" primary input net  clk_in -> drv/A \n", " delay              s1/CLK -> s1/Q \n", 1)
+    arcs = opensta.NetArcs(("drv/A", "drv/X"), (("drv/X", "g[0].s1/CLK"),),
+                           {("g[0].s1/CLK", "g[0].s1/Q"): {"rise": "rise", "fall": "rise"}})
+    escaped = text.replace(" delay              s1/CLK -> s1/Q ", r" delay              g\[0\].s1/CLK -> g\[0\].s1/Q ")
+    with pytest.raises(opensta.OpenStaError, match=r"g\[0\]\.s1/CLK to g\[0\]\.s1/Q took no delay"):
+        opensta.read_back(escaped, arcs, "escaped")

@@ -69,8 +69,11 @@ def test_a3_bound_just_either_side(median, passed):
 
 def test_a3_with_no_figures_of_a_kind_fails():
     items = {"driver": [(0.0, "one")], "wire": [(0.0, "one")], "sink clock arc": []}
-    with pytest.raises(CompareError):
-        stacheck.a3_gates(items)
+    assert [gate.passed for gate in stacheck.a3_gates(items)] == [True, True, False]
+
+
+def test_read_back_with_no_arrivals_fails():
+    assert not stacheck.readback_gate([]).passed
 
 
 # AGAINST THE REFERENCE
@@ -153,14 +156,17 @@ def test_histogram_counts_each_kind_into_its_bin():
 
 # COUNTS
 
-@pytest.mark.parametrize("processes, passed", [(7, True), (8, True), (9, False)])
-def test_process_count_just_either_side_of_the_plan(processes, passed):
-    run = {"cases": ["a", "b"], "processes": processes}
+@pytest.mark.parametrize("processes, refused, passed", [(7, {}, True), (8, {}, True), (9, {}, False),
+                                                       (4, {"b": "refused"}, True), (5, {"b": "refused"}, False)])
+def test_process_count_just_either_side_of_the_plan(processes, refused, passed):
+    run = {"cases": ["a", "b"], "processes": processes, "refused": refused}
     assert stacheck.count_gate(run, ["a", "b"]).passed is passed
 
 
-@pytest.mark.parametrize("run", [{"cases": ["a"], "processes": 4}, {"cases": ["a", "b"], "processes": "8"},
-                                 {"processes": 8}])
+@pytest.mark.parametrize("run", [{"cases": ["a"], "processes": 4, "refused": {}},
+                                 {"cases": ["a", "b"], "processes": "8", "refused": {}},
+                                 {"processes": 8, "refused": {}}, {"cases": ["a", "b"], "processes": 8},
+                                 {"cases": ["a", "b"], "processes": 8, "refused": {"c": "refused"}}])
 def test_a_stale_or_garbled_run_is_refused(run):
     with pytest.raises(CompareError):
         stacheck.count_gate(run, ["a", "b"])

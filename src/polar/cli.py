@@ -180,9 +180,10 @@ def do_sta(arguments) -> int:
     corner = corners.corner(arguments.corner)
     path = library_path(corner)
     written = liberty.read_header(path, cbcm.built_cells())
-    timed = opensta.tree_cases(nets.listed_cases(CASES, ROUTED))
-    summary = opensta.run_cases(corner.name, timed, path, written, nets.read_models(corner.name, timed),
+    generated = opensta.tree_cases(nets.listed_cases(CASES, ROUTED))
+    summary = opensta.run_cases(corner.name, generated, path, written, nets.read_models(corner.name, generated),
                                 arguments.jobs, command=command_line())
+    print(f"cases = {len(generated)}, refused by the loop = {len(summary['refused'])}")
     print(f"processes = {summary['processes']}")
     print(f"wall_seconds = {summary['wall_seconds']}")
     return 0
@@ -329,9 +330,10 @@ def do_check(arguments) -> int:
               netcheck.shielded_gate(models, listed),
               *netcheck.count_gates(nets.read_run(corner.name), listed,
                                     netcheck.planned_counts(listed, written, tables, corner))]
-    timed = opensta.tree_cases(listed)
-    collected = stacheck.collect(timed, models, references, opensta.read_results(corner.name, timed), written)
-    found += [*stacheck.gates(collected), stacheck.count_gate(opensta.read_run(corner.name), timed)]
+    generated = opensta.tree_cases(listed)
+    stored = opensta.read_results(corner.name, opensta.timed_cases(generated, models))
+    collected = stacheck.collect(generated, models, references, stored, written)
+    found += [*stacheck.gates(collected), stacheck.count_gate(opensta.read_run(corner.name), generated)]
     for gate in found:
         print(gate.line())
         failed += not gate.passed
@@ -415,10 +417,11 @@ def do_report(arguments) -> int:
 
     if "sta" in parts:
         written = liberty.read_header(library_path(corner), cbcm.built_cells())
-        timed = opensta.tree_cases(listed)
-        collected = stacheck.collect(timed, nets.read_models(corner.name, timed),
-                                     nets.read_references(corner.name, timed),
-                                     opensta.read_results(corner.name, timed), written)
+        generated = opensta.tree_cases(listed)
+        models = nets.read_models(corner.name, generated)
+        collected = stacheck.collect(generated, models, nets.read_references(corner.name, generated),
+                                     opensta.read_results(corner.name, opensta.timed_cases(generated, models)),
+                                     written)
         text = stacheck.report(collected, opensta.read_run(corner.name), corner.name, command_line())
         path = folder / "sta.md"
         gates.write_report(text, path)

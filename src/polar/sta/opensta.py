@@ -285,7 +285,9 @@ def unannotated_arcs(lines: list[str], source: str) -> list[tuple[str, str, str]
         found = re.fullmatch(r"(delay|internal net|primary input net|primary output net)\s+(\S+) -> (\S+)", line)
         if found is None:
             raise OpenStaError(f"{where}: line {line!r} is not an arc")
-        listed.append(found.groups())
+        # 3.1.0 prints a name here with Verilog's escapes, so they are taken off to match the net's pins
+        kind, start, end = found.groups()
+        listed.append((kind, start.replace("\\", ""), end.replace("\\", "")))
     return listed
 
 
@@ -320,6 +322,11 @@ def read_back(text: str, arcs: NetArcs, source: str) -> dict[str, dict[str, floa
 
 
 # CASES
+
+def timed_cases(cases: dict, models: dict) -> dict:
+    """The cases that the loop did not refuse, whose OpenSTA results polar sta stores."""
+    return {name: case for name, case in cases.items() if not isinstance(models.get(name), str)}
+
 
 def tree_cases(cases: dict) -> dict:
     """The generated cases, each a file of one net with its own Verilog. The routed fixture's nets
@@ -389,12 +396,17 @@ def run_cases(corner: str, cases: dict, liberty_path: Path, header, models: dict
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     folder = results_folder(corner, root)
     (folder / "run.json").unlink(missing_ok=True)
-    plans, slews = {}, {}
+    plans, slews, refused = {}, {}, {}
     for name, case in cases.items():
         result = models.get(name)
-        if not isinstance(result, dict):
-            raise OpenStaError(f"case {name}: no loop result: {result}")
         (folder / f"{name}.json").unlink(missing_ok=True)
+
+        # A case that the loop refused has no figures of ours, and polar check fails on it
+        if isinstance(result, str):
+            refused[name] = result
+            continue
+        if not isinstance(result, dict):
+            raise OpenStaError(f"case {name}: no loop result")
         tree = nets.case_tree(case)
         module = verilog.top(verilog.read_file(case.verilog))
         figures = sdf.arc_figures(tree, result, header, sdf.case_loads(tree, header, module))
@@ -413,7 +425,7 @@ def run_cases(corner: str, cases: dict, liberty_path: Path, header, models: dict
         position += len(plan.runs)
         files.write_json(folder / f"{name}.json", case_result(plan, chosen, header, slews[name]))
 
-    summary = {"command": command, "started": stamp, "corner": corner, "cases": list(cases),
+    summary = {"command": command, "started": stamp, "corner": corner, "cases": list(cases), "refused": refused,
                "calculators": list(CALCULATORS), "workers": workers, "processes": len(every),
                "wall_seconds": round(time.monotonic() - started, 1)}
     files.write_json(folder / "run.json", summary)

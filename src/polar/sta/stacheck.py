@@ -86,7 +86,9 @@ def a3_gates(items: dict[str, list[tuple[float, str]]]) -> list[Gate]:
     for kind in KINDS:
         chosen = items.get(kind)
         if not chosen:
-            raise CompareError(f"no {kind} figures of {GATED_CALCULATOR}")
+            gates.append(Gate(f"a3_median_error_{kind.replace(' ', '_')}", math.inf,
+                              f"no {kind} figures, every case refused", A3_BOUND))
+            continue
         largest, where = worst([(abs(value), label) for value, label in chosen])
         gates.append(Gate(f"a3_median_error_{kind.replace(' ', '_')}", median_error(chosen),
                           f"median of {len(chosen)}, largest {100 * largest:.1f}% at {where}", A3_BOUND))
@@ -182,6 +184,8 @@ def readback_items(expected: dict, measured: dict, where: str) -> list[tuple[flo
 
 
 def readback_gate(items: list[tuple[float, str]]) -> Gate:
+    if not items:
+        return Gate("sdf_readback_worst_ratio", math.inf, "no arrivals, every case refused", 1)
     value, where = worst(items)
     return Gate("sdf_readback_worst_ratio", value, where, 1)
 
@@ -216,14 +220,18 @@ class Collected:
     parted: list[tuple[str, float, float]] = field(default_factory=list)
     readback: list[tuple[float, str]] = field(default_factory=list)
     driver_rows: list[dict] = field(default_factory=list)
+    loop_refused: list[tuple[str, str]] = field(default_factory=list)
 
 
 def collect(cases: dict, models: dict, references: dict, stored: dict, header) -> Collected:
     found = Collected(errors={calculator: {kind: [] for kind in KINDS} for calculator in opensta.CALCULATORS})
     for name, case in cases.items():
         result = models.get(name)
+        if isinstance(result, str):
+            found.loop_refused.append((name, result))
+            continue
         if not isinstance(result, dict):
-            raise CompareError(f"case {name}: no loop result: {result}")
+            raise CompareError(f"case {name}: no loop result")
         data = stored.get(name)
         if not isinstance(data, dict):
             raise CompareError(f"case {name}: no OpenSTA result")
@@ -361,6 +369,9 @@ def report(found: Collected, run: dict, corner: str, command: str) -> str:
     for calculator in opensta.CALCULATORS:
         lines += ["", f"### Histogram, {calculator}", ""] + histogram_rows(found.errors[calculator])
     lines += ["", "## Outputs refused", ""]
+    if found.loop_refused:
+        lines += ["Cases that `polar loop` refused, with no figures of ours:", ""]
+        lines += [f"- {name}: {reason}" for name, reason in found.loop_refused] + [""]
     if found.refused:
         lines += ["| Case | Calculator | Reason |", "|---|---|---|"]
         lines += [f"| {name} | {calculator} | {reason} |" for name, calculator, reason in found.refused]
@@ -386,5 +397,9 @@ def count_gate(run: dict, cases) -> Gate:
     counted = run.get("processes")
     if isinstance(counted, bool) or not isinstance(counted, int):
         raise CompareError(f"the OpenSTA run gives processes {counted!r}")
-    planned = (len(opensta.CALCULATORS) + 1) * len(listed)
-    return Gate("sta_processes", counted, f"{len(listed)} cases, planned {planned}", planned)
+    refused = run.get("refused")
+    if not isinstance(refused, dict) or not set(refused) <= set(listed):
+        raise CompareError(f"the OpenSTA run gives refused cases {refused!r}")
+    timed = len(listed) - len(refused)
+    planned = (len(opensta.CALCULATORS) + 1) * timed
+    return Gate("sta_processes", counted, f"{timed} cases timed of {len(listed)}, planned {planned}", planned)

@@ -27,7 +27,7 @@ Both scripts set the command units to ps, fF and ohm, put a 2000 ps clock on the
 - A number that does not parse, or is not finite.
 - In the read back, an interconnect or one of the net's cell arcs that took no delay from the file, or a pin without both arrivals.
 
-A refused read back stops `polar sta`. A refused calculator output is stored with its reason, reported, and fails `polar check` when the calculator is dmp_ceff_elmore.
+A refused read back stops `polar sta`. A refused calculator output is stored with its reason, reported, and fails `polar check` when the calculator is dmp_ceff_elmore. A case that `polar loop` refused has no figures of ours, so `polar sta` runs no OpenSTA on it and names it in its run summary, and `polar check` fails on the loop's own gate.
 
 ## A3
 
