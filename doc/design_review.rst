@@ -172,7 +172,7 @@ When a part lands, the last column of its rows changes from the pending key to t
      - The reader refuses a number that is not finite, so the output is stored as refused with its reason and listed in the report. A refused output of dmp_ceff_elmore, the gated calculator, fails ``polar check``.
      - ``tests/test_opensta.py`` (a graph line of ``-INF`` refused), and ``reports/tt/sta.md`` (the outputs refused).
    * - R30
-     - ``shielded_a`` under arnoldi. ``report_dcalc`` prints a driver delay of 356.0 ps, the table at the total capacitance, while the timing graph's arrival at the driver pin is 186.4 ps.
+     - ``shielded_a`` under arnoldi. ``report_dcalc`` prints a driver delay of 356.0 ps, the table at the total capacitance, while the timing graph's arrival at the driver pin is 186.4 ps, in a local run of OpenSTA 3.1.0 on this change's Liberty.
      - high
      - Every A3 figure of OpenSTA's side is read from the timing graph with ``get_property``, and ``report_dcalc`` is kept for the Ceff that the dmp calculators print.
      - ``tests/test_opensta.py`` (the committed output read into graph delays, and ``report_dcalc`` delay within 1e-5 of the graph's under dmp_ceff_elmore).
@@ -187,7 +187,7 @@ When a part lands, the last column of its rows changes from the pending key to t
      - The edge keyword comes from our Liberty's ``timing_type``. The read back takes no SPEF, refuses any arc of the net not annotated from the file, and compares the arrival at every sink output as well as at every clock pin.
      - ``tests/test_sdf.py`` (the hand-written file of ``resistor_a`` byte for byte and read back within its digit, and the same file with rise and fall swapped failing the read back), and the read back of every case in ``polar check``.
    * - R33
-     - OpenSTA keeps times as single-precision floats. On ``lopsided_c`` the driver's rise delay, written to 0.001 ps, read back 0.95 of half that digit and one float step away from ours.
+     - OpenSTA keeps times as single-precision floats. On ``lopsided_c`` the driver's rise delay, written to 0.001 ps, read back 0.95 of half that digit and one float step away from ours, in a local run of ``polar sta``.
      - low
      - The tolerance is half the printed digit for each value summed, and one float rounding of the arrival for each value read, scaled and added.
      - ``tests/test_stacheck.py`` (a difference just inside and just past the tolerance).

@@ -42,7 +42,7 @@ foreach load [lsort -dictionary $loads] {
   }
 }
 
-# Fall arrivals carry the clock's fall at 1000 ps, which the reader takes off.
+# Fall arrivals carry the clock's fall at 1000 ps, which the expected arrivals add.
 puts "== arrivals"
 foreach pin [lsort -unique $pins] {
   foreach property {arrival_max_rise arrival_max_fall} {

@@ -306,8 +306,9 @@ def arrivals(lines: list[str], source: str) -> dict[str, dict[str, float]]:
 
 
 def read_back(text: str, arcs: NetArcs, source: str) -> dict[str, dict[str, float]]:
-    """Arrivals at the driver output, every load pin and every sink output, the fall offset
-    taken off, after checking that every arc of the net was annotated from the file."""
+    """Arrivals at the driver output, every load pin and every sink output as OpenSTA gives them,
+    a fall launched by the clock's fall included, after checking that every arc of the net was
+    annotated from the file."""
     found = sections(text, source)
     for kind, start, end in unannotated_arcs(section(found, "annotated", source), source):
         if kind == "internal net" or (kind == "delay" and (start, end) in {arcs.driver, *arcs.clock_arcs}):

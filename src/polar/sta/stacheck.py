@@ -190,7 +190,7 @@ def readback_gate(items: list[tuple[float, str]]) -> Gate:
     return Gate("sdf_readback_worst_ratio", value, where, 1)
 
 
-# REPORT
+# HISTOGRAM
 
 def histogram_rows(by_kind: dict[str, list[tuple[float, str]]]) -> list[str]:
     """Count of the signed errors in each bin, one column per arc kind."""

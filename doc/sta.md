@@ -59,7 +59,7 @@ OpenSTA drops an edge keyword that does not match the arc without a warning and 
 
 ## Results
 
-The local run of `polar sta --corner tt -j 4` on this change's build took 2.0 s of wall time for its 112 OpenSTA processes.
+In the two-core CI run of a clean clone at 3de4163, `polar sta --corner tt -j 2` took 4.0 s of wall time for its 112 OpenSTA processes. Its medians of A3 are below, each over the delays and slews of one arc kind (`reports/tt/sta.md`).
 
 | Calculator | Driver | Wire | Sink clock arc |
 |---|---|---|---|
@@ -70,5 +70,5 @@ The local run of `polar sta --corner tt -j 4` on this change's build took 2.0 s 
 - The largest single errors under dmp_ceff_elmore are on `shielded_a`, 44.4% on the fall delay of the wire to `s1/CLK`, and 15.2% on the rising driver slew.
 - dmp_ceff_two_pole gives `-INF` for the wire delay, the slew and the clock arc delay of the sink that sits on the driver pin by 0 ohm in `driver_a` and `driver_b`. The reader refuses both outputs, and the report lists them.
 - Against our decks, 409 figures part under dmp_ceff_elmore. In 406 OpenSTA is beyond the bound and we are within it. Most are rising slews at the pin and the sinks, where dmp_ceff_elmore reports its driver waveform's slew, and on the shielded trees delays and slews both.
-- In the other 3 we are beyond and OpenSTA within, the falling wire delays of three far sinks of `spine_c`, at 1.49 of the bound for `s5/GATE_N`. Our sink delays there are within the bound, but our pin delay is late by more than the wire delay's 2 ps floor allows (`brief:R26-table-delay`).
+- In the other 3 we are beyond and OpenSTA within, the falling wire delays of three far sinks of `spine_c`, at 1.49 of the bound for `s5/GATE_N`. Our pin and sink delays are each within their bound there, the pin 2.2 ps early and `s5/GATE_N` 0.8 ps late, so the wire delay between them comes out 3.0 ps long against a floor of 2 ps.
 - The read back's worst ratio is 0.93 of its tolerance, at `lopsided_c` `drv/X` rise.
