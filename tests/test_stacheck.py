@@ -86,12 +86,13 @@ def test_parted_names_the_side_beyond_the_bound(ours, theirs, found):
     other = figures(driver=theirs)
     for edge in EDGES:
         mine["drv/A drv/X"][edge]["slew"] = other["drv/A drv/X"][edge]["slew"] = 50.0 * PS
-    parted = stacheck.parted(mine, other, reference, "case")
+    parted = stacheck.parted(mine, other, reference, ARCS, "case")
     if found is None:
         assert parted == []
     else:
-        assert [label for label, _, _ in parted] == ["case drv/A drv/X rise delay", "case drv/A drv/X fall delay"]
-        beyond = [(mine_ratio > 1, other_ratio > 1) for _, mine_ratio, other_ratio in parted]
+        assert [label for label, _, _, _ in parted] == ["case drv/A drv/X rise delay", "case drv/A drv/X fall delay"]
+        assert {kind for _, kind, _, _ in parted} == {"driver"}
+        beyond = [(mine_ratio > 1, other_ratio > 1) for _, _, mine_ratio, other_ratio in parted]
         assert beyond == [(found == "ours", found == "theirs")] * 2
 
 

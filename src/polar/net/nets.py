@@ -97,7 +97,7 @@ def run_references(corner: Corner, cases: dict[str, Case], written: LibraryHeade
                               root=root / "runs" / f"{corner.name}_nets")
     for (name, (tree, slew, _, placed)), result in zip(prepared.items(), results):
         write_json(result_path(corner.name, name, root),
-                                reference.case_result(name, tree, placed, result, written, slew))
+                   reference.case_result(name, tree, placed, result, written, slew))
 
     entries = [ngspice.entry(result, case=name) for name, result in zip(prepared, results)]
     summary = {

@@ -114,9 +114,10 @@ def reference_arcs(arcs: opensta.NetArcs, reference: dict, where: str) -> dict[s
     return found
 
 
-def parted(ours: dict, theirs: dict, reference: dict, where: str) -> list[tuple[str, float, float]]:
+def parted(ours: dict, theirs: dict, reference: dict, arcs: opensta.NetArcs,
+           where: str) -> list[tuple[str, str, float, float]]:
     """Arc figures where one of ours and OpenSTA's is beyond the per-sink bound of the reference
-    and the other within it, with both ratios."""
+    and the other within it, with the arc kind and both ratios."""
     found = []
     for key, edges in reference.items():
         for edge in EDGES:
@@ -125,7 +126,7 @@ def parted(ours: dict, theirs: dict, reference: dict, where: str) -> list[tuple[
                 mine = netcheck.error_ratio(ours[key][edge][figure], measured)
                 other = netcheck.error_ratio(theirs[key][edge][figure], measured)
                 if (mine > 1) != (other > 1):
-                    found.append((f"{where} {key} {edge} {figure}", mine, other))
+                    found.append((f"{where} {key} {edge} {figure}", arc_kind(arcs, key), mine, other))
     return found
 
 
@@ -217,7 +218,7 @@ class Collected:
 
     errors: dict[str, dict[str, list[tuple[float, str]]]] = field(default_factory=dict)
     refused: list[tuple[str, str, str]] = field(default_factory=list)
-    parted: list[tuple[str, float, float]] = field(default_factory=list)
+    parted: list[tuple[str, str, float, float]] = field(default_factory=list)
     readback: list[tuple[float, str]] = field(default_factory=list)
     driver_rows: list[dict] = field(default_factory=list)
     loop_refused: list[tuple[str, str]] = field(default_factory=list)
@@ -254,7 +255,7 @@ def collect(cases: dict, models: dict, references: dict, stored: dict, header) -
             for kind in KINDS:
                 found.errors[calculator][kind] += items[kind]
             if calculator == GATED_CALCULATOR:
-                found.parted += parted(ours, theirs["arcs"], reference, name)
+                found.parted += parted(ours, theirs["arcs"], reference, arcs, name)
             row["calculators"][calculator] = {
                 "figures": theirs["arcs"][f"{arcs.driver[0]} {arcs.driver[1]}"],
                 "ceff": {edge: theirs["report_dcalc"][f"{arcs.driver[0]} {arcs.driver[1]}"][edge].get("ceff")
@@ -310,12 +311,11 @@ def _summary_rows(found: Collected) -> list[str]:
 def _parted_rows(found: Collected) -> list[str]:
     """The parted figures grouped by case, arc kind, edge, figure and side, the worst of each named."""
     groups = {}
-    for label, mine, other in found.parted:
+    for label, kind, mine, other in found.parted:
         case, start, end, edge, figure = label.split(" ")
         side = "OpenSTA beyond, ours within" if other > 1 else "ours beyond, OpenSTA within"
-        kind = "driver" if start.endswith("/A") else "wire"
-        groups.setdefault((side, case, kind, edge, figure), []).append((max(mine, other), f"{start} {end}", mine,
-                                                                         other))
+        groups.setdefault((side, case, kind, edge, figure), []).append(
+            (max(mine, other), f"{start} {end}", mine, other))
     rows = ["| Side | Case | Arc kind | Edge | Figure | Arcs | Worst arc | Ours, ratio | OpenSTA, ratio |",
             "|---|---|---|---|---|---|---|---|---|"]
     for key in sorted(groups):
