@@ -1,15 +1,10 @@
+source [file join [file dirname [info script]] common.tcl]
+
 # INPUTS
-foreach name {POLAR_LIBERTY POLAR_VERILOG POLAR_SPEF POLAR_DESIGN} {
-  if {![info exists env($name)] || $env($name) eq ""} {
-    puts "Error: $name is not set"
-    exit 1
-  }
-}
+require_inputs {POLAR_LIBERTY POLAR_VERILOG POLAR_SPEF POLAR_DESIGN}
 
 # DESIGN
-read_liberty $env(POLAR_LIBERTY)
-read_verilog $env(POLAR_VERILOG)
-link_design $env(POLAR_DESIGN)
+read_design
 read_spef $env(POLAR_SPEF)
 
 # REPORTS

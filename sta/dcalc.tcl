@@ -1,16 +1,11 @@
+source [file join [file dirname [info script]] common.tcl]
+
 # INPUTS
-foreach name {POLAR_LIBERTY POLAR_VERILOG POLAR_SPEF POLAR_DESIGN POLAR_NET POLAR_CLOCK POLAR_SLEW_PS
-              POLAR_CALCULATOR} {
-  if {![info exists env($name)] || $env($name) eq ""} {
-    puts "Error: $name is not set"
-    exit 1
-  }
-}
+require_inputs {POLAR_LIBERTY POLAR_VERILOG POLAR_SPEF POLAR_DESIGN POLAR_NET POLAR_CLOCK POLAR_SLEW_PS
+                POLAR_CALCULATOR}
 
 # DESIGN
-read_liberty $env(POLAR_LIBERTY)
-read_verilog $env(POLAR_VERILOG)
-link_design $env(POLAR_DESIGN)
+read_design
 
 # The calculator is set before any delay exists. Changing it after timing gave a wire
 # delay of 0 on a fresh calculator in 3.1.0, so each calculator runs in its own process.
@@ -18,11 +13,7 @@ set_delay_calculator $env(POLAR_CALCULATOR)
 read_spef $env(POLAR_SPEF)
 
 # CONSTRAINTS
-# Command units come first, so that the input transition is read in ps.
-set_cmd_units -time ps -capacitance fF -resistance ohm
-create_clock -name clock -period 2000 -waveform {0 1000} [get_ports $env(POLAR_CLOCK)]
-set_propagated_clock [all_clocks]
-set_input_transition $env(POLAR_SLEW_PS) [get_ports $env(POLAR_CLOCK)]
+clock_the_port
 
 # ANNOTATION
 puts "== calculator $env(POLAR_CALCULATOR)"
@@ -30,16 +21,7 @@ puts "== annotation"
 report_parasitic_annotation -report_unannotated
 
 # PINS OF THE NET
-set driver ""
-set loads {}
-foreach pin [get_pins -of_objects [get_nets $env(POLAR_NET)]] {
-  if {[get_property $pin direction] eq "output"} {
-    set driver [get_full_name $pin]
-  } else {
-    lappend loads [get_full_name $pin]
-  }
-}
-set loads [lsort -dictionary $loads]
+lassign [net_pins $env(POLAR_NET)] driver loads
 
 proc arcs_from {pin} {
   set arcs {}

@@ -82,7 +82,7 @@ The package needs Python 3.11 or later with numpy, scipy, liberty-parser and mat
 | `lib/` | committed copy of the written Liberty |
 | `reports/` | reports per corner, each naming the run that made it |
 | `doc/` | engineering notes and the design review table |
-| `sta/` | Tcl for OpenSTA, `dcalc.tcl` for the calculators and `readback.tcl` for our SDF |
+| `sta/` | Tcl for OpenSTA, `dcalc.tcl` for the calculators and `readback.tcl` for our SDF, both with `annotation.tcl` sourcing `common.tcl` for the inputs, the design, the clock and the net's pins |
 | `tests/` | pytest, with the inputs we write in `tests/cases/`, the clock-tree cases in `tests/cases/trees/`, the routed block's source and flow configuration in `tests/cases/routed/`, the flow's SPEF and Verilog of it in `tests/fixtures/routed/` and the planted faults in `tests/faults/` |
 | `Makefile`, `.ci/run` | the build and the CI entry |
 | `build/` | everything a run makes, not committed |

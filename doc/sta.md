@@ -11,7 +11,7 @@ Each case runs four OpenSTA processes, each in its own folder under `build/runs/
 | `sta/dcalc.tcl` | once per calculator, dmp_ceff_elmore, dmp_ceff_two_pole and arnoldi | our Liberty, the case's Verilog and SPEF | the parasitic annotation, `report_dcalc` of every cell arc, and each arc's delay and each pin's slew from the timing graph |
 | `sta/readback.tcl` | once | our Liberty, the case's Verilog and our SDF of the case, no SPEF | the annotated delays, and the arrival at the driver output, every load pin and every sink output |
 
-Both scripts set the command units to ps, fF and ohm, put a 2000 ps clock on the input port that drives clkbuf_8, propagate it, and set the case's input slew on that port. The net's pins are found from the net itself, and each load's output pins from its timing edges.
+Both scripts take the procedures of `sta/common.tcl`. They set the command units to ps, fF and ohm, put a 2000 ps clock on the input port that drives clkbuf_8, propagate it, and set the case's input slew on that port. The net's pins are found from the net itself, and each load's output pins from its timing edges.
 
 - The calculator is set before `read_spef`, and each runs in its own process. Changing it after timing gave a wire delay of 0 on the next calculator in 3.1.0.
 - `sta::find_timing` runs before any arrival or slew is asked for, since an arrival asked for first crashed 3.1.0.
