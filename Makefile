@@ -31,6 +31,7 @@ lib: setup
 	$(POLAR) reference --corner $(CORNER) -j $(JOBS)
 	$(POLAR) loop --corner $(CORNER) -j $(JOBS)
 	$(POLAR) sta --corner $(CORNER) -j $(JOBS)
+	$(POLAR) playback --corner $(CORNER) -j $(JOBS)
 	$(POLAR) report --corner $(CORNER)
 
 # Every study on every pin, with the receiver report under reports/CORNER/study

@@ -1,8 +1,16 @@
+from pathlib import Path
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
+from polar.library import liberty
+from polar.net.cases import Case
+from polar.receiver import cbcm
 from polar.run.gates import CompareError, Counts
 from polar.receiver.cbcm import Edge, Sweep
+from polar.sta import playback
+from polar.tables import nldm
 from polar.receiver.compare import receiver_gates, receiver_plan
 from polar.receiver.studies import Studies
 
@@ -139,3 +147,26 @@ def test_garbled_entry_fails(key, value):
     runs[0][key] = value
     with pytest.raises(CompareError, match=f"receiver run summary {runs[0]['deck']}"):
         receiver_gates(summary(runs), PINS, STUDIES, VIEWS, SWEEP)
+
+
+# PLAYBACK
+
+def test_playback_plan_by_hand():
+    root = Path(__file__).resolve().parents[1]
+    header = liberty.read_header(root / "lib/polar_hd__tt_025C_1v80.lib", cbcm.built_cells())
+    trees = root / "tests/cases/trees"
+    cases = {name: Case(name, trees / f"{name}.spef", trees / f"{name}.v", "held_out")
+             for name in ("driver_a", "resistor_a")}
+
+    # Slews of 1 ns at the sink pins, so that the run length is set by the sinks and not by a released arc
+    sinks = (("s1:CLK", 150e-12), ("s2:CLK", 160e-12), ("s3:CLK", 170e-12))
+    results = {edge: SimpleNamespace(input_slew=50e-12, sinks=tuple(
+        SimpleNamespace(name=name, delay=delay, slew=1e-9) for name, delay in sinks)) for edge in ("rise", "fall")}
+    models = {"driver_a": results, "resistor_a": "case resistor_a: refused"}
+
+    _, times = nldm.input_edge(header, 50e-12 / header.time_scale)
+    stop = 20e-12 + float(times[-1]) + 1.25 * (170e-12 + 2e-9)
+    plan = playback.planned(cases, models, header)
+    assert (plan.counts.processes, plan.counts.tran_runs) == (1, 1)
+    assert plan.counts.simulated_ns == pytest.approx(stop * 1e9, rel=1e-12, abs=0)
+    assert plan.sink_instances == 2 * 3

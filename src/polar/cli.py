@@ -12,19 +12,19 @@ from .library import liberty, libwrite, table
 from .receiver import bench, cbcm, characterise, compare, studies
 from .tables import drivercheck, nldm, outputcurrent, sinkcheck, sinks
 from .net import cases, ceff, modal, netcheck, nets, rcdeck, reference, spef, verilog, wire, wirecheck
-from .sta import opensta, sdf, stacheck
+from .sta import opensta, playback, playcheck, sdf, stacheck
 
 ERRORS = (bench.BenchError, cbcm.MethodError, cbcm.StateError, ceff.CeffError, characterise.CharacteriseError,
           gates.CompareError, kit.KitError, liberty.LibertyError, libwrite.LibraryWriteError, modal.ModalError,
           outputcurrent.OutputError, netlist.NetlistError, nets.NetsError, ngspice.SimulationError, nldm.NldmError,
           cases.CaseError, rcdeck.PlaybackError, reference.ReferenceError, sinks.SinkError, spef.SpefError, studies.StudiesError,
-          table.TableError, verilog.VerilogError, wire.WireError, opensta.OpenStaError, sdf.SdfError, KeyError)
+          table.TableError, verilog.VerilogError, wire.WireError, opensta.OpenStaError, sdf.SdfError, playback.PlaybackError, KeyError)
 WRITTEN_VIEW = characterise.WRITTEN_VIEW
 STUDY_VIEWS = ("plain",)
 CASES = Path("tests/cases/trees")
 ROUTED = Path("tests/cases/routed/designs.toml")
 SCOPES = {"sample": "sample", "every-pin": "every pin"}
-REPORTS = ("receivers", "driver", "sinks", "wires", "nets", "sta")
+REPORTS = ("receivers", "driver", "sinks", "wires", "nets", "sta", "playback")
 
 
 def cell_pins(cells) -> dict[str, list[str]]:
@@ -189,6 +189,20 @@ def do_sta(arguments) -> int:
     return 0
 
 
+def do_playback(arguments) -> int:
+    corner = corners.corner(arguments.corner)
+    path = library_path(corner)
+    written = liberty.read_header(path, cbcm.built_cells())
+    listed = nets.listed_cases(CASES, ROUTED)
+    summary = playback.run_cases(corner, listed, path, written, nets.read_models(corner.name, listed), arguments.jobs,
+                                 command=command_line())
+    print(f"cases = {len(listed)}, refused by the loop = {len(summary['refused'])}")
+    print(f"processes = {summary['processes']}, sink instances = {summary['sink_instances']}")
+    print(f"process_seconds = {summary['process_seconds']}")
+    print(f"wall_seconds = {summary['wall_seconds']}")
+    return 0
+
+
 DCALC_COLUMNS = ("net", "edge", "sink", "cell", "pin", "delay_ps", "slew_ps", "elmore_delay_ps", "two_pole_delay_ps",
                  "two_pole_slew_ps", "input_slew_ps", "total_ff", "ceff1_ff", "ceff2_ff", "tail_ohm", "output_ff",
                  "rd_ohm", "load", "pi_near_ff", "pi_resistance_ohm", "pi_far_ff", "pin_delay_ps", "pin_slew_ps",
@@ -334,6 +348,9 @@ def do_check(arguments) -> int:
     stored = opensta.read_results(corner.name, opensta.timed_cases(generated, models))
     collected = stacheck.collect(generated, models, references, stored, written)
     found += [*stacheck.gates(collected), stacheck.count_gate(opensta.read_run(corner.name), generated)]
+    played = playcheck.keyed(playback.read_results(corner.name, opensta.timed_cases(listed, models)), models, listed)
+    found += [playcheck.a1_gate(models, played, listed), *playcheck.a9_gates(played),
+              *playcheck.count_gates(playback.read_run(corner.name), listed, playback.planned(listed, models, written))]
     for gate in found:
         print(gate.line())
         failed += not gate.passed
@@ -347,7 +364,8 @@ def do_check(arguments) -> int:
         print(line)
     for line in wirecheck.listed_lines(wires, listed_misses) + wirecheck.study_lines(wires):
         print(line)
-    for line in netcheck.study_lines(models, references, listed) + stacheck.study_lines(collected):
+    for line in (netcheck.study_lines(models, references, listed) + stacheck.study_lines(collected)
+                 + playcheck.study_lines(models, played, references, listed)):
         print(line)
     for gate in found:
         if not gate.passed:
@@ -426,6 +444,16 @@ def do_report(arguments) -> int:
         path = folder / "sta.md"
         gates.write_report(text, path)
         print(f"wrote {path}")
+
+    if "playback" in parts:
+        models = nets.read_models(corner.name, listed)
+        played = playcheck.keyed(playback.read_results(corner.name, opensta.timed_cases(listed, models)), models,
+                                 listed)
+        text = playcheck.report(models, played, nets.read_references(corner.name, listed), listed,
+                                playback.read_run(corner.name), corner.name, command_line())
+        path = folder / "playback.md"
+        gates.write_report(text, path)
+        print(f"wrote {path}")
     return 0
 
 
@@ -488,6 +516,11 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="OpenSTA processes at once")
     step.set_defaults(handler=do_sta)
 
+    step = commands.add_parser("playback", help="OpenSTA's written path decks of every case, rewritten and run in ngspice")
+    step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
+    step.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="processes at once")
+    step.set_defaults(handler=do_playback)
+
     step = commands.add_parser("dcalc", help="per-sink delay and slew of the nets that clkbuf_8 drives")
     step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
     step.add_argument("--input-slew", type=float, required=True, help="driver input slew in ps")
@@ -505,7 +538,7 @@ def parser() -> argparse.ArgumentParser:
     for name, handler, text in (("lib", do_lib, "write our Liberty from the results"),
                                 ("check", do_check, "run our own gates on the results"),
                                 ("report", do_report,
-                                 "write reports/CORNER/receivers.md, driver.md, sinks.md, wires.md, nets.md and sta.md")):
+                                 "write reports/CORNER/receivers.md, driver.md, sinks.md, wires.md, nets.md, sta.md and playback.md")):
         step = commands.add_parser(name, help=text)
         step.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
         step.set_defaults(handler=handler)

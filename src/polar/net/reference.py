@@ -37,7 +37,7 @@ def sink_states(tree: spef.RcTree, results: dict[str, dict]) -> dict[str, dict[s
     return states
 
 
-def _state(cell: str, pin: str, name: str, table: dict[str, cbcm.CellStates]) -> cbcm.State:
+def liberty_state(cell: str, pin: str, name: str, table: dict[str, cbcm.CellStates]) -> cbcm.State:
     cell_states = table.get(cell)
     for state in (cell_states.pins.get(pin, []) if cell_states else []):
         if state.name == name:
@@ -53,14 +53,14 @@ def _value(value: float) -> str:
     return f"{value:.9g}"
 
 
-def _crossing(node: str, level: float, edge: str) -> str:
+def crossing(node: str, level: float, edge: str) -> str:
     return f"v({node}) val={level:.6f} {edge}=1"
 
 
-def _slew_lines(name: str, node: str, edge: str, levels: rcdeck.Thresholds, vdd: float) -> list[str]:
+def slew_lines(name: str, node: str, edge: str, levels: rcdeck.Thresholds, vdd: float) -> list[str]:
     first, second = (levels.lower, levels.upper) if edge == "rise" else (levels.upper, levels.lower)
-    return [f"meas tran {name}_span trig {_crossing(node, first * vdd, edge)} "
-            f"targ {_crossing(node, second * vdd, edge)}",
+    return [f"meas tran {name}_span trig {crossing(node, first * vdd, edge)} "
+            f"targ {crossing(node, second * vdd, edge)}",
             f"let {name} = {name}_span / {levels.derate:.9g}",
             f'echo "{name} = $&{name}"']
 
@@ -89,26 +89,26 @@ def edge_circuit(tree: spef.RcTree, edge: str, header: LibraryHeader, driver: ne
     tree_part, nodes = rcdeck.tree_lines(tree, tree.capacitance, f"{edge}_net", f"{edge}_x")
     lines += tree_part
 
-    measures = [f"meas tran {edge}_pin_delay trig {_crossing(f'{edge}_a', levels.sink * vdd, edge)} "
-                f"targ {_crossing(f'{edge}_x', levels.driver * vdd, edge)}",
+    measures = [f"meas tran {edge}_pin_delay trig {crossing(f'{edge}_a', levels.sink * vdd, edge)} "
+                f"targ {crossing(f'{edge}_x', levels.driver * vdd, edge)}",
                 f'echo "{edge}_pin_delay = $&{edge}_pin_delay"',
-                *_slew_lines(f"{edge}_pin_slew", f"{edge}_x", edge, levels, vdd)]
+                *slew_lines(f"{edge}_pin_slew", f"{edge}_x", edge, levels, vdd)]
     placed = []
     for index, sink in enumerate(tree.sinks):
         label = f"{edge}_s{index}"
         name = states.get(sink.name, {}).get(edge)
         if name is None:
             raise ReferenceError(f"net {tree.net}: no {edge} state for sink {sink.name}")
-        state = _state(sink.cell, sink.pin, name, table)
+        state = liberty_state(sink.cell, sink.pin, name, table)
         instance = cbcm.Instance(label, sink.pin, state)
         lines.append(f"* {sink.name} {sink.cell} in state {state.name}")
         lines.append(f"V{label}_tap {nodes[tree.index(sink.name)]} pin_{label} 0")
         lines += cbcm.cell_lines(instance, sinks[sink.cell], table[sink.cell].outputs, vdd)
         lines += cbcm.state_lines(instance, vdd, ".ic")
-        measures += [f"meas tran {edge}_delay_{index} trig {_crossing(f'{edge}_a', levels.sink * vdd, edge)} "
-                     f"targ {_crossing(f'pin_{label}', levels.sink * vdd, edge)}",
+        measures += [f"meas tran {edge}_delay_{index} trig {crossing(f'{edge}_a', levels.sink * vdd, edge)} "
+                     f"targ {crossing(f'pin_{label}', levels.sink * vdd, edge)}",
                      f'echo "{edge}_delay_{index} = $&{edge}_delay_{index}"',
-                     *_slew_lines(f"{edge}_slew_{index}", f"pin_{label}", edge, levels, vdd)]
+                     *slew_lines(f"{edge}_slew_{index}", f"pin_{label}", edge, levels, vdd)]
         placed.append(Placed(sink.name, instance))
     return lines, measures, placed
 

@@ -1,0 +1,875 @@
+import dataclasses
+import math
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from datetime import datetime, timezone
+from pathlib import Path
+
+from ..run import files, gates, kit, netlist, ngspice
+from ..run.corners import Corner
+from ..library.liberty import LibraryHeader
+from ..receiver import cbcm, characterise
+from ..tables import nldm, sinks
+from ..net import ceff, nets, rcdeck, reference, spef, verilog
+from ..net.cases import Case
+from . import opensta, sdf
+
+PICO = 1e-12
+EDGES = ("rise", "fall")
+PATHS_SCRIPT = "paths.tcl"
+PIN_PROPERTIES = ("arrival_max_rise", "arrival_max_fall", "slew_max_rise", "slew_max_fall")
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+
+# Names of a net cut from a routed design, as in the generated cases
+NET = "clk"
+INPUT = "clk_in"
+DRIVER_INSTANCE = "drv"
+
+STEP = 1e-12
+
+# Run length past the input edge, in the latest of our own crossings and slews of the net
+SETTLE = 1.25
+
+# A released sink shows this edge at its output, so that flops and clock gates switch on
+# the clock's rise and the latch on its fall, one path copy each
+OUTPUT_EDGE = "rise"
+
+# A held level may stray this share of VDD before the state counts as lost
+STATE_TOLERANCE = 0.1
+
+
+class PlaybackError(Exception):
+    pass
+
+
+# NETS AS PLAYED
+
+@dataclass(frozen=True)
+class Played:
+    """One net as OpenSTA reads it for playback, with our loop's figures under its names and
+    each sink's name in the case."""
+
+    case: str
+    tree: spef.RcTree
+    verilog: Path
+    spef: Path
+    module: verilog.Module
+    clock: str
+    outputs: dict[str, str]
+    ports: dict[str, str]
+    names: dict[str, str]
+    results: dict[str, ceff.EdgeResult]
+
+    def output_pin(self, sink: spef.Connection) -> str:
+        return f"{sink.instance}/{self.outputs[sink.name]}"
+
+
+def output_pin(header: LibraryHeader, sink: spef.Connection) -> str:
+    """The output that a path through the sink's clock pin ends at, the first of its clock arcs."""
+    try:
+        return sdf.clock_arcs(header, sink.cell, sink.pin)[0][0]
+    except sdf.SdfError as error:
+        raise PlaybackError(str(error)) from None
+
+
+def generated(name: str, case: Case, header: LibraryHeader, results: dict[str, ceff.EdgeResult]) -> Played:
+    tree = nets.case_tree(case)
+    module = verilog.top(verilog.read_file(case.verilog))
+    instances = {instance.name: instance for instance in module.instances}
+    outputs, ports = {}, {}
+    for sink in tree.sinks:
+        outputs[sink.name] = output_pin(header, sink)
+        instance = instances.get(sink.instance)
+        port = instance.connections.get(outputs[sink.name]) if instance else None
+        if port not in module.outputs:
+            raise PlaybackError(f"case {name}: {sink.instance}/{outputs[sink.name]} drives no output port")
+        ports[sink.name] = port
+    try:
+        clock = opensta.clock_port(module, tree)
+    except opensta.OpenStaError as error:
+        raise PlaybackError(f"case {name}: {error}") from None
+    return Played(name, tree, case.verilog, case.spef, module, clock, outputs, ports,
+                  {sink.name: sink.name for sink in tree.sinks}, results)
+
+
+def cut_tree(tree: spef.RcTree, design: str, header: LibraryHeader) -> tuple[spef.RcTree, dict[str, str]]:
+    """The net under the generated cases' names, drv, s1 to sN, clk and clk_in, with each
+    coupling capacitor grounded at full value as our loop takes it, and the case's name of
+    each sink."""
+    if len(tree.sinks) != len(tree.loads):
+        raise PlaybackError(f"net {tree.net}: a load is not a sink pin")
+    driver = spef.Connection(f"{DRIVER_INSTANCE}:{tree.driver.pin}", tree.driver.direction, tree.driver.cell)
+    renamed, names, ports = {tree.driver.name: driver.name}, {}, [(INPUT, "I")]
+    loads = []
+    for number, load in enumerate(tree.loads, 1):
+        if load.port or not load.cell:
+            raise PlaybackError(f"net {tree.net}: {load.name} is not a pin of a cell")
+        played = spef.Connection(f"s{number}:{load.pin}", load.direction, load.cell)
+        renamed[load.name] = played.name
+        names[played.name] = load.name
+        loads.append(played)
+        ports.append((f"s{number}_{output_pin(header, played).lower()}", "O"))
+    nodes, inner = [], 0
+    for node in tree.nodes:
+        if node in renamed:
+            nodes.append(renamed[node])
+        else:
+            inner += 1
+            nodes.append(f"{NET}:{inner}")
+    cut = spef.RcTree(NET, tuple(nodes), tree.parent, tree.resistance, tuple(float(value) for value in tree.capacitance),
+                      driver, tuple(loads), (), design, tuple(ports))
+    return cut, names
+
+
+def cut_verilog(tree: spef.RcTree, header: LibraryHeader) -> str:
+    outputs = [name for name, direction in tree.ports if direction == "O"]
+    driver_input = sdf.driver_input(header, tree.driver.cell, tree.driver.pin)
+    lines = ["// Generated by polar playback. Do not edit.",
+             f"module {tree.design} ({', '.join([INPUT, *outputs])});",
+             f"  input {INPUT};",
+             *(f"  output {port};" for port in outputs),
+             f"  wire {NET};", "",
+             f"  {tree.driver.cell} {DRIVER_INSTANCE} (.{driver_input}({INPUT}), .{tree.driver.pin}({NET}));"]
+    for sink, port in zip(tree.sinks, outputs):
+        lines.append(f"  {sink.cell} {sink.instance} (.{sink.pin}({NET}), .{output_pin(header, sink)}({port}));")
+    return "\n".join([*lines, "endmodule", ""])
+
+
+def renamed_results(results: dict[str, ceff.EdgeResult], names: dict[str, str]) -> dict[str, ceff.EdgeResult]:
+    played = {case: name for name, case in names.items()}
+    return {edge: dataclasses.replace(result, net=NET, sinks=tuple(dataclasses.replace(sink, name=played[sink.name])
+                                                                    for sink in result.sinks))
+            for edge, result in results.items()}
+
+
+def routed(name: str, case: Case, header: LibraryHeader, results: dict[str, ceff.EdgeResult],
+           folder: Path | None = None) -> Played:
+    """A net of a routed design, cut into a design of its own, since the routed design holds
+    cells that our library lacks. Its SPEF and Verilog are written into the folder given."""
+    design = "cut_" + re.sub(r"\W", "_", name)
+    tree, names = cut_tree(nets.case_tree(case), design, header)
+    text = cut_verilog(tree, header)
+    spef_path, verilog_path = Path(f"{name}.spef"), Path(f"{name}.v")
+    if folder is not None:
+        folder.mkdir(parents=True, exist_ok=True)
+        spef_path, verilog_path = folder / spef_path, folder / verilog_path
+        spef.write_file(tree, spef_path, generator="polar playback")
+        verilog_path.write_text(text)
+    module = verilog.top(verilog.read(text, str(verilog_path)))
+    played = renamed_results(results, names)
+    outputs = {sink.name: output_pin(header, sink) for sink in tree.sinks}
+    ports = {sink.name: f"{sink.instance}_{outputs[sink.name].lower()}" for sink in tree.sinks}
+    return Played(name, tree, verilog_path, spef_path, module, INPUT, outputs, ports, names, played)
+
+
+# SINGLE PATHS
+
+def chosen(played: Played) -> list[spef.Connection]:
+    """The nearest and the farthest sink by our rising delay, then the first of each cell not yet in.
+    The farthest is the one that OpenSTA's written path runs through."""
+    delays = {sink.name: sink.delay for sink in played.results["rise"].sinks}
+    missing = [sink.name for sink in played.tree.sinks if sink.name not in delays]
+    if missing:
+        raise PlaybackError(f"case {played.case}: no loop figure of sink {missing[0]}")
+    order = sorted(played.tree.sinks, key=lambda sink: (delays[sink.name], sink.name))
+    picked = [order[-1]] + ([order[0]] if len(order) > 1 else [])
+    for sink in played.tree.sinks:
+        if sink.cell not in {item.cell for item in picked}:
+            picked.append(sink)
+    return picked
+
+
+@dataclass(frozen=True)
+class Held:
+    """A sink's inputs and stored nodes, as fractions of VDD, and what the run must keep."""
+
+    name: str
+    inputs: dict[str, float]
+    nodes: dict[str, float]
+    confirm: dict[str, float]
+    related_edge: str | None = None
+
+
+def released_state(sink: spef.Connection, output: str, arcs: dict[str, list[sinks.Arc]],
+                   table: dict[str, cbcm.CellStates]) -> Held:
+    """The first arc state of the sink's clock pin that gives a rising output. A buffer that
+    a routed net drives has no arc states, and its output follows its input."""
+    if sink.cell == kit.DRIVER:
+        states = table[sink.cell].pins.get(sink.pin, []) if sink.cell in table else []
+        if len(states) != 1 or states[0].inputs or states[0].nodes:
+            raise PlaybackError(f"{cbcm.STATES}: {sink.cell} {sink.pin} has no one free state")
+        return Held(states[0].name, {}, {}, {}, OUTPUT_EDGE)
+    for arc in arcs.get(sink.cell, []):
+        if arc.related_pin != sink.pin or output not in arc.pins:
+            continue
+        for state in arc.states:
+            if state.edges.get(output) == OUTPUT_EDGE:
+                return Held(state.name, state.inputs, state.nodes, {}, state.related_edge)
+    raise PlaybackError(f"{sinks.ARCS}: no state of {sink.cell} {sink.pin} gives a {OUTPUT_EDGE} at {output}")
+
+
+# WRITTEN DECK
+
+@dataclass(frozen=True)
+class Stage:
+    name: str
+    ports: tuple[str, ...]
+    lines: tuple[str, ...]
+
+
+@dataclass(frozen=True)
+class Written:
+    path: Path
+    title: str
+    includes: tuple[str, ...]
+    source: str
+    instances: tuple[tuple[str, tuple[str, ...], str], ...]
+    stages: dict[str, Stage]
+
+    @property
+    def top_nodes(self) -> set[str]:
+        return {node for _, nodes, _ in self.instances for node in nodes}
+
+    def instance_of(self, stage: str) -> str:
+        found = [name for name, _, subcircuit in self.instances if subcircuit == stage]
+        if len(found) != 1:
+            raise PlaybackError(f"{self.path}: stage {stage} is placed {len(found)} times")
+        return found[0]
+
+
+def logical_lines(text: str) -> list[tuple[int, str]]:
+    """Lines with each '+' continuation joined to the line before it."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+"):
+            if not lines:
+                raise PlaybackError(f"line {number}: a continuation with no line before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line.strip()))
+    return lines
+
+
+def read_written(path: Path, net: str) -> Written:
+    """The parts of a deck that write_path_spice wrote. A missing or empty deck, a line that
+    is none of its parts or a part it lacks is an error naming the net."""
+    where = f"net {net}: {path}"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise PlaybackError(f"{where}: OpenSTA wrote no deck") from None
+    if not text.strip():
+        raise PlaybackError(f"{where}: OpenSTA wrote an empty deck")
+    try:
+        lines = logical_lines(text)
+    except PlaybackError as error:
+        raise PlaybackError(f"{where}: {error}") from None
+
+    title = lines[0][1].lstrip("*").strip()
+    includes, instances, stages, seen = [], [], {}, set()
+    source, stage, ended = "", None, False
+    for number, line in lines[1:]:
+        fields = line.split()
+        if not fields or line.startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if ended:
+            raise PlaybackError(f"{where}: line {number} after .end")
+        if stage is not None:
+            if keyword == ".ends":
+                stages[stage[0]] = Stage(stage[0], stage[1], tuple(stage[2]))
+                stage = None
+            elif keyword.startswith("."):
+                raise PlaybackError(f"{where}: line {number}: {fields[0]} inside stage {stage[0]}")
+            else:
+                stage[2].append(line)
+        elif keyword == ".include":
+            found = re.fullmatch(r'\.include\s+"([^"]+)"', line, re.I)
+            if found is None:
+                raise PlaybackError(f"{where}: line {number}: {line!r} is not an include")
+            included = Path(found.group(1))
+            includes.append(str(included if included.is_absolute() else (path.parent / included).resolve()))
+        elif keyword in (".tran", ".print"):
+            seen.add(keyword)
+        elif keyword == ".subckt":
+            if len(fields) < 2 or fields[1] in stages:
+                raise PlaybackError(f"{where}: line {number}: {line!r} is not a new stage")
+            stage = (fields[1], tuple(fields[2:]), [])
+        elif keyword == ".end":
+            ended = True
+        elif keyword.startswith("v") and "pwl(" in line.lower():
+            if source:
+                raise PlaybackError(f"{where}: line {number}: a second input source")
+            source = fields[1]
+        elif keyword.startswith("x") and len(fields) >= 3:
+            instances.append((fields[0], tuple(fields[1:-1]), fields[-1]))
+        else:
+            raise PlaybackError(f"{where}: line {number}: {line!r} is not part of a written path deck")
+
+    for part in (".tran", ".print"):
+        if part not in seen:
+            raise PlaybackError(f"{where}: no {part} line")
+    if stage is not None or not ended:
+        raise PlaybackError(f"{where}: the deck does not end")
+    if not source or not instances or not stages:
+        raise PlaybackError(f"{where}: no {'input source' if not source else 'stage'}")
+    for name, _, subcircuit in instances:
+        if subcircuit not in stages:
+            raise PlaybackError(f"{where}: {name} places {subcircuit}, which the deck does not define")
+    return Written(path, title, tuple(includes), source, tuple(instances), stages)
+
+
+# SINKS IN THE DECK
+
+TIE = re.compile(r"(v\S*)\s+(\S+)\s+0\s+(\S+)", re.I)
+
+
+@dataclass(frozen=True)
+class Place:
+    """Where a sink sits in the written deck: its stage, its instance line's name, the node on
+    each of its ports and the line of each tie source on its inputs."""
+
+    sink: str
+    stage: str
+    instance: str
+    nodes: dict[str, str]
+    ties: dict[str, int]
+
+
+def place(written: Written, net: str, sink: spef.Connection, subcircuit: netlist.Subcircuit,
+          outputs: list[str]) -> Place:
+    where = f"net {net}: {written.path}"
+    for stage in written.stages.values():
+        for line in stage.lines:
+            fields = line.split()
+            if fields[0].lower() != f"x{sink.instance}".lower() or fields[-1] != sink.cell:
+                continue
+            if len(fields) - 2 != len(subcircuit.ports):
+                raise PlaybackError(f"{where}: {fields[0]} has {len(fields) - 2} nodes, {sink.cell} has "
+                                    f"{len(subcircuit.ports)} ports")
+            nodes = dict(zip(subcircuit.ports, fields[1:-1]))
+            if nodes[sink.pin] != f"{sink.instance}/{sink.pin}":
+                raise PlaybackError(f"{where}: no node {sink.instance}/{sink.pin} on {fields[0]}")
+            ties = {}
+            for port in subcircuit.ports:
+                if port in SUPPLIES or port in outputs or port == sink.pin:
+                    continue
+                found = [index for index, other in enumerate(stage.lines)
+                         if (match := TIE.fullmatch(other)) and match.group(2) == nodes[port]]
+                if len(found) != 1:
+                    raise PlaybackError(f"{where}: {len(found)} tie sources on {nodes[port]} in stage {stage.name}, "
+                                        "not one")
+                ties[port] = found[0]
+            return Place(sink.name, stage.name, fields[0], nodes, ties)
+    raise PlaybackError(f"{where}: no instance of {sink.cell} named x{sink.instance}")
+
+
+# COPIES
+
+@dataclass(frozen=True)
+class Copy:
+    """One copy of the written circuit, with its own clock edge and its sinks' states. The
+    released sinks switch their outputs."""
+
+    name: str
+    edge: str
+    states: dict[str, Held]
+    released: tuple[str, ...] = ()
+
+
+def liberty_held(sink: spef.Connection, name: str, table: dict[str, cbcm.CellStates]) -> Held:
+    try:
+        state = reference.liberty_state(sink.cell, sink.pin, name, table)
+    except reference.ReferenceError as error:
+        raise PlaybackError(str(error)) from None
+    return Held(state.name, state.inputs, state.nodes, state.confirm)
+
+
+def copies(played: Played, states: dict[str, dict[str, str]], table: dict[str, cbcm.CellStates],
+           released: dict[str, Held]) -> list[Copy]:
+    """A copy for each clock edge, every sink in the state that our Liberty carries but the
+    chosen sinks that the edge switches, which are released."""
+    made = []
+    for edge in EDGES:
+        names = tuple(sink.name for sink in played.tree.sinks
+                      if sink.name in released and released[sink.name].related_edge == edge)
+        made.append(Copy(edge, edge, {sink.name: released[sink.name] if sink.name in names
+                                      else liberty_held(sink, states[sink.name][edge], table)
+                                      for sink in played.tree.sinks}, names))
+    return made
+
+
+def stage_instance(copy: Copy, written: Written, stage: str) -> str:
+    return f"x{copy.name}_{written.instance_of(stage)[1:]}"
+
+
+def probe(copy: Copy, written: Written, node: str, stage: str) -> str:
+    """The vector of a written node in one copy: a top node carries the copy's prefix, and a
+    node inside a stage is reached through the copy's instance of it."""
+    if node in written.top_nodes:
+        return f"{copy.name}/{node}"
+    return f"{stage_instance(copy, written, stage)}.{node}"
+
+
+def _level(value: float) -> str:
+    return f"{value:.6f}"
+
+
+def stage_lines(copy: Copy, written: Written, places: dict[str, Place], vdd: float, net: str) -> list[str]:
+    replaced = {}
+    for name, where in places.items():
+        held = copy.states[name]
+        extra = sorted(set(held.inputs) - set(where.ties))
+        if extra:
+            raise PlaybackError(f"net {net}: no tie source found for {where.instance[1:]}/{extra[0]} "
+                                f"of state {held.name}")
+        for port, index in where.ties.items():
+            if port not in held.inputs:
+                raise PlaybackError(f"net {net}: state {held.name} of {name} gives no level for {port}")
+            tie = TIE.fullmatch(written.stages[where.stage].lines[index])
+            replaced[(where.stage, index)] = f"{tie.group(1)} {tie.group(2)} 0 {_level(held.inputs[port] * vdd)}"
+    lines = []
+    for stage in written.stages.values():
+        lines.append(f".subckt {copy.name}_{stage.name} {' '.join(stage.ports)}")
+        lines += [replaced.get((stage.name, index), line) for index, line in enumerate(stage.lines)]
+        lines += [".ends", ""]
+    return lines
+
+
+def copy_lines(copy: Copy, written: Written, places: dict[str, Place], points, vdd: float) -> list[str]:
+    pwl = " ".join(f"{time:.12e} {level:.6f}" for time, level in points)
+    lines = [f"V{copy.name}_clock {copy.name}/{written.source} 0 pwl({pwl})"]
+    for name, nodes, subcircuit in written.instances:
+        renamed = [node if node == "0" else f"{copy.name}/{node}" for node in nodes]
+        lines.append(f"x{copy.name}_{name[1:]} {' '.join(renamed)} {copy.name}_{subcircuit}")
+    for sink, where in places.items():
+        for node, level in copy.states[sink].nodes.items():
+            lines.append(f".ic v({stage_instance(copy, written, where.stage)}.{where.instance}.{node})="
+                         f"{_level(level * vdd)}")
+    return lines
+
+
+# MEASURES
+
+def confirm_name(copy: Copy, index: int, node: str, kind: str) -> str:
+    return f"confirm_{copy.name}_{index}_{node.lower()}_{kind}"
+
+
+def measure_lines(copy: Copy, played: Played, written: Written, places: dict[str, Place], header: LibraryHeader,
+                  released_index: dict[str, int]) -> tuple[list[str], list[str]]:
+    vdd = header.nom_voltage
+    edge = copy.edge
+    levels = rcdeck.thresholds(header, edge)
+    driver = played.tree.driver
+    start_node = f"{driver.instance}/{sdf.driver_input(header, driver.cell, driver.pin)}"
+    driver_stage = next((stage.name for stage in written.stages.values()
+                         if any(line.split()[0].lower() == f"x{driver.instance}".lower() for line in stage.lines)),
+                        None)
+    if driver_stage is None:
+        raise PlaybackError(f"net {played.tree.net}: {written.path} has no instance x{driver.instance}")
+    start = probe(copy, written, start_node, driver_stage)
+    trigger = reference.crossing(start, levels.sink * vdd, edge)
+    lines, scalars = [], []
+
+    output = probe(copy, written, f"{driver.instance}/{driver.pin}", driver_stage)
+    lines += [f"meas tran {edge}_pin_delay trig {trigger} targ {reference.crossing(output, levels.driver * vdd, edge)}",
+              f'echo "{edge}_pin_delay = $&{edge}_pin_delay"',
+              *reference.slew_lines(f"{edge}_pin_slew", output, edge, levels, vdd)]
+    scalars += [f"{edge}_pin_delay", f"{edge}_pin_slew"]
+    for index, sink in enumerate(played.tree.sinks):
+        where = places[sink.name]
+        pin = probe(copy, written, where.nodes[sink.pin], where.stage)
+        lines += [f"meas tran {edge}_delay_{index} trig {trigger} "
+                  f"targ {reference.crossing(pin, levels.sink * vdd, edge)}",
+                  f'echo "{edge}_delay_{index} = $&{edge}_delay_{index}"',
+                  *reference.slew_lines(f"{edge}_slew_{index}", pin, edge, levels, vdd)]
+        held = copy.states[sink.name]
+        for node in held.confirm:
+            if node in where.nodes:
+                vector = f"v({probe(copy, written, where.nodes[node], where.stage)})"
+            else:
+                vector = f"v({stage_instance(copy, written, where.stage)}.{where.instance}.{node})"
+            for kind in ("min", "max"):
+                name = confirm_name(copy, index, node, kind)
+                lines.append(f"meas tran {name} {kind} {vector}")
+                scalars.append(name)
+
+    # A path runs from the clock port, as OpenSTA's arrival does
+    source = probe(copy, written, written.source, "")
+    out_levels = rcdeck.thresholds(header, OUTPUT_EDGE)
+    trigger = reference.crossing(source, levels.sink * vdd, edge)
+    for sink in played.tree.sinks:
+        if sink.name not in copy.released:
+            continue
+        index = released_index[sink.name]
+        where = places[sink.name]
+        output = probe(copy, written, where.nodes[played.outputs[sink.name]], where.stage)
+        lines += [f"meas tran path_delay_{index} trig {trigger} "
+                  f"targ {reference.crossing(output, out_levels.driver * vdd, OUTPUT_EDGE)}",
+                  f'echo "path_delay_{index} = $&path_delay_{index}"',
+                  *reference.slew_lines(f"path_slew_{index}", output, OUTPUT_EDGE, out_levels, vdd)]
+    return lines, scalars
+
+
+# RUN LENGTH
+
+def stop_time(played: Played, header: LibraryHeader, released: dict[str, Held]) -> float:
+    """Past the input edge by SETTLE times the latest of our own sink crossings and slews, and of
+    each released sink's arc delay and output slew from our Liberty."""
+    slew = played.results["rise"].input_slew
+    _, times = nldm.input_edge(header, slew / header.time_scale)
+    longest = 0.0
+    figures = {}
+    if released:
+        try:
+            loads = sdf.case_loads(played.tree, header, played.module)
+            for arc in sdf.arc_figures(played.tree, played.results, header, loads):
+                figures[(arc.instance, arc.pin, arc.edge)] = arc
+        except sdf.SdfError as error:
+            raise PlaybackError(f"case {played.case}: {error}") from None
+    for edge in EDGES:
+        for sink in played.results[edge].sinks:
+            longest = max(longest, sink.delay + 2 * sink.slew)
+    for sink in played.tree.sinks:
+        if sink.name in released:
+            held = released[sink.name]
+            arc = figures[(sink.instance, played.outputs[sink.name], OUTPUT_EDGE)]
+            at_pin = next(item for item in played.results[held.related_edge].sinks if item.name == sink.name)
+            longest = max(longest, at_pin.delay + arc.delay + 2 * arc.slew)
+    if not (math.isfinite(longest) and longest > 0):
+        raise PlaybackError(f"case {played.case}: our figures give a run length of {longest!r} s")
+    return nldm.START + float(times[-1]) + SETTLE * longest
+
+
+# DECK
+
+@dataclass(frozen=True)
+class Plan:
+    played: Played
+    written: Written
+    places: dict[str, Place]
+    copies: tuple[Copy, ...]
+    released: tuple[str, ...]
+    deck: ngspice.Deck
+
+    @property
+    def sink_instances(self) -> int:
+        return len(self.copies) * len(self.played.tree.sinks)
+
+
+def deck(played: Played, written: Written, header: LibraryHeader, states: dict[str, dict[str, str]],
+         table: dict[str, cbcm.CellStates], arcs: dict[str, list[sinks.Arc]], corner: str,
+         root: Path = Path("build")) -> Plan:
+    net = played.tree.net
+    picked = chosen(played)
+    released = {sink.name: released_state(sink, played.outputs[sink.name], arcs, table) for sink in picked}
+    places = {}
+    for sink in played.tree.sinks:
+        subcircuit = netlist.read_subcircuit(netlist.netlist_path("extracted", sink.cell, root), sink.cell)
+        outputs = table[sink.cell].outputs if sink.cell in table else []
+        if not outputs:
+            raise PlaybackError(f"{cbcm.STATES}: no outputs of {sink.cell}")
+        places[sink.name] = place(written, net, sink, subcircuit, outputs)
+    made = copies(played, states, table, released)
+
+    vdd = header.nom_voltage
+    slew = played.results["rise"].input_slew
+    voltages, times = nldm.input_edge(header, slew / header.time_scale)
+    order = [sink.name for sink in played.tree.sinks if sink.name in released]
+    released_index = {name: index for index, name in enumerate(order)}
+    stages, bodies, measures, scalars = [], [], [], []
+    for copy in made:
+        stages += stage_lines(copy, written, places, vdd, net)
+        bodies += [f"* {copy.name.upper().replace('_', ' ')} COPY",
+                   *copy_lines(copy, written, places, nldm.pwl_points(copy.edge, voltages, times, vdd), vdd), ""]
+        lines, names = measure_lines(copy, played, written, places, header, released_index)
+        measures += lines
+        scalars += names
+    stop = stop_time(played, header, released)
+    count = len(played.tree.sinks)
+    loops = {f"{edge}_{figure}": count for edge in EDGES for figure in ("delay", "slew")}
+    loops.update({f"path_{figure}": len(order) for figure in ("delay", "slew")})
+    text = ngspice.render("playback", case=played.case, title=written.title,
+                          includes="\n".join(f'.include "{path}"' for path in written.includes),
+                          stages="\n".join(stages), copies="\n".join(bodies), step=f"{STEP:g}",
+                          stop=f"{stop:.9g}", max_step=f"{STEP:g}", measures="\n".join(measures))
+    item = ngspice.Deck(f"{corner}_playback_{played.case}", text, scalars=tuple(scalars), loops=loops,
+                        max_points=int(3 * stop / STEP) + 20_000, transients=(ngspice.Transient(stop, STEP),))
+    return Plan(played, written, places, tuple(made), tuple(order), item)
+
+
+# RESULTS
+
+def check_states(plan: Plan, result: ngspice.Result, vdd: float) -> None:
+    for copy in plan.copies:
+        for index, sink in enumerate(plan.played.tree.sinks):
+            held = copy.states[sink.name]
+            for node, level in held.confirm.items():
+                for kind in ("min", "max"):
+                    value = result.scalars[confirm_name(copy, index, node, kind)]
+                    if abs(value - level * vdd) > STATE_TOLERANCE * vdd:
+                        raise PlaybackError(f"{result.name}: {plan.played.names[sink.name]} lost {node} of state "
+                                            f"{held.name} in the {copy.name} copy, {kind} {value:.3f} V")
+
+
+def arrival(times: dict[str, dict[str, float]], pin: str, related_edge: str, where: str) -> float:
+    """An arrival at the released output, less the clock's fall where the fall launched it."""
+    value = times.get(pin, {}).get(OUTPUT_EDGE)
+    if value is None:
+        raise PlaybackError(f"{where}: no {OUTPUT_EDGE} arrival at {pin}")
+    return value - (opensta.CLOCK_FALL if related_edge == "fall" else 0.0)
+
+
+def case_result(plan: Plan, result: ngspice.Result, header: LibraryHeader, paths: tuple[dict, dict],
+                readback: dict) -> dict:
+    """The playback's figures at every sink pin and released output, with OpenSTA's beside them."""
+    arrivals, figures = paths
+    played = plan.played
+    check_states(plan, result, header.nom_voltage)
+    edges = {}
+    for copy in plan.copies:
+        found = {}
+        for index, sink in enumerate(played.tree.sinks):
+            name = played.names[sink.name]
+            found[name] = {"cell": sink.cell, "pin": sink.pin, "state": copy.states[sink.name].name,
+                           "delay": float(result.loops[f"{copy.edge}_delay"][index]),
+                           "slew": float(result.loops[f"{copy.edge}_slew"][index]),
+                           "opensta": figures[copy.edge][name]}
+        edges[copy.edge] = {"pin": {figure: result.scalars[f"{copy.edge}_pin_{figure}"]
+                                    for figure in ("delay", "slew")}, "sinks": found}
+    single = {}
+    for index, name in enumerate(plan.released):
+        sink = next(item for item in played.tree.sinks if item.name == name)
+        copy = next(item for item in plan.copies if name in item.released)
+        held = copy.states[name]
+        pin = played.output_pin(sink)
+        where = f"case {played.case} {pin}"
+        single[played.names[name]] = {
+            "cell": sink.cell, "pin": sink.pin, "output": played.outputs[name], "edge": OUTPUT_EDGE,
+            "related_edge": held.related_edge, "state": held.name, "copy": copy.name,
+            "delay": float(result.loops["path_delay"][index]), "slew": float(result.loops["path_slew"][index]),
+            "opensta": arrival(arrivals, pin, held.related_edge, where),
+            "readback": arrival(readback, pin, held.related_edge, where)}
+    return {"case": played.case, "net": played.tree.net, "input_slew": played.results["rise"].input_slew,
+            "deck": result.name, "title": plan.written.title, "seconds": round(result.seconds, 2),
+            "points": result.points, "copies": [copy.name for copy in plan.copies],
+            "sink_instances": plan.sink_instances, "edges": edges, "paths": single}
+
+
+# OPENSTA
+
+def paths_run(played: Played, header: LibraryHeader, liberty_path: Path, through: spef.Connection,
+              ends: list[spef.Connection], cells: Path, models: Path, folder: Path) -> opensta.Run:
+    environment = {
+        "POLAR_LIBERTY": str(Path(liberty_path).resolve()), "POLAR_VERILOG": str(played.verilog.resolve()),
+        "POLAR_SPEF": str(played.spef.resolve()), "POLAR_DESIGN": played.module.name, "POLAR_NET": played.tree.net,
+        "POLAR_CLOCK": played.clock, "POLAR_SLEW_PS": f"{played.results['rise'].input_slew / PICO:.6f}",
+        "POLAR_THROUGH": f"{through.instance}/{through.pin}", "POLAR_TO": played.ports[through.name],
+        "POLAR_ENDS": " ".join(played.output_pin(sink) for sink in ends),
+        "POLAR_DECK": str((folder / "path").resolve()), "POLAR_CELLS": str(cells.resolve()),
+        "POLAR_MODELS": str(models.resolve())}
+    return opensta.Run(f"case {played.case} paths", PATHS_SCRIPT, environment, folder)
+
+
+def read_paths(text: str, played: Played, ends: list[spef.Connection], header: LibraryHeader,
+               source: str) -> tuple[dict, dict]:
+    """The arrivals at the chosen sinks' outputs, and OpenSTA's figures at every sink pin."""
+    found = opensta.sections(text, source)
+    driver = f"{played.tree.driver.instance}/{played.tree.driver.pin}"
+    if driver in opensta.unannotated_drivers(opensta.section(found, "annotation", source), source):
+        raise opensta.OpenStaError(f"{source}: the net's driver {driver} is not annotated")
+    if not any(line.startswith("written ") for line in opensta.section(found, "deck", source)):
+        raise opensta.OpenStaError(f"{source}: write_path_spice reported no deck")
+    times = opensta.arrivals(opensta.section(found, "arrivals", source), source)
+    for sink in ends:
+        if sorted(times.get(played.output_pin(sink), {})) != sorted(EDGES):
+            raise opensta.OpenStaError(f"{source}: no arrival of both edges at {played.output_pin(sink)}")
+    return times, sink_figures(read_pins(opensta.section(found, "pins", source), source), played, header, source)
+
+
+def read_pins(lines: list[str], source: str) -> dict[str, dict[str, float]]:
+    """Arrival and slew of both edges at each pin of the net, in seconds, by pin and property."""
+    found = {}
+    for line in lines:
+        where = f"{source}: pin line {line.strip()!r}"
+        fields = line.split()
+        if len(fields) != 4 or fields[0] != "pin" or fields[2] not in PIN_PROPERTIES:
+            raise opensta.OpenStaError(f"{where}: not a pin arrival or slew")
+        if fields[2] in found.get(fields[1], {}):
+            raise opensta.OpenStaError(f"{where}: given twice")
+        found.setdefault(fields[1], {})[fields[2]] = opensta.number(fields[3], where) * PICO
+    for pin, values in found.items():
+        if sorted(values) != sorted(PIN_PROPERTIES):
+            raise opensta.OpenStaError(f"{source}: pin {pin} has only {sorted(values)}")
+    return found
+
+
+def sink_figures(pins: dict[str, dict[str, float]], played: Played, header: LibraryHeader,
+                 source: str) -> dict[str, dict[str, dict[str, float]]]:
+    """OpenSTA's delay from the driver input to each sink pin, and its slew there, by edge and
+    by the sink's name in the case."""
+    driver = played.tree.driver
+    start = f"{driver.instance}/{sdf.driver_input(header, driver.cell, driver.pin)}"
+    figures = {edge: {} for edge in EDGES}
+    for sink in played.tree.sinks:
+        pin = f"{sink.instance}/{sink.pin}"
+        for name in (start, pin):
+            if name not in pins:
+                raise opensta.OpenStaError(f"{source}: no arrival or slew at {name}")
+        for edge in EDGES:
+            figures[edge][played.names[sink.name]] = {
+                "delay": pins[pin][f"arrival_max_{edge}"] - pins[start][f"arrival_max_{edge}"],
+                "slew": pins[pin][f"slew_max_{edge}"]}
+    return figures
+
+
+def readback_run(played: Played, liberty_path: Path, sdf_file: Path, folder: Path) -> opensta.Run:
+    environment = {
+        "POLAR_LIBERTY": str(Path(liberty_path).resolve()), "POLAR_VERILOG": str(played.verilog.resolve()),
+        "POLAR_DESIGN": played.module.name, "POLAR_NET": played.tree.net, "POLAR_CLOCK": played.clock,
+        "POLAR_SLEW_PS": f"{played.results['rise'].input_slew / PICO:.6f}", "POLAR_SDF": str(sdf_file.resolve())}
+    return opensta.Run(f"case {played.case} read back", opensta.READBACK_SCRIPT, environment, folder)
+
+
+def timing_file(played: Played, header: LibraryHeader, path: Path) -> Path:
+    try:
+        figures = sdf.arc_figures(played.tree, played.results, header,
+                                  sdf.case_loads(played.tree, header, played.module))
+        return sdf.write(sdf.net_timing(played.tree, played.results, figures, header), path,
+                         program="polar playback")
+    except sdf.SdfError as error:
+        raise PlaybackError(f"case {played.case}: {error}") from None
+
+
+def cell_file(path: Path, cells, root: Path = Path("build")) -> Path:
+    """The cell netlists for write_path_spice, each transistor line indented, since OpenSTA
+    3.1.0 reads an X line there as a subcircuit call (error 1605)."""
+    text = []
+    for cell in cells:
+        text.append(re.sub(r"^X", " X", netlist.netlist_path("extracted", cell, root).read_text(), flags=re.M))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(text))
+    return path
+
+
+# FILES
+
+def results_folder(corner: str, root: Path = Path("build")) -> Path:
+    return root / "results" / corner / "playback"
+
+
+def read_results(corner: str, cases, root: Path = Path("build")) -> dict[str, dict]:
+    found = {}
+    for name in cases:
+        path = results_folder(corner, root) / f"{name}.json"
+        data = files.read_json(path, PlaybackError, f"no playback result for case {name}; run polar playback")
+        if not isinstance(data, dict) or data.get("case") != name:
+            raise PlaybackError(f"{path}: not the playback result of case {name}")
+        found[name] = data
+    return found
+
+
+def read_run(corner: str, root: Path = Path("build")) -> dict:
+    path = results_folder(corner, root) / "run.json"
+    data = files.read_json(path, PlaybackError, "no playback run summary; run polar playback")
+    if not isinstance(data, dict):
+        raise PlaybackError(f"{path}: not a playback run summary")
+    return data
+
+
+# RUN
+
+def played_case(name: str, case: Case, header: LibraryHeader, results, folder: Path | None = None) -> Played:
+    if case.net is None:
+        return generated(name, case, header, results)
+    return routed(name, case, header, results, folder)
+
+
+def run_cases(corner: Corner, cases: dict[str, Case], liberty_path: Path, header: LibraryHeader, models: dict,
+              workers: int, root: Path = Path("build"), command: str = "") -> dict:
+    """OpenSTA's written deck of every case, rewritten and run in ngspice, one process per net."""
+    started = time.monotonic()
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    folder = results_folder(corner.name, root)
+    (folder / "run.json").unlink(missing_ok=True)
+    runs = root / "runs" / f"{corner.name}_playback"
+    receivers = characterise.read_results(corner.name, characterise.WRITTEN_VIEW, cbcm.built_cells(), root)
+    table = cbcm.load_states()
+    arcs = sinks.load_arcs()
+    cells = cell_file(runs / "cells.spice", kit.CELLS, root)
+    model_file = runs / "models.sp"
+    model_file.write_text(files.header_lines(corner, header) + "\n")
+
+    played, refused, items = {}, {}, []
+    for name, case in cases.items():
+        (folder / f"{name}.json").unlink(missing_ok=True)
+        result = models.get(name)
+        if isinstance(result, str):
+            refused[name] = result
+            continue
+        if not isinstance(result, dict):
+            raise PlaybackError(f"case {name}: no loop result")
+        played[name] = played_case(name, case, header, result, root / "playback" / corner.name / "cut")
+        picked = chosen(played[name])
+        sdf_file = timing_file(played[name], header, root / "sdf" / corner.name / "playback" / f"{name}.sdf")
+        items += [paths_run(played[name], header, liberty_path, picked[0], picked, cells, model_file,
+                            runs / "opensta" / name),
+                  readback_run(played[name], liberty_path, sdf_file, runs / "opensta" / f"{name}_readback")]
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        outputs = list(pool.map(opensta.run, items))
+
+    plans, arrivals = {}, {}
+    for position, (name, item) in enumerate(played.items()):
+        paths_text, readback_text = outputs[2 * position:2 * position + 2]
+        picked = chosen(item)
+        arrivals[name] = (read_paths(paths_text, item, picked, header, items[2 * position].name),
+                          opensta.read_back(readback_text, opensta.net_arcs(item.tree, header),
+                                            items[2 * position + 1].name))
+        written = read_written(items[2 * position].folder / "path_1.sp", item.tree.net)
+        states = reference.sink_states(item.tree, receivers)
+        plans[name] = deck(item, written, header, states, table, arcs, corner.name, root)
+
+    results = ngspice.run_all([plan.deck for plan in plans.values()], workers, root=runs)
+    entries = []
+    for (name, plan), result in zip(plans.items(), results):
+        files.write_json(folder / f"{name}.json", case_result(plan, result, header, *arrivals[name]))
+        entries.append(ngspice.entry(result, case=name, copies=len(plan.copies),
+                                     sink_instances=plan.sink_instances, released=len(plan.released)))
+    summary = {"command": command, "started": stamp, "corner": corner.name, "cases": list(cases),
+               "refused": refused, "workers": workers, "wall_seconds": round(time.monotonic() - started, 1),
+               **ngspice.totals(entries), "model_loads": len(results), "opensta_processes": len(items),
+               "sink_instances": sum(entry["sink_instances"] for entry in entries),
+               "process_seconds": round(sum(entry["seconds"] for entry in entries), 1), "runs": entries}
+    files.write_json(folder / "run.json", summary)
+    return summary
+
+
+# PLAN
+
+@dataclass(frozen=True)
+class Planned:
+    counts: gates.Counts
+    sink_instances: int
+
+
+def planned(cases: dict[str, Case], models: dict, header: LibraryHeader) -> Planned:
+    """One deck and one tran per case that the loop timed, to the stop time of stop_time, with
+    a copy of the net for each clock edge."""
+    arcs = sinks.load_arcs()
+    table = cbcm.load_states()
+    simulated, instances, count = 0.0, 0, 0
+    for name, case in cases.items():
+        result = models.get(name)
+        if isinstance(result, str):
+            continue
+        if not isinstance(result, dict):
+            raise PlaybackError(f"case {name}: no loop result")
+        played = played_case(name, case, header, result)
+        released = {sink.name: released_state(sink, played.outputs[sink.name], arcs, table)
+                    for sink in chosen(played)}
+        simulated += stop_time(played, header, released)
+        instances += len(EDGES) * len(played.tree.sinks)
+        count += 1
+    return Planned(gates.Counts(count, count, simulated * 1e9), instances)

@@ -15,9 +15,10 @@ The receiver side, the driver's tables, the sinks' clock arcs, the wire models a
 - The SPEF reader and writer, for one net or a whole design with escaped and bused names, 28 clock-tree cases with their Verilog and a tuning and held-out split, the 19 clock nets of a block routed by the OpenROAD flow as further held-out cases, and the Elmore delay, moments, two-pole response and pi model of each net.
 - CCS receiver capacitances of every measured input pin in the written Liberty, the effective-capacitance loop `polar.net.ceff`, `polar dcalc` for a design's SPEF and structural Verilog as the flow writes them, and one transistor-level reference deck per case.
 - The STA layer. OpenSTA times every generated case with our Liberty under dmp_ceff_elmore, dmp_ceff_two_pole and arnoldi, each arc is compared with ours (figure A3), and our SDF of each case is read back by OpenSTA. `polar dcalc --sdf` writes the SDF of a user's nets.
+- The playback of OpenSTA's `write_path_spice` deck of every case and every routed clock net, with every sink's delay and slew against ours (figure A1) and whole timed paths to the chosen sinks' outputs against OpenSTA's and our SDF's arrivals (figure A9).
 - One signoff bench per written cell, the planted faults X1 to X5, and a swapped `cell_rise` and `cell_fall` of the sink arcs.
 
-The ss corner, the sinks' constraints and reset and set arcs, and the playback of OpenSTA's `write_path_spice` decks are not built yet. Each stands as a row on `signoff/pending`. `doc/receivers.md` describes the receiver bench and the side state of every pin, `doc/driver.md` the driver's tables and their refinement, `doc/sinks.md` the sinks' clock arcs and the Yosys mapping, `doc/wires.md` the SPEF front end, the cases and the wire models, `doc/nets.md` the loop, the reference decks and the per-sink gate, and `doc/sta.md` the STA layer and the SDF.
+The ss corner and the sinks' constraints and reset and set arcs are not built yet. Each stands as a row on `signoff/pending`. `doc/receivers.md` describes the receiver bench and the side state of every pin, `doc/driver.md` the driver's tables and their refinement, `doc/sinks.md` the sinks' clock arcs and the Yosys mapping, `doc/wires.md` the SPEF front end, the cases and the wire models, `doc/nets.md` the loop, the reference decks and the per-sink gate, `doc/sta.md` the STA layer and the SDF, and `doc/playback.md` the playback and its gates.
 
 ## Data flow
 
@@ -33,7 +34,8 @@ The ss corner, the sinks' constraints and reset and set arcs, and the playback o
 10. `polar reference` runs `spice/reference.sp` for every case through `polar.net.reference`, one deck per case with both edges, the driver and every sink as transistor netlists.
 11. `polar loop` gives every sink of every case its delay and slew from the written Liberty and clkbuf_8's measured output current, on the whole RC tree (`doc/nets.md`), and stores them for `polar check` and `polar report`.
 12. `polar sta` writes each generated case's SDF under `build/sdf/tt/` with `polar.sta.sdf`, and runs `sta/dcalc.tcl` once per case and calculator and `sta/readback.tcl` once per case through `polar.sta.opensta`. Their figures are stored for `polar check` and `polar report`.
-13. `polar report` writes `reports/tt/receivers.md`, `reports/tt/driver.md`, `reports/tt/sinks.md`, `reports/tt/wires.md`, `reports/tt/nets.md` and `reports/tt/sta.md`. After `make study` it writes the receivers' report to `reports/tt/study/receivers.md`.
+13. `polar playback` runs `sta/paths.tcl` once per case, which writes the net's deck with `write_path_spice`, and reads back our SDF of the case. `polar.sta.playback` rewrites each written deck into `spice/playback.sp`, one deck per net with a copy for each clock edge, and runs it in ngspice.
+14. `polar report` writes `reports/tt/receivers.md`, `reports/tt/driver.md`, `reports/tt/sinks.md`, `reports/tt/wires.md`, `reports/tt/nets.md`, `reports/tt/sta.md` and `reports/tt/playback.md`. After `make study` it writes the receivers' report to `reports/tt/study/receivers.md`.
 
 ## Fresh machine
 
@@ -42,7 +44,7 @@ Set `PDK_ROOT` to the folder that holds `sky130A`, then run
     make lib
     make check
 
-`make lib` creates `.venv`, installs the package with `pip install -e '.[test]'`, and runs `polar netlists`, `polar characterise --corner tt --view extracted --view plain`, `polar driver --corner tt`, `polar sinks --corner tt`, `polar lib --corner tt`, `polar wires --corner tt`, `polar reference --corner tt`, `polar loop --corner tt`, `polar sta --corner tt` and `polar report --corner tt`. It writes the Liberty and the reports above. `make cases` writes the clock-tree cases again from `tests/cases/make_cases.py`, which reads the kit's technology LEF.
+`make lib` creates `.venv`, installs the package with `pip install -e '.[test]'`, and runs `polar netlists`, `polar characterise --corner tt --view extracted --view plain`, `polar driver --corner tt`, `polar sinks --corner tt`, `polar lib --corner tt`, `polar wires --corner tt`, `polar reference --corner tt`, `polar loop --corner tt`, `polar sta --corner tt`, `polar playback --corner tt` and `polar report --corner tt`. It writes the Liberty and the reports above. `make cases` writes the clock-tree cases again from `tests/cases/make_cases.py`, which reads the kit's technology LEF.
 
 `make check` does the same, then runs pytest, `polar check --corner tt` and `signoff run signoff/polar.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which runs `make check` on a clean clone. `polar check` also holds each bench to its planned counts of processes, tran runs and simulated nanoseconds.
 
@@ -75,14 +77,14 @@ The package needs Python 3.11 or later with numpy, scipy, liberty-parser and mat
 | `src/polar/receiver/` | the receiver bench: CBCM, the AC reference, characterisation, the signoff bench, the studies and the receiver gates and report |
 | `src/polar/tables/` | the driver's tables and output current, the sinks' clock arcs, and their checks |
 | `src/polar/net/` | SPEF and Verilog, the cases, the wire models and their playback, the modal solve, the effective-capacitance loop, the reference decks and the net and wire checks |
-| `src/polar/sta/` | OpenSTA's runs and the reader of their output, the SDF writer, and the STA comparison and its report |
+| `src/polar/sta/` | OpenSTA's runs and the reader of their output, the SDF writer, the STA comparison and its report, and the playback of the written decks with its gates and report |
 | `src/polar/data/` | cell descriptions for the writer, side states for the receiver bench and the sink arcs, the CI sample of the studies, and the cases whose pi playback is a listed miss |
 | `spice/` | deck templates with named fields |
 | `signoff/` | `polar.toml`, the locked `polar.limits.toml`, and `pending` |
 | `lib/` | committed copy of the written Liberty |
 | `reports/` | reports per corner, each naming the run that made it |
 | `doc/` | engineering notes and the design review table |
-| `sta/` | Tcl for OpenSTA, `dcalc.tcl` for the calculators and `readback.tcl` for our SDF, both with `annotation.tcl` sourcing `common.tcl` for the inputs, the design, the clock and the net's pins |
+| `sta/` | Tcl for OpenSTA, `dcalc.tcl` for the calculators, `readback.tcl` for our SDF, `paths.tcl` for `write_path_spice` and `annotation.tcl` for the cases' test, each sourcing `common.tcl` for the inputs, the design, the clock and the net's pins |
 | `tests/` | pytest, with the inputs we write in `tests/cases/`, the clock-tree cases in `tests/cases/trees/`, the routed block's source and flow configuration in `tests/cases/routed/`, the flow's SPEF and Verilog of it in `tests/fixtures/routed/` and the planted faults in `tests/faults/` |
 | `Makefile`, `.ci/run` | the build and the CI entry |
 | `build/` | everything a run makes, not committed |
@@ -104,7 +106,7 @@ The last line of a run is its verdict. Only a last line of `SIGNOFF PASS` is sig
 
 A part that lands removes its row in the same change.
 
-Our own gates run in `polar check --corner tt` on what the build has just made. It fails on a miss or a missing result of A5 (CBCM against the direct charge integral), A6 (the leakage test), the AC comparison of the settled C(V), or A4 (median error against the kit's pin capacitances on the extracted view), the driver's and the sink arcs' samples between grid points against their refined tables (worst error over max(2 ps, 5%)), the pi model against the whole tree at the driver pin (the same ratio), every sink's delay and slew against our transistor-level decks of the held-out trees (A8, the same ratio), a case that the loop refuses, the last-interval and grid-load cases away from their intervals and loads, A3 (median error of each arc kind against OpenSTA's dmp_ceff_elmore, and a case whose output under it is refused), our SDF read back by OpenSTA beyond its printed digit, and when the build ran more ngspice or OpenSTA processes than it plans. The plan is a sweep per pin in each view, a leakage copy per pin and a direct and an AC deck per cell in the extracted view, one process per row of the driver's doubled grid, one process per sink with a tran per point of its doubled grid, and two decks per clock-tree case, one without devices for the wire models and one with them for the reference. OpenSTA runs once per generated case and calculator, and once more to read back the case's SDF. The plain view's median, the two-pole errors, the tuning trees' per-sink ratio, the Elmore-only ratios and A3 under dmp_ceff_two_pole and arnoldi are printed beside and are not gated.
+Our own gates run in `polar check --corner tt` on what the build has just made. It fails on a miss or a missing result of A5 (CBCM against the direct charge integral), A6 (the leakage test), the AC comparison of the settled C(V), or A4 (median error against the kit's pin capacitances on the extracted view), the driver's and the sink arcs' samples between grid points against their refined tables (worst error over max(2 ps, 5%)), the pi model against the whole tree at the driver pin (the same ratio), every sink's delay and slew against our transistor-level decks of the held-out trees (A8, the same ratio), a case that the loop refuses, the last-interval and grid-load cases away from their intervals and loads, A3 (median error of each arc kind against OpenSTA's dmp_ceff_elmore, and a case whose output under it is refused), our SDF read back by OpenSTA beyond its printed digit, A1 (every sink's delay and slew against the playback of OpenSTA's written deck, on the held-out trees and the routed fixture, the same ratio), A9 (OpenSTA's and our SDF's arrival at each chosen sink's output against the playback, 10%), and when the build ran more ngspice or OpenSTA processes than it plans. The plan is a sweep per pin in each view, a leakage copy per pin and a direct and an AC deck per cell in the extracted view, one process per row of the driver's doubled grid, one process per sink with a tran per point of its doubled grid, and two decks per clock-tree case, one without devices for the wire models and one with them for the reference. OpenSTA runs once per generated case and calculator, and once more to read back the case's SDF. The playback runs one deck per case with a copy of the net for each clock edge, and two OpenSTA processes per case, the written deck and the read back. Its sink instances are held to the plan as well. The plain view's median, the two-pole errors, the tuning trees' per-sink ratio and A1 ratio, the Elmore-only ratios, A3 under dmp_ceff_two_pole and arnoldi, and the playback against our reference deck are printed beside and are not gated.
 
 The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project and its build, each under a `[[fault]]` entry in `signoff/polar.toml`, and each must fail the bench or test that it names.
 
@@ -125,6 +127,7 @@ The planted faults are patches in `tests/faults/` that signoff applies to a copy
 - `reports/tt/wires.md` gives, per case and sink, the Elmore, two-pole and ngspice delays and slews for the same ramp, each case's pi model with its playback at the driver pin, and the run that made it.
 - `reports/tt/nets.md` gives, per case and sink, our delay and slew beside the transistor-level deck's with the error and the Elmore-only error, the worst and median per family and set, each net's Ceff, Rd and pin figures, and the run that made it.
 - `reports/tt/sta.md` gives A3 per calculator and arc kind with its histogram, the outputs refused, the arcs where OpenSTA and we part against the transistor-level decks, each driver arc beside the deck's, the SDF read back, and the run that made it.
+- `reports/tt/playback.md` gives A1 per family and set, A9 per cell, the figures where the playback and our reference deck differ by more than 1%, per case and sink our, OpenSTA's and the playback's delay and slew with the sink's state, each single path, and the run that made it.
 - `build/runs/` holds one folder per ngspice run, with its deck, `.spiceinit`, standard output and standard error.
 - `build/signoff/polar/` holds signoff's `report.json` and each tool's script and log. Every sign-off run empties it first.
 - `doc/design_review.rst` lists the failing cases of the design review, each with the test that covers it or its pending row.
