@@ -3,7 +3,7 @@ Design review
 
 This table keeps the failing cases found in "Design review of the first plan". Each row gives the case, its severity, the fix made in the architecture or the reason for none, and the test or run that covers it. Where the part that holds the fix is not built yet, the last column names its row on ``signoff/pending`` instead.
 
-Later work that changes the architecture gets the same review, and its failing cases join this table as new rows. Rows R11 to R15 come from the review of the Thevenin driver, in "Cases from a second review of the plan". Rows R16 to R20 come from the review of the sink arcs, the CI sample and the STA order. Rows N1 and N2 are failing cases that our own transistor-level decks showed while the effective-capacitance loop landed, with the change made to the loop. Rows R21 to R24 come from the review of the loop with two effective capacitances, and R25 to R28 from the review of the whole-tree waveforms, in "Cases from a third review of the plan". Where the tuning trees then showed the planned fix to miss, the row says what was built instead.
+Later work that changes the architecture gets the same review, and its failing cases join this table as new rows. Rows R11 to R15 come from the review of the Thevenin driver, in "Cases from a second review of the plan". Rows R16 to R20 come from the review of the sink arcs, the CI sample and the STA order. Rows N1 and N2 are failing cases that our own transistor-level decks showed while the effective-capacitance loop landed, with the change made to the loop. Rows R21 to R24 come from the review of the loop with two effective capacitances, and R25 to R28 from the review of the whole-tree waveforms, in "Cases from a third review of the plan". Where the tuning trees then showed the planned fix to miss, the row says what was built instead. Rows R29 to R33 come from the STA layer, and R34 from the playback.
 
 When a part lands, the last column of its rows changes from the pending key to the test or run that now covers it, and the key leaves ``signoff/pending`` in the same change.
 
@@ -20,12 +20,12 @@ When a part lands, the last column of its rows changes from the pending key to t
      - Whole timed path to a sink's output. The path runs through the sink's clock arc, which the first plan wrote only after playback, so OpenSTA finds no path and most of the path delay has no figure.
      - high
      - The sinks' clock arcs are characterised before playback. The per-sink gate reads the sink's clock pin node, and the whole-path gate reads its output.
-     - In part. The per-sink gate on our own transistor-level decks is built (``polar check``, ``per_sink_held_out_worst_ratio``). Playback with the per-sink and whole-path gates is pending as ``brief:S2``.
+     - The per-sink gate on our own transistor-level decks (``per_sink_held_out_worst_ratio``) and on OpenSTA's played-back decks (``a1_held_out_worst_ratio``), and the whole-path gates ``a9_opensta_worst_error`` and ``a9_readback_worst_error`` of ``polar check``, each read at the sink's output. ``tests/test_playcheck.py`` picks both worsts in either order.
    * - R2
      - ``write_path_spice`` ties the on-path sink's reset and data, so its output never switches. Off-path clock gates sit in another state than the one modelled.
      - high
      - Playback rewrites the on-path sink's tie sources and sets every off-path sink to the state whose capacitance the Liberty carries.
-     - Pending as ``brief:S2``.
+     - ``tests/test_playback.py`` (the chosen sinks released on their own edge, every other sink held in its Liberty state, and a missing tie source, sink or node naming the net), and the state check of every played-back deck, which fails a run whose held sink leaves its state by more than a tenth of VDD.
    * - R3
      - One-sink net of one resistor. Its moments are exactly one pole, so the two-pole solve divides by zero or gives spurious pole pairs.
      - high
@@ -115,7 +115,7 @@ When a part lands, the last column of its rows changes from the pending key to t
      - Playback of a 16-sink H-tree with one deck per sink costs about 1.1 N squared seconds, 287 s at N = 16.
      - medium
      - The per-sink gate reads every sink from one deck per net, and single-path decks run on a fixed choice in each net. Playback is budgeted by sink instances simulated.
-     - Pending as ``brief:S2``.
+     - The count gates ``playback_processes_over_plan``, ``playback_tran_runs_over_plan``, ``playback_simulated_ns_over_plan`` and ``playback_sink_instances_over_plan`` of ``polar check``, with ``tests/test_process_count.py`` (the plan by hand) and ``tests/test_playcheck.py`` (an instance count just either side of the plan). R34 gives the change made to the single-path decks.
    * - R19
      - Yosys mapping a design of our cells was planned only with the STA layer, although the CI check applies at every landing, and a design with an active-high reset would leave logic for ``abc``.
      - medium
@@ -191,3 +191,8 @@ When a part lands, the last column of its rows changes from the pending key to t
      - low
      - The tolerance is half the printed digit for each value summed, and one float rounding of the arrival for each value read, scaled and added.
      - ``tests/test_stacheck.py`` (a difference just inside and just past the tolerance).
+   * - R34
+     - Single-path decks as separate copies of the written circuit. Each copy carries every sink of the net, so ``balanced_b`` took 84 s in four copies against 29.9 s in two, and ``lopsided_a`` 16.7 s against 9.3 s, in local runs of ``polar playback``.
+     - medium
+     - The per-net deck holds one copy of the written circuit for each clock edge, and each chosen sink is released in the copy of its related edge, so a sink's clock pin and output are read from the same deck. Releasing the chosen sinks moved the A1 figures of the held sinks by at most 0.06% (``lopsided_a``, rising slew at ``s3``) and 0.03% on ``balanced_b``, in the same local runs.
+     - The playback plan of ``tests/test_process_count.py``, one process a net, and the count gates of R18.

@@ -165,6 +165,43 @@ def test_a_missing_sink_names_the_net(header, tmp_path):
         rewrite(header, text, tmp_path)
 
 
+# HELD STATES
+
+def confirmed(plan: playback.Plan, vdd: float) -> dict[str, float]:
+    scalars = {}
+    for copy in plan.copies:
+        for index, sink in enumerate(plan.played.tree.sinks):
+            for node, level in copy.states[sink.name].confirm.items():
+                for kind in ("min", "max"):
+                    scalars[playback.confirm_name(copy, index, node, kind)] = level * vdd
+    return scalars
+
+
+def state_result(scalars: dict[str, float]) -> SimpleNamespace:
+    return SimpleNamespace(name="driver_a", scalars=scalars)
+
+
+@pytest.mark.parametrize("shift, passed", [(0.179, True), (0.181, False), (-0.179, True), (-0.181, False)])
+def test_a_held_sink_just_either_side_of_a_tenth_of_vdd(header, shift, passed):
+    plan = rewrite(header)
+    scalars = confirmed(plan, 1.8)
+    name = playback.confirm_name(plan.copies[1], 1, "Q", "max" if shift > 0 else "min")
+    scalars[name] = min(max(scalars[name] + shift, -0.5), 2.3)
+    if passed:
+        playback.check_states(plan, state_result(scalars), 1.8)
+    else:
+        with pytest.raises(playback.PlaybackError, match="s2:CLK lost Q of state d1_q1 in the fall copy"):
+            playback.check_states(plan, state_result(scalars), 1.8)
+
+
+def test_a_held_sink_with_no_confirm_fails(header):
+    plan = rewrite(header)
+    scalars = confirmed(plan, 1.8)
+    del scalars[playback.confirm_name(plan.copies[1], 1, "Q", "min")]
+    with pytest.raises(playback.PlaybackError, match="no confirm_fall_1_q_min for s2:CLK"):
+        playback.check_states(plan, state_result(scalars), 1.8)
+
+
 # CHOICE
 
 def test_choice_is_the_farthest_the_nearest_then_one_of_each_cell(header):

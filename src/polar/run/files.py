@@ -45,3 +45,11 @@ def read_json(path: Path, error: type[Exception], missing: str, garbled: str = "
         raise error(f"{path}: {missing}") from None
     except json.JSONDecodeError as decode:
         raise error(f"{path}: {garbled}: {decode}") from None
+
+
+def read_case(path: Path, name: str, error: type[Exception], kind: str, command: str) -> dict:
+    """A case's result file, refused where it holds another case's result."""
+    data = read_json(path, error, f"no {kind} result for case {name}; run {command}")
+    if not isinstance(data, dict) or data.get("case") != name:
+        raise error(f"{path}: not the {kind} result of case {name}")
+    return data

@@ -434,14 +434,9 @@ def run_cases(corner: str, cases: dict, liberty_path: Path, header, models: dict
 
 
 def read_results(corner: str, cases, root: Path = Path("build")) -> dict[str, dict]:
-    found = {}
-    for name in cases:
-        path = results_folder(corner, root) / f"{name}.json"
-        data = files.read_json(path, OpenStaError, f"no OpenSTA result for case {name}; run polar sta")
-        if not isinstance(data, dict) or data.get("case") != name:
-            raise OpenStaError(f"{path}: not the OpenSTA result of case {name}")
-        found[name] = data
-    return found
+    return {name: files.read_case(results_folder(corner, root) / f"{name}.json", name, OpenStaError, "OpenSTA",
+                                  "polar sta")
+            for name in cases}
 
 
 def read_run(corner: str, root: Path = Path("build")) -> dict:

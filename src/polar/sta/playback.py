@@ -608,7 +608,10 @@ def check_states(plan: Plan, result: ngspice.Result, vdd: float) -> None:
             held = copy.states[sink.name]
             for node, level in held.confirm.items():
                 for kind in ("min", "max"):
-                    value = result.scalars[confirm_name(copy, index, node, kind)]
+                    name = confirm_name(copy, index, node, kind)
+                    if name not in result.scalars:
+                        raise PlaybackError(f"{result.name}: no {name} for {plan.played.names[sink.name]}")
+                    value = result.scalars[name]
                     if abs(value - level * vdd) > STATE_TOLERANCE * vdd:
                         raise PlaybackError(f"{result.name}: {plan.played.names[sink.name]} lost {node} of state "
                                             f"{held.name} in the {copy.name} copy, {kind} {value:.3f} V")
@@ -761,14 +764,9 @@ def results_folder(corner: str, root: Path = Path("build")) -> Path:
 
 
 def read_results(corner: str, cases, root: Path = Path("build")) -> dict[str, dict]:
-    found = {}
-    for name in cases:
-        path = results_folder(corner, root) / f"{name}.json"
-        data = files.read_json(path, PlaybackError, f"no playback result for case {name}; run polar playback")
-        if not isinstance(data, dict) or data.get("case") != name:
-            raise PlaybackError(f"{path}: not the playback result of case {name}")
-        found[name] = data
-    return found
+    return {name: files.read_case(results_folder(corner, root) / f"{name}.json", name, PlaybackError, "playback",
+                                  "polar playback")
+            for name in cases}
 
 
 def read_run(corner: str, root: Path = Path("build")) -> dict:
