@@ -12,6 +12,7 @@ from polar.sta import playback
 from polar.tables import sinks
 
 ROOT = Path(__file__).resolve().parents[1]
+# The deck that sta/paths.tcl wrote for driver_a in a local make lib, copied from build/runs/tt_playback/opensta
 WRITTEN = ROOT / "tests/fixtures/opensta/driver_a_path_1.sp"
 CASE = ROOT / "tests/cases/trees"
 LIBRARY = ROOT / "lib/polar_hd__tt_025C_1v80.lib"
@@ -141,10 +142,20 @@ def test_rewrite_keeps_the_written_wire_and_supplies(header):
     wire = [line for line in written.splitlines() if line[:1] in ("R", "C")]
     supplies = [line for line in written.splitlines() if re.match(r"v\d+ \S+/V(GND|NB|PB|PWR) ", line)]
     assert wire and supplies
+    kept = [line for line in wire if line != "R1 drv/X s1/CLK 0.000e+00"]
+    assert len(kept) == len(wire) - 1
     for copy in ("rise", "fall"):
         lines = stage(text, f"{copy}_stage2").splitlines()
-        assert [line for line in lines if line[:1] in ("R", "C")] == wire
+        assert [line for line in lines if line[:1] in ("R", "C")] == kept
         assert all(line in lines for line in supplies)
+
+
+def test_rewrite_shorts_a_zero_ohm_resistor_with_a_source(header):
+    text = rewrite(header).deck.text
+    for copy in ("rise", "fall"):
+        lines = stage(text, f"{copy}_stage2").splitlines()
+        assert "VR1 drv/X s1/CLK 0" in lines
+        assert "R2 drv/X clk:1 1.786e+01" in lines
 
 
 def test_a_missing_tie_source_names_the_net(header, tmp_path):

@@ -324,6 +324,7 @@ def read_written(path: Path, net: str) -> Written:
 # SINKS IN THE DECK
 
 TIE = re.compile(r"(v\S*)\s+(\S+)\s+0\s+(\S+)", re.I)
+RESISTOR = re.compile(r"(r\S*)\s+(\S+)\s+(\S+)\s+(\S+)", re.I)
 
 
 @dataclass(frozen=True)
@@ -417,6 +418,21 @@ def _level(value: float) -> str:
     return f"{value:.6f}"
 
 
+def element_line(line: str) -> str:
+    """A written resistor of zero ohm becomes a 0 V source. ngspice raises it to 1e-12 ohm, and
+    the operating point of driver_a's deck with one did not converge in 9 minutes."""
+    found = RESISTOR.fullmatch(line)
+    if found is None:
+        return line
+    try:
+        value = float(found.group(4))
+    except ValueError:
+        return line
+    if value != 0:
+        return line
+    return f"V{found.group(1)} {found.group(2)} {found.group(3)} 0"
+
+
 def stage_lines(copy: Copy, written: Written, places: dict[str, Place], vdd: float, net: str) -> list[str]:
     replaced = {}
     for name, where in places.items():
@@ -433,7 +449,7 @@ def stage_lines(copy: Copy, written: Written, places: dict[str, Place], vdd: flo
     lines = []
     for stage in written.stages.values():
         lines.append(f".subckt {copy.name}_{stage.name} {' '.join(stage.ports)}")
-        lines += [replaced.get((stage.name, index), line) for index, line in enumerate(stage.lines)]
+        lines += [replaced.get((stage.name, index), element_line(line)) for index, line in enumerate(stage.lines)]
         lines += [".ends", ""]
     return lines
 

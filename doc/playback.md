@@ -27,6 +27,9 @@ The rewrite keeps OpenSTA's stage subcircuits, its wire and its tie sources, and
 | output | `.print` of every node | `.meas` of delay and slew at the driver pin, every sink pin and each released output |
 | on-path sink | reset tied low, data tied, so its output never switches | released, when it is one of the chosen sinks |
 | other sinks | tied as the path needs | the state whose capacitance our Liberty carries, with its stored nodes set by `.ic` |
+| zero-ohm resistor | `R` of 0 | a 0 V source |
+
+ngspice raises a zero-ohm resistor to 1e-12 ohm, and `driver_a`'s deck with one found no operating point and ran for 9 minutes without finishing in a local run. So the rewrite shorts it with a 0 V source, as our own reference deck does.
 
 Each copy runs from the start of the driver waveform to SETTLE = 1.25 times the latest of our own sink delays plus twice their slews, and of each released sink's pin delay plus its arc's delay and twice its output slew from our Liberty.
 
