@@ -1,5 +1,5 @@
 import re
-from dataclasses import asdict
+from dataclasses import asdict, replace
 
 import pytest
 
@@ -63,12 +63,22 @@ def bumped(excess: float, at) -> dict:
 # PLAN AND COUNT GATES
 
 def test_plan_of_the_kit_grids(kit_header):
-    # Each sink runs 13 rows of 13 loads, each held to 20 ps + transition / 1.2 + 40 ns. The
-    # doubled transitions add up to 2 x 2.6417115 - (0.01 + 1.5) / 2 = 4.528423 ns, so a cell
-    # declares 13 x (13 x 40.02 + 4.528423 / 1.2) = 6812.438 ns.
+    # Each deck runs 13 rows of 13 loads, each held to 20 ps + transition / 1.2 + 40 ns. The
+    # doubled transitions add up to 2 x 2.6417115 - (0.01 + 1.5) / 2 = 4.528423 ns, so a deck
+    # declares 13 x (13 x 40.02 + 4.528423 / 1.2) = 6812.438 ns. sdfbbp_1 with eight instances
+    # and sdlclkp_2 with six run as two decks each, the other four cells as one.
     planned = planned_counts(kit_header, sinks.built_arcs())
-    assert (planned.processes, planned.tran_runs) == (6, 6 * 169)
-    assert planned.simulated_ns == pytest.approx(6 * 6812.43792, rel=1e-8, abs=0)
+    assert (planned.processes, planned.tran_runs) == (8, 8 * 169)
+    assert planned.simulated_ns == pytest.approx(8 * 6812.43792, rel=1e-8, abs=0)
+
+
+@pytest.mark.parametrize("states, processes", [(4, 1), (5, 2)])
+def test_plan_counts_a_deck_for_each_part(kit_header, states, processes):
+    arc = sinks.built_arcs([FLOP])[FLOP][0]
+    arcs = [replace(arc, states=(arc.states * 3)[:states])]
+    planned = planned_counts(kit_header, {FLOP: arcs})
+    assert (planned.processes, planned.tran_runs) == (processes, processes * 169)
+    assert planned.simulated_ns == pytest.approx(processes * 6812.43792, rel=1e-8, abs=0)
 
 
 PLAN = Counts(2, 338, 2 * 6812.4)
@@ -288,7 +298,7 @@ def test_report_names_every_arc_and_each_left_out(kit_header):
     assert "(2 ngspice processes on 4 workers, 12.5 s wall)" in text
     # 2 x 30 s is one single-core minute
     assert "1.00 single-core minutes, 338 tran runs, 13624.8 ns simulated." in text
-    assert f"| {FLOP} | 2 | 169 | 6812.4 | 5000 | 30.0 |" in text
+    assert f"| tt_sinks_dfrtp_4 | {FLOP} | 2 | 169 | 6812.4 | 5000 | 30.0 |" in text
     assert "| dfrtp_4 CLK to Q | 7 by 7 | 0 | 0.000 | 10.0% | yes |" in text
     assert "| dlclkp_4 CLK to GCLK | 7 by 7 | 0 | 0.000 | 10.0% | no, 1.4 of the arc bound |" in text
     assert "| dfrtp_4 CLK to Q | cell_rise | first 100, second 69 | 2.500 |" in text
@@ -320,6 +330,22 @@ def test_report_of_a_table_without_its_side_states_fails(kit_header, key):
     del results[FLOP]["arcs"][0]["tables"]["Q"][key]
     with pytest.raises(CompareError, match=re.escape(f"dfrtp_4 CLK to Q: result has no {key}/cell_rise")):
         report(results, run_summary(), kit_header, "tt", "polar report --corner tt")
+
+
+@pytest.mark.parametrize("key", ["deck", "cell"])
+def test_report_of_a_run_without_its_deck_or_cell_fails(kit_header, key):
+    run = run_summary()
+    del run["runs"][0][key]
+    with pytest.raises(CompareError, match=re.escape(f"sink arc run summary: result has no {key}")):
+        report(kit_results(kit_header), run, kit_header, "tt", "polar report --corner tt")
+
+
+@pytest.mark.parametrize("key, value", [("deck", ""), ("deck", None), ("cell", 4)])
+def test_report_of_a_run_with_a_garbled_deck_or_cell_fails(kit_header, key, value):
+    run = run_summary()
+    run["runs"][0][key] = value
+    with pytest.raises(CompareError, match="a run names no deck or no cell"):
+        report(kit_results(kit_header), run, kit_header, "tt", "polar report --corner tt")
 
 
 def test_report_of_a_run_without_its_points_fails(kit_header):

@@ -12,7 +12,7 @@ from polar.library.libwrite import ArcTables
 from polar.library.table import Table
 from polar.tables import nldm, sinks
 from polar.tables.nldm import CellMiss, Grid
-from polar.tables.sinks import Arc, ArcState, Axes, Point, SinkError
+from polar.tables.sinks import Arc, ArcState, Axes, Part, Point, SinkError
 
 PS = 1e-12
 EXTRACTED = Path(__file__).parents[1] / "build" / "netlist" / "extracted"
@@ -539,17 +539,17 @@ def tiny_arc(order=("d1a", "d1b", "d0a", "d0b")) -> Arc:
     return Arc(FLOP, "CLK", ("Q",), "rising_edge", "non_unate", tuple(tiny_state(name, edges[name]) for name in order))
 
 
-def tiny_result(arc: Arc, header) -> tuple[ngspice.Result, list]:
-    """Figures of every state, the held levels, and stop, window and step as the deck's rule sets them."""
-    placed = sinks.placed_instances([arc])
+def tiny_loops(placed: list, header) -> dict[str, np.ndarray]:
+    """Figures of the placed states, the held levels, and stop, window and step as the deck's rule sets them."""
     loops = {}
     for item in placed:
         for figure in ("delay", "slew"):
             loops[sinks.figure_name(item, "Q", figure)] = FIGURES[item.state.name][figure].flatten()
         loops[sinks.confirm_name(item, "Q")] = np.full(9, item.state.confirm["Q"] * header.nom_voltage)
 
-    delays = np.array([FIGURES[name]["delay"].ravel() for name in FIGURES])
-    slews = np.array([FIGURES[name]["slew"].ravel() for name in FIGURES])
+    names = [item.state.name for item in placed]
+    delays = np.array([FIGURES[name]["delay"].ravel() for name in names])
+    slews = np.array([FIGURES[name]["slew"].ravel() for name in names])
     following = np.max(sinks.DELAY_MULTIPLE * delays + sinks.SLEW_MULTIPLE * slews, axis=0)
     least = np.min(slews, axis=0)
     stops, windows, steps = [], [], []
@@ -564,14 +564,26 @@ def tiny_result(arc: Arc, header) -> tuple[ngspice.Result, list]:
         windows.append(window)
         steps.append(step)
     loops["stop"], loops["window"], loops["step"] = np.array(stops), np.array(windows), np.array(steps)
-    return ngspice.Result("tt_sinks_dfrtp_4", Path(), {}, loops, 0), placed
+    return loops
+
+
+def tiny_result(arc: Arc, header) -> tuple[ngspice.Result, list]:
+    placed = sinks.placed_instances([arc])
+    return ngspice.Result("tt_sinks_dfrtp_4", Path(), {}, tiny_loops(placed, header), 0), placed
+
+
+def tiny_parts(arc: Arc, header) -> list[Part]:
+    """The tiny arc's four states run as two decks of two, each with its own chain of runs."""
+    return [Part(ngspice.Result(f"tt_sinks_dfrtp_4_part{number}", Path(), {}, tiny_loops(placed, header), 0),
+                 placed)
+            for number, placed in enumerate(sinks.parts_of(sinks.placed_instances([arc]), 2), 1)]
 
 
 @pytest.mark.parametrize("order", [("d1a", "d1b", "d0a", "d0b"), ("d0b", "d1b", "d0a", "d1a")])
 def test_arc_values_take_the_slowest_state(order):
     arc = tiny_arc(order)
     result, placed = tiny_result(arc, invented_header())
-    sides = sinks.arc_values(result, placed, 0, "Q", (3, 3))
+    sides = sinks.arc_values([Part(result, placed)], 0, "Q", (3, 3))
     values = sides.values
     assert np.array_equal(values["cell_rise"], np.maximum(FIGURES["d1a"]["delay"], FIGURES["d1b"]["delay"]))
     assert np.array_equal(values["fall_transition"], np.maximum(FIGURES["d0a"]["slew"], FIGURES["d0b"]["slew"]))
@@ -589,15 +601,16 @@ def test_arc_values_of_a_figure_that_is_not_finite_fail_naming_the_table():
     result.loops["s2_q_slew"][7] = float("nan")
     message = "tt_sinks_dfrtp_4 arc 0 Q fall_transition: a side state's figure is not finite"
     with pytest.raises(SinkError, match=re.escape(message)):
-        sinks.arc_values(result, placed, 0, "Q", (3, 3))
+        sinks.arc_values([Part(result, placed)], 0, "Q", (3, 3))
 
 
 def test_cell_result_of_a_small_cell():
     header = invented_header()
     arc = tiny_arc()
     result, placed = tiny_result(arc, header)
-    data = sinks.cell_result(result, FLOP, "tt", [arc], placed, TINY, header)
+    data = sinks.cell_result("tt_sinks_dfrtp_4", [Part(result, placed)], FLOP, "tt", [arc], TINY, header)
     assert (data["cell"], data["corner"], data["deck"]) == (FLOP, "tt", "tt_sinks_dfrtp_4")
+    assert data["decks"] == ["tt_sinks_dfrtp_4"]
     entry = data["arcs"][0]
     assert entry["states"] == ["d1a", "d1b", "d0a", "d0b"]
     table = entry["tables"]["Q"]
@@ -617,7 +630,7 @@ def test_cell_result_of_a_lost_state_fails():
     result, placed = tiny_result(arc, header)
     result.loops["s2_q_held"][4] = 0.5
     with pytest.raises(SinkError, match=re.escape(f"tt_sinks_dfrtp_4 {FLOP}: state d0a lost Q at run 4")):
-        sinks.cell_result(result, FLOP, "tt", [arc], placed, TINY, header)
+        sinks.cell_result("tt_sinks_dfrtp_4", [Part(result, placed)], FLOP, "tt", [arc], TINY, header)
 
 
 def test_cell_result_of_a_run_off_the_rule_fails():
@@ -627,7 +640,7 @@ def test_cell_result_of_a_run_off_the_rule_fails():
     result.loops["window"][5] += 1 * PS
     result.loops["stop"][5] += 1 * PS
     with pytest.raises(SinkError, match=re.escape(f"tt_sinks_dfrtp_4 {FLOP} run 5 (row 1, load 2): window")):
-        sinks.cell_result(result, FLOP, "tt", [arc], placed, TINY, header)
+        sinks.cell_result("tt_sinks_dfrtp_4", [Part(result, placed)], FLOP, "tt", [arc], TINY, header)
 
 
 def test_cell_result_of_a_stop_away_from_its_window_fails():
@@ -636,7 +649,7 @@ def test_cell_result_of_a_stop_away_from_its_window_fails():
     result, placed = tiny_result(arc, header)
     result.loops["stop"][5] += 1 * PS
     with pytest.raises(SinkError, match=re.escape("tt_sinks_dfrtp_4 run 5 (row 1, load 2): stopped")):
-        sinks.cell_result(result, FLOP, "tt", [arc], placed, TINY, header)
+        sinks.cell_result("tt_sinks_dfrtp_4", [Part(result, placed)], FLOP, "tt", [arc], TINY, header)
 
 
 @pytest.mark.parametrize("name", ["s1_q_delay", "s3_q_slew", "s0_q_held", "stop", "window", "step"])
@@ -646,7 +659,105 @@ def test_cell_result_without_a_measure_fails(name):
     result, placed = tiny_result(arc, header)
     del result.loops[name]
     with pytest.raises(SinkError, match=re.escape(f"tt_sinks_dfrtp_4 {FLOP}: measure {name} missing")):
-        sinks.cell_result(result, FLOP, "tt", [arc], placed, TINY, header)
+        sinks.cell_result("tt_sinks_dfrtp_4", [Part(result, placed)], FLOP, "tt", [arc], TINY, header)
+
+
+# PARTS
+
+def placed_of(count: int) -> list:
+    arc = tiny_arc()
+    return [sinks.Placed(f"s{number}", 0, arc.states[number % 4]) for number in range(count)]
+
+
+@pytest.mark.parametrize("count, sizes", [(1, [1]), (4, [4]), (5, [3, 2]), (8, [4, 4]), (9, [3, 3, 3])])
+def test_parts_of_the_placed_instances(count, sizes):
+    placed = placed_of(count)
+    parts = sinks.parts_of(placed, 4)
+    assert [len(part) for part in parts] == sizes
+    assert [item for part in parts for item in part] == placed
+
+
+def test_eight_instances_run_as_two_parts_of_four():
+    parts = sinks.parts_of(placed_of(8))
+    assert [[item.label for item in part] for part in parts] == [["s0", "s1", "s2", "s3"], ["s4", "s5", "s6", "s7"]]
+
+
+@pytest.mark.parametrize("placed, limit, message", [
+    (0, 4, "no instance to place"),
+    (2, 0, "part limit 0 is not a count"),
+    (2, 1.5, "part limit 1.5 is not a count"),
+])
+def test_parts_of_nothing_or_by_a_garbled_limit_fail(placed, limit, message):
+    with pytest.raises(SinkError, match=re.escape(message)):
+        sinks.parts_of(placed_of(placed), limit)
+
+
+@pytest.mark.parametrize("count, names", [(1, ["tt_sinks_dfrtp_4"]),
+                                          (2, ["tt_sinks_dfrtp_4_part1", "tt_sinks_dfrtp_4_part2"])])
+def test_part_names(count, names):
+    assert [sinks.part_name("tt_sinks_dfrtp_4", number, count) for number in range(1, count + 1)] == names
+
+
+def run_point(window: float, step: float) -> Point:
+    return Point(0, 0, window, step, 100 * PS, 200 * PS, 20 * PS)
+
+
+@pytest.mark.parametrize("names", [("part1", "part2"), ("part2", "part1")])
+def test_greatest_window_and_least_step_over_the_parts(names):
+    # part1 holds the greatest window and part2 the least step, each in its second run
+    runs = {"part1": [run_point(2.5e-9, 0.25 * PS), run_point(3.1e-9, 0.4 * PS)],
+            "part2": [run_point(2.5e-9, 0.25 * PS), run_point(0.9e-9, 0.12 * PS)]}
+    ordered = {name: runs[name] for name in names}
+    assert sinks.greatest_window(ordered) == 3.1e-9
+    assert sinks.least_step(ordered) == 0.12 * PS
+
+
+@pytest.mark.parametrize("runs, message", [({}, "no part to take the runs of"),
+                                           ({"part1": [run_point(2.5e-9, 0.25 * PS)], "part2": []}, "part2: no run")])
+def test_window_and_step_of_a_part_without_runs_fail(runs, message):
+    for pick in (sinks.greatest_window, sinks.least_step):
+        with pytest.raises(SinkError, match=re.escape(message)):
+            pick(runs)
+
+
+@pytest.mark.parametrize("order", [("d1a", "d1b", "d0a", "d0b"), ("d0b", "d1b", "d0a", "d1a")])
+def test_cell_result_of_two_parts_matches_one_deck(order):
+    header = invented_header()
+    arc = tiny_arc(order)
+    result, placed = tiny_result(arc, header)
+    whole = sinks.cell_result("tt_sinks_dfrtp_4", [Part(result, placed)], FLOP, "tt", [arc], TINY, header)
+    data = sinks.cell_result("tt_sinks_dfrtp_4", tiny_parts(arc, header), FLOP, "tt", [arc], TINY, header)
+    assert data["deck"] == "tt_sinks_dfrtp_4"
+    assert data["decks"] == ["tt_sinks_dfrtp_4_part1", "tt_sinks_dfrtp_4_part2"]
+    assert data["arcs"] == whole["arcs"]
+    assert (data["greatest_window"], data["least_step"]) == (whole["greatest_window"], whole["least_step"])
+
+
+def test_missing_measure_of_a_part_names_its_deck():
+    header = invented_header()
+    arc = tiny_arc()
+    parts = tiny_parts(arc, header)
+    del parts[1].result.loops["s3_q_slew"]
+    with pytest.raises(SinkError, match=re.escape(f"tt_sinks_dfrtp_4_part2 {FLOP}: measure s3_q_slew missing")):
+        sinks.cell_result("tt_sinks_dfrtp_4", parts, FLOP, "tt", [arc], TINY, header)
+
+
+def test_lost_state_of_a_part_names_its_deck():
+    header = invented_header()
+    arc = tiny_arc()
+    parts = tiny_parts(arc, header)
+    parts[1].result.loops["s2_q_held"][4] = 0.5
+    with pytest.raises(SinkError, match=re.escape(f"tt_sinks_dfrtp_4_part2 {FLOP}: state d0a lost Q at run 4")):
+        sinks.cell_result("tt_sinks_dfrtp_4", parts, FLOP, "tt", [arc], TINY, header)
+
+
+@pytest.mark.parametrize("edit", [lambda parts: parts[:1], lambda parts: parts[::-1],
+                                  lambda parts: parts + parts[1:]])
+def test_parts_that_do_not_hold_every_instance_once_in_order_fail(edit):
+    header = invented_header()
+    arc = tiny_arc()
+    with pytest.raises(SinkError, match=re.escape(f"{FLOP}: the parts hold the instances")):
+        sinks.cell_result("tt_sinks_dfrtp_4", edit(tiny_parts(arc, header)), FLOP, "tt", [arc], TINY, header)
 
 
 # CROSSING TIME
@@ -681,7 +792,7 @@ def flop_deck(kit_header):
     arcs = sinks.load_arcs()[FLOP]
     subcircuit = read_subcircuit(EXTRACTED / f"{FLOP}.spice", FLOP)
     axes = sinks.cell_axes(kit_header, FLOP, arcs)
-    deck, placed = sinks.cell_deck("tt_sinks_dfrtp_4", kit_header, "* header", subcircuit, arcs, axes)
+    [(deck, placed)] = sinks.cell_decks("tt_sinks_dfrtp_4", kit_header, "* header", subcircuit, arcs, axes)
     return deck, placed, arcs
 
 
@@ -731,7 +842,7 @@ def test_each_arc_of_a_shared_output_takes_its_own_first_load(kit_header, double
     axes = sinks.cell_axes(kit_header, LATCH, arcs)
     loads = [2 * load for load in axes.loads[(doubled, "Q")]]
     axes = replace(axes, loads={**axes.loads, (doubled, "Q"): loads})
-    deck, placed = sinks.cell_deck("tt_sinks_dlxtn_1", kit_header, "* header", subcircuit, arcs, axes)
+    [(deck, placed)] = sinks.cell_decks("tt_sinks_dlxtn_1", kit_header, "* header", subcircuit, arcs, axes)
     assert [(item.label, item.arc) for item in placed] == [("s0", 0), ("s1", 0), ("s2", 1), ("s3", 1)]
     first = {arc: "1.000000000e-15" if arc == doubled else "5.000000000e-16" for arc in (0, 1)}
     for item in placed:
@@ -739,11 +850,44 @@ def test_each_arc_of_a_shared_output_takes_its_own_first_load(kit_header, double
     assert f"compose load_{doubled}_q values 1.000000000e-15 1.810450000e-15" in deck.text
 
 
+def test_deck_of_eight_instances_runs_as_two_parts(kit_header):
+    cell = "sky130_fd_sc_hd__sdfbbp_1"
+    arcs = sinks.load_arcs()[cell]
+    subcircuit = read_subcircuit(EXTRACTED / f"{cell}.spice", cell)
+    axes = sinks.cell_axes(kit_header, cell, arcs)
+    decks = sinks.cell_decks("tt_sinks_sdfbbp_1", kit_header, "* header", subcircuit, arcs, axes)
+    assert [deck.name for deck, _ in decks] == ["tt_sinks_sdfbbp_1_part1", "tt_sinks_sdfbbp_1_part2"]
+    for number, (deck, placed) in enumerate(decks, 1):
+        labels = [f"s{index}" for index in range(4 * number - 4, 4 * number)]
+        assert [item.label for item in placed] == labels
+        assert deck.text.splitlines()[0] == f"Sink clock arcs of {cell}, part {number} of 2"
+        assert re.findall(r"^X(s\d+) ", deck.text, re.M) == labels
+        assert deck.loops == {name: 169 for name in sinks.loop_names(placed, arcs)}
+        assert deck.runs == 169
+        ngspice.check_steps(deck)
+    # Q rises in the first four states and falls in the last four
+    assert {item.state.edges["Q"] for item in decks[0][1]} == {"rise"}
+    assert {item.state.edges["Q"] for item in decks[1][1]} == {"fall"}
+
+
+def test_part_holds_only_the_edge_sources_that_it_needs(kit_header):
+    cell = "sky130_fd_sc_hd__sdlclkp_2"
+    arcs = sinks.load_arcs()[cell]
+    subcircuit = read_subcircuit(EXTRACTED / f"{cell}.spice", cell)
+    axes = sinks.cell_axes(kit_header, cell, arcs)
+    decks = sinks.cell_decks("tt_sinks_sdlclkp_2", kit_header, "* header", subcircuit, arcs, axes)
+    assert [len(placed) for _, placed in decks] == [3, 3]
+    for (deck, placed), edge in zip(decks, ("rise", "fall")):
+        assert {item.state.related_edge for item in placed} == {edge}
+        assert re.findall(r"^V(edge_\w+) ", deck.text, re.M) == [f"edge_{edge}"]
+        assert re.findall(r"^alter @v(edge_\w+)\[pwl\]", deck.text, re.M) == [f"edge_{edge}"] * 13
+
+
 def test_deck_refuses_arcs_that_do_not_fit_the_netlist(kit_header):
     arcs = with_state(sinks.load_arcs()[FLOP], nodes={"a_999_47": 0.0})
     subcircuit = read_subcircuit(EXTRACTED / f"{FLOP}.spice", FLOP)
     with pytest.raises(SinkError, match="a_999_47 is no node of"):
-        sinks.cell_deck("deck", kit_header, "* header", subcircuit, arcs, sinks.cell_axes(kit_header, FLOP, arcs))
+        sinks.cell_decks("deck", kit_header, "* header", subcircuit, arcs, sinks.cell_axes(kit_header, FLOP, arcs))
 
 
 # WRITTEN ARCS
@@ -866,7 +1010,7 @@ def test_garbled_measure_of_a_sink_deck_fails(kit_header):
     axes = sinks.cell_axes(kit_header, FLOP, arcs)
     axes.index_1 = axes.index_1[:1]
     axes.loads = {key: loads[:2] for key, loads in axes.loads.items()}
-    deck, placed = sinks.cell_deck("garbled", kit_header, "* header", subcircuit, arcs, axes)
+    [(deck, placed)] = sinks.cell_decks("garbled", kit_header, "* header", subcircuit, arcs, axes)
     lines = [f"{name}_{index} = 1e-10" for name in deck.loops for index in range(2)] + ["points = 10"]
     lines[3] = lines[3].replace("1e-10", "1e-1O")
     with pytest.raises(ngspice.SimulationError, match="is not a number"):

@@ -67,7 +67,7 @@ def test_clock_to_q_against_a_second_deck(header, flop, tmp_path):
     transition = grid.index_1[0]
     load = grid.index_2[1] * header.capacitance_scale
 
-    deck, placed = sinks.cell_deck("sink_point", header, header_lines(CORNER, header), subcircuit, arcs, axes)
+    [(deck, placed)] = sinks.cell_decks("sink_point", header, header_lines(CORNER, header), subcircuit, arcs, axes)
     ours = ngspice.run(deck, tmp_path)
     states = {item.state.name: item for item in placed}
     cell_rise = ours.loops[sinks.figure_name(states["d1"], "Q", "delay")][2]
@@ -108,4 +108,4 @@ def test_bench_deck_of_one_load_is_refused(header, flop):
     axes.index_1 = axes.index_1[:1]
     axes.loads = {key: loads[:1] for key, loads in axes.loads.items()}
     with pytest.raises(sinks.SinkError, match="1 load"):
-        sinks.cell_deck("sink_one_point", header, header_lines(CORNER, header), subcircuit, arcs, axes)
+        sinks.cell_decks("sink_one_point", header, header_lines(CORNER, header), subcircuit, arcs, axes)

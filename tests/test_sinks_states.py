@@ -49,9 +49,16 @@ def bench(header, cell: str, path: Path, rows: int, columns: int):
     axes.index_1 = axes.index_1[:rows]
     axes.loads = {key: loads[:columns] for key, loads in axes.loads.items()}
     subcircuit = netlist.read_subcircuit(netlist.netlist_path("extracted", cell), cell)
-    deck, placed = sinks.cell_deck(f"states_{cell.split('__')[-1]}", header, header_lines(CORNER, header),
-                                   subcircuit, arcs, axes)
-    return arcs, axes, deck, placed
+    decks = sinks.cell_decks(deck_name(cell), header, header_lines(CORNER, header), subcircuit, arcs, axes)
+    return arcs, axes, decks
+
+
+def deck_name(cell: str) -> str:
+    return f"states_{cell.split('__')[-1]}"
+
+
+def run_parts(decks, folder: Path) -> list[sinks.Part]:
+    return [sinks.Part(ngspice.run(deck, folder), placed) for deck, placed in decks]
 
 
 # ENABLED CLOCK GATES
@@ -59,19 +66,20 @@ def bench(header, cell: str, path: Path, rows: int, columns: int):
 # cell_result samples a doubled grid, so these runs take three rows by three loads
 @pytest.mark.parametrize("cell", [SCAN_GATE, GATE])
 def test_clock_gate_switches_on_both_edges(header, cell, tmp_path):
-    arcs, axes, deck, placed = bench(header, cell, sinks.ARCS, 3, 3)
-    result = ngspice.run(deck, tmp_path)
+    arcs, axes, decks = bench(header, cell, sinks.ARCS, 3, 3)
+    parts = run_parts(decks, tmp_path)
 
     edges = set()
-    for item in placed:
-        assert item.state.inputs.get("GATE", 0) == 1 or item.state.inputs.get("SCE", 0) == 1
-        assert item.state.edges == {"GCLK": item.state.related_edge}
-        edges.add(item.state.related_edge)
-        for figure in ("delay", "slew"):
-            assert (result.loops[sinks.figure_name(item, "GCLK", figure)] > 0).all()
+    for part in parts:
+        for item in part.placed:
+            assert item.state.inputs.get("GATE", 0) == 1 or item.state.inputs.get("SCE", 0) == 1
+            assert item.state.edges == {"GCLK": item.state.related_edge}
+            edges.add(item.state.related_edge)
+            for figure in ("delay", "slew"):
+                assert (part.result.loops[sinks.figure_name(item, "GCLK", figure)] > 0).all()
     assert edges == {"rise", "fall"}
 
-    data = sinks.cell_result(result, cell, "tt", arcs, placed, axes, header)
+    data = sinks.cell_result(deck_name(cell), parts, cell, "tt", arcs, axes, header)
     table = data["arcs"][0]["tables"]["GCLK"]
     for kind, edge in (("cell_rise", "rise"), ("rise_transition", "rise"),
                        ("cell_fall", "fall"), ("fall_transition", "fall")):
@@ -85,20 +93,20 @@ def test_clock_gate_switches_on_both_edges(header, cell, tmp_path):
 def test_clock_gate_latch_set_against_its_confirm(header, tmp_path):
     path = changed_table(tmp_path, GATE_FALL_NODES,
                          GATE_FALL_NODES.replace("a_477_413 = 0, a_627_153 = 1", "a_477_413 = 1, a_627_153 = 0"))
-    arcs, axes, deck, placed = bench(header, GATE, path, 1, 2)
-    result = ngspice.run(deck, tmp_path)
+    arcs, axes, decks = bench(header, GATE, path, 1, 2)
+    parts = run_parts(decks, tmp_path)
     with pytest.raises(SinkError, match=f"{GATE}: state gate1_fall lost a_627_153 at run 0"):
-        sinks.cell_result(result, GATE, "tt", arcs, placed, axes, header)
+        sinks.cell_result(deck_name(GATE), parts, GATE, "tt", arcs, axes, header)
 
 
 # While CLK is low the master follows D, so a master set against D is still moving at the edge
 def test_flop_master_set_against_d(header, tmp_path):
     path = changed_table(tmp_path, FLOP_D1, FLOP_D1.replace("a_543_47 = 0, a_761_289 = 1,",
                                                             "a_543_47 = 1, a_761_289 = 0,"))
-    arcs, axes, deck, placed = bench(header, FLOP, path, 1, 2)
-    result = ngspice.run(deck, tmp_path)
+    arcs, axes, decks = bench(header, FLOP, path, 1, 2)
+    parts = run_parts(decks, tmp_path)
     with pytest.raises(SinkError, match=f"{FLOP}: state d1 lost (a_543_47|a_761_289) at run 0"):
-        sinks.cell_result(result, FLOP, "tt", arcs, placed, axes, header)
+        sinks.cell_result(deck_name(FLOP), parts, FLOP, "tt", arcs, axes, header)
 
 
 # MISSING MEASURE
@@ -108,7 +116,7 @@ def test_output_that_cannot_switch(header, tmp_path):
                 .replace("a_477_413 = 0, a_627_153 = 1", "a_477_413 = 1, a_627_153 = 0")
                 .replace("confirm = { a_627_153 = 1", "confirm = { a_627_153 = 0"))
     path = changed_table(tmp_path, GATE_RISE, disabled)
-    arcs, axes, deck, placed = bench(header, GATE, path, 1, 2)
+    arcs, axes, [(deck, placed)] = bench(header, GATE, path, 1, 2)
     state = next(item for item in placed if item.state.name == "gate0_rise")
     measure = sinks.figure_name(state, "GCLK", "delay")
     with pytest.raises(ngspice.SimulationError, match=rf"\b{re.escape(measure)}\b"):

@@ -34,15 +34,17 @@ def _written(table: dict) -> bool:
 # GATES
 
 def planned_counts(header: LibraryHeader, chosen: dict[str, list[sinks.Arc]]) -> Counts:
-    """One process for each cell, a tran for each point of its doubled grid, each counted
-    at the window limit that its deck holds it to."""
-    runs, simulated = 0, 0.0
+    """One process for each part of a cell, and in each a tran for each point of the cell's
+    doubled grid, each counted at the window limit that its deck holds it to."""
+    processes, runs, simulated = 0, 0, 0.0
     for cell, arcs in chosen.items():
+        parts = len(sinks.parts_of(sinks.placed_instances(arcs)))
         axes = sinks.cell_axes(header, cell, arcs)
+        processes += parts
         for transient in sinks.transients(header, axes.index_1, axes.count):
-            runs += transient.runs
-            simulated += transient.stop * transient.runs
-    return Counts(len(chosen), runs, simulated * 1e9)
+            runs += parts * transient.runs
+            simulated += parts * transient.stop * transient.runs
+    return Counts(processes, runs, simulated * 1e9)
 
 
 def count_gates(run: dict, planned: Counts, cells) -> list[Gate]:
@@ -141,20 +143,20 @@ def report(results: dict[str, dict], run: dict, header: LibraryHeader, corner: s
         f"{minutes:.2f} single-core minutes, {counted.tran_runs} tran runs, {counted.simulated_ns:.1f} ns "
         "simulated.",
         "",
-        "| Cell | Instances | Tran runs | Simulated ns | Time points of the longest run | Seconds |",
-        "|---|---|---|---|---|---|",
+        "| Deck | Cell | Instances | Tran runs | Simulated ns | Time points of the longest run | Seconds |",
+        "|---|---|---|---|---|---|---|",
     ]
     for entry in _get(run, ["runs"], where):
-        cell = _get(entry, ["cell"], where)
-        if not isinstance(cell, str) or not cell:
-            raise CompareError(f"{where}: a run names no cell: {cell!r}")
+        deck, cell = (_get(entry, [key], where) for key in ("deck", "cell"))
+        if not all(isinstance(name, str) and name for name in (deck, cell)):
+            raise CompareError(f"{where}: a run names no deck or no cell: {deck!r}, {cell!r}")
         counts = [_get(entry, [key], f"{where} {cell}") for key in ("instances", "tran_runs", "points")]
         if any(isinstance(count, bool) or not isinstance(count, int) or count < 1 for count in counts):
             raise CompareError(f"{where} {cell}: instances, tran_runs and points {counts} are not counts")
         instances, runs, points = counts
         simulated, seconds = (_number(_get(entry, [key], where), f"{where} {cell} {key}")
                               for key in ("simulated_ns", "seconds"))
-        lines.append(f"| {cell} | {instances} | {runs} | {simulated:.1f} | {points} | {seconds:.1f} |")
+        lines.append(f"| {deck} | {cell} | {instances} | {runs} | {simulated:.1f} | {points} | {seconds:.1f} |")
 
     lines += ["", "## Arcs", "",
               "| Arc | Final grid | Points added | Worst between points | Median against the kit | Written |",

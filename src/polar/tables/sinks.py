@@ -46,6 +46,11 @@ MARGIN = 1
 # A confirmed node may sit this share of VDD off its level at the crossing
 CONFIRM_TOLERANCE = 0.1
 
+# At most this many placed instances a deck. A cell of more runs as consecutive equal parts,
+# each its own deck and ngspice process, so that one cell does not hold a worker long after
+# the other cells are done.
+PART_LIMIT = 4
+
 # A window or step read back from the echo carries three roundings to six significant
 # digits, in the deck's own copy of the figure, in its echo, and in the figures that it
 # came from, each at most 5e-6 of it
@@ -246,6 +251,27 @@ def placed_instances(arcs: list[Arc]) -> list[Placed]:
                                                     for state in arc.states)]
 
 
+def parts_of(placed: list[Placed], limit: int = PART_LIMIT) -> list[list[Placed]]:
+    """The instances in consecutive parts of at most `limit`, the first parts one longer where they do not divide."""
+    if isinstance(limit, bool) or not isinstance(limit, int) or limit < 1:
+        raise SinkError(f"part limit {limit!r} is not a count")
+    if not placed:
+        raise SinkError("no instance to place")
+    count = math.ceil(len(placed) / limit)
+    size, longer = divmod(len(placed), count)
+    parts, start = [], 0
+    for number in range(count):
+        end = start + size + (1 if number < longer else 0)
+        parts.append(placed[start:end])
+        start = end
+    return parts
+
+
+def part_name(name: str, number: int, count: int) -> str:
+    """A part's deck name, the cell's own where it runs as one deck, numbered from 1."""
+    return name if count == 1 else f"{name}_part{number}"
+
+
 def _node(name: str) -> str:
     return name.lower()
 
@@ -417,19 +443,15 @@ def loop_names(placed: list[Placed], arcs: list[Arc]) -> list[str]:
     return names
 
 
-def cell_deck(name: str, header: liberty.LibraryHeader, header_text: str, subcircuit: netlist.Subcircuit,
-              arcs: list[Arc], axes: Axes) -> tuple[ngspice.Deck, list[Placed]]:
+def part_deck(name: str, title: str, header: liberty.LibraryHeader, header_text: str,
+              subcircuit: netlist.Subcircuit, arcs: list[Arc], axes: Axes, placed: list[Placed]) -> ngspice.Deck:
+    """One deck of the given instances, with the edge sources and load vectors that they use."""
     cell = subcircuit.name
-    check_arcs(cell, arcs, subcircuit)
     vdd = header.nom_voltage
-    placed = placed_instances(arcs)
     count = axes.count
-
-    # compose makes a scalar of one value, which the alter lines cannot index
-    if count < 2:
-        raise SinkError(f"{cell}: a deck of {count} load cannot index its load vectors")
+    used = sorted({item.arc for item in placed})
     first_loads = {(index, pin): axes.loads[(index, pin)][0] * header.capacitance_scale
-                   for index, arc in enumerate(arcs) for pin in arc.pins}
+                   for index in used for pin in arcs[index].pins}
 
     edges = sorted({item.state.related_edge for item in placed}, key=EDGES.index)
     voltages, times = nldm.input_edge(header, axes.index_1[0])
@@ -444,7 +466,7 @@ def cell_deck(name: str, header: liberty.LibraryHeader, header_text: str, subcir
         instances += instance_lines(item, arcs[item.arc], subcircuit, loads, vdd) + [""]
     loads = [f"compose {load_vector(index, pin)} values " +
              " ".join(f"{load * header.capacitance_scale:.9e}" for load in axes.loads[(index, pin)])
-             for index, arc in enumerate(arcs) for pin in arc.pins]
+             for index in used for pin in arcs[index].pins]
 
     point = point_lines(cell, placed, arcs, header)
     rows = []
@@ -452,14 +474,33 @@ def cell_deck(name: str, header: liberty.LibraryHeader, header_text: str, subcir
         rows += row_lines(row, transition, count, header, edges, point)
 
     text = ngspice.render(
-        "sinks", title=cell, header=header_text, netlist=str(Path(subcircuit.path).resolve()), vdd=f"{vdd:g}",
+        "sinks", title=title, header=header_text, netlist=str(Path(subcircuit.path).resolve()), vdd=f"{vdd:g}",
         sources="\n".join(sources), instances="\n".join(instances), loads="\n".join(loads),
         first_reach=f"{FIRST_WINDOW:.9e}", first_least=f"{FIRST_STEP * STEPS_PER_SLEW:.9e}",
         rows="\n".join(rows))
     points = len(axes.index_1) * count
-    deck = ngspice.Deck(name, text, loops={loop: points for loop in loop_names(placed, arcs)},
+    return ngspice.Deck(name, text, loops={loop: points for loop in loop_names(placed, arcs)},
                         max_points=MAX_POINTS, transients=transients(header, axes.index_1, count))
-    return deck, placed
+
+
+def cell_decks(name: str, header: liberty.LibraryHeader, header_text: str, subcircuit: netlist.Subcircuit,
+               arcs: list[Arc], axes: Axes, limit: int = PART_LIMIT) -> list[tuple[ngspice.Deck, list[Placed]]]:
+    """A deck for each part of the cell's placed instances, with the instances that it places."""
+    cell = subcircuit.name
+    check_arcs(cell, arcs, subcircuit)
+
+    # compose makes a scalar of one value, which the alter lines cannot index
+    if axes.count < 2:
+        raise SinkError(f"{cell}: a deck of {axes.count} load cannot index its load vectors")
+
+    parts = parts_of(placed_instances(arcs), limit)
+    decks = []
+    for number, placed in enumerate(parts, 1):
+        title = cell if len(parts) == 1 else f"{cell}, part {number} of {len(parts)}"
+        deck = part_deck(part_name(name, number, len(parts)), title, header, header_text, subcircuit, arcs, axes,
+                         placed)
+        decks.append((deck, placed))
+    return decks
 
 
 # FIGURES
@@ -565,6 +606,13 @@ def slowest(figures: dict[str, np.ndarray]) -> tuple[np.ndarray, np.ndarray]:
 
 
 @dataclass
+class Part:
+    """A deck's result and the instances that the deck placed."""
+    result: ngspice.Result
+    placed: list[Placed]
+
+
+@dataclass
 class SideStates:
     """Each table's slowest figures, how often each state gave them, and the greatest spread."""
     values: dict[str, np.ndarray]
@@ -572,22 +620,44 @@ class SideStates:
     spread: dict[str, float]
 
 
-def arc_values(result: ngspice.Result, placed: list[Placed], index: int, pin: str,
-               shape: tuple[int, int]) -> SideStates:
+def arc_values(parts: list[Part], index: int, pin: str, shape: tuple[int, int]) -> SideStates:
     values, chosen, spread = {}, {}, {}
     for edge in EDGES:
-        states = [item for item in placed if item.arc == index and item.state.edges[pin] == edge]
+        held = [(part, item) for part in parts for item in part.placed
+                if item.arc == index and item.state.edges[pin] == edge]
+        states = [item for _, item in held]
+        decks = " and ".join(dict.fromkeys(part.result.name for part, _ in held)) or "no deck"
         for kind, figure in ((DELAY[edge], "delay"), (SLEW[edge], "slew")):
-            figures = {item.state.name: result.loops[figure_name(item, pin, figure)] for item in states}
+            figures = {item.state.name: part.result.loops[figure_name(item, pin, figure)] for part, item in held}
             try:
                 worst, names = slowest(figures)
             except SinkError as error:
-                raise SinkError(f"{result.name} arc {index} {pin} {kind}: {error}") from None
+                raise SinkError(f"{decks} arc {index} {pin} {kind}: {error}") from None
             values[kind] = worst.reshape(shape)
             chosen[kind] = {item.state.name: int(np.sum(names == item.state.name)) for item in states}
             least = np.min(np.stack([np.asarray(value, dtype=float) for value in figures.values()]), axis=0)
             spread[kind] = float(np.max(worst - least))
     return SideStates(values, chosen, spread)
+
+
+def greatest_window(runs: dict[str, list[Point]]) -> float:
+    """Greatest window over the runs of every part, keyed by deck."""
+    _check_parts_ran(runs)
+    return max(point.window for points in runs.values() for point in points)
+
+
+def least_step(runs: dict[str, list[Point]]) -> float:
+    """Least maximum step over the runs of every part, keyed by deck."""
+    _check_parts_ran(runs)
+    return min(point.step for points in runs.values() for point in points)
+
+
+def _check_parts_ran(runs: dict[str, list[Point]]) -> None:
+    if not runs:
+        raise SinkError("no part to take the runs of")
+    for name, points in runs.items():
+        if not points:
+            raise SinkError(f"{name}: no run")
 
 
 # RESULTS
@@ -620,23 +690,38 @@ def read_run(corner: str, root: Path = Path("build")) -> dict:
     return _read_json(run_path(corner, root), "sink arc run summary")
 
 
-def cell_result(result: ngspice.Result, cell: str, corner: str, arcs: list[Arc], placed: list[Placed],
-                axes: Axes, header: liberty.LibraryHeader) -> dict:
-    where = f"{result.name} {cell}"
-    missing = [name for name in loop_names(placed, arcs) if name not in result.loops]
-    if missing:
-        raise SinkError(f"{where}: measure {missing[0]} missing ({len(missing)} in all)")
-    check_confirms(result, placed, header.nom_voltage, where)
-    check_figures(result, placed, arcs, where)
-    points = points_of(result, placed, arcs, axes, header)
-    check_runs(points, axes.count, where)
+def check_parts(parts: list[Part], arcs: list[Arc], cell: str) -> None:
+    """The parts together hold every placed instance of the cell once, in order."""
+    held = [item for part in parts for item in part.placed]
+    wanted = placed_instances(arcs)
+    if held != wanted:
+        raise SinkError(f"{cell}: the parts hold the instances {[item.label for item in held]}, "
+                        f"the arcs place {[item.label for item in wanted]}")
+
+
+def cell_result(name: str, parts: list[Part], cell: str, corner: str, arcs: list[Arc], axes: Axes,
+                header: liberty.LibraryHeader) -> dict:
+    """A cell's tables from the results of its parts. `name` is the cell's deck name, which its parts share."""
+    check_parts(parts, arcs, cell)
+    runs = {}
+    for part in parts:
+        result, placed = part.result, part.placed
+        where = f"{result.name} {cell}"
+        missing = [loop for loop in loop_names(placed, arcs) if loop not in result.loops]
+        if missing:
+            raise SinkError(f"{where}: measure {missing[0]} missing ({len(missing)} in all)")
+        check_confirms(result, placed, header.nom_voltage, where)
+        check_figures(result, placed, arcs, where)
+        points = points_of(result, placed, arcs, axes, header)
+        check_runs(points, axes.count, where)
+        runs[result.name] = points
 
     shape = (len(axes.index_1), axes.count)
     entries = []
     for index, arc in enumerate(arcs):
         tables = {}
         for pin in arc.pins:
-            sides = arc_values(result, placed, index, pin, shape)
+            sides = arc_values(parts, index, pin, shape)
             values = sides.values
             grid = axes.grids[(index, pin)]
             sampled = nldm.Sampled(list(axes.index_1), list(axes.loads[(index, pin)]), values)
@@ -654,9 +739,8 @@ def cell_result(result: ngspice.Result, cell: str, corner: str, arcs: list[Arc],
         entries.append({"related_pin": arc.related_pin, "pins": list(arc.pins), "timing_type": arc.timing_type,
                         "timing_sense": arc.timing_sense, "states": [state.name for state in arc.states],
                         "tables": tables})
-    return {"cell": cell, "corner": corner, "view": "extracted", "deck": result.name, "arcs": entries,
-            "greatest_window": max(point.window for point in points),
-            "least_step": min(point.step for point in points)}
+    return {"cell": cell, "corner": corner, "view": "extracted", "deck": name, "decks": list(runs),
+            "arcs": entries, "greatest_window": greatest_window(runs), "least_step": least_step(runs)}
 
 
 def simulated_seconds(result: ngspice.Result) -> float:
@@ -684,28 +768,31 @@ def characterise(corner: Corner, workers: int, cells=None, root: Path = Path("bu
     chosen = built_arcs(cells)
 
     run_path(corner.name, root).unlink(missing_ok=True)
-    prepared = {}
+    names, grids, decks = {}, {}, []
     for cell, arcs in chosen.items():
         result_path(corner.name, cell, root).unlink(missing_ok=True)
         subcircuit = netlist.read_subcircuit(netlist.netlist_path("extracted", cell, root), cell)
-        axes = cell_axes(header, cell, arcs)
-        deck, placed = cell_deck(f"{corner.name}_sinks_{short(cell)}", header, header_text, subcircuit, arcs, axes)
-        prepared[cell] = (deck, placed, axes)
+        names[cell] = f"{corner.name}_sinks_{short(cell)}"
+        grids[cell] = cell_axes(header, cell, arcs)
+        for deck, placed in cell_decks(names[cell], header, header_text, subcircuit, arcs, grids[cell]):
+            decks.append((cell, deck, placed))
 
     # The largest decks go first, so that no worker is left with one at the end
-    order = sorted(prepared, key=lambda cell: -len(prepared[cell][1]))
-    results = ngspice.run_all([prepared[cell][0] for cell in order], workers,
-                              root=root / "runs" / f"{corner.name}_sinks")
+    order = sorted(decks, key=lambda item: -len(item[2]))
+    results = ngspice.run_all([deck for _, deck, _ in order], workers, root=root / "runs" / f"{corner.name}_sinks")
+    by_deck = {deck.name: result for (_, deck, _), result in zip(order, results)}
 
     entries = []
-    for cell, result in zip(order, results):
-        _, placed, axes = prepared[cell]
-        data = cell_result(result, cell, corner.name, chosen[cell], placed, axes, header)
-        write_json(result_path(corner.name, cell, root), data)
+    for (cell, _, placed), result in zip(order, results):
         entry = ngspice.entry(result, cell=cell, instances=len(placed))
         entry["declared_ns"] = entry["simulated_ns"]
         entry["simulated_ns"] = simulated_seconds(result) * 1e9
         entries.append(entry)
+
+    for cell, arcs in chosen.items():
+        parts = [Part(by_deck[deck.name], placed) for owner, deck, placed in decks if owner == cell]
+        data = cell_result(names[cell], parts, cell, corner.name, arcs, grids[cell], header)
+        write_json(result_path(corner.name, cell, root), data)
 
     summary = {
         "command": command, "started": stamp, "corner": corner.name, "workers": workers,

@@ -28,7 +28,7 @@ The ss corner and the sinks' constraints and reset and set arcs are not built ye
 4. C(V) is the Savitzky-Golay derivative of Q(V). The pin capacitance of an edge is the integral of C(V) over the swing divided by VDD. `rise_capacitance` and `fall_capacitance` take the greatest over the side states, and the ranges take the least and greatest.
 5. `spice/direct.sp` drives the pin with one ramp and integrates its current over the same window, as the reference for gate A5. A copy of the edge-window deck with a leakage resistor is gate A6. `spice/ac.sp` gives ngspice's small-signal capacitance at DC bias, which is compared with the settled C(V) at three levels of each curve. These three run on the extracted view only, and in CI only on the pins of the sample in `src/polar/data/ci_sample.toml`, as does the settled window. The plain view runs the sweep alone, on the same sample. `make study` runs every study on every pin.
 6. `polar driver` measures clkbuf_8's tables with `polar.tables.nldm` and `spice/nldm.sp`, one ngspice process per input transition of the kit's grid and of its midpoints, every load in a `.control` loop, and refines the grid. It also sweeps clkbuf_8's output current with the input settled, one DC sweep an edge in `spice/output.sp` (`polar.tables.outputcurrent`).
-7. `polar sinks` measures the sinks' clock arcs with `polar.tables.sinks` and `spice/sinks.sp`, one ngspice process per cell running every state of its arcs in each tran, over the doubled grid, and refines each arc's grid as the driver's.
+7. `polar sinks` measures the sinks' clock arcs with `polar.tables.sinks` and `spice/sinks.sp`, one ngspice process per cell, or per part of at most four instances for a cell of more, running every state that it places in each tran, over the doubled grid, and refines each arc's grid as the driver's.
 8. `polar.library.libwrite` writes `build/lib/tt/polar_hd__tt_025C_1v80.lib`, with the driver's and the sinks' arcs where no cell of their grids misses the arc bound, and each measured input's receiver capacitances.
 9. `polar wires` reads every case of `tests/cases/trees/` and every clkbuf_8 net of the routed designs in `tests/cases/routed/designs.toml` with `polar.net.spef`, reduces it with `polar.net.wire` using the pin capacitances of the written Liberty, and plays the models back against the whole tree in ngspice through `polar.net.rcdeck`, one deck per case and no device models.
 10. `polar reference` runs `spice/reference.sp` for every case through `polar.net.reference`, one deck per case with both edges, the driver and every sink as transistor netlists.
@@ -106,7 +106,7 @@ The last line of a run is its verdict. Only a last line of `SIGNOFF PASS` is sig
 
 A part that lands removes its row in the same change.
 
-Our own gates run in `polar check --corner tt` on what the build has just made. It fails on a miss or a missing result of A5 (CBCM against the direct charge integral), A6 (the leakage test), the AC comparison of the settled C(V), or A4 (median error against the kit's pin capacitances on the extracted view), the driver's and the sink arcs' samples between grid points against their refined tables (worst error over max(2 ps, 5%)), the pi model against the whole tree at the driver pin (the same ratio), every sink's delay and slew against our transistor-level decks of the held-out trees (A8, the same ratio), a case that the loop refuses, the last-interval and grid-load cases away from their intervals and loads, A3 (median error of each arc kind against OpenSTA's dmp_ceff_elmore, and a case whose output under it is refused), our SDF read back by OpenSTA beyond its printed digit, A1 (every sink's delay and slew against the playback of OpenSTA's written deck, on the held-out trees and the routed fixture, the same ratio), A9 (OpenSTA's and our SDF's arrival at each chosen sink's output against the playback, 10%), and when the build ran more ngspice or OpenSTA processes than it plans. The plan is a sweep per pin in each view, a leakage copy per pin and a direct and an AC deck per cell in the extracted view, one process per row of the driver's doubled grid, one process per sink with a tran per point of its doubled grid, and two decks per clock-tree case, one without devices for the wire models and one with them for the reference. OpenSTA runs once per generated case and calculator, and once more to read back the case's SDF. The playback runs one deck per case with a copy of the net for each clock edge, and two OpenSTA processes per case, the written deck and the read back. Its sink instances are held to the plan as well. The plain view's median, the two-pole errors, the tuning trees' per-sink ratio and A1 ratio, the Elmore-only ratios, A3 under dmp_ceff_two_pole and arnoldi, and the playback against our reference deck are printed beside and are not gated.
+Our own gates run in `polar check --corner tt` on what the build has just made. It fails on a miss or a missing result of A5 (CBCM against the direct charge integral), A6 (the leakage test), the AC comparison of the settled C(V), or A4 (median error against the kit's pin capacitances on the extracted view), the driver's and the sink arcs' samples between grid points against their refined tables (worst error over max(2 ps, 5%)), the pi model against the whole tree at the driver pin (the same ratio), every sink's delay and slew against our transistor-level decks of the held-out trees (A8, the same ratio), a case that the loop refuses, the last-interval and grid-load cases away from their intervals and loads, A3 (median error of each arc kind against OpenSTA's dmp_ceff_elmore, and a case whose output under it is refused), our SDF read back by OpenSTA beyond its printed digit, A1 (every sink's delay and slew against the playback of OpenSTA's written deck, on the held-out trees and the routed fixture, the same ratio), A9 (OpenSTA's and our SDF's arrival at each chosen sink's output against the playback, 10%), and when the build ran more ngspice or OpenSTA processes than it plans. The plan is a sweep per pin in each view, a leakage copy per pin and a direct and an AC deck per cell in the extracted view, one process per row of the driver's doubled grid, one process per sink, or per part of a sink of more than four instances, with a tran per point of its doubled grid, and two decks per clock-tree case, one without devices for the wire models and one with them for the reference. OpenSTA runs once per generated case and calculator, and once more to read back the case's SDF. The playback runs one deck per case with a copy of the net for each clock edge, and two OpenSTA processes per case, the written deck and the read back. Its sink instances are held to the plan as well. The plain view's median, the two-pole errors, the tuning trees' per-sink ratio and A1 ratio, the Elmore-only ratios, A3 under dmp_ceff_two_pole and arnoldi, and the playback against our reference deck are printed beside and are not gated.
 
 The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project and its build, each under a `[[fault]]` entry in `signoff/polar.toml`, and each must fail the bench or test that it names.
 

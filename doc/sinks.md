@@ -33,7 +33,9 @@ The refinement is the driver's (`doc/driver.md`). Midpoints are added where bili
 
 ## Deck
 
-`spice/sinks.sp` holds one cell. Every state of every arc of the cell is its own instance, with its own load on each output, and every instance runs in each tran. The related pins are driven from one rising and one falling source, the library's `normalized_driver_waveform` at the row's input transition. One ngspice process runs the whole doubled grid of a cell, so the models load six times a corner.
+`spice/sinks.sp` holds one cell. Every state of every arc of the cell is its own instance, with its own load on each output, and every instance runs in each tran. The related pins are driven from one rising and one falling source, the library's `normalized_driver_waveform` at the row's input transition. One ngspice process runs the whole doubled grid of a deck, so the models load once a deck.
+
+A deck places at most four instances. A cell of more runs as consecutive parts of equal size in state order, each its own deck and ngspice process (`tt_sinks_sdfbbp_1_part1` and on), with only its own instances, the edge sources that they use and its own chain of runs below. sdfbbp_1 runs as two decks of four and sdlclkp_2 as two of three, eight decks a corner in all. As one deck sdfbbp_1 held one worker of a two-core run long after the other had finished every other cell, and in parts it shares both. Each table takes every state's figures from the part that ran it.
 
 | Step | What it does |
 |---|---|
@@ -44,14 +46,14 @@ The refinement is the driver's (`doc/driver.md`). Midpoints are added where bili
 | Delay | related pin at `input_threshold_pct` of its edge to the output at `output_threshold_pct` |
 | Slew | between `slew_lower_threshold_pct` and `slew_upper_threshold_pct`, divided by `slew_derate_from_library` |
 
-After the run, `polar.tables.sinks` checks each run's window and step against the rule from the printed figures of the run before, and that each run's own delay plus slew fits inside its window. Either miss fails the bench and names the run.
+After the run, `polar.tables.sinks` checks each run's window and step against the rule from the printed figures of the run before, and that each run's own delay plus slew fits inside its window. Either miss fails the bench and names the deck and the run.
 
 ## Checks
 
 | Check | Where | What |
 |---|---|---|
 | Between grid points | `polar check`, `sink_between_points_worst_ratio` | every sample off the final grid of every written arc output against its refined table, over max(5%, 2 ps), at most 1 |
-| Build counts | `polar check`, `sink_processes_over_plan`, `sink_tran_runs_over_plan`, `sink_simulated_ns_over_plan` | one process per cell and one tran per point of its doubled grid. Simulated time is the sum of the stop times that the decks printed, against each tran counted at the 40 ns window limit, so the plan is a bound |
+| Build counts | `polar check`, `sink_processes_over_plan`, `sink_tran_runs_over_plan`, `sink_simulated_ns_over_plan` | one process per deck and in each one tran per point of the cell's doubled grid. Simulated time is the sum of the stop times that the decks printed, against each tran counted at the 40 ns window limit, so the plan is a bound |
 | Second deck | `tests/test_sinks_playback.py` | one point of dfrtp_4 CLK to Q measured again by plain `.meas` cards on a 0.05 ps run, within 0.5 ps, and far from the other edge's figure |
 | States | `tests/test_sinks_states.py` | both clock gates switching GCLK on both edges, and a lost state that fails naming the cell, state and node |
 | Bench rules | `tests/test_sinks.py`, `tests/test_sinkcheck.py` | the arc table reader, the slowest side state, the run rule and its margin, the counts and the report |
@@ -60,6 +62,8 @@ After the run, `polar.tables.sinks` checks each run's window and step against th
 ## Cost
 
 The bench is planned for at most 15 single-core minutes at tt. The two-core CI run of a clean clone at 5f32c3b, which made `reports/tt/sinks.md`, took 22.6, of which sdfbbp_1 took 14.8 with its eight instances, and the bench stands on `signoff/pending` as `brief:sink-arc-budget`. Its one process set the wall time of `polar sinks` in that run, 891 s. Its side states never differed by more than 0.09 ps at one point, against the 2 ps bound, so they are the first place to save before the next corner is added.
+
+In a local run of `polar sinks --corner tt -j 2 sky130_fd_sc_hd__sdfbbp_1` with the parts on top of f0ff093, on four cores that another build shared, the two parts ran for 313 and 368 s and the command for 368 s. The cell's one deck, built with a limit of eight and run beside them, ran for 936 s. No table value of the parts differed from the one deck's by more than 0.072%, or 0.085 ps.
 
 ## Yosys mapping
 
