@@ -110,7 +110,7 @@ When a part lands, the last column of its rows changes from the pending key to t
      - CI on 2 cores with every part built. The plan's own lines summed to about 51 minutes against its 45, and the sink arcs are about 1190 runs a corner, which a count of processes does not bound.
      - high
      - Each bench is budgeted by its counts of processes, tran runs and simulated nanoseconds, planned from the CI sample and the grids, and ``polar check`` asserts them. The settled window, the leakage copies, the AC reference and the plain view run on the CI sample. ``polar.ngspice`` refuses, before it starts, a tran whose stop over its maximum step is past its step limit.
-     - The count gates of ``polar check`` (``receiver_*``, ``driver_*``, ``wire_*`` and ``reference_*``, each ``_processes_over_plan``, ``_tran_runs_over_plan`` and ``_simulated_ns_over_plan``) with ``tests/test_process_count.py``, ``tests/test_drivercheck.py``, ``tests/test_wirecheck.py`` and ``tests/test_netcheck.py``. The step limit in ``tests/test_ngspice.py`` (a tran just inside and just past it) and ``tests/test_nldm.py`` (the search window that ran for over 12 minutes). The sink arcs' count gates (``sink_*``) with ``tests/test_sinkcheck.py``. The sink arcs took 22.6 single-core minutes in the two-core CI run at 5f32c3b against their 15, and stand on ``signoff/pending`` as ``brief:sink-arc-budget``.
+     - The count gates of ``polar check`` (``receiver_*``, ``driver_*``, ``wire_*`` and ``reference_*``, each ``_processes_over_plan``, ``_tran_runs_over_plan`` and ``_simulated_ns_over_plan``) with ``tests/test_process_count.py``, ``tests/test_drivercheck.py``, ``tests/test_wirecheck.py`` and ``tests/test_netcheck.py``. The step limit in ``tests/test_ngspice.py`` (a tran just inside and just past it) and ``tests/test_nldm.py`` (the search window that ran for over 12 minutes). The sink arcs' count gates (``sink_*``) with ``tests/test_sinkcheck.py``. The sink arcs took 22.6 single-core minutes in the two-core CI run at 5f32c3b against their 15, and stand on ``signoff/pending`` as ``brief:sink-arc-budget``. A cell of more than four placed instances now runs as parts, one deck each, and the bench took 18.4 in the same CI run at d551011, where ``tests/test_sinkcheck.py`` plans one process per part.
    * - R18
      - Playback of a 16-sink H-tree with one deck per sink costs about 1.1 N squared seconds, 287 s at N = 16.
      - medium

@@ -67,4 +67,16 @@ The tuning trees' A1 ratio is printed beside, not gated. The playback is also co
 
 ## Results
 
-<fill>
+These come from the two-core CI run of a clean clone at d551011, and `reports/tt/playback.md` gives them per family, per cell and per sink.
+
+| Figure | Worst | At |
+|---|---|---|
+| A1, held-out trees and routed fixture | 0.990 of the bound | `clock_block_clknet_2_0__leaf_clk_regs`, rising slew at `g_enable[3].g_next.u_ff/CLK` |
+| A1, tuning trees (not gated) | 0.951 | `spine_c`, rising slew at `s12/CLK` |
+| A9, OpenSTA | 4.35% | `shielded_c`, `s14` to GCLK, a dlclkp_4 |
+| A9, our SDF read back | 5.49% | `shielded_f`, `s1` to Q, a dlxtn_1 |
+| Playback against our reference deck | 0.115% | `resistor_b`, rising slew at `s1/GATE_N`, and no figure of 1292 past 1% |
+
+The A1 worst sits where the per-sink gate against our own reference deck has its worst too, 0.9825 in the same run, so the margin is the loop's and not the playback's.
+
+The playback took 13.2 single-core minutes in that run (401 s of wall time on 2 workers), in 47 ngspice processes of one tran each with 646 sink instances, and 94 OpenSTA processes. That is past the budget of about 7, and stands on `signoff/pending` as `brief:playback-budget`. `last_interval_a` took 1.8 of the minutes, with 5.3 ns to simulate at the 1 ps step, the six shielded cases 4.0 and the 19 routed nets 1.8. The whole CI run took 2115 s.

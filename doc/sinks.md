@@ -61,7 +61,7 @@ After the run, `polar.tables.sinks` checks each run's window and step against th
 
 ## Cost
 
-The bench is planned for at most 15 single-core minutes at tt. The two-core CI run of a clean clone at 5f32c3b, which made `reports/tt/sinks.md`, took 22.6, of which sdfbbp_1 took 14.8 with its eight instances, and the bench stands on `signoff/pending` as `brief:sink-arc-budget`. Its one process set the wall time of `polar sinks` in that run, 891 s. Its side states never differed by more than 0.09 ps at one point, against the 2 ps bound, so they are the first place to save before the next corner is added.
+The bench is planned for at most 15 single-core minutes at tt. The two-core CI run of a clean clone at d551011, which made `reports/tt/sinks.md`, took 18.4 with the parts, and the bench stays on `signoff/pending` as `brief:sink-arc-budget`. sdfbbp_1 took 11.2 of them in its two parts (317 and 355 s) and sdlclkp_2 1.8 in its two, and `polar sinks` took 573.5 s of wall time. In the two-core CI run of a clean clone at 3de4163, with one deck a cell, the bench took 28.6 and `polar sinks` 1179.3 s of wall time, which sdfbbp_1's one deck set. Its side states never differed by more than 0.09 ps at one point, against the 2 ps bound, so they are the first place to save before the next corner is added.
 
 In a local run of `polar sinks --corner tt -j 2 sky130_fd_sc_hd__sdfbbp_1` with the parts on top of f0ff093, on four cores that another build shared, the two parts ran for 313 and 368 s and the command for 368 s. The cell's one deck, built with a limit of eight and run beside them, ran for 936 s. No table value of the parts differed from the one deck's by more than 0.072%, or 0.085 ps.
 
