@@ -850,12 +850,16 @@ def test_each_arc_of_a_shared_output_takes_its_own_first_load(kit_header, double
     assert f"compose load_{doubled}_q values 1.000000000e-15 1.810450000e-15" in deck.text
 
 
-def test_deck_of_eight_instances_runs_as_two_parts(kit_header):
-    cell = "sky130_fd_sc_hd__sdfbbp_1"
+def kit_decks(header, cell: str) -> tuple[list, list]:
     arcs = sinks.load_arcs()[cell]
     subcircuit = read_subcircuit(EXTRACTED / f"{cell}.spice", cell)
-    axes = sinks.cell_axes(kit_header, cell, arcs)
-    decks = sinks.cell_decks("tt_sinks_sdfbbp_1", kit_header, "* header", subcircuit, arcs, axes)
+    axes = sinks.cell_axes(header, cell, arcs)
+    return sinks.cell_decks(f"tt_sinks_{cell.split('__')[-1]}", header, "* header", subcircuit, arcs, axes), arcs
+
+
+def test_deck_of_eight_instances_runs_as_two_parts(kit_header):
+    cell = "sky130_fd_sc_hd__sdfbbp_1"
+    decks, arcs = kit_decks(kit_header, cell)
     assert [deck.name for deck, _ in decks] == ["tt_sinks_sdfbbp_1_part1", "tt_sinks_sdfbbp_1_part2"]
     for number, (deck, placed) in enumerate(decks, 1):
         labels = [f"s{index}" for index in range(4 * number - 4, 4 * number)]
@@ -871,11 +875,7 @@ def test_deck_of_eight_instances_runs_as_two_parts(kit_header):
 
 
 def test_part_holds_only_the_edge_sources_that_it_needs(kit_header):
-    cell = "sky130_fd_sc_hd__sdlclkp_2"
-    arcs = sinks.load_arcs()[cell]
-    subcircuit = read_subcircuit(EXTRACTED / f"{cell}.spice", cell)
-    axes = sinks.cell_axes(kit_header, cell, arcs)
-    decks = sinks.cell_decks("tt_sinks_sdlclkp_2", kit_header, "* header", subcircuit, arcs, axes)
+    decks, _ = kit_decks(kit_header, "sky130_fd_sc_hd__sdlclkp_2")
     assert [len(placed) for _, placed in decks] == [3, 3]
     for (deck, placed), edge in zip(decks, ("rise", "fall")):
         assert {item.state.related_edge for item in placed} == {edge}
