@@ -149,3 +149,37 @@ def test_a_garbled_instance_count_is_refused():
     summary["runs"][0]["sink_instances"] = "6"
     with pytest.raises(CompareError, match="sink_instances"):
         playcheck.count_gates(summary, ["a", "b"], playback.Planned(Counts(2, 2, 2.0), 12))
+
+
+# REPORT
+
+RUN = {"command": "polar playback --corner tt -j 2", "started": "2026-12-24 08:22 UTC", "wall_seconds": 401.0,
+       "workers": 2, "opensta_processes": 2, "processes": 1, "tran_runs": 1, "simulated_ns": 1.2,
+       "sink_instances": 2, "process_seconds": 90.0}
+
+
+def report_inputs():
+    result = played(100 * PICO)
+    for edge in ("rise", "fall"):
+        result["edges"][edge]["sinks"][SINK]["opensta"] = {"delay": 98 * PICO, "slew": 48 * PICO}
+    references = {"spine_b": {"edges": {edge: {"sinks": {SINK: {"delay": 100 * PICO, "slew": 50 * PICO}}}
+                                        for edge in ("rise", "fall")}}}
+    return {"spine_b": model(101 * PICO)}, {"spine_b": result}, references, {"spine_b": case("spine_b")}
+
+
+def test_report_names_its_run_and_cost():
+    text = playcheck.report(*report_inputs(), RUN, "tt", "polar report --corner tt")
+    assert "from `polar playback --corner tt -j 2`, started 2026-12-24 08:22 UTC" in text
+    assert "2 sink instances, 1.50 single-core minutes of ngspice" in text
+    assert "| spine | held-out | 1 | 1 | 0.200 | spine_b s1:CLK rise delay |" in text
+
+
+@pytest.mark.parametrize("key, value", [("process_seconds", None), ("simulated_ns", "1.2 ns")])
+def test_report_of_a_garbled_run_summary_fails(key, value):
+    run = dict(RUN)
+    if value is None:
+        del run[key]
+    else:
+        run[key] = value
+    with pytest.raises(CompareError, match=key):
+        playcheck.report(*report_inputs(), run, "tt", "polar report --corner tt")
