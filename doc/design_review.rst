@@ -3,7 +3,7 @@ Design review
 
 This table keeps the failing cases found in "Design review of the first plan". Each row gives the case, its severity, the fix made in the architecture or the reason for none, and the test or run that covers it. Where the part that holds the fix is not built yet, the last column names its row on ``signoff/pending`` instead.
 
-Later work that changes the architecture gets the same review, and its failing cases join this table as new rows. Rows R11 to R15 come from the review of the Thevenin driver, in "Cases from a second review of the plan". Rows R16 to R20 come from the review of the sink arcs, the CI sample and the STA order. Rows N1 and N2 are failing cases that our own transistor-level decks showed while the effective-capacitance loop landed, with the change made to the loop. Rows R21 to R24 come from the review of the loop with two effective capacitances, and R25 to R28 from the review of the whole-tree waveforms, in "Cases from a third review of the plan". Where the tuning trees then showed the planned fix to miss, the row says what was built instead. Rows R29 to R33 come from the STA layer, and R34 from the playback.
+Later work that changes the architecture gets the same review, and its failing cases join this table as new rows. Rows R11 to R15 come from the review of the Thevenin driver, in "Cases from a second review of the plan". Rows R16 to R20 come from the review of the sink arcs, the CI sample and the STA order. Rows N1 and N2 are failing cases that our own transistor-level decks showed while the effective-capacitance loop landed, with the change made to the loop. Rows R21 to R24 come from the review of the loop with two effective capacitances, and R25 to R28 from the review of the whole-tree waveforms, in "Cases from a third review of the plan". Where the tuning trees then showed the planned fix to miss, the row says what was built instead. Rows R29 to R33 come from the STA layer, R34 from the playback, and R35 from the documents.
 
 When a part lands, the last column of its rows changes from the pending key to the test or run that now covers it, and the key leaves ``signoff/pending`` in the same change.
 
@@ -99,7 +99,7 @@ When a part lands, the last column of its rows changes from the pending key to t
    * - N2
      - Rising sink slews on the trees with many sinks came out up to 7% fast with each sink loaded by its full-swing pin capacitance (``random_d``, ``balanced_b``). A linear-capacitor copy of the ``balanced_b`` deck agreed with the model within 1.4%, so the cause is the receivers. Their C(V) peaks between about 0.7 and 1.0 V, inside the slew window, and the mean over the window is above the full-swing figure. These runs were local explorations on this build's decks and are not part of the build.
      - high
-     - Our Liberty carries each input pin's CCS receiver capacitances, ``receiver_capacitance1`` from the first slew threshold to the input threshold and ``receiver_capacitance2`` from there to the second, from the CBCM curve of the state whose pin capacitance it carries. The loop loads each sink with their mean over the slew window. The pin capacitances stay the full-swing figures that signoff checks.
+     - Our Liberty carries each input pin's receiver capacitances, ``receiver_capacitance1`` from the first slew threshold to the input threshold and ``receiver_capacitance2`` from there to the second, from the CBCM curve of the state whose pin capacitance it carries. The loop loads each sink with their mean over the slew window. The pin capacitances stay the full-swing figures that signoff checks.
      - ``tests/test_characterise.py``, ``tests/test_libwrite.py`` and ``tests/test_liberty.py`` (hand figures of both halves on both edges, written and read back), ``tests/test_ceff.py`` (the window mean), and the per-sink gate.
    * - R16
      - sdlclkp_2 CLK to GCLK with GATE held opposite to the stored value. With CLK low the latch is transparent, so either GCLK never switches or the state changes before the edge, and both clock gates lose every arc. A flop whose master is set by ``.ic`` to the stored value has the same race.
@@ -196,3 +196,8 @@ When a part lands, the last column of its rows changes from the pending key to t
      - medium
      - The per-net deck holds one copy of the written circuit for each clock edge, and each chosen sink is released in the copy of its related edge, so a sink's clock pin and output are read from the same deck. Releasing the chosen sinks moved the A1 figures of the held sinks by at most 0.06% (``lopsided_a``, rising slew at ``s3``) and 0.03% on ``balanced_b``, in the same local runs.
      - The playback plan of ``tests/test_process_count.py``, one process a net, and the count gates of R18.
+   * - R35
+     - Written receiver capacitances taken for a CCS receiver model. Each window mean comes from two edges that start at settled levels, not from one full edge crossing the window.
+     - low
+     - The documents call them our loop's receiver capacitances.
+     - None, documents only.

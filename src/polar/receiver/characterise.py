@@ -334,13 +334,13 @@ def characterise(corner: Corner, views, cells, studies: Studies, workers: int | 
 
 
 def receiver_figures(result: dict, pin: str, header: liberty.LibraryHeader) -> dict[str, tuple[float, float]]:
-    """CCS receiver capacitances of a pin, edge -> (C1, C2) in farads.
+    """Receiver capacitances of a pin for our loop, edge -> (C1, C2) in farads.
 
     The curve of an edge is curves[state][branch]["curve"] of the state that the
     Liberty carries (summary rise_state or fall_state) and its branch (rise_edge or
     fall_edge). It holds farads at the absolute pin voltages 0 to VDD in steps of
-    cbcm.LEVEL_STEP, for both branches, so the rise curve is what a rising edge sees
-    at that voltage and the fall curve what a falling edge sees.
+    cbcm.LEVEL_STEP, for both branches. The rise curve comes from rising edges and
+    the fall curve from falling edges, each edge started from a settled level.
 
     C1 is the mean of the curve between the first slew threshold the edge crosses and
     the input threshold, C2 between the input threshold and the second slew

@@ -13,7 +13,7 @@ The receiver side, the driver's tables, the sinks' clock arcs, the wire models a
 - A Yosys mapping test of a small design of our cells with every Liberty that the build writes.
 - The Liberty header front end, the ngspice runner, the CBCM bench, the direct reference deck, the AC reference deck, the leakage test and the Liberty writer.
 - The SPEF reader and writer, for one net or a whole design with escaped and bused names, 28 clock-tree cases with their Verilog and a tuning and held-out split, the 19 clock nets of a block routed by the OpenROAD flow as further held-out cases, and the Elmore delay, moments, two-pole response and pi model of each net.
-- CCS receiver capacitances of every measured input pin in the written Liberty, the effective-capacitance loop `polar.net.ceff`, `polar dcalc` for a design's SPEF and structural Verilog as the flow writes them, and one transistor-level reference deck per case.
+- Receiver capacitances of every measured input pin in the written Liberty, which serve our loop and are not a CCS receiver model (`doc/nets.md`, Receiver load), the effective-capacitance loop `polar.net.ceff`, `polar dcalc` for a design's SPEF and structural Verilog as the flow writes them, and one transistor-level reference deck per case.
 - The STA layer. OpenSTA times every generated case with our Liberty under dmp_ceff_elmore, dmp_ceff_two_pole and arnoldi, each arc is compared with ours (figure A3), and our SDF of each case is read back by OpenSTA. `polar dcalc --sdf` writes the SDF of a user's nets.
 - The playback of OpenSTA's `write_path_spice` deck of every case and every routed clock net, with every sink's delay and slew against ours (figure A1) and whole timed paths to the chosen sinks' outputs against OpenSTA's and our SDF's arrivals (figure A9).
 - One signoff bench per written cell, the planted faults X1 to X5, and a swapped `cell_rise` and `cell_fall` of the sink arcs.

@@ -23,7 +23,7 @@ Each piece of the source is solved on the whole tree from the state that the las
 Two figures are reported beside and not gated. The Elmore-only delay of a sink is the pin delay plus its Elmore delay. The two-pole figure drives the sink's two-pole response by the saturated ramp that has the pin's delay and slew.
 
 ## Receiver load
-Our Liberty carries, for each measured input pin and edge, CCS receiver capacitances from the CBCM curve of the state whose pin capacitance it carries. `receiver_capacitance1` is the mean of C(V) from the first slew threshold that the edge crosses to the input threshold, and `receiver_capacitance2` from the input threshold to the second slew threshold. The loop loads each sink with their mean over the slew window, each weighted by its span. A pin with none in the Liberty takes its `rise_capacitance` or `fall_capacitance` and is flagged. The full-swing pin capacitances stay as they are, since signoff checks them as charge over swing.
+Our Liberty carries, for each measured input pin and edge, receiver capacitances from the CBCM curve of the state whose pin capacitance it carries. `receiver_capacitance1` is the mean of C(V) from the first slew threshold that the edge crosses to the input threshold, and `receiver_capacitance2` from the input threshold to the second slew threshold. Each mean is the charge difference between two edges that start from settled levels at the ends of its window. It is not the charge that one full input edge draws while it crosses the window, which is what a CCS receiver model in a timer takes it for. Against that charge the written figures miss the A5 bound on most pins, so they are not for a timer's CCS receiver model. The loop loads each sink with their mean over the slew window, each weighted by its span. A pin with none in the Liberty takes its `rise_capacitance` or `fall_capacitance` and is flagged. The full-swing pin capacitances stay as they are, since signoff checks them as charge over swing.
 
 The receivers' C(V) peaks between about 0.7 and 1.0 V, inside the window. With full-swing capacitances the rising slews of trees with many sinks came out up to 7% fast (design review N2).
 
