@@ -197,7 +197,7 @@ When a part lands, the last column of its rows changes from the pending key to t
      - The per-net deck holds one copy of the written circuit for each clock edge, and each chosen sink is released in the copy of its related edge, so a sink's clock pin and output are read from the same deck. Releasing the chosen sinks moved the A1 figures of the held sinks by at most 0.06% (``lopsided_a``, rising slew at ``s3``) and 0.03% on ``balanced_b``, in the same local runs.
      - The playback plan of ``tests/test_process_count.py``, one process a net, and the count gates of R18.
    * - R35
-     - Written receiver capacitances taken for a CCS receiver model. Each window mean comes from two edges that start at settled levels, not from one full edge crossing the window.
+     - Receiver capacitances taken for a CCS receiver model. Each window mean comes from two edges starting at settled levels, not from one full edge crossing the window.
      - low
      - The documents call them our loop's receiver capacitances.
      - None, documents only.
